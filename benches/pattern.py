@@ -1,0 +1,66 @@
+import sys
+from pathlib import Path
+
+# signoff starts the bench as a script from the project root, so the package is not on the path
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from keirow import measure  # noqa: E402
+from keirow.macro import BITS, PERIOD, WORDS, Cycle, Stimulus, checkerboard, deck, waveforms  # noqa: E402
+from keirow.spice import Corner, SimulationError, codes, run  # noqa: E402
+
+INVERSE = 0xFFFF
+
+
+def cycles():
+    """Checkerboard into every word, then its inverse word by word, each cycle reading the last write."""
+    sequence = [Cycle(write=0, data=checkerboard(0))]
+    for word in range(1, WORDS):
+        sequence.append(Cycle(write=word, data=checkerboard(word),
+                              read=word - 1, expected=checkerboard(word - 1)))
+    sequence.append(Cycle(write=0, data=checkerboard(0) ^ INVERSE,
+                          read=WORDS - 1, expected=checkerboard(WORDS - 1)))
+    for word in range(1, WORDS):
+        sequence.append(Cycle(write=word, data=checkerboard(word) ^ INVERSE,
+                              read=word - 1, expected=checkerboard(word - 1) ^ INVERSE))
+    sequence.append(Cycle(read=WORDS - 1, expected=checkerboard(WORDS - 1) ^ INVERSE))
+    return sequence
+
+
+def main():
+    corner = Corner()
+    stimulus = Stimulus(cycles(), saec=codes(corner.name, "saec"))
+    run(corner, "pattern", deck(stimulus, corner.vdd))
+    table = waveforms(corner.folder)
+    time = table["time"]
+    douts = [table[f"v(dout{bit})"] for bit in range(BITS)]
+
+    # WRONG BITS
+    reads = [(index, cycle) for index, cycle in enumerate(stimulus.cycles) if cycle.read is not None]
+    times = stimulus.sample_times()
+    words = measure.sampled_words(time, douts, corner.vdd, [times[index] for index, _ in reads])
+    errors = measure.wrong_bits(words, [cycle.expected for _, cycle in reads])
+
+    # SUPPLY CURRENT
+    current = -table["vvdd#branch"]
+    idd = measure.mean_current(time, current, stimulus.edge(1), stimulus.edge(32))
+
+    # WORDLINES IN THE LOW PHASE
+    # Cycles 0 and 1 must leave every read wordline low while the bitlines precharge
+    low = (((time > stimulus.edge(0) + PERIOD / 2 + 0.5e-9) & (time < stimulus.edge(1)))
+           | ((time > stimulus.edge(1) + PERIOD / 2 + 0.5e-9) & (time < stimulus.edge(2))))
+    wordline_low = max(float(table[f"v(xkeirow.rwl{word})"][low].max()) for word in range(WORDS))
+
+    print(f"errors = {errors}")
+    print(f"idd_ua = {idd * 1e6:.2f}")
+    print(f"vgnd_peak_mv = {float(table['v(vgnd)'].max()) * 1e3:.1f}")
+    print(f"wordline_low_phase_mv = {wordline_low * 1e3:.1f}")
+    for (index, cycle), word in zip(reads, words):
+        if word != cycle.expected:
+            print(f"# cycle {index} read word {cycle.read}: {word:04x}, expected {cycle.expected:04x}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        sys.exit(f"pattern: {error}")

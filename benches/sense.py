@@ -1,0 +1,254 @@
+import sys
+from pathlib import Path
+
+# signoff starts the bench as a script from the project root, so the package is not on the path
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from keirow import measure  # noqa: E402
+from keirow.spice import Corner, SimulationError, codes, run, values  # noqa: E402
+
+ROWS = 16
+CODES = 8
+RAMP = 0.5e-9
+EDGE = 150e-12
+CLOCK_EDGE = 2e-9
+ENABLE_DELAY = 0.25e-9
+READ_STOP = CLOCK_EDGE + 3e-9
+TRIP_AFTER_SE = 1.5e-9
+
+# Near the trip the latch regenerates slowly at ss and -20 C, where the thresholds of its nfet and
+# pfet add up to about VDD. A step left below this output split lies within a fraction of a mV of
+# the trip, so its sign still serves, but more than a few such steps mean the amplifier is not deciding.
+SPLIT = 0.01
+UNRESOLVED = 2
+TRIP_RANGE = 0.064
+TRIP_STEPS = 7
+STEP = 20e-12
+TRIP_BELOW_PRECHARGE = 0.030
+
+# Nominal margin the SAEC search asks for, the design target plus 3 sigma of a 20 mV offset
+TARGET = 0.060 + 3 * 0.020
+
+
+def pwl(steps):
+    """PWL text from (time, level) steps, each level reached one edge after its time."""
+    points = ["0 0", f"{RAMP:.4e} {{{steps[0][1]}*vdd}}"]
+    level = steps[0][1]
+    for time, new in steps[1:]:
+        points.append(f"{{{time}}} {{{level}*vdd}}")
+        points.append(f"{{{time}+{EDGE:.4e}}} {{{new}*vdd}}")
+        level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def netlist(code):
+    lines = [".param data=1 trip=0",
+             "",
+             "* SUPPLIES",
+             f"VVDD VDD 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
+             "VVGND VGND_SOURCE 0 0",
+             "RVGND VGND_SOURCE VGND 10",
+             ""]
+
+    # Every cell is written during the ramp with the inverse of the accessed cell, then the
+    # accessed row alone takes the read data, so the unselected stacks leak against the read.
+    lines += ["* CELL DATA",
+              "VWWLO WWLO_SOURCE 0 " + pwl([(0, 1), ("0.7n", 0)]),
+              "RWWLO WWLO_SOURCE WWLO 1k",
+              "VWWLA WWLA_SOURCE 0 " + pwl([(0, 1), ("1.2n", 0)]),
+              "RWWLA WWLA_SOURCE WWLA 1k",
+              "VWBL WBL_SOURCE 0 " + pwl([(0, "(1-data)"), ("0.85n", "data"), ("1.35n", 1)]),
+              "RWBL WBL_SOURCE WBL 1k",
+              "VWBLB WBLB_SOURCE 0 " + pwl([(0, "data"), ("0.85n", "(1-data)"), ("1.35n", 1)]),
+              "RWBLB WBLB_SOURCE WBLB 1k",
+              ""]
+
+    lines += ["* CLOCK PHASE",
+              "VPCHB PCHB_SOURCE 0 " + pwl([(0, 0), (f"{CLOCK_EDGE:.4e}", 1)]),
+              "RPCHB PCHB_SOURCE PCHB 200",
+              "VEN EN_SOURCE 0 " + pwl([(0, 0), (f"{CLOCK_EDGE + ENABLE_DELAY:.4e}", 1)]),
+              "REN EN_SOURCE EN 1k",
+              "VADDRESS ADDRESS_SOURCE 0 {(1-trip)*vdd}",
+              "RADDRESS ADDRESS_SOURCE ADDRESS 1k"]
+    for bit in range(3):
+        lines += [f"VSAEC{bit} SAEC{bit}_SOURCE 0 {{{(code >> bit) & 1}*vdd}}",
+                  f"RSAEC{bit} SAEC{bit}_SOURCE SAEC{bit} 1k"]
+    lines.append("")
+
+    # RWLEN is latched RE and CLK high and not SE in the control block; here EN stands for the first two
+    lines += ["* WORDLINE ENABLE",
+              "XSEBP SEB SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22",
+              "XSEBN SEB SE 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38",
+              "XRWPA RWN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22",
+              "XRWPB RWN SEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22",
+              "XRWNA RWN EN RWM 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22",
+              "XRWNB RWM SEB 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22",
+              "XRWDP RWLEN RWN VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.680 as=0.680 pd=5.58 ps=5.58",
+              "XRWDN RWLEN RWN 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.340 as=0.340 pd=3.06 ps=3.06",
+              "* Enable inputs of the other 15 row drivers",
+              "XRWLP VDD RWLEN VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.402 as=3.402 pd=25.74 ps=25.74",
+              "XRWLN 0 RWLEN 0 0 sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.103 as=5.103 pd=38.34 ps=38.34",
+              ""]
+
+    lines += ["* ACCESSED ROW",
+              "* Sizes of the decoder's read row driver",
+              "XRDPA RWLN ADDRESS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22",
+              "XRDPB RWLN ADDRESS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22",
+              "XRDPC RWLN RWLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22",
+              "XRDNA RWLN ADDRESS RDM1 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.340 as=0.340 pd=3.06 ps=3.06",
+              "XRDNB RDM1 ADDRESS RDM2 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.340 as=0.340 pd=3.06 ps=3.06",
+              "XRDNC RDM2 RWLEN 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.340 as=0.340 pd=3.06 ps=3.06",
+              "XRDP RWLA RWLN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54",
+              "XRDN RWLA RWLN 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54",
+              "* Read-wordline gates of the other 15 columns, with the row's wire",
+              "XRWLOAD VGND RWLA VGND 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=6.804 as=6.804 pd=50.94 ps=50.94",
+              "CRWLA RWLA 0 15f",
+              ""]
+
+    lines.append("* FAR COLUMN")
+    lines.append("XCELL0 WWLA RWLA WBL WBLB RBL RBLB VDD 0 VGND bitcell")
+    for row in range(1, ROWS):
+        lines.append(f"XCELL{row} WWLO 0 WBL WBLB RBL RBLB VDD 0 VGND bitcell")
+    lines += ["CRBL RBL 0 10f",
+              "CRBLB RBLB 0 10f",
+              "XREADOUT RBL RBLB PCHB SE SE DOUT VDD 0 readout",
+              "CDOUT DOUT 0 20f",
+              ""]
+
+    # The trip search holds the bitlines through 1 kohm, which is opened to 1 Tohm for the reads
+    lines += ["* TRIP SOURCES",
+              "VFORCEL FORCEL 0 0",
+              "RFORCEL FORCEL RBL {trip > 0.5 ? 1e3 : 1e12}",
+              "VFORCER FORCER 0 0",
+              "RFORCER FORCER RBLB {trip > 0.5 ? 1e3 : 1e12}",
+              ""]
+
+    lines += ["* REPLICA",
+              "XREPLICA RWLEN PCHB SAEC0 SAEC1 SAEC2 SE VDD 0 VGND replica",
+              "* SAE and LCLK gates of the other 15 readouts",
+              "XSENP VDD SE VDD VDD sky130_fd_pr__pfet_01v8 w=37.8 l=0.15 ad=10.206 as=10.206 pd=76.14 ps=76.14",
+              "XSENN 0 SE 0 0 sky130_fd_pr__nfet_01v8 w=40.2 l=0.15 ad=10.854 as=10.854 pd=80.94 ps=80.94",
+              ""]
+    return lines
+
+
+def control(vdd):
+    half = vdd / 2
+    after = f"td={CLOCK_EDGE:.4e}"
+
+    # Vectors live in the plot of their run, so results carried between runs are variables
+    def read(name, data, bitlines):
+        figures = ("edge", "wordline", "replica_wordline", "replica", "se", "diff", "dout")
+        return [*([f"alterparam data={data}", "reset"] if data != 1 else []),
+                f"tran {STEP:.4e} {READ_STOP:.4e}",
+                f"meas tran edge_{name} when v(rwlen)={half} rise=1 {after}",
+                f"meas tran wordline_{name} when v(rwla)={half} rise=1 {after}",
+                f"meas tran replica_wordline_{name} when v(xreplica.rwlr)={half} rise=1 {after}",
+                f"meas tran replica_{name} when v(xreplica.rblr)={half} fall=1 {after}",
+                f"meas tran se_{name} when v(se)={half} rise=1 {after}",
+                f"let bitlines = {bitlines}",
+                f"meas tran diff_{name} find bitlines at=$&se_{name}",
+                f"let dout_{name} = v(dout)[length(v(dout))-1]",
+                *[f'set {figure}_{name} = "$&{figure}_{name}"' for figure in figures],
+                *[f"echo {figure}_{name} = ${figure}_{name}" for figure in figures],
+                "destroy all"]
+
+    lines = [".control"]
+    lines += read("one", 1, "v(rbl) - v(rblb)")
+    lines += read("zero", 0, "v(rblb) - v(rbl)")
+
+    # The bracket is offset by half a step so that no step sits at exactly zero, where a
+    # mismatch-free amplifier balances for longer than the run.
+    step = 2 * TRIP_RANGE / 2 ** TRIP_STEPS
+
+    # The trip is searched with the pair centred where a read with the design target differential
+    # leaves it. The midpoint of a full swing would sit near VDD/2, where no small differential is
+    # ever sensed and the nfet pair is too slow to decide at ss.
+    lines += [f"set common = {vdd - TRIP_BELOW_PRECHARGE:.4f}",
+              f"let stop = $se_one + {TRIP_AFTER_SE:.4e}",
+              'set stop = "$&stop"',
+              f"set low = {-TRIP_RANGE - step / 2:.5f}",
+              f"set high = {TRIP_RANGE - step / 2:.5f}",
+              "set unresolved = 0",
+              "alterparam trip=1",
+              "reset",
+              f"repeat {TRIP_STEPS}",
+              "let middle = ($low + $high) / 2",
+              "let left = $common + middle / 2",
+              "let right = $common - middle / 2",
+              'set middle = "$&middle"',
+              "alter vforcel dc=$&left",
+              "alter vforcer dc=$&right",
+              f"tran {STEP:.4e} $stop",
+              "let decision = v(xreadout.sar)[length(v(xreadout.sar))-1] - v(xreadout.sal)[length(v(xreadout.sal))-1]",
+              f"if abs(decision) < {SPLIT}",
+              "let unresolved = $unresolved + 1",
+              'set unresolved = "$&unresolved"',
+              "end",
+              "if decision > 0",
+              'set high = "$middle"',
+              "else",
+              'set low = "$middle"',
+              "end",
+              "destroy all",
+              "end",
+              "let trip = ($low + $high) / 2",
+              "echo trip = $&trip",
+              "echo common = $common",
+              "echo unresolved = $unresolved",
+              ".endc"]
+    return lines
+
+
+def sample(corner, code, name="sense"):
+    """One session: both reads on the far column, then the sense amplifier's trip on the same draw."""
+    body = netlist(code) + control(corner.vdd)
+    log = run(corner, name, "\n".join(body))
+    figures = values(log, "edge_one", "wordline_one", "replica_wordline_one", "replica_one", "se_one",
+                     "diff_one", "dout_one", "diff_zero", "dout_zero", "trip", "unresolved")
+
+    if figures["dout_one"] < 0.8 * corner.vdd or figures["dout_zero"] > 0.2 * corner.vdd:
+        raise SimulationError(f"{name}: DOUT read {figures['dout_one']:.3f} V for a 1 and "
+                              f"{figures['dout_zero']:.3f} V for a 0")
+    if figures["unresolved"] > UNRESOLVED:
+        raise SimulationError(f"{name}: the sense amplifier did not resolve in "
+                              f"{figures['unresolved']:.0f} of {TRIP_STEPS} trip steps")
+    if abs(figures["trip"]) > TRIP_RANGE * (1 - 2 ** -TRIP_STEPS):
+        raise SimulationError(f"{name}: trip point outside +-{TRIP_RANGE * 1e3:.0f} mV")
+    if figures["diff_one"] <= 0 or figures["diff_zero"] <= 0:
+        raise SimulationError(f"{name}: bitline differential has the wrong sign at sense enable")
+
+    figures["margin"] = measure.sense_margin(figures["diff_one"], figures["diff_zero"], figures["trip"])
+    return figures
+
+
+def search_saec(corner):
+    """The shortest SAEC code whose nominal margin reaches the target, and that margin in mV."""
+    found = []
+    for code in range(CODES):
+        margin = sample(corner, code, name=f"saec{code}")["margin"]
+        found.append(f"{code}: {margin * 1e3:.1f} mV")
+        if margin >= TARGET:
+            return {"code": code, "margin_mv": margin * 1e3}
+    raise SimulationError(f"no SAEC code reaches {TARGET * 1e3:.0f} mV at {corner.name} ({', '.join(found)})")
+
+
+def main():
+    corner = Corner()
+    figures = sample(corner, codes(corner.name, "saec"))
+    edge = figures["edge_one"]
+    print(f"margin_mv = {figures['margin'] * 1e3:.2f}")
+    print(f"diff_one_mv = {figures['diff_one'] * 1e3:.2f}")
+    print(f"diff_zero_mv = {figures['diff_zero'] * 1e3:.2f}")
+    print(f"trip_mv = {figures['trip'] * 1e3:.2f}")
+    print(f"wordline_far_ns = {(figures['wordline_one'] - edge) * 1e9:.3f}")
+    print(f"replica_wordline_ns = {(figures['replica_wordline_one'] - edge) * 1e9:.3f}")
+    print(f"replica_ns = {(figures['replica_one'] - edge) * 1e9:.3f}")
+    print(f"se_ns = {(figures['se_one'] - edge) * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        sys.exit(f"sense: {error}")

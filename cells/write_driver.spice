@@ -1,0 +1,49 @@
+* GATES
+.subckt write_driver_inv A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+.ends write_driver_inv
+
+.subckt write_driver_nor2 A B Y VDD VSS
+XPA MID A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
+XPB Y B MID VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+.ends write_driver_nor2
+
+* WRITE DRIVER
+.subckt write_driver D WEN TE WLEV WBL WBLB VDD VSS
+
+* Side selection
+* LOW is high while WBL is the low-going side, LOWB while WBLB is
+XWENB WEN WENB VDD VSS write_driver_inv
+XTEB TE TEB VDD VSS write_driver_inv
+XDB D DB VDD VSS write_driver_inv
+XLOW WENB D LOW VDD VSS write_driver_nor2
+XLOWB WENB DB LOWB VDD VSS write_driver_nor2
+
+* Bitline drivers
+* Sized for 16 access junctions and 10 fF of wire, about 20 fF, to swing in about 0.1 ns
+* The pull-down stacks open only while TE is low
+XPU WBL LOW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XPUB WBLB LOWB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XPD WBL LOW PDM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XPDB WBLB LOWB PDM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XPDT PDM TEB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+
+* WEAK LEG
+* The leg is a resistive divider, so the bitline settles at a fixed share of VDD before the
+* wordline opens and a good cell lifts it by its pull-up current times the leg resistance.
+* It draws current only while TE and WEN are both high.
+XSW WBL LOW SWM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XSWB WBLB LOWB SWM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XSWT SWM TE LEG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XLEGW LEGM WENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XLEGT LEGTOP TEB LEGM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+* About 52 and 19 kohm, so the level is near 0.37 VDD at every corner
+XRUP LEGTOP LEG VSS sky130_fd_pr__res_high_po w=0.35 l=55
+XRDN LEG LEGLOW VSS sky130_fd_pr__res_high_po w=0.35 l=17
+* Level-setting device, 1 um2 so its threshold mismatch moves the level by a few millivolts
+XLEV LEGLOW WLEV VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=1.18 ad=0.27 as=0.27 pd=2.54 ps=2.54
+
+.ends write_driver

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it, each working concrete cases through one kind of failure: ordinary operation (A), limits, errors and mode changes (B), and the budgets (C). The plan was fixed before design work started. A second reading of the plan added the weak-write timing case W1. No limit was eased for any finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Taking each sample's margin as the smaller of the two polarities after subtracting the opposing offset folds the offset, so the row reads about 0.4 sigma easier than the specification's mean minus 3 sigma.
+     - high
+     - The worse polarity is chosen by its bitline differential alone, and that polarity's signed offset is subtracted. No minimum is taken after the subtraction.
+     - ``tests/test_measure.py`` (synthetic samples give 30 mV, the folded form 37.9 mV), then the sense bench with 30 samples at every corner.
+   * - A2
+     - Four replica stacks on a light bitline fire sense enable long before a real bitline has moved, and the replica's own lightly loaded wordline starts ahead of the far end of a real row.
+     - medium
+     - The replica wordline is a dummy row with the read driver type and a real row's load, with the replica stacks at its far end. The replica bitline carries a real bitline's load. SAEC adds short steps on top.
+     - The sense bench prints the replica crossing, the far-end wordline and sense enable at the far column. The SAEC sweep of the access bench at ss and ff.
+   * - A3
+     - VGND driven through 1 kohm rises by about 0.4 V on each read at ss.
+     - low
+     - VGND is a supply pin driven through 10 ohm, with the replica stacks on the same rail.
+     - The access and pattern benches print the VGND peak.
+   * - A4
+     - After a cycle with RE low, a wordline enable armed at the rising edge is never cleared and can fire during precharge.
+     - low
+     - The read and replica wordlines are enabled by the latched RE, the high phase of CLK and the absence of sense enable.
+     - The access bench reads with RE low and then high. The pattern bench prints the highest read wordline in the low phases of cycles 0 and 1.
+   * - B1
+     - With the storage device's gate and source swapped, the planned read-port fault leaves read SNM at about 100% of hold.
+     - high
+     - The planned slip is the read-wordline device's drain landing on Q, which pulls a stored 1 toward VGND only while the cell is read.
+     - The fault is not yet planted (listed in signoff/pending). The snm bench was run once on a scratch copy with the slip.
+   * - B2
+     - One weak-write code cannot separate a good cell from an open-pull-up cell at fs, because the window is only the pull-up current times the access resistance.
+     - high
+     - The weak leg is deliberately resistive and at least 1 um2, the string's low end sits on a TE-switched diode-connected nfet so that the levels follow the nfet threshold, and one step is 30 mV or less.
+     - The weakwrite bench with 30 samples at every corner, and ``make trim``, which records the window at each corner.
+   * - B4
+     - Taking sense enable before the SAEC delay moves the model's error by only 3 to 5%, under the 15% bar.
+     - medium
+     - The model-moving fault is the output latch clocked from the falling edge of CLK instead of sense enable.
+     - Not yet covered, because the model is not built (listed in signoff/pending).
+   * - C1
+     - A whole-macro pattern run can pass the 30-minute run limit.
+     - high
+     - The long benches get 45 minutes. Whole-macro transients use KLU, an explicit maximum step and few saved nodes.
+     - The pattern bench is timed at every corner in the sign-off run (see the README).
+   * - C2
+     - The plan's CPU budget did not add up against the 120-minute CI limit on two cores.
+     - high
+     - Every run is counted. The access runs start from stored words and last three cycles, and the trim search runs outside CI with its table committed.
+     - One whole sign-off run, with each bench's time read from its report (see the README).
+   * - C3
+     - A sense sample with the offset found by full column transients takes 25 to 80 seconds.
+     - medium
+     - The offset search uses short transients of the sense phase from preset bitlines in one ngspice session.
+     - The sense bench at every corner, timed per run folder.
+   * - W1
+     - The plan bounds only the end of the WWL pulse. A pulse short enough for normal writes can close before an open-pull-up cell flips through a current-limited leg, and a tap string that starts from TE low may not have settled at the first weak write.
+     - high
+     - See the weak-write notes below.
+     - The weakwrite bench with control's own pulse, the full bitline load and the string starting from TE low.

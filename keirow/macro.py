@@ -1,0 +1,135 @@
+from dataclasses import dataclass, field
+
+from keirow import measure
+from keirow.spice import ROOT
+
+PERIOD = 20e-9
+EDGE = 150e-12
+FIRST_EDGE = 10e-9
+INPUT_DELAY = 1e-9
+SAMPLE_BEFORE_EDGE = 0.2e-9
+RAMP = 2e-9
+WORDS = 16
+BITS = 16
+
+
+@dataclass
+class Cycle:
+    read: int | None = None
+    write: int | None = None
+    data: int = 0
+    expected: int | None = None
+
+
+@dataclass
+class Stimulus:
+    cycles: list
+    saec: int
+    wwc: int = 0
+    te: int = 0
+    initial: dict = field(default_factory=dict)
+
+    def edge(self, index):
+        return FIRST_EDGE + index * PERIOD
+
+    @property
+    def stop(self):
+        return self.edge(len(self.cycles))
+
+    def sample_times(self):
+        return [self.edge(index + 1) - SAMPLE_BEFORE_EDGE for index in range(len(self.cycles))]
+
+
+def checkerboard(word):
+    return 0x5555 if word % 2 == 0 else 0xAAAA
+
+
+def pwl(levels, vdd):
+    """A PWL source text from (time, level) steps with the bench's input edge."""
+    points = [(0.0, levels[0][1])]
+    for time, level in levels[1:]:
+        if level == points[-1][1]:
+            continue
+        points.append((time, points[-1][1]))
+        points.append((time + EDGE, level))
+    return "pwl(" + " ".join(f"{time:.4e} {level * vdd:.4g}" for time, level in points) + ")"
+
+
+def input_levels(stimulus):
+    """Logic level of every input pin against time, changed one input delay after each edge."""
+    pins = {"RE": [], "WE": []}
+    pins.update({f"RA{bit}": [] for bit in range(4)})
+    pins.update({f"WA{bit}": [] for bit in range(4)})
+    pins.update({f"DIN{bit}": [] for bit in range(BITS)})
+    for index, cycle in enumerate(stimulus.cycles):
+        time = 0.0 if index == 0 else stimulus.edge(index - 1) + INPUT_DELAY
+        read = cycle.read if cycle.read is not None else 0
+        write = cycle.write if cycle.write is not None else 0
+        pins["RE"].append((time, int(cycle.read is not None)))
+        pins["WE"].append((time, int(cycle.write is not None)))
+        for bit in range(4):
+            pins[f"RA{bit}"].append((time, (read >> bit) & 1))
+            pins[f"WA{bit}"].append((time, (write >> bit) & 1))
+        for bit in range(BITS):
+            pins[f"DIN{bit}"].append((time, (cycle.data >> bit) & 1))
+    return pins
+
+
+def deck(stimulus, vdd, max_step="0.2n", probes=()):
+    """The whole-macro transient of a stimulus, saving DOUT, VGND, the supply current and RWL."""
+    lines = [f".include {ROOT / 'cells' / 'array.spice'}",
+             f".include {ROOT / 'cells' / 'keirow.spice'}",
+             "",
+             "* SUPPLIES",
+             f"VVDD VDD 0 pwl(0 0 {RAMP:.3e} {vdd})",
+             "VVSS VSS 0 0",
+             "VVGND VGND_SOURCE 0 0",
+             "RVGND VGND_SOURCE VGND 10",
+             "",
+             "* CLOCK",
+             f"VCLK CLK_SOURCE 0 pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
+             f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+             "RCLK CLK_SOURCE CLK 200",
+             "",
+             "* INPUTS"]
+    for pin, levels in input_levels(stimulus).items():
+        lines.append(f"V{pin} {pin}_SOURCE 0 {pwl(levels, vdd)}")
+        lines.append(f"R{pin} {pin}_SOURCE {pin} 1k")
+    static = {"TE": stimulus.te}
+    static.update({f"WWC{bit}": (stimulus.wwc >> bit) & 1 for bit in range(3)})
+    static.update({f"SAEC{bit}": (stimulus.saec >> bit) & 1 for bit in range(3)})
+    for pin, level in static.items():
+        lines.append(f"V{pin} {pin}_SOURCE 0 {level * vdd}")
+        lines.append(f"R{pin} {pin}_SOURCE {pin} 1k")
+    lines += ["", "* LOADS"]
+    lines += [f"CDOUT{bit} DOUT{bit} 0 20f" for bit in range(BITS)]
+    lines += ["", "* MACRO",
+              "XKEIROW VDD VSS VGND CLK RE RA0 RA1 RA2 RA3 WE WA0 WA1 WA2 WA3",
+              "+ " + " ".join(f"DIN{bit}" for bit in range(BITS)),
+              "+ " + " ".join(f"DOUT{bit}" for bit in range(BITS)),
+              "+ TE WWC0 WWC1 WWC2 SAEC0 SAEC1 SAEC2 keirow"]
+    if stimulus.initial:
+        lines += ["", "* STORED WORDS"]
+        for word, value in stimulus.initial.items():
+            for bit in range(BITS):
+                one = (value >> bit) & 1
+                cell = f"xkeirow.xarray.x{word}_{bit}"
+                lines.append(f".ic v({cell}.q)={one * vdd} v({cell}.qb)={(1 - one) * vdd}")
+    saved = [f"v(dout{bit})" for bit in range(BITS)] + ["v(clk)", "v(vgnd)", "vvdd#branch"]
+    saved += [f"v(xkeirow.rwl{word})" for word in range(WORDS)] + list(probes)
+    lines += ["", "* ANALYSIS",
+              ".options klu",
+              f".tran 20p {stimulus.stop:.4e} 0 {max_step}",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save " + " ".join(saved),
+              "run",
+              "wrdata macro.data " + " ".join(saved),
+              ".endc"]
+    return "\n".join(lines)
+
+
+def waveforms(folder):
+    """The saved waveforms of a macro run, by lower-case vector name."""
+    return {name.lower(): values for name, values in measure.read_table(folder / "macro.data").items()}

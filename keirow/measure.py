@@ -1,0 +1,307 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+class MonostableError(MeasureError):
+    pass
+
+
+# INPUT CHECKS
+
+def _trace(name, values, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a numeric array") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < minimum:
+        raise MeasureError(f"{name} has {array.size} points, at least {minimum} needed")
+    bad = np.flatnonzero(~np.isfinite(array))
+    if bad.size:
+        raise MeasureError(f"{name} has a non-finite value at index {bad[0]}")
+    return array
+
+
+def _scalar(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def _same_length(first_name, first, second_name, second):
+    if first.size != second.size:
+        raise MeasureError(f"{first_name} has {first.size} points but {second_name} has {second.size}")
+
+
+def _time_axis(t, minimum=2):
+    t = _trace("time", t, minimum)
+    if np.any(np.diff(t) < 0):
+        index = int(np.flatnonzero(np.diff(t) < 0)[0])
+        raise MeasureError(f"time is not sorted: {t[index + 1]:g} follows {t[index]:g}")
+    return t
+
+
+def _waveform(t, v, name="waveform"):
+    t = _time_axis(t)
+    v = _trace(name, v, 2)
+    _same_length("time", t, name, v)
+    return t, v
+
+
+# TABLES
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    lines = [(number, line.split()) for number, line in
+             enumerate(path.read_text(errors="replace").splitlines(), start=1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty table")
+
+    header_line, names = lines[0]
+    if any(_is_number(name) for name in names):
+        raise MeasureError(f"{path}:{header_line}: no header of vector names (write with wr_vecnames)")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}:{header_line}: repeated vector name in header")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable number in {' '.join(fields)!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: non-finite value in {' '.join(fields)!r}")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: header but no data rows")
+
+    data = np.array(rows)
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# BUTTERFLY
+
+def butterfly_snm(q, qb_of_q, qb, q_of_qb):
+    q = _trace("q", q, 3)
+    qb_of_q = _trace("qb_of_q", qb_of_q, 3)
+    qb = _trace("qb", qb, 3)
+    q_of_qb = _trace("q_of_qb", q_of_qb, 3)
+    _same_length("q", q, "qb_of_q", qb_of_q)
+    _same_length("qb", qb, "q_of_qb", q_of_qb)
+    for name, sweep in (("q", q), ("qb", qb)):
+        if np.any(np.diff(sweep) <= 0):
+            raise MeasureError(f"swept {name} is not strictly increasing")
+
+    # Both curves are extended flat past the sweep ends, so the two stable crossings
+    # near the rails always lie inside the common range rather than on its edge.
+    first = _extend(q, qb_of_q)
+    second = _extend(qb, q_of_qb)
+    first_u, first_v = _rotate(first[0], first[1], "QB against Q")
+    second_u, second_v = _rotate(second[1], second[0], "Q against QB")
+
+    low = max(first_u[0], second_u[0])
+    high = min(first_u[-1], second_u[-1])
+    if low >= high:
+        raise MeasureError("the two butterfly curves do not overlap")
+    u = np.union1d(first_u, second_u)
+    u = u[(u >= low) & (u <= high)]
+    gap = np.interp(u, first_u, first_v) - np.interp(u, second_u, second_v)
+
+    # LOBES
+    signs = np.sign(gap)
+    nonzero = np.flatnonzero(signs)
+    changes = nonzero[1:][signs[nonzero[1:]] != signs[nonzero[:-1]]]
+    if changes.size == 1:
+        raise MonostableError("butterfly curves cross once, so the cell is monostable")
+    if changes.size != 3:
+        raise MeasureError(f"butterfly curves cross {changes.size} times, not 3")
+
+    lobes = [np.abs(gap[changes[0]:changes[1]]).max(), np.abs(gap[changes[1]:changes[2]]).max()]
+    return float(min(lobes) / math.sqrt(2.0))
+
+
+def _extend(sweep, response):
+    span = sweep[-1] - sweep[0]
+    return (np.concatenate(([sweep[0] - span], sweep, [sweep[-1] + span])),
+            np.concatenate(([response[0]], response, [response[-1]])))
+
+
+def _rotate(x, y, name):
+    u = (y - x) / math.sqrt(2.0)
+    v = (x + y) / math.sqrt(2.0)
+    step = np.diff(u)
+    if np.all(step < 0):
+        return u[::-1], v[::-1]
+    if np.all(step > 0):
+        return u, v
+    raise MeasureError(f"the {name} curve is not a falling transfer curve")
+
+
+# TIMING
+
+def crossing(t, v, level, edge, after=0.0):
+    t, v = _waveform(t, v)
+    level = _scalar("level", level)
+    after = _scalar("after", after)
+    found = _first_crossing(t, v, level, edge, after)
+    if found is None:
+        raise MeasureError(f"no {edge} crossing of {level:g} after {after:g}")
+    return found
+
+
+def _first_crossing(t, v, level, edge, after):
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    above = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    for i in index:
+        if v[i + 1] == v[i]:
+            moment = t[i + 1]
+        else:
+            moment = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+        if moment >= after:
+            return float(moment)
+    return None
+
+
+def access_time(t, clk, douts, vdd, after):
+    t, clk = _waveform(t, clk, "clk")
+    vdd = _positive("vdd", vdd)
+    edge = crossing(t, clk, vdd / 2, "rise", after)
+    if len(douts) == 0:
+        raise MeasureError("no DOUT waveforms")
+
+    last = edge
+    for bit, dout in enumerate(douts):
+        t, dout = _waveform(t, dout, f"DOUT{bit}")
+        moments = [m for m in (_first_crossing(t, dout, vdd / 2, "rise", edge),
+                               _first_crossing(t, dout, vdd / 2, "fall", edge)) if m is not None]
+        if not moments:
+            raise MeasureError(f"DOUT{bit} does not cross {vdd / 2:g} V "
+                               f"after the clock edge at {edge:g} s")
+        last = max(last, min(moments))
+    return last - edge
+
+
+def _positive(name, value):
+    number = _scalar(name, value)
+    if number <= 0:
+        raise MeasureError(f"{name} must be positive, got {number:g}")
+    return number
+
+
+# WORDS
+
+def sampled_words(t, douts, vdd, times):
+    t = _time_axis(t)
+    vdd = _positive("vdd", vdd)
+    if len(douts) != 16:
+        raise MeasureError(f"{len(douts)} DOUT waveforms given, a word has 16")
+    traces = []
+    for bit, dout in enumerate(douts):
+        trace = _trace(f"DOUT{bit}", dout, 2)
+        _same_length("time", t, f"DOUT{bit}", trace)
+        traces.append(trace)
+    moments = _trace("times", times, 1)
+
+    words = []
+    for moment in moments:
+        if not t[0] <= moment <= t[-1]:
+            raise MeasureError(f"sample time {moment:g} s lies outside the waveform")
+        word = 0
+        for bit, trace in enumerate(traces):
+            level = float(np.interp(moment, t, trace))
+            if level >= 0.8 * vdd:
+                word |= 1 << bit
+            elif level > 0.2 * vdd:
+                raise MeasureError(f"DOUT{bit} is unknown at {moment:g} s ({level:.3f} V)")
+        words.append(word)
+    return words
+
+
+def wrong_bits(read, expected):
+    read = _words("read", read)
+    expected = _words("expected", expected)
+    if len(read) != len(expected):
+        raise MeasureError(f"{len(read)} words read but {len(expected)} expected")
+    return sum(bin(a ^ b).count("1") for a, b in zip(read, expected))
+
+
+def _words(name, words):
+    words = list(words)
+    if not words:
+        raise MeasureError(f"no {name} words")
+    for index, word in enumerate(words):
+        if isinstance(word, (bool, np.bool_)) or not isinstance(word, (int, np.integer)):
+            raise MeasureError(f"{name} word {index} is not an integer: {word!r}")
+        if not 0 <= word <= 0xFFFF:
+            raise MeasureError(f"{name} word {index} is not a 16-bit word: {word}")
+    return [int(word) for word in words]
+
+
+# CURRENT
+
+def mean_current(t, i, start, stop):
+    t, i = _waveform(t, i, "current")
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if stop <= start:
+        raise MeasureError(f"window [{start:g}, {stop:g}] is empty")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window [{start:g}, {stop:g}] s lies outside "
+                           f"the waveform [{t[0]:g}, {t[-1]:g}]")
+
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    currents = np.concatenate(([np.interp(start, t, i)], i[inside], [np.interp(stop, t, i)]))
+    area = float(np.sum((currents[1:] + currents[:-1]) * np.diff(times)) / 2)
+    return area / (stop - start)
+
+
+# READ MARGIN
+
+def sense_margin(diff_one, diff_zero, trip):
+    diff_one = _scalar("diff_one", diff_one)
+    diff_zero = _scalar("diff_zero", diff_zero)
+    trip = _scalar("trip", trip)
+
+    # The worse polarity is picked by its differential before the offset is applied.
+    # Taking the smaller of both margins instead would fold the offset and read easy.
+    if diff_one <= diff_zero:
+        return diff_one - trip
+    return diff_zero + trip
+
+
+# WEAK-WRITE SCREEN
+
+def weak_write_misses(good_flipped, open_flipped):
+    for name, value in (("good_flipped", good_flipped), ("open_flipped", open_flipped)):
+        if not isinstance(value, (bool, np.bool_)):
+            raise MeasureError(f"{name} must be a bool, got {value!r}")
+    return int(bool(good_flipped)) + int(not open_flipped)

@@ -1,0 +1,290 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from keirow.measure import (MeasureError, MonostableError, access_time, butterfly_snm, crossing,
+                            mean_current, read_table, sampled_words, sense_margin, weak_write_misses,
+                            wrong_bits)
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+
+
+# TABLES
+
+def test_table_columns_by_name():
+    table = read_table(CASES / "table_good.txt")
+    assert list(table) == ["v-sweep", "v(xc.qb)", "i(vq)"]
+    assert table["v-sweep"] == pytest.approx([0.0, 0.9, 1.8])
+    assert table["v(xc.qb)"] == pytest.approx([1.8, 0.9, 0.002])
+    assert table["i(vq)"][1] == pytest.approx(-4.5e-5)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("table_missing.txt", "no such table"),
+    ("table_no_header.txt", "no header"),
+    ("table_short_row.txt", "1 fields, header has 2"),
+    ("table_garbled.txt", "unreadable number"),
+    ("table_nan.txt", "non-finite"),
+    ("table_header_only.txt", "no data rows"),
+])
+def test_table_refuses_bad_file(name, message):
+    with pytest.raises(MeasureError, match=message):
+        read_table(CASES / name)
+
+
+# BUTTERFLY
+
+def steep(x, trip):
+    return VDD / 2 * (1 - np.tanh(2000 * (x - trip)))
+
+
+def linear(x, gain):
+    return np.clip(VDD / 2 - gain * (x - VDD / 2), 0, VDD)
+
+
+SWEEP = np.linspace(0, VDD, 3601)
+
+
+def test_snm_of_ideal_inverters_is_half_supply():
+    snm = butterfly_snm(SWEEP, steep(SWEEP, 0.9), SWEEP, steep(SWEEP, 0.9))
+    assert snm == pytest.approx(0.9, abs=3e-3)
+
+
+def test_snm_of_finite_gain_inverters():
+    # A symmetric clipped linear inverter of gain G gives (VDD / 2) (1 - 1 / G).
+    snm = butterfly_snm(SWEEP, linear(SWEEP, 4), SWEEP, linear(SWEEP, 4))
+    assert snm == pytest.approx(0.675, abs=1e-3)
+
+
+@pytest.mark.parametrize("trip_first, trip_second, expected", [
+    (0.8, 0.6, 0.6),  # lower-right lobe is the smaller
+    (1.1, 1.3, 0.5),  # upper-left lobe is the smaller
+])
+def test_snm_takes_smaller_lobe(trip_first, trip_second, expected):
+    snm = butterfly_snm(SWEEP, steep(SWEEP, trip_first), SWEEP, steep(SWEEP, trip_second))
+    assert snm == pytest.approx(expected, abs=3e-3)
+
+
+def test_snm_of_swapped_curves_is_the_same():
+    first = butterfly_snm(SWEEP, steep(SWEEP, 0.8), SWEEP, steep(SWEEP, 0.6))
+    second = butterfly_snm(SWEEP, steep(SWEEP, 0.6), SWEEP, steep(SWEEP, 0.8))
+    assert first == pytest.approx(second, abs=1e-4)
+
+
+def test_snm_refuses_gain_below_one():
+    with pytest.raises(MonostableError, match="monostable"):
+        butterfly_snm(SWEEP, linear(SWEEP, 0.5), SWEEP, linear(SWEEP, 0.5))
+
+
+def test_snm_refuses_node_stuck_low():
+    stuck = 0.1 - 0.01 * SWEEP
+    with pytest.raises(MonostableError, match="cross once"):
+        butterfly_snm(SWEEP, steep(SWEEP, 0.9), SWEEP, stuck)
+
+
+def test_snm_refuses_bad_curves():
+    curve = steep(SWEEP, 0.9)
+    with pytest.raises(MeasureError, match="not strictly increasing"):
+        butterfly_snm(SWEEP[::-1], curve, SWEEP, curve)
+    with pytest.raises(MeasureError, match="3601 points but"):
+        butterfly_snm(SWEEP, curve[:-1], SWEEP, curve)
+    with pytest.raises(MeasureError, match="non-finite"):
+        butterfly_snm(SWEEP, np.where(SWEEP > 1.0, np.nan, curve), SWEEP, curve)
+    with pytest.raises(MeasureError, match="0 points"):
+        butterfly_snm([], [], SWEEP, curve)
+
+
+# TIMING
+
+TRIANGLE_T = np.array([0.0, 1e-9, 2e-9, 3e-9])
+TRIANGLE_V = np.array([0.0, VDD, 0.0, VDD])
+
+
+def test_crossing_interpolates_each_edge():
+    assert crossing(TRIANGLE_T, TRIANGLE_V, 0.45, "rise") == pytest.approx(0.25e-9)
+    assert crossing(TRIANGLE_T, TRIANGLE_V, 0.45, "fall") == pytest.approx(1.75e-9)
+    assert crossing(TRIANGLE_T, TRIANGLE_V, 0.45, "rise", after=0.5e-9) == pytest.approx(2.25e-9)
+
+
+def test_crossing_refuses_missing_edge():
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        crossing(TRIANGLE_T, TRIANGLE_V, 0.9, "fall", after=2e-9)
+    with pytest.raises(MeasureError, match="edge must be"):
+        crossing(TRIANGLE_T, TRIANGLE_V, 0.9, "up")
+    with pytest.raises(MeasureError, match="not sorted"):
+        crossing(TRIANGLE_T[::-1], TRIANGLE_V, 0.9, "rise")
+    with pytest.raises(MeasureError, match="0 points"):
+        crossing([], [], 0.9, "rise")
+
+
+T = np.linspace(0, 10e-9, 10001)
+
+
+def ramp(start, rising):
+    rise = np.clip((T - start) / 0.2e-9 + 0.5, 0, 1) * VDD
+    return rise if rising else VDD - rise
+
+
+# The clock rises through VDD/2 at 1 ns and again at 6 ns.
+CLOCK = np.where(T < 5e-9, ramp(1e-9, True), ramp(6e-9, True))
+
+
+def douts_with_last(last_time, last_rising, last_index):
+    douts = [ramp(1.5e-9 + 0.01e-9 * bit, bit % 2 == 0) for bit in range(16)]
+    douts[last_index] = ramp(last_time, last_rising)
+    return douts
+
+
+@pytest.mark.parametrize("last_rising, last_index", [(True, 0), (False, 0), (True, 15), (False, 15)])
+def test_access_time_to_last_dout(last_rising, last_index):
+    douts = douts_with_last(2.3e-9, last_rising, last_index)
+    assert access_time(T, CLOCK, douts, VDD, after=0.0) == pytest.approx(1.3e-9, abs=2e-12)
+
+
+def test_access_time_takes_first_edge_of_each_dout():
+    douts = douts_with_last(2.3e-9, True, 4)
+    douts[4] = np.minimum(douts[4], ramp(4.0e-9, False))
+    assert access_time(T, CLOCK, douts, VDD, after=0.0) == pytest.approx(1.3e-9, abs=2e-12)
+
+
+def test_access_time_counts_from_clock_after_start():
+    douts = [ramp(7.2e-9, bit % 2 == 1) for bit in range(16)]
+    assert access_time(T, CLOCK, douts, VDD, after=3e-9) == pytest.approx(1.2e-9, abs=2e-12)
+
+
+def test_access_time_refuses_silent_dout():
+    douts = douts_with_last(2.3e-9, True, 7)
+    douts[7] = np.full_like(T, VDD)
+    with pytest.raises(MeasureError, match="DOUT7 does not cross"):
+        access_time(T, CLOCK, douts, VDD, after=0.0)
+
+
+def test_access_time_ignores_dout_edge_before_clock():
+    douts = douts_with_last(2.3e-9, True, 3)
+    douts[3] = ramp(0.5e-9, True)
+    with pytest.raises(MeasureError, match="DOUT3 does not cross"):
+        access_time(T, CLOCK, douts, VDD, after=0.0)
+
+
+def test_access_time_refuses_empty_douts():
+    with pytest.raises(MeasureError, match="no DOUT"):
+        access_time(T, CLOCK, [], VDD, after=0.0)
+
+
+# WORDS
+
+def word_waveforms(first, second):
+    return [np.where(T < 5e-9, VDD * (first >> bit & 1), VDD * (second >> bit & 1)) for bit in range(16)]
+
+
+def test_sampled_words_bit_order():
+    douts = word_waveforms(0xA5C3, 0x0001)
+    assert sampled_words(T, douts, VDD, [4e-9, 9e-9]) == [0xA5C3, 0x0001]
+
+
+def test_sampled_words_refuses_unknown_bit():
+    douts = word_waveforms(0xA5C3, 0x0001)
+    douts[9] = np.full_like(T, 0.5 * VDD)
+    with pytest.raises(MeasureError, match="DOUT9 is unknown"):
+        sampled_words(T, douts, VDD, [4e-9])
+
+
+def test_sampled_words_refuses_bad_request():
+    douts = word_waveforms(0xA5C3, 0x0001)
+    with pytest.raises(MeasureError, match="outside"):
+        sampled_words(T, douts, VDD, [11e-9])
+    with pytest.raises(MeasureError, match="a word has 16"):
+        sampled_words(T, douts[:15], VDD, [4e-9])
+    with pytest.raises(MeasureError, match="0 points"):
+        sampled_words(T, douts, VDD, [])
+
+
+def test_wrong_bits_counts_every_bit():
+    assert wrong_bits([0x0000, 0xFFFF, 0x1234], [0x0001, 0x7FFF, 0x1234]) == 2
+    assert wrong_bits([0xFFFF], [0x0000]) == 16
+
+
+def test_wrong_bits_refuses_bad_words():
+    with pytest.raises(MeasureError, match="2 words read but 1 expected"):
+        wrong_bits([0, 1], [0])
+    with pytest.raises(MeasureError, match="no read words"):
+        wrong_bits([], [])
+    with pytest.raises(MeasureError, match="not a 16-bit word"):
+        wrong_bits([0x10000], [0])
+    with pytest.raises(MeasureError, match="not an integer"):
+        wrong_bits([None], [0])
+
+
+# CURRENT
+
+def test_mean_current_of_ramp():
+    t = np.array([0.0, 1e-9, 2e-9])
+    i = np.array([0.0, -1e-6, -2e-6])
+    assert mean_current(t, i, 0.5e-9, 1.5e-9) == pytest.approx(-1e-6)
+    assert mean_current(t, i, 0.2e-9, 0.6e-9) == pytest.approx(-0.4e-6)
+
+
+def test_mean_current_of_step():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    i = np.array([0.0, 0.0, 4e-6, 4e-6])
+    assert mean_current(t, i, 0.0, 3e-9) == pytest.approx(2e-6)
+
+
+def test_mean_current_refuses_bad_window():
+    t = np.array([0.0, 1e-9, 2e-9])
+    i = np.array([0.0, 1e-6, 2e-6])
+    with pytest.raises(MeasureError, match="empty"):
+        mean_current(t, i, 1.5e-9, 0.5e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        mean_current(t, i, 0.5e-9, 3e-9)
+    with pytest.raises(MeasureError, match="non-finite"):
+        mean_current(t, [0.0, np.nan, 1.0], 0.5e-9, 1.5e-9)
+
+
+# READ MARGIN
+
+@pytest.mark.parametrize("diff_one, diff_zero, trip, expected", [
+    (0.090, 0.120, 0.010, 0.080),
+    (0.120, 0.090, 0.010, 0.100),
+    (0.090, 0.120, -0.010, 0.100),
+    (0.120, 0.090, -0.010, 0.080),
+    (0.090, 0.095, -0.010, 0.100),  # the folded minimum would give 0.085
+])
+def test_sense_margin_worse_polarity(diff_one, diff_zero, trip, expected):
+    assert sense_margin(diff_one, diff_zero, trip) == pytest.approx(expected)
+
+
+def test_sense_margin_refuses_nan():
+    with pytest.raises(MeasureError, match="trip is not finite"):
+        sense_margin(0.09, 0.09, float("nan"))
+    with pytest.raises(MeasureError, match="diff_one is not a number"):
+        sense_margin(None, 0.09, 0.0)
+
+
+def test_sense_margin_does_not_fold_offset():
+    draws = np.random.default_rng(7).normal(size=100000)
+    trips = 0.020 * (draws - draws.mean()) / draws.std(ddof=1)
+    margins = np.array([sense_margin(0.090, 0.090, trip) for trip in trips])
+    folded = 0.090 - np.abs(trips)
+
+    assert margins.mean() - 3 * margins.std(ddof=1) == pytest.approx(0.030, abs=1e-9)
+    assert folded.mean() - 3 * folded.std(ddof=1) == pytest.approx(0.0379, abs=3e-4)
+
+
+# WEAK-WRITE SCREEN
+
+@pytest.mark.parametrize("good_flipped, open_flipped, expected", [
+    (False, True, 0),
+    (True, True, 1),
+    (False, False, 1),
+    (True, False, 2),
+])
+def test_weak_write_misses(good_flipped, open_flipped, expected):
+    assert weak_write_misses(good_flipped, open_flipped) == expected
+
+
+def test_weak_write_misses_refuses_non_bool():
+    with pytest.raises(MeasureError, match="open_flipped must be a bool"):
+        weak_write_misses(False, None)
