@@ -2,9 +2,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNERS := tt ss ff sf fs
 CONFIGS := $(wildcard signoff/*.toml)
+comma := ,
+space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff trim netlists clean
+.PHONY: all deps pattern test unit signoff trim saec-sweep netlists clean
 
 all: pattern
 
@@ -36,10 +38,16 @@ signoff:
 	@cat signoff/pending
 
 # TRIM SEARCH
+# Outside CI; the benches read the table that it writes
 trim: deps netlists
-	@for corner in $(CORNERS); do \
-		$(SIGNOFF) sim signoff/keirow.toml trim --corner $$corner --samples 0 || exit 1; \
-	done
+	$(SIGNOFF) sim signoff/keirow.toml trim --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/trim
+
+# RECORDED SWEEPS
+saec-sweep: deps netlists
+	@mkdir -p doc/records
+	@{ echo "# Recorded by make saec-sweep: access time of the schematic at every SAEC code"; \
+	  $(SIGNOFF) sim signoff/keirow.toml saec_sweep --corner ss,ff --samples 0 --out build/saec_sweep 2>&1; \
+	} | tee doc/records/saec_sweep.txt
 
 clean:
 	rm -rf build

@@ -6,41 +6,54 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import measure  # noqa: E402
 from keirow.macro import BITS, Cycle, Stimulus, checkerboard, deck, waveforms  # noqa: E402
-from keirow.spice import Corner, SimulationError, codes, run  # noqa: E402
+from keirow.spice import Corner, SimulationError, bench, codes, run  # noqa: E402
 
 FIRST = 6
 SECOND = 7
 
 
-def main():
-    corner = Corner()
+CODES = range(8)
 
+
+def access(corner, saec, name):
+    """Read access in ns at one SAEC code, after checking every word that was read."""
     # Word 7 is the bitwise inverse of word 6, so every DOUT toggles on the last read
     cycles = [Cycle(read=FIRST, expected=checkerboard(FIRST)),
               Cycle(),
               Cycle(read=SECOND, expected=checkerboard(SECOND))]
-    stimulus = Stimulus(cycles, saec=codes(corner.name, "saec"),
+    stimulus = Stimulus(cycles, saec=saec,
                         initial={FIRST: checkerboard(FIRST), SECOND: checkerboard(SECOND)})
-    run(corner, "access", deck(stimulus, corner.vdd, max_step="50p"))
+    run(corner, name, deck(stimulus, corner.vdd, max_step="50p"))
     table = waveforms(corner.folder)
     time = table["time"]
     douts = [table[f"v(dout{bit})"] for bit in range(BITS)]
 
-    times = stimulus.sample_times()
-    words = measure.sampled_words(time, douts, corner.vdd, times)
+    words = measure.sampled_words(time, douts, corner.vdd, stimulus.sample_times())
     expected = [checkerboard(FIRST), checkerboard(FIRST), checkerboard(SECOND)]
     if words != expected:
         raise SimulationError("read words " + " ".join(f"{word:04x}" for word in words)
                               + ", expected " + " ".join(f"{word:04x}" for word in expected))
 
     after = stimulus.edge(2) - 1e-9
-    access = measure.access_time(time, table["v(clk)"], douts, corner.vdd, after)
-    print(f"access_ns = {access * 1e9:.3f}")
-    print(f"vgnd_peak_mv = {float(table['v(vgnd)'].max()) * 1e3:.1f}")
+    return (measure.access_time(time, table["v(clk)"], douts, corner.vdd, after) * 1e9,
+            float(table["v(vgnd)"].max()) * 1e3)
+
+
+def main():
+    corner = Corner()
+
+    # SAEC SWEEP
+    # Every code at the run's corner, for the datasheet and the replica tracking check
+    if sys.argv[1:] == ["--sweep"]:
+        for code in CODES:
+            nanoseconds, _ = access(corner, code, f"access_saec{code}")
+            print(f"access_ns_saec{code} = {nanoseconds:.3f}")
+        return
+
+    nanoseconds, vgnd = access(corner, codes(corner.name, "saec"), "access")
+    print(f"access_ns = {nanoseconds:.3f}")
+    print(f"vgnd_peak_mv = {vgnd:.1f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        sys.exit(f"access: {error}")
+    bench("access", main)

@@ -5,6 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import spice  # noqa: E402
+from keirow.spice import bench  # noqa: E402
 from keirow.measure import MeasureError, mean_current, read_table  # noqa: E402
 
 SIZE = 16
@@ -109,7 +110,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, MeasureError) as error:
-        sys.exit(f"leakage: {error}")
+    bench("leakage", main)

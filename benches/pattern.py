@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import measure  # noqa: E402
 from keirow.macro import BITS, PERIOD, WORDS, Cycle, Stimulus, checkerboard, deck, waveforms  # noqa: E402
-from keirow.spice import Corner, SimulationError, codes, run  # noqa: E402
+from keirow.spice import Corner, bench, codes, run  # noqa: E402
 
 INVERSE = 0xFFFF
 
@@ -60,7 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        sys.exit(f"pattern: {error}")
+    bench("pattern", main)

@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import measure  # noqa: E402
-from keirow.spice import Corner, SimulationError, codes, run, values  # noqa: E402
+from keirow.spice import Corner, SimulationError, bench, codes, run, values  # noqa: E402
 
 ROWS = 16
 CODES = 8
@@ -23,7 +23,12 @@ SPLIT = 0.01
 UNRESOLVED = 2
 TRIP_RANGE = 0.064
 TRIP_STEPS = 7
-STEP = 20e-12
+
+# The bracket is offset by half a step so that no step sits at exactly zero, where a
+# mismatch-free amplifier balances for longer than the run
+TRIP_STEP = 2 * TRIP_RANGE / 2 ** TRIP_STEPS
+BRACKET = (-TRIP_RANGE - TRIP_STEP / 2, TRIP_RANGE - TRIP_STEP / 2)
+TIME_STEP = 20e-12
 TRIP_BELOW_PRECHARGE = 0.030
 
 # Nominal margin the SAEC search asks for, the design target plus 3 sigma of a 20 mV offset
@@ -140,7 +145,7 @@ def control(vdd):
     def read(name, data, bitlines):
         figures = ("edge", "wordline", "replica_wordline", "replica", "se", "diff", "dout")
         return [*([f"alterparam data={data}", "reset"] if data != 1 else []),
-                f"tran {STEP:.4e} {READ_STOP:.4e}",
+                f"tran {TIME_STEP:.4e} {READ_STOP:.4e}",
                 f"meas tran edge_{name} when v(rwlen)={half} rise=1 {after}",
                 f"meas tran wordline_{name} when v(rwla)={half} rise=1 {after}",
                 f"meas tran replica_wordline_{name} when v(xreplica.rwlr)={half} rise=1 {after}",
@@ -157,18 +162,14 @@ def control(vdd):
     lines += read("one", 1, "v(rbl) - v(rblb)")
     lines += read("zero", 0, "v(rblb) - v(rbl)")
 
-    # The bracket is offset by half a step so that no step sits at exactly zero, where a
-    # mismatch-free amplifier balances for longer than the run.
-    step = 2 * TRIP_RANGE / 2 ** TRIP_STEPS
-
     # The trip is searched with the pair centred where a read with the design target differential
     # leaves it. The midpoint of a full swing would sit near VDD/2, where no small differential is
     # ever sensed and the nfet pair is too slow to decide at ss.
     lines += [f"set common = {vdd - TRIP_BELOW_PRECHARGE:.4f}",
               f"let stop = $se_one + {TRIP_AFTER_SE:.4e}",
               'set stop = "$&stop"',
-              f"set low = {-TRIP_RANGE - step / 2:.5f}",
-              f"set high = {TRIP_RANGE - step / 2:.5f}",
+              f"set low = {BRACKET[0]:.5f}",
+              f"set high = {BRACKET[1]:.5f}",
               "set unresolved = 0",
               "alterparam trip=1",
               "reset",
@@ -179,7 +180,7 @@ def control(vdd):
               'set middle = "$&middle"',
               "alter vforcel dc=$&left",
               "alter vforcer dc=$&right",
-              f"tran {STEP:.4e} $stop",
+              f"tran {TIME_STEP:.4e} $stop",
               "let decision = v(xreadout.sar)[length(v(xreadout.sar))-1] - v(xreadout.sal)[length(v(xreadout.sal))-1]",
               f"if abs(decision) < {SPLIT}",
               "let unresolved = $unresolved + 1",
@@ -213,7 +214,7 @@ def sample(corner, code, name="sense"):
     if figures["unresolved"] > UNRESOLVED:
         raise SimulationError(f"{name}: the sense amplifier did not resolve in "
                               f"{figures['unresolved']:.0f} of {TRIP_STEPS} trip steps")
-    if abs(figures["trip"]) > TRIP_RANGE * (1 - 2 ** -TRIP_STEPS):
+    if not BRACKET[0] + TRIP_STEP < figures["trip"] < BRACKET[1] - TRIP_STEP:
         raise SimulationError(f"{name}: trip point outside +-{TRIP_RANGE * 1e3:.0f} mV")
     if figures["diff_one"] <= 0 or figures["diff_zero"] <= 0:
         raise SimulationError(f"{name}: bitline differential has the wrong sign at sense enable")
@@ -248,7 +249,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        sys.exit(f"sense: {error}")
+    bench("sense", main)

@@ -5,7 +5,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import spice  # noqa: E402
-from keirow.measure import MeasureError, MonostableError, butterfly_snm, read_table  # noqa: E402
+from keirow.spice import bench  # noqa: E402
+from keirow.measure import MonostableError, butterfly_snm, read_table  # noqa: E402
 
 STEP = 0.002
 
@@ -92,7 +93,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, MeasureError) as error:
-        sys.exit(f"snm: {error}")
+    bench("snm", main)

@@ -1,15 +1,14 @@
 import importlib.util
-from pathlib import Path
 import sys
+from pathlib import Path
 
 # signoff starts the bench as a script from the project root, so the package is not on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from keirow import measure  # noqa: E402
-from keirow.spice import ROOT, Corner, SimulationError, store_code  # noqa: E402
+from keirow.spice import ROOT, Corner, bench, store_code  # noqa: E402
 
 
-def bench(name):
+def load(name):
     spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
@@ -20,13 +19,13 @@ def main():
     corner = Corner()
 
     # SENSE ENABLE DELAY
-    saec = bench("sense").search_saec(corner)
+    saec = load("sense").search_saec(corner)
     store_code(corner.name, "saec", saec["code"], margin_mv=saec["margin_mv"])
     print(f"saec = {saec['code']}")
     print(f"margin_mv = {saec['margin_mv']:.1f}")
 
     # WEAK-WRITE LEVEL
-    wwc = bench("weakwrite").search_wwc(corner)
+    wwc = load("weakwrite").search_wwc(corner)
     figures = {key: wwc[key] for key in ("window_mv", "good_low_mv", "open_trip_mv") if key in wwc}
     store_code(corner.name, "wwc", wwc["code"], **figures)
     print(f"wwc = {wwc['code']}")
@@ -35,7 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        sys.exit(f"trim: {error}")
+    bench("trim", main)

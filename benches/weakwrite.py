@@ -1,7 +1,10 @@
+import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy
 
 # signoff starts the bench as a script from the project root, so the package is not on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -13,17 +16,20 @@ PERIOD = 20e-9
 FIRST_EDGE = 5e-9
 EDGE = 150e-12
 RAMP = 2e-9
+# Delay of control from the falling clock to WWLEN, which the stand-in pulse reproduces
+STANDIN_DELAY = 0.35e-9
 ROWS = 16
 COLUMNS = 16
 CODES = 8
 
-# TE is raised this long before the rising edge of the weak-write cycle. The string and its
-# 16 leg gates settle to a quarter step in about 20 ns at the slowest corner, see tap_settle().
-TE_LEAD = 30e-9
+# TE is raised this long before the rising edge of the weak-write cycle. WLEV with its 16 leg
+# gates settles to a quarter step within 11.2 ns at every corner, see tap_settle().
+TE_LEAD = 20e-9
 
-# Cycle 0 writes a 1 into every cell of the two bench columns, and the weak write of a 0
-# into the bench row follows in the first cycle that leaves TE_LEAD after the first write.
-WEAK_CYCLE = int(-(-(FIRST_EDGE + PERIOD / 2 + 5e-9 + TE_LEAD - FIRST_EDGE) // PERIOD))
+# Cycle 0 writes a 1 into every cell of the two bench columns. TE rises once that write
+# pulse is over, and the weak write of a 0 into the bench row follows TE_LEAD later.
+FIRST_PULSE_END = PERIOD / 2 + 8e-9
+WEAK_CYCLE = math.ceil((FIRST_PULSE_END + TE_LEAD) / PERIOD)
 
 
 class BenchError(RuntimeError):
@@ -71,8 +77,12 @@ def source(name, node, text, resistance="1k"):
     return [f"V{name} {node}_SOURCE 0 {text}", f"R{name} {node}_SOURCE {node} {resistance}"]
 
 
-def deck(corner, code, cell_text, name, level=None):
-    """The weak-write transient at one code, or with WLEV forced to a level in volts."""
+def deck(corner, code, cell_text, name, level=None, width=None):
+    """The weak-write transient at one code, or with WLEV forced to a level in volts.
+
+    With a width in seconds, a stand-in pulse of that width replaces the write pulse of control
+    in the weak-write cycle, starting where the pulse of control starts.
+    """
     vdd = corner.vdd
     after_first = FIRST_EDGE + PERIOD / 4
     before_weak = weak_edge() - 3 * PERIOD / 4
@@ -110,13 +120,19 @@ def deck(corner, code, cell_text, name, level=None):
               "+ DQ0 DQ1 " + " ".join(f"DQ{bit}" for bit in range(2, 16)) + " VDD VSS control",
               "",
               "* WORDLINE DRIVER",
-              "XWLN WWLEN HIGH HIGH WWLN VDD VSS weakwrite_nand3",
+              f"XWLN {'WWLEN' if width is None else 'WWLSTANDIN'} HIGH HIGH WWLN VDD VSS weakwrite_nand3",
               "XWLP WWL WWLN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54",
               "XWLD WWL WWLN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54",
               "CWWL WWL 0 15f",
               "* Gate load of the row's other 14 cells",
               "CROW WWL 0 30f",
               ""]
+    if width is not None:
+        start = weak_edge() + PERIOD / 2 + STANDIN_DELAY
+        lines += source("WWLSTANDIN", "WWLSTANDIN",
+                        pwl([(0, 0), (FIRST_EDGE + PERIOD / 2 + STANDIN_DELAY, 1),
+                             (FIRST_EDGE + PERIOD / 2 + STANDIN_DELAY + 3e-9, 0),
+                             (start, 1), (start + width, 0)], vdd)) + [""]
     lines += ["* TAP STRING"]
     if level is None:
         lines += ["XTAPS TE WWC0 WWC1 WWC2 WLEV VDD VSS tap_string"]
@@ -174,18 +190,16 @@ def figures(corner, name):
              read_table(corner.folder / f"{name}.data").items()}
     time = waves["time"]
     vdd = corner.vdd
-    after = weak_edge() - PERIOD / 2
-    rise = crossing(time, waves["v(wwl)"], vdd / 2, "rise", after)
+    falling = weak_edge() + PERIOD / 2
+    rise = crossing(time, waves["v(wwl)"], vdd / 2, "rise", weak_edge())
     fall = crossing(time, waves["v(wwl)"], vdd / 2, "fall", rise)
     end = stop_time() - 0.2e-9
     if fall > end - 1e-9:
         raise BenchError(f"the write wordline closes {(end - fall) * 1e9:.2f} ns before the next edge")
 
     def at(node, moment):
-        return float(_interpolate(time, waves[node], moment))
+        return float(numpy.interp(moment, time, waves[node]))
 
-    good_q, good_qb, open_q, open_qb = (waves[f"v(x{cell}.{node})"] for cell in ("good", "open")
-                                        for node in ("q", "qb"))
     if not at("v(xgood.q)", rise) > at("v(xgood.qb)", rise):
         raise BenchError("the good cell does not hold its 1 when the weak write starts")
     if not at("v(xopen.q)", rise) > at("v(xopen.qb)", rise):
@@ -195,12 +209,13 @@ def figures(corner, name):
     result = {
         "good_flipped": bool(at("v(xgood.q)", end) < at("v(xgood.qb)", end)),
         "open_flipped": bool(at("v(xopen.q)", end) < at("v(xopen.qb)", end)),
-        "good_low": float(good_q[window].min()),
-        "level": at("v(wbl1)", rise),
-        "wlev": at("v(wlev)", rise),
+        "good_low": float(waves["v(xgood.q)"][window].min()),
+        # read at the falling clock edge, before the wordline opens
+        "level": at("v(wbl1)", falling),
+        "wlev": at("v(wlev)", falling),
         "wwl_width": fall - rise,
     }
-    difference = open_q - open_qb
+    difference = waves["v(xopen.q)"] - waves["v(xopen.qb)"]
     if result["open_flipped"]:
         flip = crossing(time, difference, 0.0, "fall", rise)
         result["open_flip_time"] = flip - rise
@@ -208,15 +223,85 @@ def figures(corner, name):
     return result
 
 
-def _interpolate(time, values, moment):
-    import numpy
-    return numpy.interp(moment, time, values)
-
-
-def simulate(corner, code, name, level=None):
+def simulate(corner, code, name, level=None, width=None):
     cell = open_pullup_cell(corner.netlist.read_text()) + "\n" + GATES
-    spice.run(corner, name, deck(corner, code, cell, name, level))
+    spice.run(corner, name, deck(corner, code, cell, name, level, width))
     return figures(corner, name)
+
+
+# LIMITS OF THE WEAK WRITE
+
+def minimum_width(corner, code, low=0.1e-9, high=4e-9, steps=7):
+    """The shortest stand-in write pulse, at 50% of the wordline, that still flips the open cell."""
+    if not simulate(corner, code, "width_high", width=high)["open_flipped"]:
+        raise BenchError(f"the open-pull-up cell does not flip with a {high * 1e9:.1f} ns pulse")
+    shortest = high
+    for step in range(steps):
+        middle = (low + high) / 2
+        run = simulate(corner, code, f"width{step}", width=middle)
+        if run["open_flipped"]:
+            high, shortest = middle, run["wwl_width"]
+        else:
+            low = middle
+    return shortest
+
+
+SETTLE = """
+* SUPPLIES AND INPUTS
+VVDD VDD 0 {vdd}
+VVSS VSS 0 0
+VTE TE_SOURCE 0 pwl(0 0 {rise:.4e} 0 {edge:.4e} {vdd})
+RTE TE_SOURCE TE 1k
+VWEN WEN_SOURCE 0 {vdd}
+RWEN WEN_SOURCE WEN 1k
+VLOW LOW_SOURCE 0 0
+RLOW LOW_SOURCE LOW 1k
+{codes}
+
+* STRING AND LEGS
+XTAPS TE WWC0 WWC1 WWC2 WLEV VDD VSS tap_string
+XW0 LOW WEN TE WLEV WBL0 WBLB0 VDD VSS write_driver
+XW1 LOW WEN TE WLEV WBL1 WBLB1 VDD VSS write_driver
+CWBL0 WBL0 0 20f
+CWBL1 WBL1 0 20f
+{others}
+
+.options klu
+.tran 10p {stop:.4e} 0 0.2n
+.control
+set wr_singlescale
+set wr_vecnames
+save v(wlev)
+run
+wrdata {name}.data v(wlev)
+.endc
+"""
+
+
+def tap_settle(corner, code, fraction=0.25, rise=5e-9, stop=150e-9):
+    """Time from TE rising until WLEV stays within a fraction of one step of its final value.
+
+    The step is the final difference to the neighbouring code, run alongside.
+    """
+    def run(value):
+        bits = [(value >> bit) & 1 for bit in range(3)]
+        codes = "\n".join(f"VWWC{bit} WWC{bit}_SOURCE 0 {bits[bit] * corner.vdd:g}\n"
+                          f"RWWC{bit} WWC{bit}_SOURCE WWC{bit} 1k" for bit in range(3))
+        others = "\n".join(f"XW{column} LOW LOW TE WLEV WBL{column} WBLB{column} VDD VSS write_driver"
+                           for column in range(2, COLUMNS))
+        name = f"settle{value}"
+        spice.run(corner, name, SETTLE.format(vdd=f"{corner.vdd:g}", rise=rise, edge=rise + EDGE,
+                                              codes=codes, others=others, stop=stop, name=name))
+        waves = {key.lower(): value for key, value in read_table(corner.folder / f"{name}.data").items()}
+        return waves["time"], waves["v(wlev)"]
+
+    with ThreadPoolExecutor(2) as pool:
+        (time, level), (_, neighbour) = pool.map(run, (code, code ^ 1))
+    step = abs(level[-1] - neighbour[-1])
+    outside = numpy.nonzero(numpy.abs(level - level[-1]) > fraction * step)[0]
+    if len(outside) == 0 or time[outside[-1]] > stop - 20e-9:
+        raise BenchError("WLEV does not settle within the run")
+    return time[outside[-1] + 1] - rise, step
 
 
 # CODE SEARCH
@@ -240,6 +325,8 @@ def search_wwc(corner):
     chosen = runs[code]
     return {"code": code,
             "window_mv": (open_edge - good_edge) * 1e3,
+            "good_edge_mv": good_edge * 1e3,
+            "open_edge_mv": open_edge * 1e3,
             "good_low_mv": chosen["good_low"] * 1e3,
             "open_trip_mv": chosen["open_trip"] * 1e3,
             "levels_mv": [run["level"] * 1e3 for run in runs],
@@ -249,26 +336,32 @@ def search_wwc(corner):
 def level_edges(corner, runs, working, steps=6):
     """Bitline levels at which the good cell starts to flip and the open cell stops flipping.
 
-    WLEV is forced by a source and bisected between the tap levels found by the code runs.
+    WLEV is forced by a source and bisected beyond the working codes, up to VDD for the good
+    cell and down to VSS for the open one. An edge that lies beyond that reach is given as the
+    level reached, so the window is then a lower bound.
     """
-    def bisect(low, high, flips_low, key):
-        result = None
+    def bisect(key, inside, outside, tag):
+        reach = simulate(corner, 0, f"edge_{tag}_reach", level=outside)
+        if reach[key] == runs[working[0]][key]:
+            return reach["level"]
+        inside_level, outside_level = None, reach["level"]
         for step in range(steps):
-            middle = (low + high) / 2
-            run = simulate(corner, 0, f"edge_{key}{step}", level=middle)
-            if run[key] == flips_low:
-                low = middle
+            middle = (inside + outside) / 2
+            run = simulate(corner, 0, f"edge_{tag}{step}", level=middle)
+            if run[key] == runs[working[0]][key]:
+                inside, inside_level = middle, run["level"]
             else:
-                high = middle
-            result = run
-        return result["level"]
+                outside, outside_level = middle, run["level"]
+        if inside_level is None:
+            inside_level = runs[working[0] if key == "open_flipped" else working[-1]]["level"]
+        return (inside_level + outside_level) / 2
 
-    lowest, highest = runs[working[0]], runs[working[-1]]
-    margin = 0.3
-    # a higher WLEV pulls harder, so the good cell flips above its edge and the open one below its edge
-    good_level = bisect(highest["wlev"], highest["wlev"] + margin, False, "good_flipped")
-    open_level = bisect(lowest["wlev"] - margin, lowest["wlev"], False, "open_flipped")
-    return good_level, open_level
+    # A higher WLEV gives a lower level, which flips the good cell above some WLEV and
+    # leaves the open cell holding below some WLEV
+    with ThreadPoolExecutor(2) as pool:
+        good = pool.submit(bisect, "good_flipped", runs[working[-1]]["wlev"], corner.vdd, "good")
+        opened = pool.submit(bisect, "open_flipped", runs[working[0]]["wlev"], 0.0, "open")
+        return good.result(), opened.result()
 
 
 # MAIN

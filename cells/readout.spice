@@ -57,7 +57,7 @@ XKNA QB RSTB KMID VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.340 as=0.340 pd
 XKNB KMID Q  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.340 as=0.340 pd=3.06 ps=3.06
 
 * DOUT DRIVER
-* 20 fF in well under 0.1 ns at ss
+* Sized for the 20 fF DOUT load
 XDP DOUT QB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 XDN DOUT QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 

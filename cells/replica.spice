@@ -13,6 +13,7 @@ XWN RWLR WLN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3
 
 * WORDLINE LOAD
 * Read-wordline gates of a row, 30 here and 2 in the replica stacks
+* Drain and source on VGND keep each channel inverted under a high wordline, as in a read cell
 XWL0 VGND RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XWL1 VGND RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XWL2 VGND RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
@@ -47,6 +48,7 @@ CRWL RWLR VSS 15f
 
 * REPLICA STACKS
 * Bitcell read stacks with the storage gate tied high, placed past the last column
+* Two stacks reach the detector about 0.2 ns after the wordline at ss, when a real bitline has fallen by a quarter of VDD
 XRS0 RBLR VDD RM0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XRW0 RM0 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XRS1 RBLR VDD RM1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
@@ -88,11 +90,13 @@ XEQ RBLR VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=
 XSA VSS RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.54 as=0.54 pd=4.54 ps=4.54
 
 * DETECTOR
+* Minimum inverter, so the replica bitline keeps a real bitline's load
 XDTP DET RBLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XDTN DET RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 
 * SAEC DELAY
-* Binary-weighted gate capacitors on the falling node D1, each behind a transmission gate
+* Binary-weighted gate capacitors on the falling node D1, each behind a transmission gate scaled with it
+* The weak D1 pull-down and 1/0.5 um unit capacitor give steps of about 50 ps at SE at ss
 XCBP0 SAECB0 SAEC0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XCBN0 SAECB0 SAEC0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XCBP1 SAECB1 SAEC1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
@@ -116,11 +120,12 @@ XC2_2 VSS C2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.27 as=0.27 pd=2.54 p
 XC2_3 VSS C2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
 * SENSE-ENABLE DRIVER
+* D3 has a strong pull-down for the wide SE pfet
 XD2P D2 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XD2N D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XD3P D3 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XD3N D3 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.34 as=0.34 pd=3.06 ps=3.06
-* Skewed toward the rising edge, which sets access time
+* Skewed toward the rising edge, which sets access time, for 16 SAE and LCLK loads and the 20 fF wire
 XSEP SE D3 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.62 as=1.62 pd=12.54 ps=12.54
 XSEN SE D3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
 CSE SE VSS 20f

@@ -40,10 +40,11 @@ XSWB WBLB LOWB SWM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.5
 XSWT SWM TE LEG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XLEGW LEGM WENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XLEGT LEGTOP TEB LEGM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-* About 52 and 19 kohm, so the level is near 0.37 VDD at every corner
+* About 52 and 17 kohm, so the level sits between 0.32 and 0.45 VDD at every corner and code
 XRUP LEGTOP LEG VSS sky130_fd_pr__res_high_po w=0.35 l=55
 XRDN LEG LEGLOW VSS sky130_fd_pr__res_high_po w=0.35 l=17
 * Level-setting device, 1 um2 so its threshold mismatch moves the level by a few millivolts
-XLEV LEGLOW WLEV VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=1.18 ad=0.27 as=0.27 pd=2.54 ps=2.54
+* It works in triode, so the leg stays resistive
+XLEV LEGLOW WLEV VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=1.18 ad=0.23 as=0.23 pd=2.24 ps=2.24
 
 .ends write_driver

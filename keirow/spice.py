@@ -1,4 +1,5 @@
 import csv
+import sys
 import os
 import re
 import subprocess
@@ -109,3 +110,12 @@ def store_code(corner_name, key, value, path=CODES, **figures):
             writer.writeheader()
             for name in sorted(rows, key=lambda item: order.index(item) if item in order else 99):
                 writer.writerow(rows[name])
+
+
+def bench(name, main):
+    """Run a bench's main, turning a failed simulation or measurement into one line and exit 1."""
+    from keirow.measure import MeasureError
+    try:
+        main()
+    except (SimulationError, MeasureError) as error:
+        sys.exit(f"{name}: {error}")
