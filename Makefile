@@ -1,6 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNERS := tt ss ff sf fs
+
+# A whole-macro transient holds about 3.7 GB, since every kit device carries its own model
+# copy. Runs in parallel are capped by memory as well as by cores.
+JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 4400000); \
+	if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 CONFIGS := $(wildcard signoff/*.toml)
 comma := ,
 space := $(subst ,, )
@@ -30,9 +35,10 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "== $(JOBS) parallel runs"
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		$(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
 	@echo "== open items in signoff/pending"
 	@cat signoff/pending

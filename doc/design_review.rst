@@ -21,7 +21,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - Four replica stacks on a light bitline fire sense enable long before a real bitline has moved, and the replica's own lightly loaded wordline starts ahead of the far end of a real row.
      - medium
      - The replica wordline is a dummy row with the read driver type and a real row's load, with the replica stacks at its far end. The replica bitline carries a real bitline's load. SAEC adds short steps on top.
-     - The sense bench prints the replica crossing, the far-end wordline and sense enable at the far column. The SAEC sweep of the access bench at ss and ff.
+     - The sense bench prints the replica crossing, the far-end wordline and sense enable at the far column at every corner. The SAEC sweep of the access bench at ss and ff (``make saec-sweep``) exists but has not been run yet, and is listed in signoff/pending.
    * - A3
      - VGND driven through 1 kohm rises by about 0.4 V on each read at ss.
      - low
@@ -36,12 +36,12 @@ The plan was read against the specification by reviewers who had no part in it, 
      - With the storage device's gate and source swapped, the planned read-port fault leaves read SNM at about 100% of hold.
      - high
      - The planned slip is the read-wordline device's drain landing on Q, which pulls a stored 1 toward VGND only while the cell is read.
-     - The fault is not yet planted (listed in signoff/pending). The snm bench was run once on a scratch copy with the slip.
+     - The fault is not yet planted (listed in signoff/pending). The snm bench was run once at each corner on a scratch copy of the cell with the slip, and read_ratio_pct fell to 0% at all five, because the read butterfly became monostable.
    * - B2
      - One weak-write code cannot separate a good cell from an open-pull-up cell at fs, because the window is only the pull-up current times the access resistance.
      - high
      - The weak leg is deliberately resistive and at least 1 um2, the string's low end sits on a TE-switched diode-connected nfet so that the levels follow the nfet threshold, and one step is 30 mV or less.
-     - The weakwrite bench with 30 samples at every corner, and ``make trim``, which records the window at each corner.
+     - The weakwrite bench with 30 samples at every corner at that corner's code, and ``make trim``, which sweeps all eight codes on the nominal cells and records the window at each corner. The 30-sample run at all eight codes at fs and at the ff, 1.5 V, 85 C crossing has not been run, and is listed in signoff/pending. The crossing was run once on the nominal cells outside signoff, where all eight codes worked.
    * - B4
      - Taking sense enable before the SAEC delay moves the model's error by only 3 to 5%, under the 15% bar.
      - medium
@@ -65,5 +65,15 @@ The plan was read against the specification by reviewers who had no part in it, 
    * - W1
      - The plan bounds only the end of the WWL pulse. A pulse short enough for normal writes can close before an open-pull-up cell flips through a current-limited leg, and a tap string that starts from TE low may not have settled at the first weak write.
      - high
-     - See the weak-write notes below.
-     - The weakwrite bench with control's own pulse, the full bitline load and the string starting from TE low.
+     - A weak write needs a WWL pulse of about 2.5 ns at ss, the slowest-flipping corner (1.1 to 2.5 ns on the three slowest mismatch samples). Control's pulse is 3.1 ns at fs and 7.0 ns or more at ss, so the normal pulse serves weak writes too. WLEV settles to a quarter step within 11.2 ns of TE rising, so TE must rise at least one cycle before the first weak-write cycle.
+     - The weakwrite bench, driven by control's own pulse through a wordline driver, with real cells on both bench columns, 16 legs on the string and the string starting from TE low.
+
+Changes made during design
+--------------------------
+
+Two parts of the weak-write path differ from the plan. Both were forced by simulation and are covered by the weakwrite bench.
+
+- The weak leg is a resistive divider rather than a current sink. WEN is captured at the rising edge, 10 ns before the write wordline opens, so a sink of a few microamperes empties the write bitline to VSS first and the weak write becomes a normal write.
+- The eight levels are selected by nfet switches near VSS that short binary resistor segments below the diode, in place of a transmission-gate mux at the taps. At ss and 1.5 V a mux at the diode's level of about 1 V is almost off and WLEV does not settle within a cycle.
+
+The weak-write screen is met at every corner, but an open-pull-up cell after a normal write holds only VDD less a threshold and flips mainly because the far bitline lifts its other node. The code therefore moves the result little, and a cell with a weak rather than open pull-up is hardly screened. We keep this as an open point for the next revision of the leg.

@@ -1,0 +1,90 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from keirow.macro import EDGE, FIRST_EDGE, INPUT_DELAY, PERIOD, Cycle, Stimulus, checkerboard, input_levels, pwl
+from keirow.spice import SimulationError, codes, store_code, values
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def pattern_cycles():
+    spec = importlib.util.spec_from_file_location("pattern", ROOT / "benches" / "pattern.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.cycles()
+
+
+# PATTERN
+
+def test_pattern_has_33_cycles_and_32_reads():
+    cycles = pattern_cycles()
+    assert len(cycles) == 33
+    assert sum(cycle.read is not None for cycle in cycles) == 32
+    assert cycles[0].read is None and cycles[-1].write is None
+
+
+def test_pattern_reads_back_the_previous_write():
+    cycles = pattern_cycles()
+    for before, after in zip(cycles, cycles[1:]):
+        assert after.read == before.write
+        assert after.expected == before.data
+
+
+def test_pattern_inverts_every_word():
+    cycles = pattern_cycles()
+    assert [cycle.data for cycle in cycles[:16]] == [checkerboard(word) for word in range(16)]
+    assert [cycle.data for cycle in cycles[16:32]] == [checkerboard(word) ^ 0xFFFF for word in range(16)]
+    assert checkerboard(0) == 0x5555 and checkerboard(1) == 0xAAAA
+
+
+# INPUTS
+
+def test_inputs_change_one_delay_after_the_previous_edge():
+    stimulus = Stimulus([Cycle(write=3, data=1), Cycle(read=5)], saec=0)
+    levels = input_levels(stimulus)
+    assert levels["WE"] == [(0.0, 1), (FIRST_EDGE + INPUT_DELAY, 0)]
+    assert levels["RE"] == [(0.0, 0), (FIRST_EDGE + INPUT_DELAY, 1)]
+    assert [level for _, level in levels["RA0"]] == [0, 1]
+    assert [level for _, level in levels["RA1"]] == [0, 0]
+    assert [level for _, level in levels["WA1"]] == [1, 0]
+
+
+def test_pwl_ramps_over_one_edge():
+    text = pwl([(0.0, 0), (2e-9, 1), (4e-9, 1), (6e-9, 0)], 1.8)
+    numbers = [float(value) for value in text[4:-1].split()]
+    expected = [0, 0, 2e-9, 0, 2e-9 + EDGE, 1.8, 6e-9, 1.8, 6e-9 + EDGE, 0]
+    assert numbers == pytest.approx(expected, abs=1e-13)
+
+
+def test_samples_fall_just_before_each_next_edge():
+    stimulus = Stimulus([Cycle(), Cycle()], saec=0)
+    assert stimulus.sample_times() == pytest.approx([FIRST_EDGE + PERIOD - 0.2e-9,
+                                                     FIRST_EDGE + 2 * PERIOD - 0.2e-9])
+
+
+# TRIM TABLE AND LOGS
+
+def test_codes_are_read_per_corner(tmp_path):
+    table = tmp_path / "codes.csv"
+    store_code("ss", "saec", 5, path=table, margin_mv=80.0)
+    store_code("tt", "wwc", 2, path=table, window_mv=300.0)
+    assert codes("ss", "saec", path=table) == 5
+    assert codes("tt", "wwc", path=table) == 2
+    with pytest.raises(SimulationError, match="no wwc code for corner ss"):
+        codes("ss", "wwc", path=table)
+    with pytest.raises(SimulationError, match="no row for corner ff"):
+        codes("ff", "saec", path=table)
+
+
+def test_missing_trim_table_fails(tmp_path):
+    with pytest.raises(SimulationError, match="make trim"):
+        codes("tt", "saec", path=tmp_path / "codes.csv")
+
+
+def test_values_take_the_last_print():
+    log = "margin_mv = 12.5\nother = 1\nmargin_mv = 40e-1\n"
+    assert values(log, "margin_mv") == {"margin_mv": 4.0}
+    with pytest.raises(SimulationError, match="access_ns was not printed"):
+        values(log, "access_ns")

@@ -27,10 +27,26 @@ All inputs are sampled at the rising edge of CLK, with 1.5 ns of setup and 0.3 n
 
 ## Weak-write test mode
 
-WEAK_WRITE_SECTION
+With TE high, a write does not pull the low-going write bitline to VSS. Its weak leg, a resistive divider whose lower device is gated by WLEV, holds that bitline at a level set by WWC, and the other bitline stays at VDD. A good cell keeps its state because its pull-up current lifts its storage node above the level, while a cell with an open pull-up flips. The tap string and the legs draw current only while TE is high, about 28 uA for the string and 18 uA for each leg while WEN is high.
+
+| rule | value | run |
+|---|---|---|
+| TE rises before the rising edge of the first weak-write cycle | at least 20 ns (WLEV settles to a quarter step within 11.2 ns at every corner and code) | `tap_settle` of benches/weakwrite.py, run once at each corner outside signoff, schematic |
+| WWL pulse needed by a weak write | about 2.5 ns at ss, the slowest-flipping corner | `minimum_width` of benches/weakwrite.py, run once at each corner outside signoff, schematic |
+| WWL pulse of control at the wordline | 3.0 to 3.2 ns at fs, 3.3 to 3.5 ns at ff, 3.9 to 4.2 ns at tt, 6.4 to 6.8 ns at sf, 7.0 to 7.6 ns at ss | weakwrite bench, 30 samples at each corner, schematic |
+
+The WWL pulse of control serves normal and weak writes alike. WWC 0 gives the lowest WLEV, which is the weakest pull on the bitline.
 
 ## Trim codes
 
 The codes are chosen per corner by `make trim` and stored in trim/codes.csv, which the benches read.
 
-TRIM_TABLE
+| corner | SAEC | read margin at the code (mV) | WWC | weak-write window (mV) | good cell lowest high node (mV) | open-pull-up trip (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 1801.0 | 0 | 528.4 | 1468.2 | 788.5 |
+| ss | 0 | 1581.5 | 3 | 456.8 | 1439.0 | 660.2 |
+| ff | 0 | 1927.9 | 0 | 1264.1 | 1542.2 | 816.8 |
+| sf | 0 | 1497.3 | 0 | 565.9 | 1269.9 | 658.1 |
+| fs | 0 | 1951.9 | 0 | 1189.4 | 1643.3 | 836.7 |
+
+The figures come from the nominal cells of the trim search on the schematic. The read margin is the bitline differential at sense enable less the sense amplifier's trip, and it is close to VDD because the bitlines swing nearly fully before sense enable. SAEC therefore only adds delay, and code 0 is chosen at every corner. The weak-write window is the span of bitline level over which a good cell holds while an open-pull-up cell flips. At ff and fs both of its edges lie beyond what the leg can reach, so those two windows are lower bounds.
