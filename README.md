@@ -40,24 +40,25 @@ One block is one file under cells/, and cells/keirow.spice joins them.
 
 ## Results
 
-Every figure is from ngspice on the schematic, with the plan's estimated wire loads in place of the undrawn array. The locked rows and their limits are in signoff/keirow.limits.toml.
+Every figure is from ngspice on the schematic, with the plan's estimated wire loads in place of the undrawn array, and all come from one whole `signoff run signoff/keirow.toml` made by `make test` in a fresh clone (verdict SIGNOFF OPEN). The locked rows and their limits are in signoff/keirow.limits.toml.
 
-| row | limit | figure | corners | run |
-|---|---|---|---|---|
-| pattern_typical | 0 wrong bits | 0 | tt | pattern bench, `signoff sim -j 5 signoff/keirow.toml pattern access --corner tt,ss,ff,sf,fs` |
-| pattern | 0 wrong bits | 0 at every corner, on the schematic array | all five | same run |
-| access | at most 5 ns | 2.54 ns worst (ss, -20 C), 1.07 ns best (ff, -20 C), on the schematic array | all five at -20 C and 85 C | same run |
-| supply_current | at most 300 uA | 270.6 uA | tt | same run |
-| read_margin | at least 30 mV, mean less 3 sigma | 1462 mV worst (sf) | all five, 30 samples | sense bench, `signoff sim signoff/keirow.toml sense --corner X` at each corner |
-| hold_snm | at least 150 mV, mean less 3 sigma | 503 mV worst (sf) | all five at 1.5 V, 30 samples | snm bench, `signoff sim signoff/keirow.toml snm --corner X` at each corner |
-| read_snm | at least 95% | 100% | all five | same runs |
-| weak_write | 0 cells | 0 | all five, 30 samples | weakwrite bench, `signoff sim signoff/keirow.toml weakwrite --corner X` at each corner |
-| standby_leakage (stretch) | at most 2 uA | 0.94 uA | ff, 85 C, VGND at 100 mV | leakage bench, `signoff sim signoff/keirow.toml leakage --corner ff` |
-| model_agreement | at most 15% | not built | | |
-| bist_bench, bist_reset | 0 | not built | | |
-| flow_setup_slack, flow_hold_slack, flow_drc | 0 | not built | | |
+| row | limit | figure | corners |
+|---|---|---|---|
+| pattern_typical | 0 wrong bits | 0 | tt |
+| pattern | 0 wrong bits | 0 at every corner, on the schematic array | all five |
+| access | at most 5 ns | 2.54 ns worst (ss, -20 C), 1.07 ns best, on the schematic array | all five at -20 C and 85 C |
+| read_margin | at least 30 mV, mean less 3 sigma | 1462 mV worst (sf) | all five, 30 samples |
+| hold_snm | at least 150 mV, mean less 3 sigma | 503 mV worst (sf) | all five at 1.5 V, 30 samples |
+| read_snm | at least 95% | 100% | all five |
+| weak_write | 0 cells | 0 | all five, 30 samples |
+| supply_current | at most 300 uA | 270.6 uA | tt |
+| standby_leakage (stretch) | at most 2 uA | 0.94 uA | ff, 85 C, VGND at 100 mV |
+| weak_write_pulse (project row) | at least 2.5 ns | 2.98 ns worst (fs) | all five, 30 samples |
+| model_agreement | at most 15% | not built | |
+| bist_bench, bist_reset | 0 | not built | |
+| flow_setup_slack, flow_hold_slack, flow_drc | 0 | not built | |
 
-The read margin is close to VDD because the bitlines swing nearly fully before sense enable, as the plan intends. The pattern and access rows name the extracted array, which is not drawn yet, so they stay open under array_layout in signoff/pending.
+The read margin is close to VDD because the bitlines swing nearly fully before sense enable, as the plan intends. The pattern and access rows name the extracted array, which is not drawn yet, so they stay open under array_layout in signoff/pending even though the schematic meets them. The outside-CI runs of `make trim` are recorded in doc/datasheet.md.
 
 ## Sign-off
 
@@ -79,22 +80,25 @@ Two more targets run outside CI and record their results.
 | `make trim` | searches SAEC and WWC on transistors at every corner and writes trim/codes.csv |
 | `make saec-sweep` | access time at all eight SAEC codes at ss and ff, recorded in doc/records/saec_sweep.txt |
 
+The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of the sign-off run above.
+
 ![Pattern at tt](doc/pattern_tt.png)
 
 ## CPU time
 
-The plan's CPU budget is replaced here by the measured time of each run, from the run folders of the runs named above. Every run is single-threaded on its own core.
+The plan's CPU budget is replaced here by the measured time of each run in that sign-off run, from its run folders by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core. The whole run took 23 minutes on eight cores with five runs at a time.
 
-| bench | runs | each (CPU-min) | total (CPU-min) |
-|---|---|---|---|
-| pattern | 5 | 7.9 (8.5 longest) | 39.6 |
-| access | 10 | 2.5 (3.4 longest) | 25.2 |
-| sense | 150 | 0.14 | 21 |
-| snm | 155 | 0.03 | 4.5 |
-| weakwrite | 150 | 0.28 | 43 |
-| leakage | 1 | 0.27 | 0.3 |
+| bench | runs | each, mean (CPU-min) | longest (CPU-min) | total (CPU-min) |
+|---|---|---|---|---|
+| pattern | 5 | 7.90 | 8.44 | 39.5 |
+| access | 10 | 2.27 | 2.54 | 22.7 |
+| sense | 150 | 0.11 | 0.18 | 17.2 |
+| snm | 155 | 0.02 | 0.03 | 2.7 |
+| weakwrite | 150 | 0.20 | 0.27 | 30.7 |
+| leakage | 1 | 0.24 | 0.24 | 0.2 |
+| all | 471 | | | 113.0 |
 
-A pattern run stays under the 20 CPU-minutes that the plan's finding C1 allows. Each whole-macro run also holds about 3.7 GB, so `make test` caps the parallel runs by memory as well as by cores.
+A pattern run stays under the 20 CPU-minutes that the plan's finding C1 allows, so no C1 finding is recorded. About one minute of each whole-macro run is ngspice expanding the kit's device subcircuits. Each whole-macro run also holds about 3.7 GB, so `make test` caps the parallel runs by memory as well as by cores (see doc/failures/parallel_runs_out_of_memory.md).
 
 ## Documents
 
