@@ -10,12 +10,10 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import spice  # noqa: E402
+from keirow.macro import EDGE, PERIOD, RAMP  # noqa: E402
 from keirow.measure import MeasureError, crossing, read_table, weak_write_misses  # noqa: E402
 
-PERIOD = 20e-9
 FIRST_EDGE = 5e-9
-EDGE = 150e-12
-RAMP = 2e-9
 # Delay of control from the falling clock to WWLEN, which the stand-in pulse reproduces
 STANDIN_DELAY = 0.35e-9
 ROWS = 16
