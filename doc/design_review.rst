@@ -21,7 +21,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - Four replica stacks on a light bitline fire sense enable long before a real bitline has moved, and the replica's own lightly loaded wordline starts ahead of the far end of a real row.
      - medium
      - The replica wordline is a dummy row with the read driver type and a real row's load, with the replica stacks at its far end. The replica bitline carries a real bitline's load. SAEC adds short steps on top.
-     - The sense bench prints the replica crossing, the far-end wordline and sense enable at the far column at every corner. The SAEC sweep of the access bench at ss and ff (``make saec-sweep``) exists but has not been run yet, and is listed in signoff/pending.
+     - The sense bench prints the replica crossing, the far-end wordline and sense enable at the far column at every corner. The SAEC sweep of the access bench at ss and ff (``make saec-sweep``, recorded in doc/records/saec_sweep.txt) reads correctly at all eight codes, with each step adding about 57 ps at ss and 22 ps at ff.
    * - A3
      - VGND driven through 1 kohm rises by about 0.4 V on each read at ss.
      - low

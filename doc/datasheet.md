@@ -50,3 +50,10 @@ The codes are chosen per corner by `make trim` and stored in trim/codes.csv, whi
 | fs | 0 | 1951.9 | 0 | 1189.4 | 1643.3 | 836.7 |
 
 The figures come from the nominal cells of the trim search on the schematic. The read margin is the bitline differential at sense enable less the sense amplifier's trip, and it is close to VDD because the bitlines swing nearly fully before sense enable. SAEC therefore only adds delay, and code 0 is chosen at every corner. The weak-write window is the span of bitline level over which a good cell holds while an open-pull-up cell flips. At ff and fs both of its edges lie beyond what the leg can reach, so those two windows are lower bounds.
+
+Access time against SAEC, from `make saec-sweep` on the schematic (doc/records/saec_sweep.txt), at the corner's own temperature:
+
+| SAEC | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.5 V, -20 C (ns) | 2.54 | 2.59 | 2.64 | 2.69 | 2.77 | 2.82 | 2.89 | 2.94 |
+| ff, 1.95 V, 85 C (ns) | 1.12 | 1.14 | 1.16 | 1.17 | 1.21 | 1.22 | 1.26 | 1.27 |
