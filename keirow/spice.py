@@ -1,8 +1,8 @@
 import csv
-import sys
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
