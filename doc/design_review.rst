@@ -65,7 +65,7 @@ The plan was read against the specification by reviewers who had no part in it, 
    * - W1
      - The plan bounds only the end of the WWL pulse. A pulse short enough for normal writes can close before an open-pull-up cell flips through a current-limited leg, and a tap string that starts from TE low may not have settled at the first weak write.
      - high
-     - A weak write needs a WWL pulse of about 2.5 ns at ss, the slowest-flipping corner (1.1 to 2.5 ns on the three slowest mismatch samples). Control's pulse is 3.1 ns at fs and 7.0 ns or more at ss, so the normal pulse serves weak writes too. WLEV settles to a quarter step within 11.2 ns of TE rising, so TE must rise at least one cycle before the first weak-write cycle.
+     - A weak write needs a WWL pulse of about 2.5 ns at ss, the slowest-flipping corner (1.1 to 2.5 ns on the three slowest mismatch samples, from ``minimum_width`` of the weakwrite bench run outside signoff on the schematic). Control's pulse is 3.0 ns at fs and 7.0 ns or more at ss in the weakwrite bench's 30-sample runs, so the normal pulse serves weak writes too. WLEV settles to a quarter step within 11.2 ns of TE rising (``tap_settle`` of the weakwrite bench, run outside signoff), so TE must rise at least one cycle before the first weak-write cycle.
      - The weakwrite bench, driven by control's own pulse through a wordline driver, with real cells on both bench columns, 16 legs on the string and the string starting from TE low. The project's own row weak_write_pulse holds the pulse that the bench measures to at least 2.5 ns at every corner.
 
 Changes made during design
