@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff trim saec-sweep netlists clean
+.PHONY: all deps pattern test unit signoff trim saec-sweep crossings netlists clean
 
 all: pattern
 
@@ -54,6 +54,17 @@ saec-sweep: deps netlists
 	@{ echo "# Recorded by make saec-sweep: access time of the schematic at every SAEC code"; \
 	  $(SIGNOFF) sim signoff/keirow.toml saec_sweep --corner ss,ff --samples 0 --out build/saec_sweep 2>&1; \
 	} | tee doc/records/saec_sweep.txt
+
+# Each block's shortest bench once at the crossings beyond the sign-off corners
+CROSSINGS := ss_1v95 ff_1v5 sf_cold fs_hot ff_res_high ss_res_low
+CROSSING_BENCHES := snm sense weakwrite access
+
+crossings: deps netlists
+	@mkdir -p doc/records
+	@{ echo "# Recorded by make crossings: $(CROSSING_BENCHES) at $(CROSSINGS), nominal cells"; \
+	  $(SIGNOFF) sim crossings/keirow_crossings.toml $(CROSSING_BENCHES) \
+		--corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 -j $(JOBS) --out build/crossings 2>&1; \
+	} | tee doc/records/crossings.txt
 
 clean:
 	rm -rf build

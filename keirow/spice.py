@@ -75,13 +75,16 @@ def codes(corner_name, key, path=CODES):
         raise SimulationError(f"{path} is missing: run make trim")
     with open(path, newline="") as handle:
         rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
-    for row in rows:
-        if row.get("corner") == corner_name:
-            try:
-                return int(row[key])
-            except (KeyError, TypeError, ValueError):
-                raise SimulationError(f"{path} has no {key} code for corner {corner_name}") from None
-    raise SimulationError(f"{path} has no row for corner {corner_name}")
+    by_corner = {row.get("corner"): row for row in rows}
+
+    # A crossing corner (ss_1v95) takes the codes trimmed for its sign-off corner (ss)
+    name = corner_name if corner_name in by_corner else corner_name.split("_")[0]
+    if name not in by_corner:
+        raise SimulationError(f"{path} has no row for corner {corner_name}")
+    try:
+        return int(by_corner[name][key])
+    except (KeyError, TypeError, ValueError):
+        raise SimulationError(f"{path} has no {key} code for corner {name}") from None
 
 
 def store_code(corner_name, key, value, path=CODES, **figures):

@@ -78,6 +78,16 @@ def test_codes_are_read_per_corner(tmp_path):
         codes("ff", "saec", path=table)
 
 
+def test_crossing_corners_take_their_sign_off_corner_codes(tmp_path):
+    table = tmp_path / "codes.csv"
+    store_code("ss", "saec", 5, path=table, margin_mv=80.0)
+    store_code("ff", "saec", 1, path=table, margin_mv=90.0)
+    assert codes("ss_1v95", "saec", path=table) == 5
+    assert codes("ff_res_high", "saec", path=table) == 1
+    with pytest.raises(SimulationError, match="no row for corner sf_cold"):
+        codes("sf_cold", "saec", path=table)
+
+
 def test_missing_trim_table_fails(tmp_path):
     with pytest.raises(SimulationError, match="make trim"):
         codes("tt", "saec", path=tmp_path / "codes.csv")
