@@ -34,6 +34,17 @@ TRIP_BELOW_PRECHARGE = 0.030
 # Nominal margin the SAEC search asks for, the design target plus 3 sigma of a 20 mV offset
 TARGET = 0.060 + 3 * 0.020
 
+# A read counts as resolved when the latch outputs have split by 80% of VDD within 0.5 ns of SE,
+# the plan's budget for the amplifier and output latch together. Held to the amplifier alone, it
+# still leaves DOUT at ss about 3 ns inside the 5 ns access limit, and a latch left balancing
+# near its trip takes several times longer.
+RESOLVED_SPLIT = 0.8
+RESOLVE_LIMIT = 0.5e-9
+
+
+class ReadFailed(SimulationError):
+    pass
+
 
 def pwl(steps):
     """PWL text from (time, level) steps, each level reached one edge after its time."""
@@ -154,11 +165,12 @@ def control(vdd):
                 f"let bitlines = {bitlines}",
                 f"meas tran diff_{name} find bitlines at=$&se_{name}",
                 f"let dout_{name} = v(dout)[length(v(dout))-1]",
+                f"wrdata latch_{name}.data v(se) v(xreadout.sal) v(xreadout.sar)",
                 *[f'set {figure}_{name} = "$&{figure}_{name}"' for figure in figures],
                 *[f"echo {figure}_{name} = ${figure}_{name}" for figure in figures],
                 "destroy all"]
 
-    lines = [".control"]
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     lines += read("one", 1, "v(rbl) - v(rblb)")
     lines += read("zero", 0, "v(rblb) - v(rbl)")
 
@@ -209,8 +221,8 @@ def sample(corner, code, name="sense"):
                      "diff_one", "dout_one", "diff_zero", "dout_zero", "trip", "unresolved")
 
     if figures["dout_one"] < 0.8 * corner.vdd or figures["dout_zero"] > 0.2 * corner.vdd:
-        raise SimulationError(f"{name}: DOUT read {figures['dout_one']:.3f} V for a 1 and "
-                              f"{figures['dout_zero']:.3f} V for a 0")
+        raise ReadFailed(f"{name}: DOUT read {figures['dout_one']:.3f} V for a 1 and "
+                         f"{figures['dout_zero']:.3f} V for a 0")
     if figures["unresolved"] > UNRESOLVED:
         raise SimulationError(f"{name}: the sense amplifier did not resolve in "
                               f"{figures['unresolved']:.0f} of {TRIP_STEPS} trip steps")
@@ -220,18 +232,38 @@ def sample(corner, code, name="sense"):
         raise SimulationError(f"{name}: bitline differential has the wrong sign at sense enable")
 
     figures["margin"] = measure.sense_margin(figures["diff_one"], figures["diff_zero"], figures["trip"])
+    figures["resolve"] = measure.slower_resolution(resolution(corner, "one", "sar", "sal"),
+                                                   resolution(corner, "zero", "sal", "sar"))
     return figures
 
 
+def resolution(corner, name, high, low):
+    """Time from SE to the latch split of one read, where high is the output that stays up."""
+    table = {key.lower(): value for key, value in
+             measure.read_table(corner.folder / f"latch_{name}.data").items()}
+    columns = ["time", "v(se)", f"v(xreadout.{high})", f"v(xreadout.{low})"]
+    missing = [column for column in columns if column not in table]
+    if missing:
+        raise SimulationError(f"latch_{name}.data lacks " + ", ".join(missing))
+    return measure.resolve_time(*(table[column] for column in columns), corner.vdd,
+                                RESOLVED_SPLIT, after=CLOCK_EDGE)
+
+
 def search_saec(corner):
-    """The shortest SAEC code whose nominal margin reaches the target, and that margin in mV."""
+    """The shortest SAEC code whose nominal margin reaches the target with the latch resolved in time."""
     found = []
     for code in range(CODES):
-        margin = sample(corner, code, name=f"saec{code}")["margin"]
-        found.append(f"{code}: {margin * 1e3:.1f} mV")
-        if margin >= TARGET:
-            return {"code": code, "margin_mv": margin * 1e3}
-    raise SimulationError(f"no SAEC code reaches {TARGET * 1e3:.0f} mV at {corner.name} ({', '.join(found)})")
+        try:
+            figures = sample(corner, code, name=f"saec{code}")
+        except (ReadFailed, measure.UnresolvedError) as error:
+            found.append(f"{code}: {error}")
+            continue
+        margin, resolve = figures["margin"], figures["resolve"]
+        found.append(f"{code}: {margin * 1e3:.1f} mV, {resolve * 1e9:.3f} ns")
+        if margin >= TARGET and resolve <= RESOLVE_LIMIT:
+            return {"code": code, "margin_mv": margin * 1e3, "resolve_ns": resolve * 1e9, "tried": found}
+    raise SimulationError(f"no SAEC code reaches {TARGET * 1e3:.0f} mV resolved within "
+                          f"{RESOLVE_LIMIT * 1e9:.1f} ns at {corner.name} ({'; '.join(found)})")
 
 
 def main():
@@ -242,6 +274,7 @@ def main():
     print(f"diff_one_mv = {figures['diff_one'] * 1e3:.2f}")
     print(f"diff_zero_mv = {figures['diff_zero'] * 1e3:.2f}")
     print(f"trip_mv = {figures['trip'] * 1e3:.2f}")
+    print(f"resolve_ns = {figures['resolve'] * 1e9:.3f}")
     print(f"wordline_far_ns = {(figures['wordline_one'] - edge) * 1e9:.3f}")
     print(f"replica_wordline_ns = {(figures['replica_wordline_one'] - edge) * 1e9:.3f}")
     print(f"replica_ns = {(figures['replica_one'] - edge) * 1e9:.3f}")

@@ -12,6 +12,10 @@ class MonostableError(MeasureError):
     pass
 
 
+class UnresolvedError(MeasureError):
+    pass
+
+
 # INPUT CHECKS
 
 def _trace(name, values, minimum=1):
@@ -207,6 +211,35 @@ def access_time(t, clk, douts, vdd, after):
                                f"after the clock edge at {edge:g} s")
         last = max(last, min(moments))
     return last - edge
+
+
+def resolve_time(t, se, high, low, vdd, fraction=0.8, after=0.0):
+    """Time from sense enable rising through VDD/2 until high exceeds low by fraction of VDD."""
+    t, se = _waveform(t, se, "se")
+    high = _trace("high", high, 2)
+    low = _trace("low", low, 2)
+    _same_length("time", t, "high", high)
+    _same_length("time", t, "low", low)
+    vdd = _positive("vdd", vdd)
+    fraction = _scalar("fraction", fraction)
+    if not 0 < fraction < 1:
+        raise MeasureError(f"fraction must lie between 0 and 1, got {fraction:g}")
+
+    start = crossing(t, se, vdd / 2, "rise", after)
+    split = high - low
+    if split[-1] <= -fraction * vdd:
+        raise UnresolvedError(f"the latch split the wrong way, by {split[-1]:.3f} V")
+    found = _first_crossing(t, split, fraction * vdd, "rise", start)
+    if found is None:
+        raise UnresolvedError(f"the latch outputs split by only {split[-1]:.3f} V by the end, "
+                              f"{fraction * vdd:.3f} V needed")
+    return found - start
+
+
+def slower_resolution(one, zero):
+    one = _positive("one", one)
+    zero = _positive("zero", zero)
+    return max(one, zero)
 
 
 def _positive(name, value):

@@ -3,9 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from keirow.measure import (MeasureError, MonostableError, access_time, butterfly_snm, crossing,
-                            mean_current, read_table, sampled_words, sense_margin, weak_write_misses,
-                            wrong_bits)
+from keirow.measure import (MeasureError, MonostableError, UnresolvedError, access_time, butterfly_snm,
+                            crossing, mean_current, read_table, resolve_time, sampled_words, sense_margin,
+                            slower_resolution, weak_write_misses, wrong_bits)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -171,6 +171,62 @@ def test_access_time_ignores_dout_edge_before_clock():
 def test_access_time_refuses_empty_douts():
     with pytest.raises(MeasureError, match="no DOUT"):
         access_time(T, CLOCK, [], VDD, after=0.0)
+
+
+# LATCH RESOLUTION
+
+# SE rises through VDD/2 at 1 ns, then the split grows from 10 mV with a 50 ps time constant
+# and reaches 80% of VDD after 50 ps times ln(144), 248.5 ps.
+SPLIT_TAU = 50e-12
+
+
+def latch(reached=VDD):
+    split = np.clip(0.01 * np.exp(np.clip(T - 1e-9, 0, None) / SPLIT_TAU), 0, reached)
+    return np.full_like(T, VDD), VDD - split
+
+
+def test_resolve_time_from_sense_enable():
+    high, low = latch()
+    expected = SPLIT_TAU * np.log(0.8 * VDD / 0.01)
+    assert resolve_time(T, ramp(1e-9, True), high, low, VDD) == pytest.approx(expected, abs=2e-12)
+    assert resolve_time(T, ramp(1e-9, True), high, low, VDD, fraction=0.4) == pytest.approx(
+        SPLIT_TAU * np.log(0.4 * VDD / 0.01), abs=2e-12)
+
+
+def test_resolve_time_refuses_wrong_way():
+    high, low = latch()
+    with pytest.raises(UnresolvedError, match="wrong way"):
+        resolve_time(T, ramp(1e-9, True), low, high, VDD)
+
+
+def test_resolve_time_refuses_short_split():
+    high, low = latch(reached=0.5 * VDD)
+    with pytest.raises(UnresolvedError, match="only 0.900 V"):
+        resolve_time(T, ramp(1e-9, True), high, low, VDD)
+
+
+def test_resolve_time_refuses_bad_input():
+    high, low = latch()
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        resolve_time(T, ramp(1e-9, False), high, low, VDD)
+    with pytest.raises(MeasureError, match="non-finite"):
+        resolve_time(T, ramp(1e-9, True), np.where(T > 2e-9, np.nan, high), low, VDD)
+    with pytest.raises(MeasureError, match="points but"):
+        resolve_time(T, ramp(1e-9, True), high[:-1], low, VDD)
+    with pytest.raises(MeasureError, match="fraction"):
+        resolve_time(T, ramp(1e-9, True), high, low, VDD, fraction=80)
+
+
+@pytest.mark.parametrize("one, zero", [(0.2e-9, 0.3e-9), (0.3e-9, 0.2e-9)])
+def test_slower_resolution_takes_the_larger(one, zero):
+    assert slower_resolution(one, zero) == pytest.approx(0.3e-9)
+
+
+def test_slower_resolution_refuses_garbled_time():
+    with pytest.raises(MeasureError, match="not a number"):
+        slower_resolution("n/a", 0.2e-9)
+    with pytest.raises(MeasureError, match="not finite"):
+        slower_resolution(float("inf"), 0.2e-9)
 
 
 # WORDS
