@@ -23,6 +23,7 @@ def main():
     store_code(corner.name, "saec", saec["code"], margin_mv=saec["margin_mv"])
     print(f"saec = {saec['code']}")
     print(f"margin_mv = {saec['margin_mv']:.1f}")
+    print(f"saec_resolve_ns = {saec['resolve_ns']:.3f}")
 
     # WEAK-WRITE LEVEL
     wwc = load("weakwrite").search_wwc(corner)

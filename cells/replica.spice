@@ -42,8 +42,8 @@ CRWL RWLR VSS 15f
 
 * REPLICA STACKS
 * Bitcell read stacks with the storage gate tied high, placed past the last column
-* Eight stacks bring the replica bitline to the detector when a real bitline has moved by about 60 mV,
-* so that the bitline itself adds little to the fixed delay before sense enable
+* Eight stacks bring the replica bitline to the detector when a real bitline has moved by 70 to 130 mV,
+* so that the replica adds little to the fixed delay before sense enable
 XRS0 RBLR VDD RM0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XRW0 RM0 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XRS1 RBLR VDD RM1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22

@@ -1,0 +1,33 @@
+# SAEC code 0 still meets the search target at every corner
+
+## What was seen
+
+After the replica path was shortened (sense_enable_after_full_swing.md), the SAEC search still chose code 0 at all five corners. The nominal margins at code 0 and code 7 were these.
+
+| corner | code 0 (mV) | code 7 (mV) | latch split at code 0 (ns) |
+|---|---|---|---|
+| tt | 1305 | 1644 | 0.194 |
+| ss | 1189 | 1393 | 0.314 |
+| ff | 1379 | 1782 | 0.166 |
+| sf | 1169 | 1410 | 0.282 |
+| fs | 1327 | 1723 | 0.162 |
+
+The search target is 120 mV, so no corner comes near it, and no corner needs code 7.
+
+## Cause
+
+A read bitline moves fast against the logic that fires SE. Its differential grows from 60 to 400 mV in 96 ps at ss, 81 ps at sf and 55 ps at tt. The replica cannot cross before the real bitline starts to move, because its stacks sit at the far end of a wordline with a real row's load. From the replica crossing, the three inversions to SE take 267 ps at ss, 212 ps at sf and 149 ps at tt, and most of that is the SE driver on the 16 readouts. For code 0 to fall short of 120 mV, SE would have to follow the replica crossing within about 15 ps at ss, and at tt before it.
+
+## Fix
+
+Not fixed. Each way to a trim that matters changes the plan.
+
+- Launch the sense-enable chain ahead of the far wordline, from RWLEN, with the replica bitline only as a late bound. SE then no longer follows the cell current, which the plan's replica is there to do. A chain started at the replica wordline's far end is not early enough. Adding the same 267 ps at ss and 149 ps at tt to the far wordline's crossing lands past the point where the differential reaches 400 mV.
+- Slow the bitline with more capacitance or less read current, which slows every read.
+- Keep SAEC as a trim that only adds delay, with steps of 8 to 14 ps.
+
+The read_margin limit and the search target are unchanged.
+
+## Run
+
+`search_saec` of benches/sense.py at each corner through a scratch bench outside signoff, which also wrote trim/codes.csv, and `signoff sim signoff/keirow.toml sense --corner X --samples 0`. Codes 0 and 7 were also run on a scratch copy of the sense deck with its waveforms probed.
