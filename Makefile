@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff trim saec-sweep crossings netlists clean
+.PHONY: all deps pattern test unit signoff trim saec-sweep crossings step-convergence netlists clean
 
 all: pattern
 
@@ -54,6 +54,13 @@ saec-sweep: deps netlists
 	@{ echo "# Recorded by make saec-sweep: access time of the schematic at every SAEC code"; \
 	  $(SIGNOFF) sim signoff/keirow.toml saec_sweep --corner ss,ff --samples 0 --out build/saec_sweep 2>&1; \
 	} | tee doc/records/saec_sweep.txt
+
+# Access and supply current at tt against the maximum time step
+step-convergence: deps netlists
+	@mkdir -p doc/records
+	@{ echo "# Recorded by make step-convergence: access and pattern at tt at three maximum steps"; \
+	  $(SIGNOFF) sim signoff/keirow.toml step_convergence --corner tt --samples 0 --out build/step_convergence 2>&1; \
+	} | tee doc/records/step_convergence.txt
 
 # Each block's shortest bench once at the crossings beyond the sign-off corners
 CROSSINGS := ss_1v95 ff_1v5 sf_cold fs_hot ff_res_high ss_res_low

@@ -10,12 +10,13 @@ from keirow.spice import Corner, SimulationError, bench, codes, run  # noqa: E40
 
 FIRST = 6
 SECOND = 7
-
-
 CODES = range(8)
 
+# Within 1% of a 5 ps run at tt, where 50 ps read 4% slow (make step-convergence)
+MAX_STEP = 20e-12
 
-def access(corner, saec, name):
+
+def access(corner, saec, name, max_step=MAX_STEP):
     """Read access in ns at one SAEC code, after checking every word that was read."""
     # Word 7 is the bitwise inverse of word 6, so every DOUT toggles on the last read
     cycles = [Cycle(read=FIRST, expected=checkerboard(FIRST)),
@@ -23,7 +24,7 @@ def access(corner, saec, name):
               Cycle(read=SECOND, expected=checkerboard(SECOND))]
     stimulus = Stimulus(cycles, saec=saec,
                         initial={FIRST: checkerboard(FIRST), SECOND: checkerboard(SECOND)})
-    run(corner, name, deck(stimulus, corner.vdd, max_step="50p"))
+    run(corner, name, deck(stimulus, corner.vdd, max_step=max_step))
     table = waveforms(corner.folder)
     time = table["time"]
     douts = [table[f"v(dout{bit})"] for bit in range(BITS)]

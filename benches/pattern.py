@@ -10,6 +10,9 @@ from keirow.spice import Corner, bench, codes, run  # noqa: E402
 
 INVERSE = 0xFFFF
 
+# The mean supply current moved by 0.1% from 0.2 ns to 0.05 ns at tt (make step-convergence)
+MAX_STEP = 0.2e-9
+
 
 def cycles():
     """Checkerboard into every word, then its inverse word by word, each cycle reading the last write."""
@@ -26,10 +29,10 @@ def cycles():
     return sequence
 
 
-def main():
-    corner = Corner()
+def pattern(corner, max_step=MAX_STEP):
+    """Wrong bits, mean supply current and the low-phase wordline peak of one pattern run."""
     stimulus = Stimulus(cycles(), saec=codes(corner.name, "saec"))
-    run(corner, "pattern", deck(stimulus, corner.vdd))
+    run(corner, "pattern", deck(stimulus, corner.vdd, max_step=max_step))
     table = waveforms(corner.folder)
     time = table["time"]
     douts = [table[f"v(dout{bit})"] for bit in range(BITS)]
@@ -50,13 +53,20 @@ def main():
            | ((time > stimulus.edge(1) + PERIOD / 2 + 0.5e-9) & (time < stimulus.edge(2))))
     wordline_low = max(float(table[f"v(xkeirow.rwl{word})"][low].max()) for word in range(WORDS))
 
-    print(f"errors = {errors}")
-    print(f"idd_ua = {idd * 1e6:.2f}")
-    print(f"vgnd_peak_mv = {float(table['v(vgnd)'].max()) * 1e3:.1f}")
-    print(f"wordline_low_phase_mv = {wordline_low * 1e3:.1f}")
-    for (index, cycle), word in zip(reads, words):
-        if word != cycle.expected:
-            print(f"# cycle {index} read word {cycle.read}: {word:04x}, expected {cycle.expected:04x}")
+    misses = [f"cycle {index} read word {cycle.read}: {word:04x}, expected {cycle.expected:04x}"
+              for (index, cycle), word in zip(reads, words) if word != cycle.expected]
+    return {"errors": errors, "idd_ua": idd * 1e6, "vgnd_peak_mv": float(table["v(vgnd)"].max()) * 1e3,
+            "wordline_low_phase_mv": wordline_low * 1e3, "misses": misses}
+
+
+def main():
+    figures = pattern(Corner())
+    print(f"errors = {figures['errors']}")
+    print(f"idd_ua = {figures['idd_ua']:.2f}")
+    print(f"vgnd_peak_mv = {figures['vgnd_peak_mv']:.1f}")
+    print(f"wordline_low_phase_mv = {figures['wordline_low_phase_mv']:.1f}")
+    for miss in figures["misses"]:
+        print(f"# {miss}")
 
 
 if __name__ == "__main__":

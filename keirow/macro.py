@@ -75,7 +75,7 @@ def input_levels(stimulus):
     return pins
 
 
-def deck(stimulus, vdd, max_step="0.2n", probes=()):
+def deck(stimulus, vdd, max_step=0.2e-9, probes=()):
     """The whole-macro transient of a stimulus, saving DOUT, VGND, the supply current and RWL."""
     lines = [f".include {ROOT / 'cells' / 'array.spice'}",
              f".include {ROOT / 'cells' / 'keirow.spice'}",
@@ -119,7 +119,7 @@ def deck(stimulus, vdd, max_step="0.2n", probes=()):
     saved += [f"v(xkeirow.rwl{word})" for word in range(WORDS)] + list(probes)
     lines += ["", "* ANALYSIS",
               ".options klu",
-              f".tran 20p {stimulus.stop:.4e} 0 {max_step}",
+              f".tran 20p {stimulus.stop:.4e} 0 {max_step:.3e}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",

@@ -115,6 +115,15 @@ def store_code(corner_name, key, value, path=CODES, **figures):
                 writer.writerow(rows[name])
 
 
+def load_bench(name):
+    """Another bench of benches/ as a module, for a command bench that reuses its runs."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def bench(name, main):
     """Run a bench's main, turning a failed simulation or measurement into one line and exit 1."""
     from keirow.measure import MeasureError
