@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff trim saec-sweep netlists clean
+.PHONY: all deps pattern test unit signoff trim saec-sweep netlists layout pictures clean
 
 all: pattern
 
@@ -23,13 +23,22 @@ netlists: cells/array.spice
 cells/array.spice: scripts/array_netlist.py
 	$(PYTHON) scripts/array_netlist.py > $@
 
+# LAYOUT
+# klayout.db is in the design tools' Python, not in the project's
+PYTHON_EXE ?= python3
+
+layout: build/layout/array.gds
+
+build/layout/array.gds: layout/array.py cells/bitcell.spice
+	$(PYTHON_EXE) layout/array.py $@
+
 # MAIN JOB
-pattern: deps netlists
+pattern: deps netlists layout
 	$(SIGNOFF) sim signoff/keirow.toml pattern --corner tt
 	$(PYTHON) scripts/plot_pattern.py build/signoff/keirow.sim.pattern/spec/pattern/tt doc/pattern_tt.png
 
 # TESTS
-test: deps netlists unit signoff
+test: deps netlists layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -45,11 +54,11 @@ signoff:
 
 # TRIM SEARCH
 # Outside CI; the benches read the table that it writes
-trim: deps netlists
+trim: deps netlists layout
 	$(SIGNOFF) sim signoff/keirow.toml trim --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/trim
 
 # RECORDED SWEEPS
-saec-sweep: deps netlists
+saec-sweep: deps netlists layout
 	@mkdir -p doc/records
 	@{ echo "# Recorded by make saec-sweep: access time of the schematic at every SAEC code"; \
 	  $(SIGNOFF) sim signoff/keirow.toml saec_sweep --corner ss,ff --samples 0 --out build/saec_sweep 2>&1; \

@@ -2,8 +2,6 @@ import sys
 
 ROWS = 16
 COLUMNS = 16
-BITLINE_WIRE = "10f"
-WORDLINE_WIRE = "15f"
 
 
 def netlist():
@@ -22,16 +20,6 @@ def netlist():
         for column in range(COLUMNS):
             lines.append(f"X{row}_{column} WWL{row} RWL{row} WBL{column} WBLB{column} "
                          f"RBL{column} RBLB{column} VDD VSS VGND bitcell")
-    lines.append("")
-
-    lines.append("* WIRE LOADS")
-    lines.append("* Estimated until the array is drawn")
-    for row in range(ROWS):
-        lines.append(f"CRWL{row} RWL{row} VSS {WORDLINE_WIRE}")
-        lines.append(f"CWWL{row} WWL{row} VSS {WORDLINE_WIRE}")
-    for column in range(COLUMNS):
-        for kind in ("RBL", "RBLB", "WBL", "WBLB"):
-            lines.append(f"C{kind}{column} {kind}{column} VSS {BITLINE_WIRE}")
     lines += ["", ".ends array", ""]
     return "\n".join(lines)
 
