@@ -54,7 +54,7 @@ signoff:
 
 # TRIM SEARCH
 # Outside CI; the benches read the table that it writes
-trim: deps netlists layout
+trim: deps netlists
 	$(SIGNOFF) sim signoff/keirow.toml trim --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/trim
 
 # RECORDED SWEEPS

@@ -1,7 +1,10 @@
+import os
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from keirow import measure
-from keirow.spice import ROOT
+from keirow.spice import ROOT, SimulationError
 
 PERIOD = 20e-9
 EDGE = 150e-12
@@ -75,10 +78,29 @@ def input_levels(stimulus):
     return pins
 
 
-def deck(stimulus, vdd, max_step="0.2n", probes=()):
+def array_is_flat(netlist):
+    """True when the array subcircuit in a netlist file holds devices, as an extraction does, not bitcells."""
+    path = Path(netlist) if netlist else None
+    if path is None or not path.is_file():
+        raise SimulationError(f"the netlist {netlist or '(unset)'} is missing")
+    match = re.search(r"^\.subckt\s+array\b(.*?)^\.ends", path.read_text(), re.M | re.S | re.I)
+    if not match:
+        raise SimulationError(f"{path} has no array subcircuit")
+    body = [line.split() for line in match.group(1).splitlines() if line[:1] in "xX"]
+    if not body:
+        raise SimulationError(f"{path} has an empty array subcircuit")
+    return not any(words[-1].lower() == "bitcell" for words in body)
+
+
+def stored_node(word, bit, node, flat):
+    """The name of a cell's storage node; extraction flattens x1/q into x1_q."""
+    cell = f"xkeirow.xarray.x{word}_{bit}"
+    return f"{cell}_{node}" if flat else f"{cell}.{node}"
+
+
+def deck(stimulus, vdd, max_step="0.2n", probes=(), netlist=None):
     """The whole-macro transient of a stimulus, saving DOUT, VGND, the supply current and RWL."""
-    lines = [f".include {ROOT / 'cells' / 'array.spice'}",
-             f".include {ROOT / 'cells' / 'keirow.spice'}",
+    lines = [f".include {ROOT / 'cells' / 'keirow.spice'}",
              "",
              "* SUPPLIES",
              f"VVDD VDD 0 pwl(0 0 {RAMP:.3e} {vdd})",
@@ -109,12 +131,14 @@ def deck(stimulus, vdd, max_step="0.2n", probes=()):
               "+ " + " ".join(f"DOUT{bit}" for bit in range(BITS)),
               "+ TE WWC0 WWC1 WWC2 SAEC0 SAEC1 SAEC2 keirow"]
     if stimulus.initial:
+        # The array comes from signoff's netlist, drawn and extracted or, with --schematic, as bitcells
+        flat = array_is_flat(netlist or os.environ.get("SIGNOFF_NETLIST", ""))
         lines += ["", "* STORED WORDS"]
         for word, value in stimulus.initial.items():
             for bit in range(BITS):
                 one = (value >> bit) & 1
-                cell = f"xkeirow.xarray.x{word}_{bit}"
-                lines.append(f".ic v({cell}.q)={one * vdd} v({cell}.qb)={(1 - one) * vdd}")
+                lines.append(f".ic v({stored_node(word, bit, 'q', flat)})={one * vdd} "
+                             f"v({stored_node(word, bit, 'qb', flat)})={(1 - one) * vdd}")
     saved = [f"v(dout{bit})" for bit in range(BITS)] + ["v(clk)", "v(vgnd)", "vvdd#branch"]
     saved += [f"v(xkeirow.rwl{word})" for word in range(WORDS)] + list(probes)
     lines += ["", "* ANALYSIS",

@@ -335,7 +335,7 @@ def draw_tap_row(layout):
     return cell
 
 
-def build(path, skipped_strap=None):
+def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
     bitcell = draw_bitcell(layout)
@@ -382,8 +382,6 @@ def build(path, skipped_strap=None):
     # VGND STRAPS
     # Each pair of rows has one VGND rail, joined to the spines at both array edges
     for row in range(0, ROWS, 2):
-        if row == skipped_strap:
-            continue
         y = rail_y(row, 0)
         draw.box(MET2, -VGND_SPINE - SPINE // 2, y - RAIL // 2, 0, y + RAIL // 2)
         draw.box(MET2, total, y - RAIL // 2, total + VGND_SPINE + SPINE // 2, y + RAIL // 2)
