@@ -32,6 +32,10 @@ layout: build/layout/array.gds
 build/layout/array.gds: layout/array.py cells/bitcell.spice
 	$(PYTHON_EXE) layout/array.py $@
 
+# Outside CI; redraws the two layout pictures in doc/ from the built array
+pictures: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/array.gds
+
 # MAIN JOB
 pattern: deps netlists layout
 	$(SIGNOFF) sim signoff/keirow.toml pattern --corner tt

@@ -86,7 +86,7 @@ def array_is_flat(netlist):
     match = re.search(r"^\.subckt\s+array\b(.*?)^\.ends", path.read_text(), re.M | re.S | re.I)
     if not match:
         raise SimulationError(f"{path} has no array subcircuit")
-    body = [line.split() for line in match.group(1).splitlines() if line[:1] in "xX"]
+    body = [line.split() for line in match.group(1).splitlines() if line[:1] in ("x", "X")]
     if not body:
         raise SimulationError(f"{path} has an empty array subcircuit")
     return not any(words[-1].lower() == "bitcell" for words in body)

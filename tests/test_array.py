@@ -4,6 +4,8 @@ from keirow.macro import Cycle, Stimulus, array_is_flat, deck, stored_node
 from keirow.spice import SimulationError
 
 SCHEMATIC = """.subckt array RWL0 WWL0 RBL0 RBLB0 WBL0 WBLB0 VDD VSS VGND
+
+* CELLS
 X0_0 WWL0 RWL0 WBL0 WBLB0 RBL0 RBLB0 VDD VSS VGND bitcell
 .ends array
 """

@@ -1,0 +1,66 @@
+import pytest
+
+from keirow.extraction import ExtractionError, capacitor_value, group_loads, net_capacitance, read_loads
+
+NETLIST = """* array, extracted by Magic
+.subckt array RBL0 RBL1 RWL0 VSS
+X0 RBL0 RWL0 n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+
+C0 RBL0 RWL0 1.0e-15
+C1 RBL0 VSS 2.0f
+c2 RBL1 VSS 4e-15
+C3 RWL0 VSS 0.5f
+.ends
+"""
+
+
+def test_values_with_and_without_suffix():
+    assert capacitor_value("1.0312e-16") == pytest.approx(0.10312e-15)
+    assert capacitor_value("2f") == pytest.approx(2e-15)
+    assert capacitor_value("3.5fF") == pytest.approx(3.5e-15)
+    assert capacitor_value("1p") == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "1.2.3f", "2 f"])
+def test_garbled_value_fails(text):
+    with pytest.raises(ExtractionError):
+        capacitor_value(text)
+
+
+def test_coupling_counts_on_both_nets():
+    totals = net_capacitance(NETLIST)
+    assert totals["RBL0"] == pytest.approx(3.0)
+    assert totals["RWL0"] == pytest.approx(1.5)
+    assert totals["RBL1"] == pytest.approx(4.0)
+    assert totals["VSS"] == pytest.approx(6.5)
+
+
+def test_groups_pick_least_and_greatest_in_either_order():
+    assert group_loads({"RBL0": 3.0, "RBL1": 4.0}, ["RBL"])["RBL"] == (3.0, 3.5, 4.0, 2)
+    assert group_loads({"RBL0": 4.0, "RBL1": 3.0}, ["RBL"])["RBL"] == (3.0, 3.5, 4.0, 2)
+
+
+def test_prefix_matches_whole_names_only():
+    loads = group_loads({"RBL0": 3.0, "RBLB0": 9.0, "x0_0_rbl": 1.0}, ["RBL", "RBLB"])
+    assert loads["RBL"] == (3.0, 3.0, 3.0, 1)
+    assert loads["RBLB"] == (9.0, 9.0, 9.0, 1)
+
+
+def test_missing_group_fails():
+    with pytest.raises(ExtractionError):
+        group_loads({"RBL0": 3.0}, ["WWL"])
+
+
+def test_netlist_without_capacitors_fails():
+    with pytest.raises(ExtractionError):
+        net_capacitance(".subckt array A\n.ends\n")
+
+
+def test_short_capacitor_line_fails():
+    with pytest.raises(ExtractionError):
+        net_capacitance("C0 RBL0 1f\n")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ExtractionError):
+        read_loads(tmp_path / "array.spice", ["RBL"])
