@@ -64,8 +64,10 @@ PULL_DOWN = SIZES["XPDQ"][0]
 ACCESS = SIZES["XAQ"][0]
 READ = SIZES["XRSB"][0]
 GATE = SIZES["XPUQ"][1]
-if len({size for size in SIZES.values() if size[1] != GATE}) or ACCESS > PULL_DOWN:
-    sys.exit("the layout draws one gate length and an access device no wider than the pull-down")
+PAIRS = (("XPUQ", "XPUQB"), ("XPDQ", "XPDQB"), ("XAQ", "XAQB"), ("XRSB", "XRWB", "XRS", "XRW"))
+if any(length != GATE for _, length in SIZES.values()) or ACCESS > PULL_DOWN \
+        or any(len({SIZES[name] for name in group}) > 1 for group in PAIRS):
+    sys.exit("the layout draws one gate length, matched sides and an access no wider than the pull-down")
 
 # COLUMNS OF THE CELL
 # x runs from the cell's left wordline contact, shared with the column to the left

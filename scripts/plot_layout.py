@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 
 
-def snapshot(gds, cell, window, path, width, height):
+def snapshot(gds, cell, window, path, width, height, hidden=()):
     """A PNG of one cell of the GDS, over a window in um, with the kit's layer colours."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -18,6 +18,13 @@ def snapshot(gds, cell, window, path, width, height):
     view.load_layout(str(gds), True)
     if PROPERTIES.exists():
         view.load_layer_props(str(PROPERTIES))
+    layers = view.begin_layers()
+    while not layers.at_end():
+        properties = layers.current()
+        if (properties.source_layer, properties.source_datatype) in hidden:
+            properties.visible = False
+            view.set_layer_properties(layers, properties)
+        layers.next()
     layout = view.cellview(0).layout()
     index = layout.cell(cell)
     if index is None:
@@ -36,8 +43,11 @@ def main():
     layout.read(str(gds))
     cell = layout.cell("bitcell").dbbox()
     margin = 0.3
+
+    # BITCELL
+    # The wordline and supply rails on metal 2 are left out, as they would hide the devices
     snapshot(gds, "bitcell", (cell.left - margin, cell.bottom - margin, cell.right + margin, cell.top + margin),
-             ROOT / "doc" / "bitcell.png", 760, 240)
+             ROOT / "doc" / "bitcell.png", 760, 240, hidden={(69, 20), (68, 44)})
 
     # ARRAY CORNER
     # Two columns and four rows at the lower left, with the tap row, the spines and the port ends
