@@ -34,6 +34,8 @@ POLY_SPACE = 210
 POLY_TO_DIFF = 80
 POLY_CUT_TO_DIFF = 195
 POLY_CUT_TO_PDIFF = 240
+POLY_PAD_LONG = CUT // 2 + 80
+POLY_PAD_SHORT = CUT // 2 + 50
 ENDCAP = 130
 NWELL_TO_PDIFF = 180
 NWELL_TO_NDIFF = 340
@@ -79,9 +81,10 @@ ACCESS_RIGHT = CORE_LEFT + ACCESS
 WELL_LEFT = CORE_RIGHT + NWELL_TO_NDIFF
 UP_LEFT = WELL_LEFT + NWELL_TO_PDIFF
 UP_RIGHT = UP_LEFT + PULL_UP
+# The gate contacts of Q and QB sit side by side in the gap, their li legs one li space apart
 Q_GATE_CUT = UP_RIGHT + POLY_CUT_TO_PDIFF + CUT // 2
-QB_GATE_CUT = Q_GATE_CUT + 360
-Q_JOG = QB_GATE_CUT + 165 + POLY_SPACE + GATE // 2 + 10
+QB_GATE_CUT = Q_GATE_CUT + CUT + 170 + 20
+Q_JOG = QB_GATE_CUT + POLY_PAD_LONG + POLY_SPACE + GATE // 2 + 10
 GAP = (Q_JOG + GATE // 2 + POLY_TO_DIFF) - UP_RIGHT
 # The manufacturing grid is 5 nm, so the gap is a multiple of 10 nm and the middle is on grid
 GAP = -(-GAP // 10) * 10
@@ -96,16 +99,19 @@ VSS_PAD = WBL_TRACK + TRACK // 2 + METAL_SPACE + PAD_WIDE // 2
 # ROWS OF THE CELL
 # t runs down from the cell's top edge, where the row above shares the VGND contact
 RWL_GATE = CUT // 2 + CUT_TO_GATE
-RWL_CUT = 255
-QB_GATE = RWL_CUT + 135 + POLY_SPACE + 10
+# The read wordline contact sits 40 nm below its gate, so that its pad keeps poly spacing
+# to the mirrored row's pad across the top edge
+RWL_CUT = RWL_GATE + GATE // 2 + 40
+QB_GATE = RWL_CUT + POLY_PAD_SHORT + POLY_SPACE + 10
 READ_BOTTOM = QB_GATE + GATE + CUT_TO_GATE + CUT + 60
 RBL_CUT = QB_GATE + GATE + CUT_TO_GATE + CUT // 2
 CORE_TOP = QB_GATE - CUT_TO_GATE - CUT - 60
 VSS_CUT = QB_GATE - CUT_TO_GATE - CUT // 2
+# The storage contacts sit 0.49 um below the gate line, where the Q gate pad clears the QB gate pad
 Q_CUT = QB_GATE + GATE // 2 + 490
 WWL_GATE = Q_CUT + CUT // 2 + CUT_TO_GATE
 WWL_CUT = WWL_GATE + GATE // 2
-HEIGHT = max(WWL_CUT + 135 + POLY_SPACE // 2 + 10, WWL_GATE + GATE + CUT_TO_GATE + CUT // 2 + 5)
+HEIGHT = max(WWL_CUT + POLY_PAD_SHORT + POLY_SPACE // 2 + 10, WWL_GATE + GATE + CUT_TO_GATE + CUT // 2 + 5)
 VDD_CUT = 215
 UP_TOP = 0
 UP_BOTTOM = Q_CUT + CUT // 2 + 60
@@ -158,7 +164,7 @@ def diffusion_cut(draw, x, y, wide_x=False):
 def poly_cut(draw, x, y, li_wide_x=True):
     """A contact from poly to li, with its pad, li and npc."""
     draw.square(LICON, x, y, CUT)
-    draw.box(POLY, x - CUT // 2 - 80, y - CUT // 2 - 50, x + CUT // 2 + 80, y + CUT // 2 + 50)
+    draw.box(POLY, x - POLY_PAD_LONG, y - POLY_PAD_SHORT, x + POLY_PAD_LONG, y + POLY_PAD_SHORT)
     draw.box(NPC, x - CUT // 2 - 100, y - CUT // 2 - 100, x + CUT // 2 + 100, y + CUT // 2 + 100)
     if li_wide_x:
         draw.box(LI, x - CUT // 2 - 80, y - CUT // 2, x + CUT // 2 + 80, y + CUT // 2)
