@@ -1,18 +1,18 @@
 array read: row 0 written with Q low, then read through the read wordline driver
 
 * SUPPLIES
-VVDD VDD 0 pwl(0 0 2n {vdd})
+VVDD VDD 0 pwl(0 0 1n {vdd})
 VVSS VSS 0 0
 VVGND VGND_SOURCE 0 0
 RVGND VGND_SOURCE VGND 10
 
 * WORDLINE DRIVERS
 * The decoder's last stage, fed like its NAND output
-VWWLN WWLN_SOURCE 0 pwl(0 0 2n {vdd} 4n {vdd} 4.15n 0 7n 0 7.15n {vdd})
+VWWLN WWLN_SOURCE 0 pwl(0 0 1n {vdd} 1.5n {vdd} 1.65n 0 3n 0 3.15n {vdd})
 RWWLN WWLN_SOURCE WWLN 1k
 XWWLP WWL0 WWLN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
 XWWLN WWL0 WWLN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-VRWLN RWLN_SOURCE 0 pwl(0 0 2n {vdd} 10n {vdd} 10.15n 0)
+VRWLN RWLN_SOURCE 0 pwl(0 0 1n {vdd} 4n {vdd} 4.15n 0)
 RRWLN RWLN_SOURCE RWLN 1k
 XRWLP RWL0 RWLN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
 XRWLN RWL0 RWLN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
@@ -49,8 +49,8 @@ RRWL15 RWL15 0 1k
 
 * WRITE BITLINES
 * Every column writes a 0, so the read discharges RBL in all 16 columns at once
-VWBL WBL_SOURCE 0 pwl(0 0 2n {vdd} 3n {vdd} 3.15n 0 8n 0 8.15n {vdd})
-VWBLB WBLB_SOURCE 0 pwl(0 0 2n {vdd})
+VWBL WBL_SOURCE 0 pwl(0 0 1n {vdd} 1.2n {vdd} 1.35n 0 3.3n 0 3.45n {vdd})
+VWBLB WBLB_SOURCE 0 pwl(0 0 1n {vdd})
 RWBL0 WBL_SOURCE WBL0 200
 RWBL1 WBL_SOURCE WBL1 200
 RWBL2 WBL_SOURCE WBL2 200
@@ -87,7 +87,7 @@ RWBLB15 WBLB_SOURCE WBLB15 200
 * READ BITLINE LOADS
 * Column 0 gets the readout's precharge, equaliser and sense-amplifier input with the amplifier off;
 * the other columns are held at VDD through their precharge devices alone
-VPCHB PCHB_SOURCE 0 pwl(0 0 9.8n 0 9.95n {vdd})
+VPCHB PCHB_SOURCE 0 pwl(0 0 3.8n 0 3.95n {vdd})
 RPCHB PCHB_SOURCE PCHB 1k
 XPCL RBL0 PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XPCR RBLB0 PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
@@ -138,9 +138,9 @@ XARRAY RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
 * ANALYSIS
 * The fall is timed from the wordline's mid-swing to the bitline's mid-swing
 .param half = {vdd / 2}
-.tran 5p 14n 0 20p
+.tran 5p 5.5n 0 20p
 .meas tran rbl_fall trig v(rwl0) val=half rise=1 targ v(rbl0) val=half fall=1
-.meas tran rblb_low min v(rblb0) from=10n to=14n
+.meas tran rblb_low min v(rblb0) from=4n to=5.5n
 .meas tran rbl_fall_ns param='rbl_fall * 1e9'
 .meas tran rblb_droop_mv param='(vdd - rblb_low) * 1e3'
 .end
