@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff trim saec-sweep crossings step-convergence netlists clean
+.PHONY: all deps pattern test unit signoff trim saec-sweep crossings step-convergence netlists layout pictures clean
 
 all: pattern
 
@@ -23,13 +23,26 @@ netlists: cells/array.spice
 cells/array.spice: scripts/array_netlist.py
 	$(PYTHON) scripts/array_netlist.py > $@
 
+# LAYOUT
+# The design tools' Python has klayout.db, and requirements.txt brings it to python3 where that is unset
+PYTHON_EXE ?= python3
+
+layout: build/layout/array.gds
+
+build/layout/array.gds: layout/array.py cells/bitcell.spice
+	$(PYTHON_EXE) layout/array.py $@
+
+# Outside CI; redraws the two layout pictures in doc/ from the built array
+pictures: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/array.gds
+
 # MAIN JOB
-pattern: deps netlists
+pattern: deps netlists layout
 	$(SIGNOFF) sim signoff/keirow.toml pattern --corner tt
 	$(PYTHON) scripts/plot_pattern.py build/signoff/keirow.sim.pattern/spec/pattern/tt doc/pattern_tt.png
 
 # TESTS
-test: deps netlists unit signoff
+test: deps netlists layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -49,14 +62,14 @@ trim: deps netlists
 	$(SIGNOFF) sim signoff/keirow.toml trim --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/trim
 
 # RECORDED SWEEPS
-saec-sweep: deps netlists
+saec-sweep: deps netlists layout
 	@mkdir -p doc/records
-	@{ echo "# Recorded by make saec-sweep: access time of the schematic at every SAEC code"; \
+	@{ echo "# Recorded by make saec-sweep: access time with the extracted array at every SAEC code"; \
 	  $(SIGNOFF) sim signoff/keirow.toml saec_sweep --corner ss,ff --samples 0 --out build/saec_sweep 2>&1; \
 	} | tee doc/records/saec_sweep.txt
 
 # Access and supply current at tt against the maximum time step
-step-convergence: deps netlists
+step-convergence: deps netlists layout
 	@mkdir -p doc/records
 	@{ echo "# Recorded by make step-convergence: access and pattern at tt at three maximum steps"; \
 	  $(SIGNOFF) sim signoff/keirow.toml step_convergence --corner tt --samples 0 --out build/step_convergence 2>&1; \
@@ -66,7 +79,7 @@ step-convergence: deps netlists
 CROSSINGS := ss_1v95 ff_1v5 sf_cold fs_hot ff_res_high ss_res_low
 CROSSING_BENCHES := snm sense weakwrite access
 
-crossings: deps netlists
+crossings: deps netlists layout
 	@mkdir -p doc/records
 	@{ echo "# Recorded by make crossings: $(CROSSING_BENCHES) at $(CROSSINGS), nominal cells"; \
 	  $(SIGNOFF) sim crossings/keirow_crossings.toml $(CROSSING_BENCHES) \
