@@ -68,6 +68,66 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A weak write needs a WWL pulse of about 2.5 ns at ss, the slowest-flipping corner (1.1 to 2.5 ns on the three slowest mismatch samples, from ``minimum_width`` of the weakwrite bench run outside signoff on the schematic). Control's pulse is 3.0 ns at fs and 7.0 ns or more at ss in the weakwrite bench's 30-sample runs, so the normal pulse serves weak writes too. WLEV settles to a quarter step within 11.2 ns of TE rising (``tap_settle`` of the weakwrite bench, run outside signoff), so TE must rise at least one cycle before the first weak-write cycle.
      - The weakwrite bench, driven by control's own pulse through a wordline driver, with real cells on both bench columns, 16 legs on the string and the string starting from TE low. The project's own row weak_write_pulse holds the pulse that the bench measures to at least 2.5 ns at every corner.
 
+Review of the first cut
+-----------------------
+
+The first cut was read again once it worked on the schematic at the five corners: every netlist, bench and measurement, the failure notes and the open items, with one whole sign-off run and one probed access run at tt and ss. Its findings are R1 to R6. The drawing of the array added L1 to L3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Sense enable waited for a full bitline swing. At tt the replica bitline crossed 0.30 ns after RWLEN and SE 0.63 ns, when the bitlines had moved by 1.80 V, so the SAEC search chose code 0 at every corner and the trim could only slow a read.
+     - medium
+     - Eight replica stacks and a detector skewed high, three inversions from the replica bitline to SE, the SAEC capacitors on the detector output with steps of 8 to 14 ps, and a 20 um SE pfet. The SAEC search now also asks for the latch outputs to split by 80% of VDD within 0.5 ns of SE. SE comes 0.40 ns after RWLEN at tt and access fell from 1.41 to 1.12 ns. Not closed. The differential at SE is still 1.17 to 1.38 V, and code 0 meets the search's 120 mV target at every corner, because a read bitline moves from 60 to 400 mV in 55 ps at tt and 96 ps at ss while the fewest gates from the replica bitline to SE take 149 and 267 ps. A live trim needs the cell's read current cut by about ten times or SE launched ahead of the replica, and either changes the plan (doc/failures/saec_code_zero_meets_target.md).
+     - The sense bench at every corner with 30 samples, the SAEC search of ``make trim``, and ``make saec-sweep`` (doc/records/saec_sweep.txt).
+   * - R2
+     - R2_FAILING
+     - high
+     - R2_FIX
+     - R2_TEST
+   * - R3
+     - No block had been run at the crossings that the specification's ranges allow beyond the five corners.
+     - medium
+     - R3_FIX
+     - ``make crossings`` (doc/records/crossings.txt), with the crossing corners in crossings/keirow_crossings.toml.
+   * - R4
+     - Access at tt moved by 4% when the access bench's maximum step went from 50 ps to 20 ps, and the VDD current of the pattern rang in every low phase at its 0.2 ns step.
+     - medium
+     - The access bench runs at 20 ps, within 1% of a 5 ps run. The pattern keeps 0.2 ns, because its mean current moved by 0.1% down to 0.05 ns, and the ringing is trapezoidal integration that averages out (doc/failures/access_step_not_converged.md).
+     - ``make step-convergence`` at tt (doc/records/step_convergence.txt).
+   * - R5
+     - The planned read-device fault could be planted once the read port existed, and was not.
+     - low
+     - The read-wordline device of the RBLB stack with its drain on Q, as tests/faults/read_device_on_storage_node.patch.
+     - The fault in the sign-off run, which must fail read_snm. On a patched copy the snm bench gave a read SNM of 0% at tt and ss.
+   * - R6
+     - R6_FAILING
+     - high
+     - R6_FIX
+     - R6_TEST
+   * - L1
+     - The layout script skips the VGND strap of one pair of rows, so 64 read-stack sources float.
+     - high
+     - A planted fault, tests/faults/vgnd_strap_missing.patch, applied to a copy of layout/array.py.
+     - LVS in signoff/array.toml, which must fail with the fault.
+   * - L2
+     - The drawn wordlines carry 38 to 40 fF against the plan's 15 fF, because four metal-2 tracks per row sit at minimum pitch. The bitlines carry 6.7 to 7.4 fF against 10 fF.
+     - low
+     - None needed. Access at tt on the extracted array was 1.409 ns against 1.410 ns on the schematic with the estimated loads, before R1, because the replica path sets it.
+     - The access and pattern rows, now on the extracted array.
+   * - L3
+     - With the substrate taps only above and below the array, removing the outer edge taps broke the latch-up rule in the edge columns.
+     - medium
+     - Every column edge keeps its tap. An array taller than about 30 um needs tap rows inside it (doc/failures/array_edge_taps.md).
+     - DRC in signoff/array.toml.
+
 Changes made during design
 --------------------------
 

@@ -2,18 +2,27 @@
 
 ## What was seen
 
-On the schematic at tt, the access bench gave 1.410 ns with its 50 ps maximum step and 1.352 ns with 20 ps, a change of 4%. The pattern bench's VDD current rang by about 60 uA peak to peak in the quiet end of every low phase, even at a 50 ps step.
+On the schematic at tt, before the read path was shortened, the access bench gave 1.410 ns with its 50 ps maximum step and 1.352 ns with 20 ps, a change of 4%. The pattern bench's VDD current rang by about 60 uA peak to peak in the quiet end of every low phase, at a 0.2 ns step and still at 0.05 ns.
 
 ## Cause
 
-With a 50 ps step ngspice takes only a few points across the sense amplifier's regeneration and the DOUT edge, so the latch decision lands on a coarse grid. The ringing of the supply current is trapezoidal integration on the wire capacitors that sit next to stiff nodes, and it averages out.
+The access figure depends on where the sense amplifier's regeneration and the DOUT edge fall on the time grid, and 50 ps leaves only a few points across them. The ringing comes from trapezoidal integration, since a run with Gear integration at 0.2 ns showed 0.6 uA peak to peak in the same window. It averages out, and the mean current at 0.2 ns was within 0.1% of the 0.05 ns run.
 
 ## Fix
 
-The access bench runs at a 20 ps maximum step, where the figure lies within 1% of a 5 ps run (1.352 against 1.363 ns). The pattern bench keeps its 0.2 ns step, because its mean current moved by 0.1% from 0.2 ns to 0.05 ns (270.6 against 270.4 uA). Gear integration removes the ringing and moves the mean by 0.6%, but costs more time, so it is left out. `make step-convergence` records the final design's figures in doc/records/step_convergence.txt.
+The access bench runs at a 20 ps maximum step. The pattern bench keeps 0.2 ns and trapezoidal integration, which is cheaper than Gear. On the final design with the extracted array, `make step-convergence` gave these figures at tt (doc/records/step_convergence.txt).
 
-A 10 ps maximum step below the deck's 20 ps print step stopped both methods with "timestep too small" at the falling clock edge, so the convergence runs set the print step no larger than the maximum step.
+| bench | step | figure | change against the finest step |
+|---|---|---|---|
+| access | 50 ps | 1.129 ns | 2.65% |
+| access | 20 ps | 1.107 ns | 0.59% |
+| access | 5 ps | 1.100 ns | |
+| pattern | 0.2 ns | 267.96 uA | -0.41% |
+| pattern | 0.1 ns | 267.51 uA | -0.57% |
+| pattern | 0.05 ns | 269.05 uA | |
+
+One run of the old access deck at a 10 ps step stopped with "timestep too small" at a falling clock edge, with trapezoidal and with Gear integration. The convergence bench leaves that step out, and we have not found the cause.
 
 ## Run
 
-`signoff sim` at tt on the schematic with the access and pattern decks at each step, outside the project's benches, before the read path was shortened.
+The first figures came from the access and pattern decks at tt on the schematic, run through a scratch configuration outside the project. The final figures come from `make step-convergence`.
