@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff trim saec-sweep netlists clean
+.PHONY: all deps pattern test unit signoff trim saec-sweep weakwrite-sweep netlists clean
 
 all: pattern
 
@@ -54,6 +54,17 @@ saec-sweep: deps netlists
 	@{ echo "# Recorded by make saec-sweep: access time of the schematic at every SAEC code"; \
 	  $(SIGNOFF) sim signoff/keirow.toml saec_sweep --corner ss,ff --samples 0 --out build/saec_sweep 2>&1; \
 	} | tee doc/records/saec_sweep.txt
+
+# Every code at fs and at the ff, 1.5 V, 85 C crossing, 30 samples each
+weakwrite-sweep: deps netlists
+	@mkdir -p doc/records
+	@{ echo "# Recorded by make weakwrite-sweep: weak writes at all eight codes in rising order, 30 samples, schematic"; \
+	  $(SIGNOFF) sim signoff/keirow.toml wwc_hold --corner fs --samples 30 -j 2 --out build/weakwrite_sweep/fs 2>&1; \
+	  $(PYTHON) scripts/hold_codes.py build/weakwrite_sweep/fs/spec/wwc_hold 2>&1; \
+	  $(SIGNOFF) sim signoff/keirow.toml wwc_hold --corner ff --at vdd=1.5 --samples 30 -j 2 \
+	    --out build/weakwrite_sweep/ff_1v5 2>&1; \
+	  $(PYTHON) scripts/hold_codes.py build/weakwrite_sweep/ff_1v5/spec/wwc_hold 2>&1; \
+	} | tee doc/records/weakwrite_sweep.txt
 
 clean:
 	rm -rf build

@@ -24,11 +24,15 @@ def main():
     print(f"saec = {saec['code']}")
     print(f"margin_mv = {saec['margin_mv']:.1f}")
 
-    # WEAK-WRITE LEVEL
+    # WEAK-WRITE REACH
+    # The code itself is chosen from 30 samples by scripts/hold_codes.py
     wwc = load("weakwrite").search_wwc(corner)
-    figures = {key: wwc[key] for key in ("window_mv", "good_low_mv", "open_trip_mv") if key in wwc}
-    store_code(corner.name, "wwc", wwc["code"], **figures)
-    print(f"wwc = {wwc['code']}")
+    figures = {}
+    for code in range(8):
+        figures[f"level{code}_mv"] = wwc["levels_mv"][code]
+        figures[f"reach{code}_kohm"] = wwc["reach_kohm"][code]
+    store_code(corner.name, "window_mv", f"{wwc['window_mv']:.1f}", **figures)
+    print(f"window_mv = {wwc['window_mv']:.1f}")
     for key, value in figures.items():
         print(f"{key} = {value:.1f}")
 

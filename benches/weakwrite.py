@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import spice  # noqa: E402
 from keirow.macro import EDGE, PERIOD, RAMP  # noqa: E402
-from keirow.measure import MeasureError, crossing, read_table, weak_write_misses  # noqa: E402
+from keirow.measure import MeasureError, crossing, holding_code, read_table, weak_write_misses, write_margin  # noqa: E402
 
 FIRST_EDGE = 5e-9
 # Delay of control from the falling clock to WWLEN, which the stand-in pulse reproduces
@@ -27,17 +27,15 @@ TE_LEAD = 20e-9
 # Cycle 0 writes a 1 into every cell of the two bench columns. TE rises once that write
 # pulse is over, and the weak write of a 0 into the bench row follows TE_LEAD later.
 FIRST_PULSE_END = PERIOD / 2 + 8e-9
-WEAK_CYCLE = math.ceil((FIRST_PULSE_END + TE_LEAD) / PERIOD)
 
 
 class BenchError(RuntimeError):
     pass
 
 
-# OPEN-PULL-UP CELL
+# BENCH CELLS
 
-def open_pullup_cell(netlist_text):
-    """The bitcell subcircuit with the pull-up of Q removed, renamed bitcell_open_pullup."""
+def _bitcell(netlist_text):
     match = re.search(r"^\.subckt\s+bitcell\s.*?^\.ends\b[^\n]*", netlist_text, re.M | re.S | re.I)
     if not match:
         raise BenchError("the netlist has no bitcell subcircuit")
@@ -47,20 +45,71 @@ def open_pullup_cell(netlist_text):
                 and line.split()[1].lower() == "q"]
     if len(pull_ups) != 1:
         raise BenchError(f"expected one pfet with its drain on Q in bitcell, found {len(pull_ups)}")
-    del lines[pull_ups[0]]
-    lines[0] = re.sub(r"(?i)^\.subckt\s+bitcell\b", ".subckt bitcell_open_pullup", lines[0])
-    lines[-1] = ".ends bitcell_open_pullup"
+    return lines, pull_ups[0]
+
+
+def _renamed(lines, name, parameters=""):
+    lines[0] = re.sub(r"(?i)^\.subckt\s+bitcell\b", f".subckt {name}", lines[0]) + parameters
+    lines[-1] = f".ends {name}"
     return "\n".join(lines)
+
+
+def open_pullup_cell(netlist_text):
+    """The bitcell subcircuit with the pull-up of Q removed, renamed bitcell_open_pullup."""
+    lines, pull_up = _bitcell(netlist_text)
+    del lines[pull_up]
+    return _renamed(lines, "bitcell_open_pullup")
+
+
+def weak_pullup_cell(netlist_text):
+    """The bitcell with a resistor of 'ohms' in the drain of the pull-up of Q, named bitcell_weak_pullup."""
+    lines, pull_up = _bitcell(netlist_text)
+    fields = lines[pull_up].split()
+    fields[1] = "QWEAK"
+    lines[pull_up] = " ".join(fields)
+    lines.insert(pull_up + 1, "RWEAK QWEAK Q {ohms}")
+    return _renamed(lines, "bitcell_weak_pullup", " ohms=1k")
 
 
 # STIMULUS
 
-def weak_edge():
-    return FIRST_EDGE + WEAK_CYCLE * PERIOD
+class Timeline:
+    """Normal writes of the given data with TE low, then one weak write of a 0 per code with TE high."""
 
+    def __init__(self, writes=(1,), codes=(0,)):
+        if not writes or not codes:
+            raise BenchError("a run needs at least one normal write and one weak write")
+        self.writes = list(writes)
+        self.codes = list(codes)
+        last_pulse_end = (len(self.writes) - 1) * PERIOD + FIRST_PULSE_END
+        self.first_weak = math.ceil((last_pulse_end + TE_LEAD) / PERIOD)
 
-def stop_time():
-    return weak_edge() + PERIOD
+    def edge(self, cycle):
+        return FIRST_EDGE + cycle * PERIOD
+
+    def weak_edge(self, index=0):
+        return self.edge(self.first_weak + index)
+
+    def te_rise(self):
+        return self.weak_edge() - TE_LEAD
+
+    def stop(self):
+        return self.weak_edge(len(self.codes) - 1) + PERIOD
+
+    def cycle_values(self):
+        """WE and DIN for every cycle up to the last weak write."""
+        enables, data = [], []
+        for cycle in range(self.first_weak + len(self.codes)):
+            if cycle < len(self.writes):
+                enables.append(1)
+                data.append(self.writes[cycle])
+            elif cycle < self.first_weak:
+                enables.append(0)
+                data.append(0)
+            else:
+                enables.append(1)
+                data.append(0)
+        return enables, data
 
 
 def pwl(steps, vdd):
@@ -71,21 +120,28 @@ def pwl(steps, vdd):
     return "pwl(" + " ".join(f"{time:.4e} {level * vdd:.4g}" for time, level in points) + ")"
 
 
+def cycle_pwl(timeline, values, vdd):
+    # Each cycle's value is set up three quarters of a period before its rising edge
+    steps = [(0, values[0])]
+    for cycle in range(1, len(values)):
+        if values[cycle] != values[cycle - 1]:
+            steps.append((timeline.edge(cycle - 1) + PERIOD / 4, values[cycle]))
+    return pwl(steps, vdd)
+
+
 def source(name, node, text, resistance="1k"):
     return [f"V{name} {node}_SOURCE 0 {text}", f"R{name} {node}_SOURCE {node} {resistance}"]
 
 
-def deck(corner, code, cell_text, name, level=None, width=None):
-    """The weak-write transient at one code, or with WLEV forced to a level in volts.
+def deck(corner, cell_text, name, timeline, level=None, width=None, row=None):
+    """The weak-write transient, with WLEV from the string or forced to a level in volts.
 
     With a width in seconds, a stand-in pulse of that width replaces the write pulse of control
-    in the weak-write cycle, starting where the pulse of control starts.
+    in the first weak-write cycle. With row, a list of 14 resistances in ohms, the bench row's
+    other columns hold weak-pull-up cells that take the same data as the bench columns.
     """
     vdd = corner.vdd
-    after_first = FIRST_EDGE + PERIOD / 4
-    before_weak = weak_edge() - 3 * PERIOD / 4
-    te_rise = weak_edge() - TE_LEAD
-    bits = [(code >> bit) & 1 for bit in range(3)]
+    enables, data = timeline.cycle_values()
 
     lines = [cell_text, "",
              "* SUPPLIES",
@@ -97,36 +153,40 @@ def deck(corner, code, cell_text, name, level=None, width=None):
              "* CLOCK AND INPUTS",
              *source("CLK", "CLK", f"pulse(0 {vdd:g} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
                                    f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})", "200"),
-             *source("WE", "WE", pwl([(0, 1), (after_first, 0), (before_weak, 1)], vdd)),
-             *source("DIN", "DIN", pwl([(0, 1), (after_first, 0)], vdd)),
-             *source("TE", "TE", pwl([(0, 0), (te_rise, 1)], vdd)),
+             *source("WE", "WE", cycle_pwl(timeline, enables, vdd)),
+             *source("DIN", "DIN", cycle_pwl(timeline, data, vdd)),
+             *source("TE", "TE", pwl([(0, 0), (timeline.te_rise(), 1)], vdd)),
              *source("LOW", "LOW", "0"),
              *source("HIGH", "HIGH", f"{vdd:g}"),
              ]
+
+    # The code steps at the rising edge of each weak-write cycle, 10 ns before its wordline opens
     for bit in range(3):
-        lines += source(f"WWC{bit}", f"WWC{bit}", f"{bits[bit] * vdd:g}")
+        steps = [(0, (timeline.codes[0] >> bit) & 1)]
+        for index in range(1, len(timeline.codes)):
+            steps.append((timeline.weak_edge(index), (timeline.codes[index] >> bit) & 1))
+        lines += source(f"WWC{bit}", f"WWC{bit}", pwl(steps, vdd))
 
     # The bench's rows other than row 0 are written by a source pulse in cycle 0 only
     rest = FIRST_EDGE + PERIOD / 2 + 0.3e-9
     lines += source("WWLREST", "WWLREST", pwl([(0, 0), (rest, 1), (rest + 2.5e-9, 0)], vdd))
 
+    row_data = ["DIN"] * 16 if row is not None else ["DIN", "DIN"] + ["LOW"] * 14
     lines += ["",
               "* CONTROL",
               "XCONTROL CLK LOW LOW LOW LOW LOW WE LOW LOW LOW LOW",
-              "+ DIN DIN " + " ".join(["LOW"] * 14),
+              "+ " + " ".join(row_data),
               "+ LOW PCHB RWLEN RAL0 RAL1 RAL2 RAL3 WWLEN WAQ0 WAQ1 WAQ2 WAQ3 WEN",
-              "+ DQ0 DQ1 " + " ".join(f"DQ{bit}" for bit in range(2, 16)) + " VDD VSS control",
+              "+ " + " ".join(f"DQ{bit}" for bit in range(16)) + " VDD VSS control",
               "",
               "* WORDLINE DRIVER",
               f"XWLN {'WWLEN' if width is None else 'WWLSTANDIN'} HIGH HIGH WWLN VDD VSS weakwrite_nand3",
               "XWLP WWL WWLN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54",
               "XWLD WWL WWLN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54",
               "CWWL WWL 0 15f",
-              "* Gate load of the row's other 14 cells",
-              "CROW WWL 0 30f",
               ""]
     if width is not None:
-        start = weak_edge() + PERIOD / 2 + STANDIN_DELAY
+        start = timeline.weak_edge() + PERIOD / 2 + STANDIN_DELAY
         lines += source("WWLSTANDIN", "WWLSTANDIN",
                         pwl([(0, 0), (FIRST_EDGE + PERIOD / 2 + STANDIN_DELAY, 1),
                              (FIRST_EDGE + PERIOD / 2 + STANDIN_DELAY + 3e-9, 0),
@@ -135,29 +195,42 @@ def deck(corner, code, cell_text, name, level=None, width=None):
     if level is None:
         lines += ["XTAPS TE WWC0 WWC1 WWC2 WLEV VDD VSS tap_string"]
     else:
+        te_rise = timeline.te_rise()
         lines += source("WLEV", "WLEV", f"pwl(0 0 {te_rise:.4e} 0 {te_rise + EDGE:.4e} {level:.4g})", "10")
 
     lines += ["", "* BENCH COLUMNS",
-              "XWGOOD DQ0 WEN TE WLEV WBL0 WBLB0 VDD VSS write_driver",
-              "XWOPEN DQ1 WEN TE WLEV WBL1 WBLB1 VDD VSS write_driver",
-              "XGOOD WWL LOW WBL0 WBLB0 RBL0 RBLB0 VDD VSS VGND bitcell",
-              "XOPEN WWL LOW WBL1 WBLB1 RBL1 RBLB1 VDD VSS VGND bitcell_open_pullup"]
+              "XGOOD WWL LOW WBL0 WBLB0 VSS VSS VDD VSS VGND bitcell",
+              "XOPEN WWL LOW WBL1 WBLB1 VSS VSS VDD VSS VGND bitcell_open_pullup"]
     for column in (0, 1):
-        for row in range(1, ROWS):
-            lines.append(f"XC{row}_{column} WWLREST LOW WBL{column} WBLB{column} RBL{column} RBLB{column} "
+        for row_index in range(1, ROWS):
+            lines.append(f"XC{row_index}_{column} WWLREST LOW WBL{column} WBLB{column} VSS VSS "
                          "VDD VSS VGND bitcell")
-        lines += [f"CWBL{column} WBL{column} 0 10f", f"CWBLB{column} WBLB{column} 0 10f",
-                  f"RRBL{column} RBL{column} VDD 1k", f"RRBLB{column} RBLB{column} VDD 1k"]
 
-    # The other 14 drivers load WLEV with WEN low
-    lines += ["", "* OTHER COLUMNS"]
+    # The read ports are off, so their bitlines sit on VSS
+    lines += ["", "* ROW LOAD"]
     for column in range(2, COLUMNS):
-        lines.append(f"XW{column} LOW LOW TE WLEV WBL{column} WBLB{column} VDD VSS write_driver")
+        if row is None:
+            lines.append(f"XROW{column} WWL LOW WBL{column} WBLB{column} VSS VSS VDD VSS VGND bitcell")
+        else:
+            lines.append(f"XROW{column} WWL LOW WBL{column} WBLB{column} VSS VSS VDD VSS VGND "
+                         f"bitcell_weak_pullup ohms={row[column - 2]:.6g}")
+
+    # Weak cells flipping together kick a shared WLEV through their legs' gates, which moves
+    # each other's flip by up to a code, so each weak cell gets a string of its own
+    lines += ["", "* WRITE DRIVERS"]
+    for column in range(COLUMNS):
+        level_node = "WLEV" if row is None or column < 2 else f"WLEV{column}"
+        lines += [f"XW{column} DQ{column} WEN TE {level_node} WBL{column} WBLB{column} VDD VSS write_driver",
+                  f"CWBL{column} WBL{column} 0 10f", f"CWBLB{column} WBLB{column} 0 10f"]
+        if level_node != "WLEV":
+            lines.append(f"XTAPS{column} TE WWC0 WWC1 WWC2 {level_node} VDD VSS tap_string")
 
     saved = ["v(wwl)", "v(wlev)", "v(wbl0)", "v(wbl1)", "v(xgood.q)", "v(xgood.qb)", "v(xopen.q)", "v(xopen.qb)"]
+    if row is not None:
+        saved += [f"v(xrow{column}.{node})" for column in range(2, COLUMNS) for node in ("q", "qb")]
     lines += ["", "* ANALYSIS",
               ".options klu",
-              f".tran 10p {stop_time():.4e} 0 0.2n",
+              f".tran 10p {timeline.stop():.4e} 0 0.2n",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -182,61 +255,101 @@ XNC M2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.34 as=0.34 pd=3.06 p
 
 # FIGURES
 
-def figures(corner, name):
-    """One run's outcome from its waveforms, in SI units."""
+def _flipped(at, cell, moment, value=1):
+    high = at(f"v({cell}.q)", moment) > at(f"v({cell}.qb)", moment)
+    return high != bool(value)
+
+
+def figures(corner, name, timeline, row=None):
+    """One run's outcome from its waveforms, in SI units, with a list per weak-write cycle."""
     waves = {key.lower(): value for key, value in
              read_table(corner.folder / f"{name}.data").items()}
     time = waves["time"]
     vdd = corner.vdd
-    falling = weak_edge() + PERIOD / 2
-    rise = crossing(time, waves["v(wwl)"], vdd / 2, "rise", weak_edge())
-    fall = crossing(time, waves["v(wwl)"], vdd / 2, "fall", rise)
-    end = stop_time() - 0.2e-9
-    if fall > end - 1e-9:
-        raise BenchError(f"the write wordline closes {(end - fall) * 1e9:.2f} ns before the next edge")
 
     def at(node, moment):
         return float(numpy.interp(moment, time, waves[node]))
 
-    if not at("v(xgood.q)", rise) > at("v(xgood.qb)", rise):
-        raise BenchError("the good cell does not hold its 1 when the weak write starts")
-    if not at("v(xopen.q)", rise) > at("v(xopen.qb)", rise):
-        raise BenchError("the open-pull-up cell lost its 1 before the weak write")
+    # NORMAL WRITES
+    writes = [(timeline.edge(cycle), value) for cycle, value in enumerate(timeline.writes)
+              if cycle > 0 and value != timeline.writes[cycle - 1]]
+    result = {}
+    if writes:
+        result["write_margin"] = write_margin(time, waves["v(wwl)"], waves["v(xgood.q)"],
+                                              waves["v(xgood.qb)"], vdd, writes)
 
-    window = (time >= rise) & (time <= end)
-    result = {
-        "good_flipped": bool(at("v(xgood.q)", end) < at("v(xgood.qb)", end)),
-        "open_flipped": bool(at("v(xopen.q)", end) < at("v(xopen.qb)", end)),
-        "good_low": float(waves["v(xgood.q)"][window].min()),
+    # WEAK WRITES
+    first = crossing(time, waves["v(wwl)"], vdd / 2, "rise", timeline.weak_edge())
+    last = timeline.writes[-1]
+    if _flipped(at, "xgood", first, last):
+        raise BenchError("the good cell does not hold its data when the weak write starts")
+    if _flipped(at, "xopen", first, last):
+        raise BenchError("the open-pull-up cell lost its data before the weak write")
+
+    cells = ["xgood", "xopen"] + ([f"xrow{column}" for column in range(2, COLUMNS)] if row is not None else [])
+    flips = {cell: [] for cell in cells}
+    result.update(levels=[], wlevs=[], widths=[], good_lows=[])
+    for index in range(len(timeline.codes)):
+        edge = timeline.weak_edge(index)
+        falling = edge + PERIOD / 2
+        rise = crossing(time, waves["v(wwl)"], vdd / 2, "rise", edge)
+        fall = crossing(time, waves["v(wwl)"], vdd / 2, "fall", rise)
+        end = edge + PERIOD - 0.2e-9
+        if fall > end - 1e-9:
+            raise BenchError(f"the write wordline closes {(end - fall) * 1e9:.2f} ns before the next edge")
+        for cell in cells:
+            flips[cell].append(_flipped(at, cell, end, last))
+        window = (time >= rise) & (time <= end)
+        result["good_lows"].append(float(waves["v(xgood.q)"][window].min()))
         # read at the falling clock edge, before the wordline opens
-        "level": at("v(wbl1)", falling),
-        "wlev": at("v(wlev)", falling),
-        "wwl_width": fall - rise,
-    }
-    difference = waves["v(xopen.q)"] - waves["v(xopen.qb)"]
+        result["levels"].append(at("v(wbl1)", falling))
+        result["wlevs"].append(at("v(wlev)", falling))
+        result["widths"].append(fall - rise)
+
+    result["good_flips"] = flips["xgood"]
+    result["open_flips"] = flips["xopen"]
+    if row is not None:
+        result["row_flips"] = [flips[f"xrow{column}"] for column in range(2, COLUMNS)]
+
+    # First weak write, which is the whole run in CI
+    result["good_flipped"] = result["good_flips"][0]
+    result["open_flipped"] = result["open_flips"][0]
+    result["good_low"] = result["good_lows"][0]
+    result["level"] = result["levels"][0]
+    result["wlev"] = result["wlevs"][0]
+    result["wwl_width"] = result["widths"][0]
     if result["open_flipped"]:
-        flip = crossing(time, difference, 0.0, "fall", rise)
-        result["open_flip_time"] = flip - rise
+        difference = waves["v(xopen.q)"] - waves["v(xopen.qb)"]
+        flip = crossing(time, difference, 0.0, "fall", first)
+        result["open_flip_time"] = flip - first
         result["open_trip"] = at("v(xopen.q)", flip)
     return result
 
 
-def simulate(corner, code, name, level=None, width=None):
-    cell = open_pullup_cell(corner.netlist.read_text()) + "\n" + GATES
-    spice.run(corner, name, deck(corner, code, cell, name, level, width))
-    return figures(corner, name)
+def cells(corner):
+    text = corner.netlist.read_text()
+    return "\n".join([open_pullup_cell(text), weak_pullup_cell(text), GATES])
+
+
+def simulate(corner, name, timeline, level=None, width=None, row=None):
+    spice.run(corner, name, deck(corner, cells(corner), name, timeline, level, width, row))
+    return figures(corner, name, timeline, row)
+
+
+def single(corner, code, name, level=None, width=None):
+    return simulate(corner, name, Timeline(codes=[code]), level, width)
 
 
 # LIMITS OF THE WEAK WRITE
 
 def minimum_width(corner, code, low=0.1e-9, high=4e-9, steps=7):
     """The shortest stand-in write pulse, at 50% of the wordline, that still flips the open cell."""
-    if not simulate(corner, code, "width_high", width=high)["open_flipped"]:
+    if not single(corner, code, "width_high", width=high)["open_flipped"]:
         raise BenchError(f"the open-pull-up cell does not flip with a {high * 1e9:.1f} ns pulse")
     shortest = high
     for step in range(steps):
         middle = (low + high) / 2
-        run = simulate(corner, code, f"width{step}", width=middle)
+        run = single(corner, code, f"width{step}", width=middle)
         if run["open_flipped"]:
             high, shortest = middle, run["wwl_width"]
         else:
@@ -304,30 +417,88 @@ def tap_settle(corner, code, fraction=0.25, rise=5e-9, stop=150e-9):
 
 # CODE SEARCH
 
+# Pull-up drain resistances of the row's weak cells in the first reach run, in ohms
+REACH_LOW = 2e3
+REACH_HIGH = 500e3
+REACH_RUNS = 2
+# Nominal columns differ by a few percent at the flip, which a finer bracket would resolve as noise
+REACH_OVERLAP = 1.1
+
+
+def staircase(corner, name, row=None):
+    """Weak writes at every code in rising order after one normal write of a 1."""
+    return simulate(corner, name, Timeline(writes=(1,), codes=range(CODES)), row=row)
+
+
+def brackets(resistances, flips):
+    """For each code, the largest resistance that holds and the smallest that flips."""
+    found = []
+    for code in range(CODES):
+        holding = [value for value, flipped in zip(resistances, flips) if not flipped[code]]
+        flipping = [value for value, flipped in zip(resistances, flips) if flipped[code]]
+        found.append((max(holding, default=None), min(flipping, default=None)))
+    return found
+
+
+def refined(bounds, count=COLUMNS - 2):
+    """Resistances spread geometrically inside the open brackets, to the row's width."""
+    spans = sorted({bound for bound in bounds if None not in bound and bound[0] < bound[1]})
+    if not spans:
+        return None
+    points = []
+    for index, (low, high) in enumerate(spans):
+        share = count // len(spans) + (1 if index < count % len(spans) else 0)
+        points += [low * (high / low) ** ((step + 1) / (share + 1)) for step in range(share)]
+    return (points + [spans[-1][1]] * count)[:count]
+
+
+def reach(corner):
+    """Pull-up drain resistance at which a nominal cell just flips, at each code.
+
+    Each run holds 14 weak cells on the bench row, so one staircase narrows every code's
+    bracket at once. A reach outside the first run's range is an error.
+    """
+    resistances = list(numpy.geomspace(REACH_LOW, REACH_HIGH, COLUMNS - 2))
+    tried, flips, runs = [], [], []
+    for index in range(REACH_RUNS):
+        run = staircase(corner, f"reach{index}", row=resistances)
+        runs.append(run)
+        tried += resistances
+        flips += run["row_flips"]
+        bounds = brackets(tried, flips)
+        for code, (low, high) in enumerate(bounds):
+            if low is None or high is None:
+                raise BenchError(f"the reach at code {code} lies outside "
+                                 f"{REACH_LOW / 1e3:g} to {REACH_HIGH / 1e3:g} kohm")
+            if low > high * REACH_OVERLAP:
+                raise BenchError(f"at code {code} a cell of {low / 1e3:.1f} kohm holds "
+                                 f"while one of {high / 1e3:.1f} kohm flips")
+        resistances = refined(bounds)
+        if resistances is None:
+            break
+    return [math.sqrt(low * high) for low, high in bounds], runs[0]
+
+
 def search_wwc(corner):
-    """The code at the middle of the run of codes where a good cell holds and an open one flips."""
-    with ThreadPoolExecutor(2) as pool:
-        runs = list(pool.map(lambda code: simulate(corner, code, f"search_wwc{code}"), range(CODES)))
-    working = [code for code, run in enumerate(runs)
-               if not run["good_flipped"] and run["open_flipped"]]
+    """Nominal figures behind the code rule: reach, level and window at every code."""
+    ohms, first = reach(corner)
+    working = [code for code in range(CODES)
+               if not first["good_flips"][code] and first["open_flips"][code]]
     if not working:
         raise BenchError(f"no weak-write code works at {corner.name}: " + ", ".join(
-            f"{code} good {'flips' if run['good_flipped'] else 'holds'} open "
-            f"{'flips' if run['open_flipped'] else 'holds'}" for code, run in enumerate(runs)))
+            f"{code} good {'flips' if first['good_flips'][code] else 'holds'} open "
+            f"{'flips' if first['open_flips'][code] else 'holds'}" for code in range(CODES)))
     if working != list(range(working[0], working[-1] + 1)):
         raise BenchError(f"the working codes at {corner.name} are not contiguous: {working}")
 
+    runs = [{"good_flipped": first["good_flips"][code], "open_flipped": first["open_flips"][code],
+             "level": first["levels"][code], "wlev": first["wlevs"][code]} for code in range(CODES)]
     good_edge, open_edge = level_edges(corner, runs, working)
-    middle = (good_edge + open_edge) / 2
-    code = min(working, key=lambda item: abs(runs[item]["level"] - middle))
-    chosen = runs[code]
-    return {"code": code,
+    return {"reach_kohm": [value / 1e3 for value in ohms],
+            "levels_mv": [level * 1e3 for level in first["levels"]],
             "window_mv": (open_edge - good_edge) * 1e3,
             "good_edge_mv": good_edge * 1e3,
             "open_edge_mv": open_edge * 1e3,
-            "good_low_mv": chosen["good_low"] * 1e3,
-            "open_trip_mv": chosen["open_trip"] * 1e3,
-            "levels_mv": [run["level"] * 1e3 for run in runs],
             "working": working}
 
 
@@ -339,13 +510,13 @@ def level_edges(corner, runs, working, steps=6):
     level reached, so the window is then a lower bound.
     """
     def bisect(key, inside, outside, tag):
-        reach = simulate(corner, 0, f"edge_{tag}_reach", level=outside)
+        reach = single(corner, 0, f"edge_{tag}_reach", level=outside)
         if reach[key] == runs[working[0]][key]:
             return reach["level"]
         inside_level, outside_level = None, reach["level"]
         for step in range(steps):
             middle = (inside + outside) / 2
-            run = simulate(corner, 0, f"edge_{tag}{step}", level=middle)
+            run = single(corner, 0, f"edge_{tag}{step}", level=middle)
             if run[key] == runs[working[0]][key]:
                 inside, inside_level = middle, run["level"]
             else:
@@ -356,20 +527,36 @@ def level_edges(corner, runs, working, steps=6):
 
     # A higher WLEV gives a lower level, which flips the good cell above some WLEV and
     # leaves the open cell holding below some WLEV
-    with ThreadPoolExecutor(2) as pool:
-        good = pool.submit(bisect, "good_flipped", runs[working[-1]]["wlev"], corner.vdd, "good")
-        opened = pool.submit(bisect, "open_flipped", runs[working[0]]["wlev"], 0.0, "open")
-        return good.result(), opened.result()
+    return (bisect("good_flipped", runs[working[-1]]["wlev"], corner.vdd, "good"),
+            bisect("open_flipped", runs[working[0]]["wlev"], 0.0, "open"))
 
 
 # MAIN
 
-def main():
+# Normal writes ahead of the weak write, so both polarities give a write margin
+WRITES = (1, 0, 1)
+
+
+def main(arguments):
     corner = spice.Corner()
+    if arguments == ["--staircase"]:
+        run = staircase(corner, "staircase")
+        print(f"hold_code = {holding_code(list(range(CODES)), run['good_flips'])}")
+        opened = [code for code in range(CODES) if run["open_flips"][code]]
+        print(f"open_first_code = {opened[0] if opened else CODES}")
+        for code in range(CODES):
+            print(f"level{code}_mv = {run['levels'][code] * 1e3:.1f}")
+        if run["open_flipped"]:
+            print(f"open_trip_mv = {run['open_trip'] * 1e3:.1f}")
+        return
+    if arguments:
+        raise BenchError(f"unknown arguments {' '.join(arguments)}")
+
     code = spice.codes(corner.name, "wwc")
-    run = simulate(corner, code, "weakwrite")
+    run = simulate(corner, "weakwrite", Timeline(writes=WRITES, codes=[code]))
     misses = weak_write_misses(run["good_flipped"], run["open_flipped"])
     print(f"misses = {misses}")
+    print(f"write_margin_ns = {run['write_margin'] * 1e9:.3f}")
     print(f"good_low_mv = {run['good_low'] * 1e3:.1f}")
     print(f"level_mv = {run['level'] * 1e3:.1f}")
     print(f"wwl_ns = {run['wwl_width'] * 1e9:.3f}")
@@ -380,6 +567,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (spice.SimulationError, MeasureError, BenchError, KeyError) as error:
         sys.exit(f"weakwrite: {error}")

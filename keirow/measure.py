@@ -305,3 +305,93 @@ def weak_write_misses(good_flipped, open_flipped):
         if not isinstance(value, (bool, np.bool_)):
             raise MeasureError(f"{name} must be a bool, got {value!r}")
     return int(bool(good_flipped)) + int(not open_flipped)
+
+
+# WRITE MARGIN
+
+def write_margin(t, wwl, q, qb, vdd, writes):
+    """Smallest time from a cell's flip to the fall of its write wordline, over the writes.
+
+    Each write is (after, value), with the wordline rising after that moment and value the data
+    written to Q. The flip is the crossing of Q and QB.
+    """
+    t, wwl = _waveform(t, wwl, "wwl")
+    q = _trace("q", q, 2)
+    qb = _trace("qb", qb, 2)
+    _same_length("time", t, "q", q)
+    _same_length("time", t, "qb", qb)
+    vdd = _positive("vdd", vdd)
+    if len(writes) == 0:
+        raise MeasureError("no writes given")
+
+    difference = q - qb
+    margins = []
+    for after, value in writes:
+        if value not in (0, 1):
+            raise MeasureError(f"written data must be 0 or 1, not {value!r}")
+        rise = crossing(t, wwl, vdd / 2, "rise", after)
+        fall = crossing(t, wwl, vdd / 2, "fall", rise)
+        before = float(np.interp(rise, t, difference))
+        if (before > 0) == bool(value):
+            raise MeasureError(f"the cell already holds {value} when the wordline rises at {rise:g} s")
+        flip = _first_crossing(t, difference, 0.0, "rise" if value else "fall", rise)
+        if flip is None:
+            raise MeasureError(f"the write of {value} at {rise:g} s does not flip the cell")
+        margins.append(fall - flip)
+    return float(min(margins))
+
+
+# WEAK-WRITE CODES
+
+def holding_code(codes, flipped):
+    """The last code of a rising staircase of weak writes before the cell flips.
+
+    A cell that flips at the first code gives that code less one.
+    """
+    if len(codes) == 0 or len(codes) != len(flipped):
+        raise MeasureError(f"{len(codes)} codes for {len(flipped)} outcomes")
+    if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise MeasureError(f"codes do not rise: {list(codes)}")
+    for name, value in enumerate(flipped):
+        if not isinstance(value, (bool, np.bool_)):
+            raise MeasureError(f"outcome {name} must be a bool, got {value!r}")
+    first = next((index for index, value in enumerate(flipped) if value), None)
+    if first is None:
+        return int(codes[-1])
+    if not all(flipped[first:]):
+        raise MeasureError("the cell flips back to its data during the staircase")
+    return int(codes[first - 1]) if first > 0 else int(codes[0]) - 1
+
+
+def chosen_code(reach, hold_codes, open_first_codes):
+    """The code that reaches furthest while every good sample holds one code above it.
+
+    reach is the pull-up drain resistance that just flips at each code, so the smallest
+    reaches furthest. Every open-pull-up sample must flip at the chosen code.
+    """
+    reach = _trace("reach", reach, 2)
+    if np.any(reach <= 0):
+        raise MeasureError("a reach is not positive")
+    holds = _codes("hold code", hold_codes, -1, len(reach) - 1)
+    opens = _codes("open-pull-up first code", open_first_codes, 0, len(reach))
+    if len(holds) != len(opens):
+        raise MeasureError(f"{len(holds)} hold codes for {len(opens)} open-pull-up codes")
+
+    weakest, latest = min(holds), max(opens)
+    allowed = [code for code in range(len(reach)) if code + 1 <= weakest and code >= latest]
+    if not allowed:
+        raise MeasureError(f"no code has a step to spare: the weakest good sample holds up to "
+                           f"{weakest} and an open-pull-up sample first flips at {latest}")
+    return min(allowed, key=lambda code: (reach[code], -code))
+
+
+def _codes(name, codes, low, high):
+    codes = list(codes)
+    if not codes:
+        raise MeasureError(f"no {name}s")
+    for index, code in enumerate(codes):
+        if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)):
+            raise MeasureError(f"{name} {index} is not an integer: {code!r}")
+        if not low <= code <= high:
+            raise MeasureError(f"{name} {index} is {code}, outside {low} to {high}")
+    return [int(code) for code in codes]

@@ -3,9 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from keirow.measure import (MeasureError, MonostableError, access_time, butterfly_snm, crossing,
-                            mean_current, read_table, sampled_words, sense_margin, weak_write_misses,
-                            wrong_bits)
+from keirow.measure import (MeasureError, MonostableError, access_time, butterfly_snm, chosen_code,
+                            crossing, holding_code, mean_current, read_table, sampled_words, sense_margin,
+                            weak_write_misses, write_margin, wrong_bits)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -288,3 +288,112 @@ def test_weak_write_misses(good_flipped, open_flipped, expected):
 def test_weak_write_misses_refuses_non_bool():
     with pytest.raises(MeasureError, match="open_flipped must be a bool"):
         weak_write_misses(False, None)
+
+
+# WRITE MARGIN
+
+def written_cell(flips, pulses, step=1e-12, stop=40e-9):
+    """Wordline pulses and a cell whose Q swings to each write's data at its flip time."""
+    t = np.arange(0, stop, step)
+    wwl = np.zeros_like(t)
+    for start, end in pulses:
+        wwl[(t >= start) & (t < end)] = VDD
+    q = np.full_like(t, VDD)
+    for moment, value in flips:
+        q[t >= moment] = VDD if value else 0.0
+    return t, wwl, q, VDD - q
+
+
+def test_write_margin_is_pulse_end_less_flip():
+    t, wwl, q, qb = written_cell([(12.3e-9, 0)], [(12e-9, 16e-9)])
+    assert write_margin(t, wwl, q, qb, VDD, [(10e-9, 0)]) == pytest.approx(3.7e-9, abs=5e-12)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (11.2e-9, 31.5e-9, 2.5e-9),
+    (12.5e-9, 30.5e-9, 1.5e-9),
+])
+def test_write_margin_takes_the_later_flip(first, second, expected):
+    t, wwl, q, qb = written_cell([(first, 0), (second, 1)], [(11e-9, 14e-9), (30e-9, 34e-9)])
+    margin = write_margin(t, wwl, q, qb, VDD, [(10e-9, 0), (29e-9, 1)])
+    assert margin == pytest.approx(expected, abs=5e-12)
+
+
+def test_write_margin_is_negative_when_the_cell_flips_late():
+    t, wwl, q, qb = written_cell([(15e-9, 0)], [(12e-9, 14e-9)])
+    assert write_margin(t, wwl, q, qb, VDD, [(10e-9, 0)]) == pytest.approx(-1e-9, abs=5e-12)
+
+
+def test_write_margin_refuses_a_cell_that_never_flips():
+    t, wwl, q, qb = written_cell([], [(12e-9, 16e-9)])
+    with pytest.raises(MeasureError, match="already holds 1"):
+        write_margin(t, wwl, q, qb, VDD, [(10e-9, 1)])
+    with pytest.raises(MeasureError, match="does not flip"):
+        write_margin(t, wwl, q, qb, VDD, [(10e-9, 0)])
+
+
+def test_write_margin_refuses_bad_input():
+    t, wwl, q, qb = written_cell([(12.3e-9, 0)], [(12e-9, 16e-9)])
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        write_margin(t, wwl, q, qb, VDD, [(20e-9, 0)])
+    with pytest.raises(MeasureError, match="no writes"):
+        write_margin(t, wwl, q, qb, VDD, [])
+    with pytest.raises(MeasureError, match="0 or 1"):
+        write_margin(t, wwl, q, qb, VDD, [(10e-9, 2)])
+    with pytest.raises(MeasureError, match="points"):
+        write_margin(t, wwl, q[:-1], qb, VDD, [(10e-9, 0)])
+
+
+# WEAK-WRITE CODES
+
+def test_holding_code_is_the_last_code_before_the_flip():
+    assert holding_code(range(8), [False] * 5 + [True] * 3) == 4
+    assert holding_code(range(8), [False] * 8) == 7
+    assert holding_code(range(8), [True] * 8) == -1
+    assert holding_code([4, 5, 6, 7], [False, True, True, True]) == 4
+
+
+def test_holding_code_refuses_bad_staircase():
+    with pytest.raises(MeasureError, match="flips back"):
+        holding_code(range(4), [False, True, False, True])
+    with pytest.raises(MeasureError, match="do not rise"):
+        holding_code([0, 2, 1], [False, False, True])
+    with pytest.raises(MeasureError, match="3 codes for 2"):
+        holding_code(range(3), [False, True])
+    with pytest.raises(MeasureError, match="must be a bool"):
+        holding_code(range(2), [0, 1])
+
+
+REACH = [62.0, 54.0, 44.0, 40.0, 35.0, 33.0, 30.0, 28.0]
+
+
+def test_chosen_code_leaves_a_step_below_the_weakest_sample():
+    assert chosen_code(REACH, [7, 7, 5, 7], [0, 0, 0, 0]) == 4
+    assert chosen_code(REACH, [5, 7, 7, 7], [0, 0, 0, 0]) == 4
+    assert chosen_code(REACH, [7] * 30, [0] * 30) == 6
+
+
+def test_chosen_code_keeps_every_open_cell_flipping():
+    assert chosen_code(REACH, [7, 7], [3, 0]) == 6
+    with pytest.raises(MeasureError, match="no code has a step to spare"):
+        chosen_code(REACH, [4, 7], [0, 5])
+
+
+def test_chosen_code_follows_the_reach_rather_than_the_code():
+    reach = [20.0, 25.0, 30.0, 35.0, 40.0, 45.0, 50.0, 55.0]
+    assert chosen_code(reach, [7, 6], [0, 0]) == 0
+
+
+def test_chosen_code_refuses_bad_input():
+    with pytest.raises(MeasureError, match="no code has a step to spare"):
+        chosen_code(REACH, [0, 7], [0, 0])
+    with pytest.raises(MeasureError, match="outside -1 to 7"):
+        chosen_code(REACH, [8], [0])
+    with pytest.raises(MeasureError, match="not an integer"):
+        chosen_code(REACH, [6.5], [0])
+    with pytest.raises(MeasureError, match="no hold codes"):
+        chosen_code(REACH, [], [])
+    with pytest.raises(MeasureError, match="2 hold codes for 1"):
+        chosen_code(REACH, [7, 7], [0])
+    with pytest.raises(MeasureError, match="non-finite"):
+        chosen_code(REACH[:7] + [float("nan")], [7], [0])

@@ -49,49 +49,71 @@ def test_open_cell_fails_without_a_bitcell():
         weakwrite.open_pullup_cell(".subckt other A B\nR1 A B 1k\n.ends other\n")
 
 
-# CODE SEARCH
-
-class Corner:
-    name = "tt"
-    vdd = 1.8
-
-
-def outcome(good_flipped, open_flipped, level):
-    return {"good_flipped": good_flipped, "open_flipped": open_flipped, "level": level,
-            "wlev": 1.0, "good_low": 1.7, "open_trip": 0.8}
-
-
-def test_search_takes_the_code_nearest_the_middle_of_the_window(monkeypatch):
+def test_weak_cell_puts_a_resistor_in_the_drain_of_the_pull_up_of_q():
     weakwrite = bench()
-    levels = [0.80, 0.75, 0.70, 0.65, 0.60, 0.55, 0.50, 0.45]
-    flips = [(False, False), (False, False), (False, True), (False, True),
-             (False, True), (False, True), (True, True), (True, True)]
-    monkeypatch.setattr(weakwrite, "simulate", lambda corner, code, name: outcome(*flips[code], levels[code]))
-    monkeypatch.setattr(weakwrite, "level_edges", lambda corner, runs, working: (0.52, 0.72))
-    result = weakwrite.search_wwc(Corner())
-    assert result["working"] == [2, 3, 4, 5]
-    assert result["code"] == 4
-    assert result["window_mv"] == pytest.approx(200.0)
+    cell = weakwrite.weak_pullup_cell((ROOT / "cells" / "bitcell.spice").read_text())
+    lines = cell.splitlines()
+    assert lines[0].startswith(".subckt bitcell_weak_pullup WWL RWL WBL WBLB")
+    assert lines[0].endswith(" ohms=1k")
+    pull_up = next(line for line in lines if line.startswith("XPUQ "))
+    assert pull_up.split()[1:4] == ["QWEAK", "QB", "VDD"]
+    assert "RWEAK QWEAK Q {ohms}" in lines
+    assert next(line for line in lines if line.startswith("XPUQB ")).split()[1] == "QB"
 
 
-def test_search_follows_the_edges_rather_than_the_count_of_codes(monkeypatch):
+# STIMULUS
+
+def test_timeline_places_the_weak_writes_after_the_te_lead():
     weakwrite = bench()
-    levels = [0.80, 0.75, 0.70, 0.65, 0.60, 0.55, 0.50, 0.45]
-    monkeypatch.setattr(weakwrite, "simulate", lambda corner, code, name: outcome(False, True, levels[code]))
-    monkeypatch.setattr(weakwrite, "level_edges", lambda corner, runs, working: (0.30, 0.62))
-    assert weakwrite.search_wwc(Corner())["code"] == 7
+    timeline = weakwrite.Timeline(writes=(1, 0, 1), codes=[3, 4])
+    assert timeline.te_rise() >= timeline.edge(2) + weakwrite.FIRST_PULSE_END - weakwrite.FIRST_EDGE
+    assert timeline.te_rise() - timeline.edge(2) < weakwrite.PERIOD + weakwrite.FIRST_PULSE_END
+    enables, data = timeline.cycle_values()
+    assert enables == [1, 1, 1] + [0] * (timeline.first_weak - 3) + [1, 1]
+    assert data[:3] == [1, 0, 1] and data[timeline.first_weak:] == [0, 0]
+    assert timeline.stop() == pytest.approx(timeline.weak_edge(1) + weakwrite.PERIOD)
 
 
-def test_search_fails_when_no_code_works(monkeypatch):
+def test_cycle_source_changes_a_quarter_period_after_the_edge():
     weakwrite = bench()
-    monkeypatch.setattr(weakwrite, "simulate", lambda corner, code, name: outcome(True, True, 0.5))
-    with pytest.raises(weakwrite.BenchError, match="no weak-write code works"):
-        weakwrite.search_wwc(Corner())
+    timeline = weakwrite.Timeline(writes=(1, 0), codes=[0])
+    text = weakwrite.cycle_pwl(timeline, [1, 0, 0, 1], 2.0)
+    first = timeline.edge(0) + weakwrite.PERIOD / 4
+    second = timeline.edge(2) + weakwrite.PERIOD / 4
+    edge = weakwrite.EDGE
+    assert text == (f"pwl(0.0000e+00 2 {first:.4e} 2 {first + edge:.4e} 0 "
+                    f"{second:.4e} 0 {second + edge:.4e} 2)")
 
 
-def test_search_fails_on_a_gap_in_the_working_codes(monkeypatch):
+def test_timeline_refuses_an_empty_run():
     weakwrite = bench()
-    monkeypatch.setattr(weakwrite, "simulate",
-                        lambda corner, code, name: outcome(code == 3, True, 0.8 - 0.05 * code))
-    with pytest.raises(weakwrite.BenchError, match="not contiguous"):
-        weakwrite.search_wwc(Corner())
+    with pytest.raises(weakwrite.BenchError, match="at least one"):
+        weakwrite.Timeline(writes=(), codes=[0])
+
+
+# REACH
+
+def test_brackets_take_the_nearest_holding_and_flipping_cells():
+    weakwrite = bench()
+    resistances = [10e3, 20e3, 40e3, 80e3]
+    flips = [[False] * 8, [False] * 6 + [True] * 2, [False] * 2 + [True] * 6, [True] * 8]
+    bounds = weakwrite.brackets(resistances, flips)
+    assert bounds[0] == (40e3, 80e3)
+    assert bounds[2] == (20e3, 40e3)
+    assert bounds[7] == (10e3, 20e3)
+
+
+def test_brackets_report_a_missing_side():
+    weakwrite = bench()
+    bounds = weakwrite.brackets([10e3, 20e3], [[False] * 8, [False] * 7 + [True]])
+    assert bounds[0] == (20e3, None)
+    assert bounds[7] == (10e3, 20e3)
+
+
+def test_refined_points_lie_inside_each_bracket():
+    weakwrite = bench()
+    points = weakwrite.refined([(40e3, 80e3)] * 2 + [(20e3, 40e3)] * 6)
+    assert len(points) == 14
+    assert sum(20e3 < point < 40e3 for point in points) == 7
+    assert sum(40e3 < point < 80e3 for point in points) == 7
+    assert weakwrite.refined([(40e3, 40e3)] * 8) is None

@@ -1,0 +1,79 @@
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from keirow.measure import MeasureError, chosen_code  # noqa: E402
+from keirow.spice import CODES, SimulationError, store_code, values  # noqa: E402
+
+FIGURES = ["hold_code", "open_first_code", "open_trip_mv"] + [f"level{code}_mv" for code in range(8)]
+
+
+def samples(folder):
+    """Each sample's figures from the staircase runs of one corner, in sample order."""
+    folder = Path(folder)
+    runs = sorted(folder.glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not runs:
+        raise SimulationError(f"{folder}: no sample runs")
+    corners = {path.name.rsplit("_sample_", 1)[0] for path in runs}
+    if len(corners) != 1:
+        raise SimulationError(f"{folder}: runs of more than one corner: {sorted(corners)}")
+    found = []
+    for path in runs:
+        log = path / "command.log"
+        if not log.is_file():
+            raise SimulationError(f"{log}: missing")
+        text = log.read_text(errors="replace")
+        names = [name for name in FIGURES if name != "open_trip_mv" or re.search(r"^open_trip_mv", text, re.M)]
+        figures = values(text, *names)
+        figures["sample"] = int(path.name.rsplit("_", 1)[1])
+        found.append(figures)
+    return corners.pop(), found
+
+
+def reach_of(corner, path=CODES):
+    with open(path, newline="") as handle:
+        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
+    for row in rows:
+        if row.get("corner") == corner:
+            try:
+                return [float(row[f"reach{code}_kohm"]) for code in range(8)]
+            except (KeyError, TypeError, ValueError):
+                break
+    raise SimulationError(f"{path} has no reach for corner {corner}: run the trim search first")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", help="the wwc_hold bench's folder of one signoff sim")
+    parser.add_argument("--store", action="store_true", help="choose the corner's code and store it")
+    arguments = parser.parse_args()
+
+    corner, runs = samples(arguments.folder)
+    print(f"{'sample':>6} {'hold':>5} {'open':>5} {'open trip mV':>12}  " +
+          " ".join(f"{f'level{code}':>7}" for code in range(8)))
+    for run in runs:
+        trip = f"{run['open_trip_mv']:12.1f}" if "open_trip_mv" in run else f"{'none':>12}"
+        print(f"{run['sample']:6d} {int(run['hold_code']):5d} {int(run['open_first_code']):5d} {trip}  " +
+              " ".join(f"{run[f'level{code}_mv']:7.1f}" for code in range(8)))
+
+    holds = [int(run["hold_code"]) for run in runs]
+    opens = [int(run["open_first_code"]) for run in runs]
+    print(f"{corner}: {len(runs)} samples, weakest good sample holds up to code {min(holds)}, "
+          f"every open-pull-up sample flips from code {max(opens)}")
+    if arguments.store:
+        reach = reach_of(corner)
+        code = chosen_code(reach, holds, opens)
+        store_code(corner, "wwc", code, hold_min=min(holds), open_first_max=max(opens),
+                   hold_samples=len(runs))
+        print(f"{corner}: wwc = {code}, reach {reach[code]:.1f} kohm")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError) as error:
+        sys.exit(f"hold_codes: {error}")
