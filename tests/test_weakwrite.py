@@ -117,3 +117,45 @@ def test_refined_points_lie_inside_each_bracket():
     assert sum(20e3 < point < 40e3 for point in points) == 7
     assert sum(40e3 < point < 80e3 for point in points) == 7
     assert weakwrite.refined([(40e3, 40e3)] * 8) is None
+
+
+# CODE SEARCH
+
+class Corner:
+    name = "tt"
+    vdd = 1.8
+
+
+def staircase_run(good_flips, open_flips):
+    return {"good_flips": good_flips, "open_flips": open_flips,
+            "levels": [0.65 - 0.01 * code for code in range(8)],
+            "wlevs": [1.12 + 0.02 * code for code in range(8)]}
+
+
+def test_search_reports_reach_levels_and_window(monkeypatch):
+    weakwrite = bench()
+    first = staircase_run([False] * 8, [True] * 8)
+    ohms = [62e3, 54e3, 44e3, 40e3, 35e3, 33e3, 30e3, 28e3]
+    monkeypatch.setattr(weakwrite, "reach", lambda corner: (ohms, first))
+    monkeypatch.setattr(weakwrite, "level_edges", lambda corner, runs, working: (0.517, 1.057))
+    result = weakwrite.search_wwc(Corner())
+    assert result["reach_kohm"] == pytest.approx([62, 54, 44, 40, 35, 33, 30, 28])
+    assert result["levels_mv"][0] == pytest.approx(650.0)
+    assert result["levels_mv"][7] == pytest.approx(580.0)
+    assert result["window_mv"] == pytest.approx(540.0)
+    assert result["working"] == list(range(8))
+
+
+def test_search_fails_when_no_code_works(monkeypatch):
+    weakwrite = bench()
+    monkeypatch.setattr(weakwrite, "reach", lambda corner: ([1e3] * 8, staircase_run([True] * 8, [True] * 8)))
+    with pytest.raises(weakwrite.BenchError, match="no weak-write code works"):
+        weakwrite.search_wwc(Corner())
+
+
+def test_search_fails_on_a_gap_in_the_working_codes(monkeypatch):
+    weakwrite = bench()
+    good = [code == 3 for code in range(8)]
+    monkeypatch.setattr(weakwrite, "reach", lambda corner: ([1e3] * 8, staircase_run(good, [True] * 8)))
+    with pytest.raises(weakwrite.BenchError, match="not contiguous"):
+        weakwrite.search_wwc(Corner())

@@ -1,0 +1,54 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from keirow.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def script():
+    spec = importlib.util.spec_from_file_location("hold_codes", ROOT / "scripts" / "hold_codes.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def sample(folder, corner, number, hold, opened=0, trip=True):
+    path = folder / f"{corner}_sample_{number}"
+    path.mkdir()
+    lines = [f"hold_code = {hold}", f"open_first_code = {opened}"]
+    lines += [f"level{code}_mv = {650 - 10 * code}" for code in range(8)]
+    if trip:
+        lines.append("open_trip_mv = 780.5")
+    (path / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_samples_are_read_in_sample_order(tmp_path):
+    for number, hold in ((10, 4), (2, 7), (1, 6)):
+        sample(tmp_path, "fs", number, hold)
+    corner, runs = script().samples(tmp_path)
+    assert corner == "fs"
+    assert [run["sample"] for run in runs] == [1, 2, 10]
+    assert [run["hold_code"] for run in runs] == [6, 7, 4]
+    assert runs[0]["level7_mv"] == pytest.approx(580)
+
+
+def test_samples_refuse_a_missing_or_garbled_log(tmp_path):
+    sample(tmp_path, "tt", 1, 7)
+    (tmp_path / "tt_sample_2").mkdir()
+    with pytest.raises(SimulationError, match="missing"):
+        script().samples(tmp_path)
+    (tmp_path / "tt_sample_2" / "command.log").write_text("hold_code = seven\n")
+    with pytest.raises(SimulationError, match="hold_code was not printed"):
+        script().samples(tmp_path)
+
+
+def test_samples_refuse_an_empty_folder_or_mixed_corners(tmp_path):
+    with pytest.raises(SimulationError, match="no sample runs"):
+        script().samples(tmp_path)
+    sample(tmp_path, "tt", 1, 7)
+    sample(tmp_path, "fs", 2, 7)
+    with pytest.raises(SimulationError, match="more than one corner"):
+        script().samples(tmp_path)
