@@ -30,7 +30,8 @@ def main():
     figures = {}
     for code in range(8):
         figures[f"level{code}_mv"] = wwc["levels_mv"][code]
-        figures[f"reach{code}_kohm"] = wwc["reach_kohm"][code]
+        if wwc["reach_kohm"][code] is not None:
+            figures[f"reach{code}_kohm"] = wwc["reach_kohm"][code]
     store_code(corner.name, "window_mv", f"{wwc['window_mv']:.1f}", **figures)
     print(f"window_mv = {wwc['window_mv']:.1f}")
     for key, value in figures.items():

@@ -420,7 +420,7 @@ def tap_settle(corner, code, fraction=0.25, rise=5e-9, stop=150e-9):
 # Pull-up drain resistances of the row's weak cells in the first reach run, in ohms
 REACH_LOW = 2e3
 REACH_HIGH = 500e3
-REACH_RUNS = 2
+REACH_RUNS = 3
 # Nominal columns differ by a few percent at the flip, which a finer bracket would resolve as noise
 REACH_OVERLAP = 1.1
 
@@ -441,22 +441,30 @@ def brackets(resistances, flips):
 
 
 def refined(bounds, count=COLUMNS - 2):
-    """Resistances spread geometrically inside the open brackets, to the row's width."""
-    spans = sorted({bound for bound in bounds if None not in bound and bound[0] < bound[1]})
-    if not spans:
+    """Resistances spread geometrically inside the open brackets, more where more codes share one."""
+    shared = {}
+    for bound in bounds:
+        if None not in bound and bound[0] < bound[1]:
+            shared[bound] = shared.get(bound, 0) + 1
+    if not shared:
         return None
+    spans = sorted(shared)
+    weights = [shared[span] for span in spans]
+    shares = [count * weight // sum(weights) for weight in weights]
+    for index in sorted(range(len(spans)), key=lambda item: -weights[item])[:count - sum(shares)]:
+        shares[index] += 1
     points = []
-    for index, (low, high) in enumerate(spans):
-        share = count // len(spans) + (1 if index < count % len(spans) else 0)
+    for (low, high), share in zip(spans, shares):
         points += [low * (high / low) ** ((step + 1) / (share + 1)) for step in range(share)]
-    return (points + [spans[-1][1]] * count)[:count]
+    return points
 
 
 def reach(corner):
     """Pull-up drain resistance at which a nominal cell just flips, at each code.
 
     Each run holds 14 weak cells on the bench row, so one staircase narrows every code's
-    bracket at once. A reach outside the first run's range is an error.
+    bracket at once. A code at which even the largest resistance holds has no reach (None),
+    and one at which the smallest flips is an error.
     """
     resistances = list(numpy.geomspace(REACH_LOW, REACH_HIGH, COLUMNS - 2))
     tried, flips, runs = [], [], []
@@ -467,16 +475,15 @@ def reach(corner):
         flips += run["row_flips"]
         bounds = brackets(tried, flips)
         for code, (low, high) in enumerate(bounds):
-            if low is None or high is None:
-                raise BenchError(f"the reach at code {code} lies outside "
-                                 f"{REACH_LOW / 1e3:g} to {REACH_HIGH / 1e3:g} kohm")
-            if low > high * REACH_OVERLAP:
+            if low is None:
+                raise BenchError(f"at code {code} a cell of {REACH_LOW / 1e3:g} kohm flips")
+            if high is not None and low > high * REACH_OVERLAP:
                 raise BenchError(f"at code {code} a cell of {low / 1e3:.1f} kohm holds "
                                  f"while one of {high / 1e3:.1f} kohm flips")
         resistances = refined(bounds)
         if resistances is None:
             break
-    return [math.sqrt(low * high) for low, high in bounds], runs[0]
+    return [None if high is None else math.sqrt(low * high) for low, high in bounds], runs[0]
 
 
 def search_wwc(corner):
@@ -494,7 +501,7 @@ def search_wwc(corner):
     runs = [{"good_flipped": first["good_flips"][code], "open_flipped": first["open_flips"][code],
              "level": first["levels"][code], "wlev": first["wlevs"][code]} for code in range(CODES)]
     good_edge, open_edge = level_edges(corner, runs, working)
-    return {"reach_kohm": [value / 1e3 for value in ohms],
+    return {"reach_kohm": [None if value is None else value / 1e3 for value in ohms],
             "levels_mv": [level * 1e3 for level in first["levels"]],
             "window_mv": (open_edge - good_edge) * 1e3,
             "good_edge_mv": good_edge * 1e3,

@@ -367,22 +367,27 @@ def chosen_code(reach, hold_codes, open_first_codes):
     """The code that reaches furthest while every good sample holds one code above it.
 
     reach is the pull-up drain resistance that just flips at each code, so the smallest
-    reaches furthest. Every open-pull-up sample must flip at the chosen code.
+    reaches furthest, and None where even a nearly open pull-up holds. Every open-pull-up
+    sample must flip at the chosen code.
     """
-    reach = _trace("reach", reach, 2)
-    if np.any(reach <= 0):
-        raise MeasureError("a reach is not positive")
+    reach = list(reach)
+    if len(reach) < 2:
+        raise MeasureError(f"reach has {len(reach)} codes, at least 2 needed")
+    for code, value in enumerate(reach):
+        if value is not None and _scalar(f"reach at code {code}", value) <= 0:
+            raise MeasureError(f"reach at code {code} is not positive")
     holds = _codes("hold code", hold_codes, -1, len(reach) - 1)
     opens = _codes("open-pull-up first code", open_first_codes, 0, len(reach))
     if len(holds) != len(opens):
         raise MeasureError(f"{len(holds)} hold codes for {len(opens)} open-pull-up codes")
 
     weakest, latest = min(holds), max(opens)
-    allowed = [code for code in range(len(reach)) if code + 1 <= weakest and code >= latest]
+    allowed = [code for code in range(len(reach))
+               if code + 1 <= weakest and code >= latest and reach[code] is not None]
     if not allowed:
         raise MeasureError(f"no code has a step to spare: the weakest good sample holds up to "
                            f"{weakest} and an open-pull-up sample first flips at {latest}")
-    return min(allowed, key=lambda code: (reach[code], -code))
+    return min(allowed, key=lambda code: (float(reach[code]), -code))
 
 
 def _codes(name, codes, low, high):

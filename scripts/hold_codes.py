@@ -38,9 +38,11 @@ def reach_of(corner, path=CODES):
     with open(path, newline="") as handle:
         rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
     for row in rows:
-        if row.get("corner") == corner:
+        if row.get("corner") == corner and any(row.get(f"reach{code}_kohm") for code in range(8)):
+            # An empty reach is a code at which even a nearly open pull-up holds
             try:
-                return [float(row[f"reach{code}_kohm"]) for code in range(8)]
+                return [float(row[f"reach{code}_kohm"]) if row[f"reach{code}_kohm"] else None
+                        for code in range(8)]
             except (KeyError, TypeError, ValueError):
                 break
     raise SimulationError(f"{path} has no reach for corner {corner}: run the trim search first")

@@ -395,5 +395,15 @@ def test_chosen_code_refuses_bad_input():
         chosen_code(REACH, [], [])
     with pytest.raises(MeasureError, match="2 hold codes for 1"):
         chosen_code(REACH, [7, 7], [0])
-    with pytest.raises(MeasureError, match="non-finite"):
+    with pytest.raises(MeasureError, match="not finite"):
         chosen_code(REACH[:7] + [float("nan")], [7], [0])
+    with pytest.raises(MeasureError, match="not positive"):
+        chosen_code(REACH[:7] + [0.0], [7], [0])
+    with pytest.raises(MeasureError, match="not a number"):
+        chosen_code(REACH[:7] + ["far"], [7], [0])
+
+
+def test_chosen_code_skips_codes_without_reach():
+    assert chosen_code([None, None, 44.0, 40.0], [3, 3], [2, 2]) == 2
+    with pytest.raises(MeasureError, match="no code has a step to spare"):
+        chosen_code([None, None, 44.0, 40.0], [2, 3], [0, 0])

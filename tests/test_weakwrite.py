@@ -114,8 +114,8 @@ def test_refined_points_lie_inside_each_bracket():
     weakwrite = bench()
     points = weakwrite.refined([(40e3, 80e3)] * 2 + [(20e3, 40e3)] * 6)
     assert len(points) == 14
-    assert sum(20e3 < point < 40e3 for point in points) == 7
-    assert sum(40e3 < point < 80e3 for point in points) == 7
+    assert sum(20e3 < point < 40e3 for point in points) == 11
+    assert sum(40e3 < point < 80e3 for point in points) == 3
     assert weakwrite.refined([(40e3, 40e3)] * 8) is None
 
 
