@@ -45,8 +45,14 @@ signoff:
 
 # TRIM SEARCH
 # Outside CI; the benches read the table that it writes
+# The weak-write code then follows from each corner's 30 staircase samples
 trim: deps netlists
 	$(SIGNOFF) sim signoff/keirow.toml trim --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/trim
+	@for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/keirow.toml wwc_hold --corner $$corner --samples 30 -j 2 \
+			--out build/wwc_hold/$$corner || exit 1; \
+		$(PYTHON) scripts/hold_codes.py --store build/wwc_hold/$$corner/spec/wwc_hold || exit 1; \
+	done
 
 # RECORDED SWEEPS
 saec-sweep: deps netlists
