@@ -216,10 +216,8 @@ def access_time(t, clk, douts, vdd, after):
 def resolve_time(t, se, high, low, vdd, fraction=0.8, after=0.0):
     """Time from sense enable rising through VDD/2 until high exceeds low by fraction of VDD."""
     t, se = _waveform(t, se, "se")
-    high = _trace("high", high, 2)
-    low = _trace("low", low, 2)
-    _same_length("time", t, "high", high)
-    _same_length("time", t, "low", low)
+    _, high = _waveform(t, high, "high")
+    _, low = _waveform(t, low, "low")
     vdd = _positive("vdd", vdd)
     fraction = _scalar("fraction", fraction)
     if not 0 < fraction < 1:
@@ -349,10 +347,8 @@ def write_margin(t, wwl, q, qb, vdd, writes):
     written to Q. The flip is the crossing of Q and QB.
     """
     t, wwl = _waveform(t, wwl, "wwl")
-    q = _trace("q", q, 2)
-    qb = _trace("qb", qb, 2)
-    _same_length("time", t, "q", q)
-    _same_length("time", t, "qb", qb)
+    _, q = _waveform(t, q, "q")
+    _, qb = _waveform(t, qb, "qb")
     vdd = _positive("vdd", vdd)
     if len(writes) == 0:
         raise MeasureError("no writes given")

@@ -152,13 +152,18 @@ class Drawing:
         self.cell.shapes(self.layer(layer)).insert(db.Text(text, db.Trans(x, y)))
 
 
-def diffusion_cut(draw, x, y, wide_x=False):
-    """A contact from diffusion to li, with li running over it along one axis."""
-    draw.square(LICON, x, y, CUT)
+def li_over_cut(draw, x, y, wide_x):
+    """Li over a contact, reaching 80 nm past it along one axis."""
     if wide_x:
         draw.box(LI, x - CUT // 2 - 80, y - CUT // 2, x + CUT // 2 + 80, y + CUT // 2)
     else:
         draw.box(LI, x - CUT // 2, y - CUT // 2 - 80, x + CUT // 2, y + CUT // 2 + 80)
+
+
+def diffusion_cut(draw, x, y, wide_x=False):
+    """A contact from diffusion to li, with li running over it along one axis."""
+    draw.square(LICON, x, y, CUT)
+    li_over_cut(draw, x, y, wide_x)
 
 
 def poly_cut(draw, x, y, li_wide_x=True):
@@ -166,10 +171,7 @@ def poly_cut(draw, x, y, li_wide_x=True):
     draw.square(LICON, x, y, CUT)
     draw.box(POLY, x - POLY_PAD_LONG, y - POLY_PAD_SHORT, x + POLY_PAD_LONG, y + POLY_PAD_SHORT)
     draw.box(NPC, x - CUT // 2 - 100, y - CUT // 2 - 100, x + CUT // 2 + 100, y + CUT // 2 + 100)
-    if li_wide_x:
-        draw.box(LI, x - CUT // 2 - 80, y - CUT // 2, x + CUT // 2 + 80, y + CUT // 2)
-    else:
-        draw.box(LI, x - CUT // 2, y - CUT // 2 - 80, x + CUT // 2, y + CUT // 2 + 80)
+    li_over_cut(draw, x, y, li_wide_x)
 
 
 def li_to_met1(draw, x, y, pad=True):
