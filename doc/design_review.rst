@@ -71,7 +71,7 @@ The plan was read against the specification by reviewers who had no part in it, 
 Review of the first cut
 -----------------------
 
-The first cut was read again once it worked on the schematic at the five corners: every netlist, bench and measurement, the failure notes and the open items, with one whole sign-off run and one probed access run at tt and ss. Its findings are R1 to R6. The drawing of the array added L1 to L3.
+The first cut was read again once it worked on the schematic at the five corners: every netlist, bench and measurement, the failure notes and the open items, with one whole sign-off run and one probed access run at tt and ss. Its findings are R1 to R6. The drawing of the array added L1 to L3. R1 and R2 are only partly closed, and the rows say what is left.
 
 .. list-table::
    :header-rows: 1
@@ -88,10 +88,10 @@ The first cut was read again once it worked on the schematic at the five corners
      - Eight replica stacks and a detector skewed high, three inversions from the replica bitline to SE, the SAEC capacitors on the detector output with steps of 8 to 14 ps, and a 20 um SE pfet. The SAEC search now also asks for the latch outputs to split by 80% of VDD within 0.5 ns of SE. SE comes 0.40 ns after RWLEN at tt and access fell from 1.41 to 1.12 ns. Not closed. The differential at SE is still 1.17 to 1.38 V, and code 0 meets the search's 120 mV target at every corner, because a read bitline moves from 60 to 400 mV in 55 ps at tt and 96 ps at ss while the fewest gates from the replica bitline to SE take 149 and 267 ps. A live trim needs the cell's read current cut by about ten times or SE launched ahead of the replica, and either changes the plan (doc/failures/saec_code_zero_meets_target.md).
      - The sense bench at every corner with 30 samples, the SAEC search of ``make trim``, and ``make saec-sweep`` (doc/records/saec_sweep.txt).
    * - R2
-     - R2_FAILING
+     - The weak-write code barely set the screen. The search chose WWC 0 at four corners and 3 at ss, the windows of 457 to 1264 mV were far wider than the string's range, and an open pull-up flipped mainly because the far bitline lifted its other node, so a weak pull-up was hardly screened. The bench's write wordline was loaded by an ideal 30 fF capacitor.
      - high
-     - R2_FIX
-     - R2_TEST
+     - The screen's reach is now a figure: the resistance in the pull-up's drain at which the nominal cell just flips, found by ``make trim`` at all eight codes. The code at each corner is the one that reaches furthest while the weakest of 30 good samples still holds one code higher and every open-pull-up sample flips. The bench row carries the other 14 bitcells with their own drivers. Not closed. The reach moves with the code at tt, ss and sf, but at fs it stops at 25.5 kohm above code 4 and at ff it moves only from 17.2 to 13.2 kohm, where flips of cells of nearly equal resistance disagree between runs and the ff search stopped with an error (doc/failures/weakwrite_reach_cliff_at_fs.md). The string ends about 60 mV above the good cells' edge, so the rule lands on code 6 at four corners and binds only at sf, and at ss the level of code 0 sits about 500 mV above code 1.
+     - ``make trim`` (reach and levels in trim/codes.csv), ``make weakwrite-sweep`` for the 30 samples at all eight codes at fs and at the ff, 1.5 V, 85 C crossing (doc/records/weakwrite_sweep.txt, every sample holding to code 7 and flipping its open-pull-up cell from code 0), and the weakwrite bench with 30 samples at every corner.
    * - R3
      - No block had been run at the crossings that the specification's ranges allow beyond the five corners.
      - medium
@@ -108,10 +108,10 @@ The first cut was read again once it worked on the schematic at the five corners
      - The read-wordline device of the RBLB stack with its drain on Q, as tests/faults/read_device_on_storage_node.patch.
      - The fault in the sign-off run, which must fail read_snm. On a patched copy the snm bench gave a read SNM of 0% at tt and ss.
    * - R6
-     - R6_FAILING
+     - No run wrote into a mismatched cell. A cell whose access devices come out weak against its pull-up at sf and 1.5 V could fail to write.
      - high
-     - R6_FIX
-     - R6_TEST
+     - Each weakwrite sample first writes 1, 0 and 1 through the write driver, the full write bitline and control's own pulse, and prints the write margin, the write wordline's fall less the crossing of Q and QB for the worse polarity. The project row write_margin holds it to at least 1 ns at every corner with 30 samples.
+     - The write_margin row in the sign-off run.
    * - L1
      - The layout script skips the VGND strap of one pair of rows, so 64 read-stack sources float.
      - high
@@ -136,4 +136,4 @@ Two parts of the weak-write path differ from the plan. Both were forced by simul
 - The weak leg is a resistive divider rather than a current sink. WEN is captured at the rising edge, 10 ns before the write wordline opens, so a sink of a few microamperes empties the write bitline to VSS first and the weak write becomes a normal write.
 - The eight levels are selected by nfet switches near VSS that short binary resistor segments below the diode, in place of a transmission-gate mux at the taps. At ss and 1.5 V a mux at the diode's level of about 1 V is almost off and WLEV does not settle within a cycle.
 
-The weak-write screen is met at every corner, but an open-pull-up cell after a normal write holds only VDD less a threshold and flips mainly because the far bitline lifts its other node. The code therefore moves the result little, and a cell with a weak rather than open pull-up is hardly screened. We keep this as an open point for the next revision of the leg.
+The weak-write screen is met at every corner. Since R2 the code is chosen by the screen's reach, which moves with the code at tt, ss and sf. At fs and ff the reach search is not yet reliable, and the string's range stops short of the good cells' edge, so we keep the leg and the string as open points for the next revision.

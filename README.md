@@ -25,12 +25,12 @@ The bitcell is a read-disturb-free differential 10T cell. Its 6T core has write-
                +------------+
 ```
 
-One block is one file under cells/, and cells/keirow.spice joins them.
+One block is one file under cells/, and cells/keirow.spice joins them. The array is also drawn, by layout/array.py, and the pattern and access runs simulate its extraction.
 
 | block | file | contents |
 |---|---|---|
 | bitcell | cells/bitcell.spice | the 10T cell |
-| array | cells/array.spice | 16 by 16 bitcells with the estimated wire loads (made by scripts/array_netlist.py) |
+| array | cells/array.spice, layout/array.py | 16 by 16 bitcells (netlist made by scripts/array_netlist.py), and their layout drawn with klayout.db |
 | decoder | cells/decoder.spice | static NAND 4-to-16 read and write decoders with their wordline drivers |
 | readout | cells/readout.spice | read-bitline precharge, StrongARM latch sense amplifier, output latch and DOUT driver |
 | write_driver | cells/write_driver.spice | write-bitline drivers and the weak-write leg |
@@ -40,29 +40,47 @@ One block is one file under cells/, and cells/keirow.spice joins them.
 
 ## Results
 
-Every figure is from ngspice on the schematic, with the plan's estimated wire loads in place of the undrawn array, and all come from one whole `signoff run signoff/keirow.toml` made by `make test` in a fresh clone (verdict SIGNOFF OPEN). The locked rows and their limits are in signoff/keirow.limits.toml.
+Every figure comes from one whole sign-off run made by `.ci/run` in a fresh clone, CI_RUN_LINE. The pattern and access runs take the array from its capacitance-only extraction. The other benches simulate the schematic of the blocks that they list. The locked rows and their limits are in signoff/keirow.limits.toml.
 
-| row | limit | figure | corners |
+CI_RESULTS_TABLE
+
+The read margin is still close to VDD, because the bitlines move by more than 1 V before sense enable at every corner (see the read path below).
+
+### Read path before and after
+
+Sense enable used to wait for a full bitline swing. It now follows the replica bitline through three inversions, with eight replica stacks and a detector skewed high, and comes 0.40 ns after RWLEN at tt instead of 0.63 ns. The trim is still not live. SAEC 0 meets the search's target at every corner, because a read bitline moves from 60 to 400 mV in 55 ps at tt while the three inversions to sense enable take 149 ps (doc/failures/saec_code_zero_meets_target.md). A live trim needs a read current about ten times lower, or sense enable launched ahead of the replica, and either changes the plan.
+
+| figure at tt | before | after | run |
 |---|---|---|---|
-| pattern_typical | 0 wrong bits | 0 | tt |
-| pattern | 0 wrong bits | 0 at every corner, on the schematic array | all five |
-| access | at most 5 ns | 2.54 ns worst (ss, -20 C), 1.07 ns best, on the schematic array | all five at -20 C and 85 C |
-| read_margin | at least 30 mV, mean less 3 sigma | 1462 mV worst (sf) | all five, 30 samples |
-| hold_snm | at least 150 mV, mean less 3 sigma | 503 mV worst (sf) | all five at 1.5 V, 30 samples |
-| read_snm | at least 95% | 100% | all five |
-| weak_write | 0 cells | 0 | all five, 30 samples |
-| supply_current | at most 300 uA | 270.6 uA | tt |
-| standby_leakage (stretch) | at most 2 uA | 0.94 uA | ff, 85 C, VGND at 100 mV |
-| weak_write_pulse (project row) | at least 2.5 ns | 2.98 ns worst (fs) | all five, 30 samples |
-| model_agreement | at most 15% | not built | |
-| bist_bench, bist_reset | 0 | not built | |
-| flow_setup_slack, flow_hold_slack, flow_drc | 0 | not built | |
+| access, -20 C | 1.410 ns | ACCESS_AFTER | before: the sign-off run of the first cut, schematic with estimated wire loads, 50 ps step. After: this sign-off run, extracted array, 20 ps step |
+| supply current | 270.6 uA | IDD_AFTER | the same two runs |
 
-The read margin is close to VDD because the bitlines swing nearly fully before sense enable, as the plan intends. The pattern and access rows name the extracted array, which is not drawn yet, so they stay open under array_layout in signoff/pending even though the schematic meets them. The outside-CI runs of `make trim` are recorded in doc/datasheet.md.
+At the same 20 ps step and on the same schematic, access at tt fell from 1.352 to 1.092 ns (`signoff sim signoff/keirow.toml access --corner tt --schematic`, before and after the change). The supply current hardly moves, because the wordline stays high for about 0.8 ns after sense enable and the bitlines still swing nearly fully.
+
+### Array
+
+The bitcell is 7.67 by 1.64 um (12.58 um2), and the array with its tap rows and spines is 127.52 by 29.44 um, or 14.66 um2 a bit. The standard-cell bit that it replaces, a sky130_fd_sc_hd__dlxtp_1 latch with an ebufn_1 read driver, takes 25.0 um2 before routing. The extracted read bitlines carry 7.4 to 7.5 fF and the write bitlines 6.7 fF against the plan's estimate of 10 fF, and the wordlines 34 to 40 fF against 15 fF. doc/datasheet.md has the figures with their runs and the layout pictures.
+
+signoff/array.toml checks the drawn array on its own: DRC in the kit's KLayout deck and in Magic's full rules, LVS against cells/array.spice, and the read bitline's fall on the extracted array at every corner. ARRAY_RESULT
+
+### Crossings
+
+`make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. CROSSINGS_RESULT
+
+### Convergence in time step
+
+`make step-convergence` runs access and the pattern's supply current at tt at three maximum steps (doc/records/step_convergence.txt). At the steps that CI uses, access (20 ps) lies 0.59% and the supply current (0.2 ns) 0.41% from the finest run.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the design machines. It runs every bench of signoff/keirow.toml at the corners and mismatch samples of the locked limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until every row is met and every part is built, the verdict is SIGNOFF OPEN, with each open item listed in signoff/pending.
+The project needs `signoff`, the sign-off tool installed on the design machines. It runs every bench of each configuration in signoff/ at the corners and mismatch samples of its limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until every row is met and every part is built, the verdict of signoff/keirow.toml is SIGNOFF OPEN, with each open item listed in signoff/pending.
+
+| configuration | kind | what it holds |
+|---|---|---|
+| signoff/keirow.toml | models | the locked rows of the specification on the whole macro and its blocks, and the project rows weak_write_pulse and write_margin |
+| signoff/array.toml | analog | DRC, LVS and extraction of the drawn array, and its row read_bitline_fall |
+
+Two planted faults are run by the sign-off. The read-wordline device of one read stack with its drain on Q must fail read_snm, and a layout script that skips one VGND strap must fail the array's LVS.
 
 ## Running
 
@@ -71,37 +89,34 @@ Two commands do all the set-up on a fresh machine with the design tools.
 | command | what it does |
 |---|---|
 | `make pattern` | the main job: the 33-cycle pattern at tt on the whole macro, then doc/pattern_tt.png (DOUT against the expected words) |
-| `make test` | the unit tests, then `signoff run` on each configuration in signoff/ and the open items |
+| `make test` | the layout, the unit tests, then `signoff run` on each configuration in signoff/ and the open items |
 
-Two more targets run outside CI and record their results.
+More targets run outside CI and record their results.
 
 | command | what it does |
 |---|---|
-| `make trim` | searches SAEC and WWC on transistors at every corner and writes trim/codes.csv |
+| `make trim` | searches SAEC and the weak-write reach on transistors at every corner, then picks WWC from 30 staircase samples a corner, and writes trim/codes.csv |
 | `make saec-sweep` | access time at all eight SAEC codes at ss and ff, recorded in doc/records/saec_sweep.txt |
+| `make weakwrite-sweep` | 30 samples at all eight weak-write codes at fs and at the ff, 1.5 V, 85 C crossing, recorded in doc/records/weakwrite_sweep.txt |
+| `make crossings` | each block's shortest bench at the crossings, recorded in doc/records/crossings.txt |
+| `make step-convergence` | access and supply current at tt against the time step, recorded in doc/records/step_convergence.txt |
+| `make pictures` | the layout pictures in doc/ |
 
-The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of the sign-off run above.
+`make trim` stops at ff today, because the three-run reach search found a cell of 16.7 kohm holding where one of 12.6 kohm flipped (doc/failures/weakwrite_reach_cliff_at_fs.md). The table in trim/codes.csv keeps the ff reach from an earlier two-run search, and its SAEC columns come from a run of the SAEC search alone after the read path changed.
+
+The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of `make pattern`.
 
 ![Pattern at tt](doc/pattern_tt.png)
 
 ## CPU time
 
-The plan's CPU budget is replaced here by the measured time of each run in that sign-off run, from its run folders by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core. The whole run took 23 minutes on eight cores with five runs at a time.
+The plan's CPU budget is replaced here by the measured time of each run of the sign-off run above, from its run folders by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core.
 
-| bench | runs | each, mean (CPU-min) | longest (CPU-min) | total (CPU-min) |
-|---|---|---|---|---|
-| pattern | 5 | 7.90 | 8.44 | 39.5 |
-| access | 10 | 2.27 | 2.54 | 22.7 |
-| sense | 150 | 0.11 | 0.18 | 17.2 |
-| snm | 155 | 0.02 | 0.03 | 2.7 |
-| weakwrite | 150 | 0.20 | 0.27 | 30.7 |
-| leakage | 1 | 0.24 | 0.24 | 0.2 |
-| all | 471 | | | 113.0 |
-
-A pattern run stays under the 20 CPU-minutes that the plan's finding C1 allows, so no C1 finding is recorded. About one minute of each whole-macro run is ngspice expanding the kit's device subcircuits. Each whole-macro run also holds about 3.7 GB, so `make test` caps the parallel runs by memory as well as by cores (see doc/failures/parallel_runs_out_of_memory.md).
+CPU_TABLE
 
 ## Documents
 
-- doc/datasheet.md has the pins, the cycle, the weak-write timing and the trim codes.
+- doc/datasheet.md has the pins, the cycle, the weak-write timing, level and reach, the trim codes and the array.
 - doc/design_review.rst keeps the findings of the plan's review and what covers each.
 - doc/failures/ has one short note for each design failure met on the way, with its cause and fix.
+- doc/records/ keeps the output of the recorded make targets.
