@@ -36,12 +36,12 @@ The plan was read against the specification by reviewers who had no part in it, 
      - With the storage device's gate and source swapped, the planned read-port fault leaves read SNM at about 100% of hold.
      - high
      - The planned slip is the read-wordline device's drain landing on Q, which pulls a stored 1 toward VGND only while the cell is read.
-     - The fault is not yet planted (listed in signoff/pending). The snm bench was run once at each corner on a scratch copy of the cell with the slip, and read_ratio_pct fell to 0% at all five, because the read butterfly became monostable.
+     - The fault is planted (R5) and must fail read_snm in the sign-off run. The snm bench was run once at each corner on a scratch copy of the cell with the slip, and read_ratio_pct fell to 0% at all five, because the read butterfly became monostable.
    * - B2
      - One weak-write code cannot separate a good cell from an open-pull-up cell at fs, because the window is only the pull-up current times the access resistance.
      - high
      - The weak leg is deliberately resistive and at least 1 um2, the string's low end sits on a TE-switched diode-connected nfet so that the levels follow the nfet threshold, and one step is 30 mV or less.
-     - The weakwrite bench with 30 samples at every corner at that corner's code, and ``make trim``, which sweeps all eight codes on the nominal cells and records the window at each corner. The 30-sample run at all eight codes at fs and at the ff, 1.5 V, 85 C crossing has not been run, and is listed in signoff/pending. The crossing was run once on the nominal cells outside signoff, where all eight codes worked.
+     - The weakwrite bench with 30 samples at every corner at that corner's code, and ``make trim``, which sweeps all eight codes on the nominal cells and records the window at each corner. The 30-sample run at all eight codes at fs and at the ff, 1.5 V, 85 C crossing is recorded by ``make weakwrite-sweep`` (see R2).
    * - B4
      - Taking sense enable before the SAEC delay moves the model's error by only 3 to 5%, under the 15% bar.
      - medium
@@ -85,7 +85,7 @@ The first cut was read again once it worked on the schematic at the five corners
    * - R1
      - Sense enable waited for a full bitline swing. At tt the replica bitline crossed 0.30 ns after RWLEN and SE 0.63 ns, when the bitlines had moved by 1.80 V, so the SAEC search chose code 0 at every corner and the trim could only slow a read.
      - medium
-     - Eight replica stacks and a detector skewed high, three inversions from the replica bitline to SE, the SAEC capacitors on the detector output with steps of 8 to 14 ps, and a 20 um SE pfet. The SAEC search now also asks for the latch outputs to split by 80% of VDD within 0.5 ns of SE. SE comes 0.40 ns after RWLEN at tt and access fell from 1.41 to 1.12 ns. Not closed. The differential at SE is still 1.17 to 1.38 V, and code 0 meets the search's 120 mV target at every corner, because a read bitline moves from 60 to 400 mV in 55 ps at tt and 96 ps at ss while the fewest gates from the replica bitline to SE take 149 and 267 ps. A live trim needs the cell's read current cut by about ten times or SE launched ahead of the replica, and either changes the plan (doc/failures/saec_code_zero_meets_target.md).
+     - Eight replica stacks and a detector skewed high, three inversions from the replica bitline to SE, the SAEC capacitors on the detector output with steps of 8 to 14 ps, and a 20 um SE pfet. The SAEC search now also asks for the latch outputs to split by 80% of VDD within 0.5 ns of SE. SE comes 0.40 ns after RWLEN at tt, and access at tt fell from 1.410 ns in the first cut's sign-off run to 1.090 ns in the CI run on the extracted array. Not closed. The differential at SE is still 1.17 to 1.38 V, and code 0 meets the search's 120 mV target at every corner, because a read bitline moves from 60 to 400 mV in 55 ps at tt and 96 ps at ss while the fewest gates from the replica bitline to SE take 149 and 267 ps. A live trim needs the cell's read current cut by about ten times or SE launched ahead of the replica, and either changes the plan (doc/failures/saec_code_zero_meets_target.md).
      - The sense bench at every corner with 30 samples, the SAEC search of ``make trim``, and ``make saec-sweep`` (doc/records/saec_sweep.txt).
    * - R2
      - The weak-write code barely set the screen. The search chose WWC 0 at four corners and 3 at ss, the windows of 457 to 1264 mV were far wider than the string's range, and an open pull-up flipped mainly because the far bitline lifted its other node, so a weak pull-up was hardly screened. The bench's write wordline was loaded by an ideal 30 fF capacitor.
@@ -95,7 +95,7 @@ The first cut was read again once it worked on the schematic at the five corners
    * - R3
      - No block had been run at the crossings that the specification's ranges allow beyond the five corners.
      - medium
-     - R3_FIX
+     - ``make crossings`` runs the snm, sense, weakwrite and access benches once at ss with 1.95 V, ff at 85 C with 1.5 V, sf at -20 C, fs at 85 C, and the res_high_po corners crossed with the transistors (high with ff, low with ss), each with its sign-off corner's codes. Access stays at or under 2.01 ns, hold and read SNM and the read margin hold, and every write margin is at least 3.3 ns. At ss with 1.95 V and at sf with -20 C the good nominal cell flips under the weak write at its corner's code, because that code was trimmed at the corner's own supply and temperature. Both cases are listed in signoff/pending until the weak-write code is trimmed at the conditions of the test.
      - ``make crossings`` (doc/records/crossings.txt), with the crossing corners in crossings/keirow_crossings.toml.
    * - R4
      - Access at tt moved by 4% when the access bench's maximum step went from 50 ps to 20 ps, and the VDD current of the pattern rang in every low phase at its 0.2 ns step.
@@ -120,7 +120,7 @@ The first cut was read again once it worked on the schematic at the five corners
    * - L2
      - The drawn wordlines carry 38 to 40 fF against the plan's 15 fF, because four metal-2 tracks per row sit at minimum pitch. The bitlines carry 6.7 to 7.4 fF against 10 fF.
      - low
-     - None needed. Access at tt on the extracted array was 1.409 ns against 1.410 ns on the schematic with the estimated loads, before R1, because the replica path sets it.
+     - None needed. Access at tt on the extracted array was 1.409 ns against 1.410 ns on the schematic with the estimated loads, before R1, because the replica path sets it. The coupling between the tracks lifts the idle read wordlines to 46 to 74 mV while the write wordline pulses in the low phase (wordline_low_phase_mv of the pattern runs in CI), far below the read devices' threshold.
      - The access and pattern rows, now on the extracted array.
    * - L3
      - With the substrate taps only above and below the array, removing the outer edge taps broke the latch-up rule in the edge columns.

@@ -40,9 +40,25 @@ One block is one file under cells/, and cells/keirow.spice joins them. The array
 
 ## Results
 
-Every figure comes from one whole sign-off run made by `.ci/run` in a fresh clone, CI_RUN_LINE. The pattern and access runs take the array from its capacitance-only extraction. The other benches simulate the schematic of the blocks that they list. The locked rows and their limits are in signoff/keirow.limits.toml.
+Every figure comes from one whole run of `.ci/run` in a fresh clone of commit d6ba625 with an empty HOME, which ended with SIGNOFF PASS for signoff/array.toml and SIGNOFF OPEN for signoff/keirow.toml, exit 0. The pattern and access runs take the array from its capacitance-only extraction, and the blocks around it from their schematics. Their run folders hold the flat extracted array with its coupling capacitors, although signoff's table labels those rows 'met on the schematic'. The other benches simulate the schematic of the blocks that they list. The locked rows and their limits are in signoff/keirow.limits.toml.
 
-CI_RESULTS_TABLE
+| row | limit | figure | corners |
+|---|---|---|---|
+| pattern_typical | 0 wrong bits | 0 | tt |
+| pattern | 0 wrong bits | 0 at every corner, extracted array | all five |
+| access | at most 5 ns | 2.007 ns worst (ss, -20 C), 0.838 ns best (ff, -20 C), extracted array | all five at -20 C and 85 C |
+| read_margin | at least 30 mV, mean less 3 sigma | 956 mV worst (ss) | all five, 30 samples |
+| hold_snm | at least 150 mV, mean less 3 sigma | 503 mV worst (sf) | all five at 1.5 V, 30 samples |
+| read_snm | at least 95% | 100% | all five |
+| weak_write | 0 cells | 0 | all five, 30 samples |
+| supply_current | at most 300 uA | 267.96 uA, extracted array | tt |
+| standby_leakage (stretch) | at most 2 uA | 0.94 uA | ff, 85 C, VGND at 100 mV |
+| weak_write_pulse (project row) | at least 2.5 ns | 3.08 ns worst (fs) | all five, 30 samples |
+| write_margin (project row) | at least 1 ns | 2.93 ns worst (fs) | all five, 30 samples |
+| read_bitline_fall (signoff/array.toml) | at most 0.6 ns | 0.323 ns worst (ss), 0.122 ns best (ff), extracted array | all five |
+| model_agreement | at most 15% | not built | |
+| bist_bench, bist_reset | 0 | not built | |
+| flow_setup_slack, flow_hold_slack, flow_drc | 0 | not built | |
 
 The read margin is still close to VDD, because the bitlines move by more than 1 V before sense enable at every corner (see the read path below).
 
@@ -52,20 +68,20 @@ Sense enable used to wait for a full bitline swing. It now follows the replica b
 
 | figure at tt | before | after | run |
 |---|---|---|---|
-| access, -20 C | 1.410 ns | ACCESS_AFTER | before: the sign-off run of the first cut, schematic with estimated wire loads, 50 ps step. After: this sign-off run, extracted array, 20 ps step |
-| supply current | 270.6 uA | IDD_AFTER | the same two runs |
+| access, -20 C | 1.410 ns | 1.090 ns | before: the sign-off run of the first cut, schematic with estimated wire loads, 50 ps step. After: this sign-off run, extracted array, 20 ps step |
+| supply current | 270.6 uA | 267.96 uA | the same two runs |
 
-At the same 20 ps step and on the same schematic, access at tt fell from 1.352 to 1.092 ns (`signoff sim signoff/keirow.toml access --corner tt --schematic`, before and after the change). The supply current hardly moves, because the wordline stays high for about 0.8 ns after sense enable and the bitlines still swing nearly fully.
+On the schematic with the estimated wire loads and a 20 ps step, a run of the access bench on the first cut gave 1.352 ns at tt, and `signoff sim signoff/keirow.toml access --corner tt --schematic` on the shortened read path gives 1.092 ns. The supply current hardly moves, because the wordline stays high for about 0.8 ns after sense enable and the bitlines still swing nearly fully.
 
 ### Array
 
 The bitcell is 7.67 by 1.64 um (12.58 um2), and the array with its tap rows and spines is 127.52 by 29.44 um, or 14.66 um2 a bit. The standard-cell bit that it replaces, a sky130_fd_sc_hd__dlxtp_1 latch with an ebufn_1 read driver, takes 25.0 um2 before routing. The extracted read bitlines carry 7.4 to 7.5 fF and the write bitlines 6.7 fF against the plan's estimate of 10 fF, and the wordlines 34 to 40 fF against 15 fF. doc/datasheet.md has the figures with their runs and the layout pictures.
 
-signoff/array.toml checks the drawn array on its own: DRC in the kit's KLayout deck and in Magic's full rules, LVS against cells/array.spice, and the read bitline's fall on the extracted array at every corner. ARRAY_RESULT
+signoff/array.toml checks the drawn array on its own: DRC in the kit's KLayout deck and in Magic's full rules, LVS against cells/array.spice, and the read bitline's fall on the extracted array at every corner. In the same CI run it passed, with zero DRC errors, an LVS match, the row met at every corner and the planted VGND-strap fault caught. Its DRC, LVS, extraction and five array runs took under a minute each.
 
 ### Crossings
 
-`make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. CROSSINGS_RESULT
+`make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. Access stays at or under 2.01 ns, and hold SNM, read SNM, the read margin and the write margin hold at all six. At ss with 1.95 V and at sf with -20 C the weak write flips the good nominal cell at its corner's code, since the code was trimmed at the corner's own supply and temperature. Both cases stand in signoff/pending.
 
 ### Convergence in time step
 
@@ -104,7 +120,7 @@ More targets run outside CI and record their results.
 
 `make trim` stops at ff today, because the three-run reach search found a cell of 16.7 kohm holding where one of 12.6 kohm flipped (doc/failures/weakwrite_reach_cliff_at_fs.md). The table in trim/codes.csv keeps the ff reach from an earlier two-run search, and its SAEC columns come from a run of the SAEC search alone after the read path changed.
 
-The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of `make pattern`.
+The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of the CI run above, on the extracted array. `make pattern` draws it again from its own run.
 
 ![Pattern at tt](doc/pattern_tt.png)
 
@@ -112,7 +128,17 @@ The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of `m
 
 The plan's CPU budget is replaced here by the measured time of each run of the sign-off run above, from its run folders by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core.
 
-CPU_TABLE
+| bench | runs | each, mean (CPU-min) | longest (CPU-min) | total (CPU-min) |
+|---|---|---|---|---|
+| access | 10 | 4.80 | 5.23 | 48.0 |
+| leakage | 1 | 0.24 | 0.24 | 0.2 |
+| pattern | 5 | 9.18 | 9.59 | 45.9 |
+| sense | 150 | 0.11 | 0.15 | 16.7 |
+| snm | 155 | 0.02 | 0.02 | 2.7 |
+| weakwrite | 150 | 0.30 | 0.38 | 45.2 |
+| all | 471 | | | 158.8 |
+
+The whole `.ci/run` took 32.8 minutes on eight cores with five runs at a time, and 162 CPU-minutes of user and system time by `time`, the array's configuration and the planted faults included. That is under the 180 CPU-minutes that keep a two-core machine inside CI's 120 minutes, though no two-core run was made. The 30 minutes we aim at on eight cores were passed by about three minutes, mostly because the access runs now take a 20 ps step and the weakwrite runs carry the row's cells and three normal writes. Each whole-macro run holds about 3.7 GB, so `make test` caps the parallel runs by memory as well as by cores (see doc/failures/parallel_runs_out_of_memory.md).
 
 ## Documents
 
