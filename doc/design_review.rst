@@ -120,7 +120,7 @@ The first cut was read again once it worked on the schematic at the five corners
    * - L2
      - The drawn wordlines carry 38 to 40 fF against the plan's 15 fF, because four metal-2 tracks per row sit at minimum pitch. The bitlines carry 6.7 to 7.4 fF against 10 fF.
      - low
-     - None needed. Access at tt on the extracted array was 1.409 ns against 1.410 ns on the schematic with the estimated loads, before R1, because the replica path sets it. The coupling between the tracks lifts the idle read wordlines to 46 to 74 mV while the write wordline pulses in the low phase (wordline_low_phase_mv of the pattern runs in CI), far below the read devices' threshold.
+     - None needed. Access at tt on the extracted array was 1.409 ns against 1.410 ns on the schematic with the estimated loads, before R1, because the replica path sets it. In the pattern runs of CI the idle read wordlines rise to 46 to 74 mV in the low phase (wordline_low_phase_mv), against 6 mV on the schematic before. We take this to be coupling between the tightly packed wordline tracks, and it stays far below the read devices' threshold.
      - The access and pattern rows, now on the extracted array.
    * - L3
      - With the substrate taps only above and below the array, removing the outer edge taps broke the latch-up rule in the edge columns.
