@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff trim saec-sweep weakwrite-sweep crossings step-convergence netlists layout pictures clean
+.PHONY: all deps pattern test unit signoff trim saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence netlists layout pictures clean
 
 all: pattern
 
@@ -84,6 +84,19 @@ weakwrite-sweep: deps netlists
 	    --out build/weakwrite_sweep/ff_1v5 2>&1; \
 	  $(PYTHON) scripts/hold_codes.py build/weakwrite_sweep/ff_1v5/spec/wwc_hold 2>&1; \
 	} | tee doc/records/weakwrite_sweep.txt
+
+# The staircase at the crossings where the sign-off corner's weak-write code flips a good cell
+WEAK_CROSSINGS := ss_1v95 sf_cold
+
+weakwrite-crossings: deps netlists
+	@mkdir -p doc/records
+	@{ echo "# Recorded by make weakwrite-crossings: weak writes at all eight codes in rising order, 30 samples, schematic"; \
+	  for corner in $(WEAK_CROSSINGS); do \
+		$(SIGNOFF) sim crossings/keirow_crossings.toml wwc_hold --corner $$corner --samples 30 -j $(JOBS) \
+			--out build/weakwrite_crossings/$$corner 2>&1; \
+		$(PYTHON) scripts/hold_codes.py build/weakwrite_crossings/$$corner/spec/wwc_hold 2>&1; \
+	  done; \
+	} | tee doc/records/weakwrite_crossings.txt
 
 # Access and supply current at tt against the maximum time step
 step-convergence: deps netlists layout

@@ -95,8 +95,8 @@ The first cut was read again once it worked on the schematic at the five corners
    * - R3
      - No block had been run at the crossings that the specification's ranges allow beyond the five corners.
      - medium
-     - ``make crossings`` runs the snm, sense, weakwrite and access benches once at ss with 1.95 V, ff at 85 C with 1.5 V, sf at -20 C, fs at 85 C, and the res_high_po corners crossed with the transistors (high with ff, low with ss), each with its sign-off corner's codes. Access stays at or under 2.01 ns, hold and read SNM and the read margin hold, and every write margin is at least 3.3 ns. At ss with 1.95 V and at sf with -20 C the good nominal cell flips under the weak write at its corner's code, because that code was trimmed at the corner's own supply and temperature. Both cases are listed in signoff/pending until the weak-write code is trimmed at the conditions of the test.
-     - ``make crossings`` (doc/records/crossings.txt), with the crossing corners in crossings/keirow_crossings.toml.
+     - ``make crossings`` runs the snm, sense, weakwrite and access benches once at ss with 1.95 V, ff at 85 C with 1.5 V, sf at -20 C, fs at 85 C, and the res_high_po corners crossed with the transistors (high with ff, low with ss), each with its sign-off corner's codes. Access stays at or under 2.01 ns, hold and read SNM and the read margin hold, and every write margin is at least 3.3 ns. At ss with 1.95 V and at sf with -20 C the good nominal cell flips under the weak write at its corner's code. Trimming at the crossing itself does not help. At ss with 1.95 V the weakest of 30 good samples holds only to code 0, and at sf with -20 C 17 of 30 good samples flip even at code 0 (``make weakwrite-crossings``, doc/records/weakwrite_crossings.txt). The string's levels sit too low for good cells at these two crossings. Both are listed in signoff/pending for the next revision of the leg and the string.
+     - ``make crossings`` (doc/records/crossings.txt), with the crossing corners in crossings/keirow_crossings.toml, and ``make weakwrite-crossings``.
    * - R4
      - Access at tt moved by 4% when the access bench's maximum step went from 50 ps to 20 ps, and the VDD current of the pattern rang in every low phase at its 0.2 ns step.
      - medium

@@ -81,7 +81,7 @@ signoff/array.toml checks the drawn array on its own: DRC in the kit's KLayout d
 
 ### Crossings
 
-`make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. Access stays at or under 2.01 ns, and hold SNM, read SNM, the read margin and the write margin hold at all six. At ss with 1.95 V and at sf with -20 C the weak write flips the good nominal cell at its corner's code, since the code was trimmed at the corner's own supply and temperature. Both cases stand in signoff/pending.
+`make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. Access stays at or under 2.01 ns, and hold SNM, read SNM, the read margin and the write margin hold at all six. At ss with 1.95 V and at sf with -20 C the weak write flips the good nominal cell at its corner's code. No other code serves there either. At ss with 1.95 V the weakest of 30 good samples holds only to code 0, and at sf with -20 C 17 of 30 good samples flip even at code 0 (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). Both cases stand in signoff/pending.
 
 ### Convergence in time step
 
@@ -115,6 +115,7 @@ More targets run outside CI and record their results.
 | `make saec-sweep` | access time at all eight SAEC codes at ss and ff, recorded in doc/records/saec_sweep.txt |
 | `make weakwrite-sweep` | 30 samples at all eight weak-write codes at fs and at the ff, 1.5 V, 85 C crossing, recorded in doc/records/weakwrite_sweep.txt |
 | `make crossings` | each block's shortest bench at the crossings, recorded in doc/records/crossings.txt |
+| `make weakwrite-crossings` | the weak-write staircase with 30 samples at the two crossings that flip a good cell, recorded in doc/records/weakwrite_crossings.txt |
 | `make step-convergence` | access and supply current at tt against the time step, recorded in doc/records/step_convergence.txt |
 | `make pictures` | the layout pictures in doc/ |
 

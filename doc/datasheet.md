@@ -57,7 +57,7 @@ The reach moves with the code at tt, ss and sf. At fs it stops at 25.5 kohm abov
 
 ### Code rule
 
-At each corner the weakwrite bench's staircase (`wwc_hold`) makes weak writes at codes 0 to 7 in rising order on 30 mismatch samples and reports each sample's highest holding code. The chosen code is the one with the lowest reach among the codes where every good sample still holds one code higher and every open-pull-up cell flips (scripts/hold_codes.py). The string ends about 60 mV above the good cells' edge, so every good sample holds to code 7 at four corners and the rule picks code 6 there. At 30 samples each for fs and for the ff, 1.5 V, 85 C crossing, every sample held to code 7 and flipped its open-pull-up cell from code 0 (`make weakwrite-sweep`, doc/records/weakwrite_sweep.txt).
+At each corner the weakwrite bench's staircase (`wwc_hold`) makes weak writes at codes 0 to 7 in rising order on 30 mismatch samples and reports each sample's highest holding code. The chosen code is the one with the lowest reach among the codes where every good sample still holds one code higher and every open-pull-up cell flips (scripts/hold_codes.py). The string ends about 60 mV above the good cells' edge, so every good sample holds to code 7 at four corners and the rule picks code 6 there. At 30 samples each for fs and for the ff, 1.5 V, 85 C crossing, every sample held to code 7 and flipped its open-pull-up cell from code 0 (`make weakwrite-sweep`, doc/records/weakwrite_sweep.txt). At two other crossings no code screens. At ss with 1.95 V and -20 C the weakest of 30 good samples flips at code 1, and at sf with 1.5 V and -20 C 17 of 30 good samples flip even at code 0 (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). The test mode must not be used at those conditions until the string is revised.
 
 ## Trim codes
 
