@@ -69,13 +69,17 @@ def values(log, *names):
     return found
 
 
+def trim_rows(path=CODES):
+    """The rows of the trim table, each a dict by column, past its comment lines."""
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
 def codes(corner_name, key, path=CODES):
     """The trim code (saec or wwc) chosen for one corner by the trim search."""
     if not Path(path).exists():
         raise SimulationError(f"{path} is missing: run make trim")
-    with open(path, newline="") as handle:
-        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
-    by_corner = {row.get("corner"): row for row in rows}
+    by_corner = {row.get("corner"): row for row in trim_rows(path)}
 
     # A crossing corner (ss_1v95) takes the codes trimmed for its sign-off corner (ss)
     name = corner_name if corner_name in by_corner else corner_name.split("_")[0]
@@ -96,11 +100,7 @@ def store_code(corner_name, key, value, path=CODES, **figures):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path.with_suffix(".lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        rows = {}
-        if path.exists():
-            with open(path, newline="") as handle:
-                for row in csv.DictReader(line for line in handle if not line.startswith("#")):
-                    rows[row["corner"]] = row
+        rows = {row["corner"]: row for row in trim_rows(path)} if path.exists() else {}
         row = rows.setdefault(corner_name, {"corner": corner_name})
         row[key] = str(value)
         for name, figure in figures.items():

@@ -1,5 +1,4 @@
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow.measure import MeasureError, chosen_code  # noqa: E402
-from keirow.spice import CODES, SimulationError, store_code, values  # noqa: E402
+from keirow.spice import CODES, SimulationError, store_code, trim_rows, values  # noqa: E402
 
 FIGURES = ["hold_code", "open_first_code", "open_trip_mv"] + [f"level{code}_mv" for code in range(8)]
 
@@ -35,9 +34,7 @@ def samples(folder):
 
 
 def reach_of(corner, path=CODES):
-    with open(path, newline="") as handle:
-        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
-    for row in rows:
+    for row in trim_rows(path):
         if row.get("corner") == corner and any(row.get(f"reach{code}_kohm") for code in range(8)):
             # An empty reach is a code at which even a nearly open pull-up holds
             try:
