@@ -133,12 +133,13 @@ def source(name, node, text, resistance="1k"):
     return [f"V{name} {node}_SOURCE 0 {text}", f"R{name} {node}_SOURCE {node} {resistance}"]
 
 
-def deck(corner, cell_text, name, timeline, level=None, width=None, row=None):
+def deck(corner, cell_text, name, timeline, level=None, width=None, weak=None):
     """The weak-write transient, with WLEV from the string or forced to a level in volts.
 
     With a width in seconds, a stand-in pulse of that width replaces the write pulse of control
-    in the first weak-write cycle. With row, a list of 14 resistances in ohms, the bench row's
-    other columns hold weak-pull-up cells that take the same data as the bench columns.
+    in the first weak-write cycle. With weak, a resistance in ohms, a cell with that resistance
+    in the drain of its pull-up replaces the open-pull-up cell, and the row's other 14 cells
+    take the same data as the bench columns.
     """
     vdd = corner.vdd
     enables, data = timeline.cycle_values()
@@ -171,7 +172,7 @@ def deck(corner, cell_text, name, timeline, level=None, width=None, row=None):
     rest = FIRST_EDGE + PERIOD / 2 + 0.3e-9
     lines += source("WWLREST", "WWLREST", pwl([(0, 0), (rest, 1), (rest + 2.5e-9, 0)], vdd))
 
-    row_data = ["DIN"] * 16 if row is not None else ["DIN", "DIN"] + ["LOW"] * 14
+    row_data = ["DIN"] * 16 if weak is not None else ["DIN", "DIN"] + ["LOW"] * 14
     lines += ["",
               "* CONTROL",
               "XCONTROL CLK LOW LOW LOW LOW LOW WE LOW LOW LOW LOW",
@@ -200,7 +201,8 @@ def deck(corner, cell_text, name, timeline, level=None, width=None, row=None):
 
     lines += ["", "* BENCH COLUMNS",
               "XGOOD WWL LOW WBL0 WBLB0 VSS VSS VDD VSS VGND bitcell",
-              "XOPEN WWL LOW WBL1 WBLB1 VSS VSS VDD VSS VGND bitcell_open_pullup"]
+              "XOPEN WWL LOW WBL1 WBLB1 VSS VSS VDD VSS VGND " +
+              ("bitcell_open_pullup" if weak is None else f"bitcell_weak_pullup ohms={weak:.6g}")]
     for column in (0, 1):
         for row_index in range(1, ROWS):
             lines.append(f"XC{row_index}_{column} WWLREST LOW WBL{column} WBLB{column} VSS VSS "
@@ -209,25 +211,14 @@ def deck(corner, cell_text, name, timeline, level=None, width=None, row=None):
     # The read ports are off, so their bitlines sit on VSS
     lines += ["", "* ROW LOAD"]
     for column in range(2, COLUMNS):
-        if row is None:
-            lines.append(f"XROW{column} WWL LOW WBL{column} WBLB{column} VSS VSS VDD VSS VGND bitcell")
-        else:
-            lines.append(f"XROW{column} WWL LOW WBL{column} WBLB{column} VSS VSS VDD VSS VGND "
-                         f"bitcell_weak_pullup ohms={row[column - 2]:.6g}")
+        lines.append(f"XROW{column} WWL LOW WBL{column} WBLB{column} VSS VSS VDD VSS VGND bitcell")
 
-    # Weak cells flipping together kick a shared WLEV through their legs' gates, which moves
-    # each other's flip by up to a code, so each weak cell gets a string of its own
     lines += ["", "* WRITE DRIVERS"]
     for column in range(COLUMNS):
-        level_node = "WLEV" if row is None or column < 2 else f"WLEV{column}"
-        lines += [f"XW{column} DQ{column} WEN TE {level_node} WBL{column} WBLB{column} VDD VSS write_driver",
+        lines += [f"XW{column} DQ{column} WEN TE WLEV WBL{column} WBLB{column} VDD VSS write_driver",
                   f"CWBL{column} WBL{column} 0 10f", f"CWBLB{column} WBLB{column} 0 10f"]
-        if level_node != "WLEV":
-            lines.append(f"XTAPS{column} TE WWC0 WWC1 WWC2 {level_node} VDD VSS tap_string")
 
     saved = ["v(wwl)", "v(wlev)", "v(wbl0)", "v(wbl1)", "v(xgood.q)", "v(xgood.qb)", "v(xopen.q)", "v(xopen.qb)"]
-    if row is not None:
-        saved += [f"v(xrow{column}.{node})" for column in range(2, COLUMNS) for node in ("q", "qb")]
     lines += ["", "* ANALYSIS",
               ".options klu",
               f".tran 10p {timeline.stop():.4e} 0 0.2n",
@@ -260,7 +251,7 @@ def _flipped(at, cell, moment, value=1):
     return high != bool(value)
 
 
-def figures(corner, name, timeline, row=None):
+def figures(corner, name, timeline):
     """One run's outcome from its waveforms, in SI units, with a list per weak-write cycle."""
     waves = {key.lower(): value for key, value in
              read_table(corner.folder / f"{name}.data").items()}
@@ -286,7 +277,7 @@ def figures(corner, name, timeline, row=None):
     if _flipped(at, "xopen", first, last):
         raise BenchError("the open-pull-up cell lost its data before the weak write")
 
-    cells = ["xgood", "xopen"] + ([f"xrow{column}" for column in range(2, COLUMNS)] if row is not None else [])
+    cells = ["xgood", "xopen"]
     flips = {cell: [] for cell in cells}
     result.update(levels=[], wlevs=[], widths=[], good_lows=[])
     for index in range(len(timeline.codes)):
@@ -308,8 +299,6 @@ def figures(corner, name, timeline, row=None):
 
     result["good_flips"] = flips["xgood"]
     result["open_flips"] = flips["xopen"]
-    if row is not None:
-        result["row_flips"] = [flips[f"xrow{column}"] for column in range(2, COLUMNS)]
 
     # First weak write, which is the whole run in CI
     result["good_flipped"] = result["good_flips"][0]
@@ -331,9 +320,9 @@ def cells(corner):
     return "\n".join([open_pullup_cell(text), weak_pullup_cell(text), GATES])
 
 
-def simulate(corner, name, timeline, level=None, width=None, row=None):
-    spice.run(corner, name, deck(corner, cells(corner), name, timeline, level, width, row))
-    return figures(corner, name, timeline, row)
+def simulate(corner, name, timeline, level=None, width=None, weak=None):
+    spice.run(corner, name, deck(corner, cells(corner), name, timeline, level, width, weak))
+    return figures(corner, name, timeline)
 
 
 def single(corner, code, name, level=None, width=None):
@@ -417,17 +406,19 @@ def tap_settle(corner, code, fraction=0.25, rise=5e-9, stop=150e-9):
 
 # CODE SEARCH
 
-# Pull-up drain resistances of the row's weak cells in the first reach run, in ohms
-REACH_LOW = 2e3
+# Pull-up drain resistances that bound the reach search, in ohms
+REACH_LOW = 1e3
 REACH_HIGH = 500e3
-REACH_RUNS = 3
-# Nominal columns differ by a few percent at the flip, which a finer bracket would resolve as noise
-REACH_OVERLAP = 1.1
+REACH_FIRST = 7
+# A bracket closes at 3%, below the 8 to 25% that one code step moved the reach at fs
+REACH_RATIO = 1.03
+REACH_RUNS = 48
+PARALLEL = 2
 
 
-def staircase(corner, name, row=None):
+def staircase(corner, name, weak=None):
     """Weak writes at every code in rising order after one normal write of a 1."""
-    return simulate(corner, name, Timeline(writes=(1,), codes=range(CODES)), row=row)
+    return simulate(corner, name, Timeline(writes=(1,), codes=range(CODES)), weak=weak)
 
 
 def brackets(resistances, flips):
@@ -440,55 +431,55 @@ def brackets(resistances, flips):
     return found
 
 
-def refined(bounds, count=COLUMNS - 2):
-    """Resistances spread geometrically inside the open brackets, more where more codes share one."""
-    shared = {}
-    for bound in bounds:
-        if None not in bound and bound[0] < bound[1]:
-            shared[bound] = shared.get(bound, 0) + 1
-    if not shared:
-        return None
-    spans = sorted(shared)
-    weights = [shared[span] for span in spans]
-    shares = [count * weight // sum(weights) for weight in weights]
-    for index in sorted(range(len(spans)), key=lambda item: -weights[item])[:count - sum(shares)]:
-        shares[index] += 1
-    points = []
-    for (low, high), share in zip(spans, shares):
-        points += [low * (high / low) ** ((step + 1) / (share + 1)) for step in range(share)]
-    return points
+def checked(bounds):
+    """The brackets, refused where a cell flips at the low end or a stronger cell flips before a weaker one."""
+    for code, (low, high) in enumerate(bounds):
+        if low is None:
+            raise BenchError(f"at code {code} a cell of {REACH_LOW / 1e3:g} kohm flips")
+        if high is not None and low > high:
+            raise BenchError(f"at code {code} a cell of {low / 1e3:.2f} kohm holds "
+                             f"while one of {high / 1e3:.2f} kohm flips")
+    return bounds
 
 
-def reach(corner):
-    """Pull-up drain resistance at which a nominal cell just flips, at each code.
+def next_points(bounds, count=PARALLEL, ratio=REACH_RATIO):
+    """Geometric middles of the widest brackets still open, one for each distinct bracket."""
+    spans = sorted({bound for bound in bounds if None not in bound and bound[1] > bound[0] * ratio},
+                   key=lambda bound: -bound[1] / bound[0])
+    return [math.sqrt(low * high) for low, high in spans[:count]]
 
-    Each run holds 14 weak cells on the bench row, so one staircase narrows every code's
-    bracket at once. A code at which even the largest resistance holds has no reach (None),
-    and one at which the smallest flips is an error.
+
+def reach(corner, pool):
+    """Pull-up drain resistance at which a nominal cell just flips, in ohms, at each code.
+
+    Each run holds one weak cell in the bench column of the open-pull-up cell, with the 15
+    other cells of the row good on the shared string, and steps through every code. The runs
+    go two at a time on the given pool. A code at which even REACH_HIGH holds has no reach (None).
     """
-    resistances = list(numpy.geomspace(REACH_LOW, REACH_HIGH, COLUMNS - 2))
-    tried, flips, runs = [], [], []
-    for index in range(REACH_RUNS):
-        run = staircase(corner, f"reach{index}", row=resistances)
-        runs.append(run)
-        tried += resistances
-        flips += run["row_flips"]
-        bounds = brackets(tried, flips)
-        for code, (low, high) in enumerate(bounds):
-            if low is None:
-                raise BenchError(f"at code {code} a cell of {REACH_LOW / 1e3:g} kohm flips")
-            if high is not None and low > high * REACH_OVERLAP:
-                raise BenchError(f"at code {code} a cell of {low / 1e3:.1f} kohm holds "
-                                 f"while one of {high / 1e3:.1f} kohm flips")
-        resistances = refined(bounds)
-        if resistances is None:
-            break
-    return [None if high is None else math.sqrt(low * high) for low, high in bounds], runs[0]
+    tried, flips = [], []
+
+    def run(ohms):
+        return staircase(corner, f"reach_{ohms / 1e3:.4g}k", weak=ohms)["open_flips"]
+
+    points = list(numpy.geomspace(REACH_LOW, REACH_HIGH, REACH_FIRST))
+    while points:
+        if len(tried) + len(points) > REACH_RUNS:
+            raise BenchError(f"the reach is not resolved to {REACH_RATIO:g} within {REACH_RUNS} runs")
+        tried += points
+        flips += list(pool.map(run, points))
+        points = next_points(checked(brackets(tried, flips)))
+    bounds = brackets(tried, flips)
+    return [None if high is None else math.sqrt(low * high) for low, high in bounds]
 
 
 def search_wwc(corner):
     """Nominal figures behind the code rule: reach, level and window at every code."""
-    ohms, first = reach(corner)
+    # The levels and the working codes come from the open-pull-up cell's staircase, which
+    # takes a place beside the first reach runs
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        levels = pool.submit(staircase, corner, "levels")
+        ohms = reach(corner, pool)
+        first = levels.result()
     working = [code for code in range(CODES)
                if not first["good_flips"][code] and first["open_flips"][code]]
     if not working:

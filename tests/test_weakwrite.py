@@ -1,4 +1,5 @@
 import importlib.util
+import math
 from pathlib import Path
 
 import pytest
@@ -93,6 +94,11 @@ def test_timeline_refuses_an_empty_run():
 
 # REACH
 
+class Corner:
+    name = "tt"
+    vdd = 1.8
+
+
 def test_brackets_take_the_nearest_holding_and_flipping_cells():
     weakwrite = bench()
     resistances = [10e3, 20e3, 40e3, 80e3]
@@ -110,21 +116,61 @@ def test_brackets_report_a_missing_side():
     assert bounds[7] == (10e3, 20e3)
 
 
-def test_refined_points_lie_inside_each_bracket():
+def test_checked_brackets_refuse_a_flip_at_the_low_end():
     weakwrite = bench()
-    points = weakwrite.refined([(40e3, 80e3)] * 2 + [(20e3, 40e3)] * 6)
-    assert len(points) == 14
-    assert sum(20e3 < point < 40e3 for point in points) == 11
-    assert sum(40e3 < point < 80e3 for point in points) == 3
-    assert weakwrite.refined([(40e3, 40e3)] * 8) is None
+    with pytest.raises(weakwrite.BenchError, match="at code 0 a cell of 1 kohm flips"):
+        weakwrite.checked([(None, 1e3)] + [(1e3, 2e3)] * 7)
+
+
+def test_checked_brackets_refuse_a_stronger_cell_flipping_first():
+    weakwrite = bench()
+    bounds = weakwrite.brackets([20e3, 30e3], [[False] * 3 + [True] * 5, [False] * 4 + [True] * 4])
+    with pytest.raises(weakwrite.BenchError, match="at code 3 a cell of 30.00 kohm holds while one of 20.00"):
+        weakwrite.checked(bounds)
+
+
+def test_next_points_split_the_widest_open_brackets():
+    weakwrite = bench()
+    bounds = [(40e3, 90e3), (40e3, 90e3), (30e3, 40e3), (20e3, 20.2e3), (10e3, None)] + [(5e3, 20e3)] * 3
+    assert weakwrite.next_points(bounds, count=2) == pytest.approx([10e3, 60e3])
+    assert weakwrite.next_points(bounds, count=5) == pytest.approx([10e3, 60e3, math.sqrt(1.2e9)])
+    assert weakwrite.next_points([(20e3, 20.2e3)] * 8) == []
+
+
+class Pool:
+    def map(self, function, items):
+        return [function(item) for item in items]
+
+
+def test_reach_bisects_each_code_to_its_flip(monkeypatch):
+    weakwrite = bench()
+    edges = [60e3, 50e3, 41e3, 35e3, 30e3, 27e3, 25e3, 600e3]
+    calls = []
+
+    def staircase(corner, name, weak):
+        calls.append(weak)
+        return {"open_flips": [weak > edge for edge in edges]}
+
+    monkeypatch.setattr(weakwrite, "staircase", staircase)
+    found = weakwrite.reach(Corner(), Pool())
+    assert found[7] is None
+    for value, edge in zip(found[:7], edges):
+        assert value == pytest.approx(edge, rel=weakwrite.REACH_RATIO - 1)
+    assert len(calls) <= weakwrite.REACH_RUNS
+
+
+def test_reach_stops_when_a_run_contradicts_another(monkeypatch):
+    weakwrite = bench()
+
+    def staircase(corner, name, weak):
+        return {"open_flips": [weak > 40e3 or 5e3 < weak < 10e3] * 8}
+
+    monkeypatch.setattr(weakwrite, "staircase", staircase)
+    with pytest.raises(weakwrite.BenchError, match="holds while one of"):
+        weakwrite.reach(Corner(), Pool())
 
 
 # CODE SEARCH
-
-class Corner:
-    name = "tt"
-    vdd = 1.8
-
 
 def staircase_run(good_flips, open_flips):
     return {"good_flips": good_flips, "open_flips": open_flips,
@@ -136,7 +182,8 @@ def test_search_reports_reach_levels_and_window(monkeypatch):
     weakwrite = bench()
     first = staircase_run([False] * 8, [True] * 8)
     ohms = [62e3, 54e3, 44e3, 40e3, 35e3, 33e3, 30e3, 28e3]
-    monkeypatch.setattr(weakwrite, "reach", lambda corner: (ohms, first))
+    monkeypatch.setattr(weakwrite, "reach", lambda corner, pool: ohms)
+    monkeypatch.setattr(weakwrite, "staircase", lambda corner, name: first)
     monkeypatch.setattr(weakwrite, "level_edges", lambda corner, runs, working: (0.517, 1.057))
     result = weakwrite.search_wwc(Corner())
     assert result["reach_kohm"] == pytest.approx([62, 54, 44, 40, 35, 33, 30, 28])
@@ -148,7 +195,8 @@ def test_search_reports_reach_levels_and_window(monkeypatch):
 
 def test_search_fails_when_no_code_works(monkeypatch):
     weakwrite = bench()
-    monkeypatch.setattr(weakwrite, "reach", lambda corner: ([1e3] * 8, staircase_run([True] * 8, [True] * 8)))
+    monkeypatch.setattr(weakwrite, "reach", lambda corner, pool: [1e3] * 8)
+    monkeypatch.setattr(weakwrite, "staircase", lambda corner, name: staircase_run([True] * 8, [True] * 8))
     with pytest.raises(weakwrite.BenchError, match="no weak-write code works"):
         weakwrite.search_wwc(Corner())
 
@@ -156,6 +204,7 @@ def test_search_fails_when_no_code_works(monkeypatch):
 def test_search_fails_on_a_gap_in_the_working_codes(monkeypatch):
     weakwrite = bench()
     good = [code == 3 for code in range(8)]
-    monkeypatch.setattr(weakwrite, "reach", lambda corner: ([1e3] * 8, staircase_run(good, [True] * 8)))
+    monkeypatch.setattr(weakwrite, "reach", lambda corner, pool: [1e3] * 8)
+    monkeypatch.setattr(weakwrite, "staircase", lambda corner, name: staircase_run(good, [True] * 8))
     with pytest.raises(weakwrite.BenchError, match="not contiguous"):
         weakwrite.search_wwc(Corner())
