@@ -8,8 +8,12 @@ A second trim search at ff, with three runs, stopped with an error because a cel
 
 ## Cause
 
-Not established. Tt, ss and sf give graded, monotone flip codes in the same search. At fs the two runs disagree by about one code for cells of the same resistance, so the flip of a marginal cell still seems to depend on how many other cells of the row flip in the same pulse, even with a tap string for each cell. The shared write wordline and the far bitline, which lifts QB to the access device's share of VDD at fs, are the suspects.
+The search itself. Its weak cells sat on the row's other columns, whose bitlines carry one cell and 10 fF, while the bench columns and the macro's columns carry 16 cells. At fs the flip is decided in the first few hundred picoseconds of the pulse, while the bitline is still near its level, so it depends on the bitline's charge and not only on the pull-up current times the access and leg resistance. A 30 kohm cell in the bench column flips from code 3, but from code 7 once the column's other 15 cells are removed. On the light row columns the flips also moved with the neighbours. A 30 kohm cell flipped from code 6 beside 13 cells of 16.7 kohm or 13 of 30 kohm, and held at every code in the graded row, where up to eight neighbours flipped. The shared WLEV is lifted by 15 to 23 mV during the pulse when 15 good cells lift their bitlines, which moves the flip by about one code (code 4 instead of 3 at 30 kohm with the row's data held low).
 
 ## Fix
 
-None yet. The reach at fs above code 4 and at ff is recorded as found, and the search should take one weak cell per run to settle it. The runs were `signoff sim signoff/keirow.toml trim --corner fs --samples 0`, the same at ff, and a nominal staircase of the weakwrite bench at fs outside signoff, both on the schematic.
+The search now runs one weak cell at a time in the bench column of the open-pull-up cell, with the row's other 15 cells good, taking the same data on the shared string, and bisects every code's bracket to 3% over runs made two at a time. The reach then falls at every code at fs (50.6 to 16.6 kohm), ff (12.4 to 4.8 kohm), tt and ss. The search at sf did not close within its 48 runs.
+
+## Run
+
+The runs were `signoff sim signoff/keirow.toml trim --corner ff,ss,sf,tt,fs --samples 0 -j 1`, and single staircases of the weakwrite bench at fs outside signoff, all on the schematic.
