@@ -119,7 +119,7 @@ More targets run outside CI and record their results.
 | `make step-convergence` | access and supply current at tt against the time step, recorded in doc/records/step_convergence.txt |
 | `make pictures` | the layout pictures in doc/ |
 
-`make trim` stops at ff today, because the three-run reach search found a cell of 16.7 kohm holding where one of 12.6 kohm flipped (doc/failures/weakwrite_reach_cliff_at_fs.md). The table in trim/codes.csv keeps the ff reach from an earlier two-run search, and its SAEC columns come from a run of the SAEC search alone after the read path changed.
+`make trim` stops at sf today, because the one-cell reach search there does not close within its 48 runs (doc/failures/weakwrite_reach_cliff_at_fs.md). The table in trim/codes.csv keeps the sf reach from the earlier row-based search, and its SAEC columns come from a run of the SAEC search alone after the read path changed. A one-cell reach search takes about 14 minutes at a corner with two runs at a time.
 
 The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of the CI run above, on the extracted array. `make pattern` draws it again from its own run.
 

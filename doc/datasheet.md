@@ -43,17 +43,17 @@ The reach of the screen is the resistance in the drain of a cell's pull-up at wh
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | tt level (mV) | 649 | 631 | 616 | 607 | 596 | 589 | 582 | 577 |
-| tt reach (kohm) | 66.5 | 49.3 | 41.1 | 39.5 | 32.9 | 31.0 | 28.6 | 26.4 |
+| tt reach (kohm) | 41.7 | 31.2 | 22.9 | 18.9 | 14.6 | 12.4 | 10.5 | 9.0 |
 | ss level (mV) | 1090 | 563 | 530 | 517 | 503 | 495 | 488 | 482 |
-| ss reach (kohm) | | | | 385.7 | 287.4 | 243.2 | 209.0 | 182.3 |
+| ss reach (kohm) | | | 450.1 | 330.9 | 231.8 | 184.8 | 145.0 | 121.3 |
 | ff level (mV) | 709 | 696 | 684 | 675 | 665 | 659 | 653 | 648 |
-| ff reach (kohm) | 17.2 | 17.2 | 17.2 | 16.3 | 14.6 | 13.9 | 13.2 | 13.2 |
+| ff reach (kohm) | 12.4 | 10.4 | 9.7 | 7.6 | 6.5 | 5.9 | 5.3 | 4.8 |
 | sf level (mV) | 596 | 571 | 559 | 551 | 540 | 534 | 528 | 523 |
 | sf reach (kohm) | 122.4 | 93.9 | 67.7 | 60.9 | 44.4 | 39.7 | 34.4 | 30.7 |
 | fs level (mV) | 672 | 652 | 636 | 625 | 614 | 607 | 600 | 595 |
-| fs reach (kohm) | 75.9 | 61.4 | 49.2 | 45.9 | 25.5 | 25.5 | 25.5 | 25.5 |
+| fs reach (kohm) | 50.6 | 39.1 | 31.7 | 26.9 | 22.5 | 20.1 | 18.0 | 16.6 |
 
-The reach moves with the code at tt, ss and sf. At fs it stops at 25.5 kohm above code 4, and at ff it barely moves, because cells of nearly equal resistance flip at different codes in different runs there (doc/failures/weakwrite_reach_cliff_at_fs.md). The ff reach comes from a two-run search, since the three-run search at ff stopped with an error.
+The search runs one weak cell at a time in a full column of 16 cells, with the row's other 15 cells good, and bisects each code's bracket to 3%. The reach then falls with the code at tt, ss, ff and fs. At sf the search did not close within its 48 runs, so the sf row still comes from the earlier search, which held 14 weak cells on the row's lightly loaded columns and is not comparable with the other rows (doc/failures/weakwrite_reach_cliff_at_fs.md).
 
 ### Code rule
 

@@ -28,6 +28,33 @@ Not fixed. Each way to a trim that matters changes the plan.
 
 The read_margin limit and the search target are unchanged.
 
+## A second attempt on the schematic
+
+We then slowed the cell and sped up the path after the replica, on a branch that has not been merged. The sizes were these.
+
+- Each read stack's storage-gated device at 0.42/2 um and its read-wordline device at 0.42/0.15 um. A stack then carries about 26 uA at tt with 1.8 V across it, against 252 uA before.
+- 32 replica stacks of the same sizes, which are also the replica wordline's whole load of 32 stack gates.
+- LCLK split off SE through two inverters in the replica, so that SE drives only the 16 amplifier tails and reset devices.
+- A detector pfet of 3.36 um, a D1 pfet of 0.84 um and an SE pfet of 12 um.
+
+The nominal margins from the sense deck were these.
+
+| corner | code 0 (mV) | code 7 (mV) |
+|---|---|---|
+| tt | 114 | 177 |
+| ss | 148 | 195 |
+| ff | 90 | 160 |
+| sf | 112 | 168 |
+| fs | 126 | 194 |
+
+Code 0 misses the 120 mV target at tt, ff and sf, and no corner needs code 7, so the trim would be live. The far wordline arrives earlier than before (0.165 ns after RWLEN at tt against 0.192 ns), because its read-wordline gates are smaller.
+
+The long device brings a hazard. As a stack turns on, its channel draws charge from the bitline and lifts it. A real bitline rises by about 50 mV before it falls, and the replica bitline, with 32 stacks, by about 1 V above VDD at tt. The replica must undo that lift before it crosses, so it tracks the real bitline's lift. In the probed read at tt the differential turned positive only 0.19 ns after the far wordline crossed half VDD.
+
+The attempt was not merged. The layout script draws one gate length, so the array would have to be redrawn with a 2 um read device, and the cell would grow. A 2 um gate in the read column's present direction adds about 1.85 um to the cell's height. Lying along the row, it could fit in about the present area. The access, pattern, mismatch and weak-write runs with the new cell were not made.
+
+The runs were the sense deck's `sample` at codes 0 and 7, through a scratch bench outside signoff at each corner, on the schematic with nominal devices.
+
 ## Run
 
 `search_saec` of benches/sense.py at each corner through a scratch bench outside signoff, which also wrote trim/codes.csv, and `signoff sim signoff/keirow.toml sense --corner X --samples 0`. Codes 0 and 7 were also run on a scratch copy of the sense deck with its waveforms probed.
