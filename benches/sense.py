@@ -117,7 +117,7 @@ def netlist(code):
               "XRDP RWLA RWLN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54",
               "XRDN RWLA RWLN 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54",
               "* Read-wordline gates of the other 15 columns, with the row's wire",
-              "XRWLOAD VGND RWLA VGND 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=6.804 as=6.804 pd=50.94 ps=50.94",
+              "XRWLOAD VGND RWLA VGND 0 sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.402 as=3.402 pd=25.74 ps=25.74",
               "CRWLA RWLA 0 15f",
               ""]
 
@@ -127,7 +127,7 @@ def netlist(code):
         lines.append(f"XCELL{row} WWLO 0 WBL WBLB RBL RBLB VDD 0 VGND bitcell")
     lines += ["CRBL RBL 0 10f",
               "CRBLB RBLB 0 10f",
-              "XREADOUT RBL RBLB PCHB SE SE DOUT VDD 0 readout",
+              "XREADOUT RBL RBLB PCHB SE LCLK DOUT VDD 0 readout",
               "CDOUT DOUT 0 20f",
               ""]
 
@@ -140,10 +140,13 @@ def netlist(code):
               ""]
 
     lines += ["* REPLICA",
-              "XREPLICA RWLEN PCHB SAEC0 SAEC1 SAEC2 SE VDD 0 VGND replica",
-              "* SAE and LCLK gates of the other 15 readouts",
-              "XSENP VDD SE VDD VDD sky130_fd_pr__pfet_01v8 w=37.8 l=0.15 ad=10.206 as=10.206 pd=76.14 ps=76.14",
-              "XSENN 0 SE 0 0 sky130_fd_pr__nfet_01v8 w=40.2 l=0.15 ad=10.854 as=10.854 pd=80.94 ps=80.94",
+              "XREPLICA RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK VDD 0 VGND replica",
+              "* SAE gates of the other 15 readouts",
+              "XSENP VDD SE VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=6.804 as=6.804 pd=50.94 ps=50.94",
+              "XSENN 0 SE 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.05 as=4.05 pd=30.54 ps=30.54",
+              "* LCLK gates of the other 15 readouts",
+              "XLCLKP VDD LCLK VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.402 as=3.402 pd=25.74 ps=25.74",
+              "XLCLKN 0 LCLK 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=6.804 as=6.804 pd=50.94 ps=50.94",
               ""]
     return lines
 

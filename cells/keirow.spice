@@ -24,26 +24,26 @@ XARRAY RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
 + VDD VSS VGND array
 
 * REPLICA
-XREPLICA RWLEN PCHB SAEC0 SAEC1 SAEC2 SE VDD VSS VGND replica
+XREPLICA RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK VDD VSS VGND replica
 
 * READOUT
-* The output latches are clocked by sense enable
-XREAD0 RBL0 RBLB0 PCHB SE SE DOUT0 VDD VSS readout
-XREAD1 RBL1 RBLB1 PCHB SE SE DOUT1 VDD VSS readout
-XREAD2 RBL2 RBLB2 PCHB SE SE DOUT2 VDD VSS readout
-XREAD3 RBL3 RBLB3 PCHB SE SE DOUT3 VDD VSS readout
-XREAD4 RBL4 RBLB4 PCHB SE SE DOUT4 VDD VSS readout
-XREAD5 RBL5 RBLB5 PCHB SE SE DOUT5 VDD VSS readout
-XREAD6 RBL6 RBLB6 PCHB SE SE DOUT6 VDD VSS readout
-XREAD7 RBL7 RBLB7 PCHB SE SE DOUT7 VDD VSS readout
-XREAD8 RBL8 RBLB8 PCHB SE SE DOUT8 VDD VSS readout
-XREAD9 RBL9 RBLB9 PCHB SE SE DOUT9 VDD VSS readout
-XREAD10 RBL10 RBLB10 PCHB SE SE DOUT10 VDD VSS readout
-XREAD11 RBL11 RBLB11 PCHB SE SE DOUT11 VDD VSS readout
-XREAD12 RBL12 RBLB12 PCHB SE SE DOUT12 VDD VSS readout
-XREAD13 RBL13 RBLB13 PCHB SE SE DOUT13 VDD VSS readout
-XREAD14 RBL14 RBLB14 PCHB SE SE DOUT14 VDD VSS readout
-XREAD15 RBL15 RBLB15 PCHB SE SE DOUT15 VDD VSS readout
+* The output latches are clocked by LCLK, which follows sense enable
+XREAD0 RBL0 RBLB0 PCHB SE LCLK DOUT0 VDD VSS readout
+XREAD1 RBL1 RBLB1 PCHB SE LCLK DOUT1 VDD VSS readout
+XREAD2 RBL2 RBLB2 PCHB SE LCLK DOUT2 VDD VSS readout
+XREAD3 RBL3 RBLB3 PCHB SE LCLK DOUT3 VDD VSS readout
+XREAD4 RBL4 RBLB4 PCHB SE LCLK DOUT4 VDD VSS readout
+XREAD5 RBL5 RBLB5 PCHB SE LCLK DOUT5 VDD VSS readout
+XREAD6 RBL6 RBLB6 PCHB SE LCLK DOUT6 VDD VSS readout
+XREAD7 RBL7 RBLB7 PCHB SE LCLK DOUT7 VDD VSS readout
+XREAD8 RBL8 RBLB8 PCHB SE LCLK DOUT8 VDD VSS readout
+XREAD9 RBL9 RBLB9 PCHB SE LCLK DOUT9 VDD VSS readout
+XREAD10 RBL10 RBLB10 PCHB SE LCLK DOUT10 VDD VSS readout
+XREAD11 RBL11 RBLB11 PCHB SE LCLK DOUT11 VDD VSS readout
+XREAD12 RBL12 RBLB12 PCHB SE LCLK DOUT12 VDD VSS readout
+XREAD13 RBL13 RBLB13 PCHB SE LCLK DOUT13 VDD VSS readout
+XREAD14 RBL14 RBLB14 PCHB SE LCLK DOUT14 VDD VSS readout
+XREAD15 RBL15 RBLB15 PCHB SE LCLK DOUT15 VDD VSS readout
 
 * WRITE
 XTAPS TE WWC0 WWC1 WWC2 WLEV VDD VSS tap_string
