@@ -97,8 +97,8 @@ XDTN DET RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd
 
 * SAEC DELAY
 * Binary-weighted gate capacitors on the rising node DET, each behind a transmission gate scaled with it
-* The detector's pfet and the 0.7/0.5 um unit capacitor give steps of about 13 ps at ss and 8 ps at fs
-* at SE, which move the bitline differential by 30 to 60 mV a step
+* The detector's pfet and the 0.7/0.5 um unit capacitor give steps of about 9 ps at ss and 6 ps at fs
+* at SE, which move the bitline differential by 7 to 10 mV a step
 XCBP0 SAECB0 SAEC0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XCBN0 SAECB0 SAEC0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XCBP1 SAECB1 SAEC1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
