@@ -29,9 +29,12 @@ MET2_LABEL = (69, 5)
 # All lengths are in nm, the database unit
 CUT = 170
 CUT_TO_GATE = 55
+CUT_IN_DIFF = 40
 DIFF_SPACE = 270
+DIFF_PAST_GATE = 250
 POLY_SPACE = 210
 POLY_TO_DIFF = 80
+POLY_TO_TAP = 75
 POLY_CUT_TO_DIFF = 195
 POLY_CUT_TO_PDIFF = 240
 POLY_PAD_LONG = CUT // 2 + 80
@@ -39,11 +42,21 @@ POLY_PAD_SHORT = CUT // 2 + 50
 ENDCAP = 130
 NWELL_TO_PDIFF = 180
 NWELL_TO_NDIFF = 340
+IMPLANT_PAST_DIFF = 125
+IMPLANT_TO_OTHER_DIFF = 130
 VIA_SIZE = 150
 PAD_WIDE = 320
 PAD_NARROW = 260
 TRACK = 230
 METAL_SPACE = 140
+LI_SPACE = 170
+
+DEVICES = ("XPUQ", "XPUQB", "XPDQ", "XPDQB", "XAQ", "XAQB", "XRSB", "XRWB", "XRS", "XRW")
+PAIRS = (("XPUQ", "XPUQB"), ("XPDQ", "XPDQB"), ("XAQ", "XAQB"), ("XRS", "XRSB"), ("XRW", "XRWB"))
+
+
+class SizeError(ValueError):
+    pass
 
 
 def device_sizes(path=ROOT / "cells" / "bitcell.spice"):
@@ -54,71 +67,114 @@ def device_sizes(path=ROOT / "cells" / "bitcell.spice"):
         if match:
             sizes[match.group(1).upper()] = (round(float(match.group(2)) * 1000),
                                              round(float(match.group(3)) * 1000))
-    missing = {"XPUQ", "XPUQB", "XPDQ", "XPDQB", "XAQ", "XAQB", "XRSB", "XRWB", "XRS", "XRW"} - set(sizes)
-    if missing:
-        sys.exit(f"bitcell.spice has no size for {', '.join(sorted(missing))}")
     return sizes
 
 
-SIZES = device_sizes()
+def check_sizes(sizes):
+    """Refuse a schematic that the drawing below cannot represent."""
+    missing = set(DEVICES) - set(sizes)
+    if missing:
+        raise SizeError(f"bitcell.spice has no size for {', '.join(sorted(missing))}")
+    gate = sizes["XPUQ"][1]
+    short = [name for name in DEVICES if name not in ("XRS", "XRSB") and sizes[name][1] != gate]
+    if short:
+        raise SizeError(f"the layout draws one gate length, {gate} nm, for all but the storage-gated "
+                        f"read devices, and {', '.join(short)} differ")
+    unmatched = [f"{left}/{right}" for left, right in PAIRS if sizes[left] != sizes[right]]
+    if unmatched:
+        raise SizeError(f"the layout draws both sides of the cell alike, and {', '.join(unmatched)} differ")
+    if sizes["XRS"][0] != sizes["XRW"][0]:
+        raise SizeError("each read stack is one strip of diffusion, so its two devices must be equally wide")
+    if sizes["XRS"][1] < gate:
+        raise SizeError("the storage-gated read device is drawn no shorter than the other gates")
+    if sizes["XAQ"][0] > sizes["XPDQ"][0]:
+        raise SizeError("the access device is drawn on the pull-down's diffusion and can be no wider")
+    return sizes
+
+
+try:
+    SIZES = check_sizes(device_sizes())
+except SizeError as error:
+    sys.exit(f"layout/array.py: {error}")
 PULL_UP = SIZES["XPUQ"][0]
 PULL_DOWN = SIZES["XPDQ"][0]
 ACCESS = SIZES["XAQ"][0]
-READ = SIZES["XRSB"][0]
+READ = SIZES["XRS"][0]
+READ_LENGTH = SIZES["XRS"][1]
 GATE = SIZES["XPUQ"][1]
-PAIRS = (("XPUQ", "XPUQB"), ("XPDQ", "XPDQB"), ("XAQ", "XAQB"), ("XRSB", "XRWB", "XRS", "XRW"))
-if any(length != GATE for _, length in SIZES.values()) or ACCESS > PULL_DOWN \
-        or any(len({SIZES[name] for name in group}) > 1 for group in PAIRS):
-    sys.exit("the layout draws one gate length, matched sides and an access no wider than the pull-down")
 
 # COLUMNS OF THE CELL
-# x runs from the cell's left wordline contact, shared with the column to the left
-READ_LEFT = CUT // 2 + POLY_CUT_TO_DIFF + 15
-READ_RIGHT = READ_LEFT + READ
-CORE_LEFT = READ_RIGHT + DIFF_SPACE
+# x runs from the column edge, where a substrate tap and the write wordline contact are shared with the next column
+TAP_HALF = CUT // 2 + CUT_IN_DIFF
+TAP_LONG = CUT // 2 + 125
+ISLAND_HALF = TAP_HALF + IMPLANT_PAST_DIFF
+ISLAND_LONG = TAP_LONG + IMPLANT_PAST_DIFF
+
+# The read stacks lie along the row: bitline tab, storage-gated device, read-wordline device, VGND tab
+RBL_CUT = DIFF_SPACE // 2 + TAP_HALF
+RS_LEFT = RBL_CUT + TAP_HALF + POLY_TO_DIFF
+RS_RIGHT = RS_LEFT + READ_LENGTH
+RW_LEFT = RS_RIGHT + DIFF_PAST_GATE
+RW_RIGHT = RW_LEFT + GATE
+BAND_MIDDLE = RW_RIGHT + POLY_TO_DIFF + TAP_HALF
+
+CORE_LEFT = TAP_HALF + DIFF_SPACE
 CORE_RIGHT = CORE_LEFT + PULL_DOWN
 ACCESS_RIGHT = CORE_LEFT + ACCESS
 WELL_LEFT = CORE_RIGHT + NWELL_TO_NDIFF
-UP_LEFT = WELL_LEFT + NWELL_TO_PDIFF
+STRAP_LEFT = max(CORE_RIGHT + POLY_TO_DIFF, ACCESS_RIGHT + ENDCAP + POLY_SPACE)
+STRAP_RIGHT = STRAP_LEFT + GATE
+UP_LEFT = max(WELL_LEFT + NWELL_TO_PDIFF, STRAP_RIGHT + POLY_TO_DIFF)
 UP_RIGHT = UP_LEFT + PULL_UP
-# The gate contacts of Q and QB sit side by side in the gap, their li legs one li space apart
+UP_MIDDLE = (UP_LEFT + UP_RIGHT) // 10 * 5
+# The gate contacts of Q and QB sit side by side in the gap, their pads a poly space apart corner to corner,
+# and the n-tap sits between the QB pad and Q's jog, its li one li space from the QB pad's li
 Q_GATE_CUT = UP_RIGHT + POLY_CUT_TO_PDIFF + CUT // 2
-QB_GATE_CUT = Q_GATE_CUT + CUT + 170 + 20
-Q_JOG = QB_GATE_CUT + POLY_PAD_LONG + POLY_SPACE + GATE // 2 + 10
-GAP = (Q_JOG + GATE // 2 + POLY_TO_DIFF) - UP_RIGHT
-# The manufacturing grid is 5 nm, so the gap is a multiple of 10 nm and the middle is on grid
-GAP = -(-GAP // 10) * 10
-MIDDLE = UP_RIGHT + GAP // 2
+QB_GATE_CUT = Q_GATE_CUT + 2 * POLY_PAD_LONG + 80
+WELL_TAP = QB_GATE_CUT + max(POLY_PAD_LONG + POLY_TO_TAP + TAP_HALF, POLY_PAD_LONG + LI_SPACE + CUT // 2)
+Q_JOG = WELL_TAP + TAP_HALF + POLY_TO_TAP + GATE // 2
+CORE_MIDDLE = (UP_RIGHT + Q_JOG + GATE // 2 + POLY_TO_DIFF + 1) // 2
+# The manufacturing grid is 5 nm, so the middle is rounded up to it and every mirrored edge stays on grid
+MIDDLE = -(-max(BAND_MIDDLE, CORE_MIDDLE) // 5) * 5
 WIDTH = 2 * MIDDLE
 
-RBL_TRACK = max(PAD_WIDE // 2 + METAL_SPACE + TRACK // 2, READ_LEFT + 40 + CUT // 2)
-VGND_PAD = RBL_TRACK + TRACK // 2 + METAL_SPACE + PAD_WIDE // 2
-WBL_TRACK = VGND_PAD + PAD_WIDE // 2 + METAL_SPACE + TRACK // 2
+RBL_TRACK = max(PAD_WIDE // 2 + METAL_SPACE + TRACK // 2, RBL_CUT)
+WBL_TRACK = RBL_TRACK + TRACK + METAL_SPACE
 VSS_PAD = WBL_TRACK + TRACK // 2 + METAL_SPACE + PAD_WIDE // 2
+VDD_TRACK = UP_MIDDLE
+WBL_CUT_X = min(max(WBL_TRACK, CORE_LEFT + CUT_IN_DIFF + CUT // 2), ACCESS_RIGHT - CUT_IN_DIFF - CUT // 2)
+# The bottom row's VSS contact has no diffusion of a row below around it, so it keeps 60 nm to the side
+VSS_CUT_X = min(VSS_PAD, CORE_RIGHT - 60 - CUT // 2)
 
 # ROWS OF THE CELL
-# t runs down from the cell's top edge, where the row above shares the VGND contact
-RWL_GATE = CUT // 2 + CUT_TO_GATE
-# The read wordline contact sits 40 nm below its gate, so that its pad keeps poly spacing
-# to the mirrored row's pad across the top edge
-RWL_CUT = RWL_GATE + GATE // 2 + 40
-QB_GATE = RWL_CUT + POLY_PAD_SHORT + POLY_SPACE + 10
-READ_BOTTOM = QB_GATE + GATE + CUT_TO_GATE + CUT + 60
-RBL_CUT = QB_GATE + GATE + CUT_TO_GATE + CUT // 2
-CORE_TOP = QB_GATE - CUT_TO_GATE - CUT - 60
-VSS_CUT = QB_GATE - CUT_TO_GATE - CUT // 2
-# The storage contacts sit 0.49 um below the gate line, where the Q gate pad clears the QB gate pad
-Q_CUT = QB_GATE + GATE // 2 + 490
-WWL_GATE = Q_CUT + CUT // 2 + CUT_TO_GATE
-WWL_CUT = WWL_GATE + GATE // 2
-HEIGHT = max(WWL_CUT + POLY_PAD_SHORT + POLY_SPACE // 2 + 10, WWL_GATE + GATE + CUT_TO_GATE + CUT // 2 + 5)
-VDD_CUT = 215
-UP_TOP = 0
-UP_BOTTOM = Q_CUT + CUT // 2 + 60
-VSS_RAIL = 470
-RWL_RAIL = 910
-WWL_RAIL = WWL_CUT
+# y runs up from the cell's bottom edge, where the mirrored row below shares the VSS, VDD and tap contacts
+GATE_BOTTOM = CUT // 2 + CUT_TO_GATE
+GATE_TOP = GATE_BOTTOM + GATE
+GATE_MIDDLE = GATE_BOTTOM + GATE // 2
+# The QB gate pad sits above the line's middle, one half poly space clear of the mirrored row's pad
+QB_PAD = max(GATE_MIDDLE, POLY_SPACE // 2 + POLY_PAD_SHORT)
+# The storage contacts sit 0.49 um above the gate line, where the Q gate pad clears the QB gate pad
+Q_CUT = GATE_MIDDLE + 490
+UP_TOP = Q_CUT + CUT // 2 + CUT_IN_DIFF
+WWL_BOTTOM = Q_CUT + CUT // 2 + CUT_TO_GATE
+WWL_TOP = WWL_BOTTOM + GATE
+WWL_CUT = WWL_BOTTOM + GATE // 2
+WBL_CUT = WWL_TOP + CUT_TO_GATE + CUT // 2
+ACCESS_TOP = WBL_CUT + CUT // 2 + CUT_IN_DIFF
+WELL_TOP = UP_TOP + NWELL_TO_PDIFF
+BAND_BOTTOM = max(ACCESS_TOP + DIFF_SPACE, WELL_TOP + NWELL_TO_NDIFF)
+BAND_TOP = BAND_BOTTOM + READ
+BRIDGE_TOP = BAND_BOTTOM - POLY_TO_DIFF
+RWL_CUT = BAND_BOTTOM - POLY_CUT_TO_DIFF - CUT // 2
+HEIGHT = BAND_TOP + ENDCAP + POLY_SPACE // 2
+
+# RAILS
+# Metal 2 rails are given as depths below the cell's top edge, where the mirrored row above shares VGND
 RAIL = 260
+VSS_RAIL = HEIGHT
+WWL_RAIL = HEIGHT - WWL_CUT
+RWL_VIA = (WWL_CUT + RAIL + METAL_SPACE + HEIGHT - RAIL - METAL_SPACE) // 10 * 5
+RWL_RAIL = HEIGHT - RWL_VIA
 
 # ARRAY EDGES
 TAP_ROW = 1600
@@ -127,12 +183,25 @@ VGND_SPINE = 1000 + SPINE // 2
 VSS_SPINE = 1600 + SPINE // 2
 PORT_END = 2400
 
+PLAN_FAULTS = [
+    (STRAP_LEFT < RS_LEFT or STRAP_RIGHT > RS_RIGHT,
+     "the storage-gated read device is too short to reach its gate strap"),
+    (VDD_TRACK - TRACK // 2 - METAL_SPACE < VSS_PAD + PAD_WIDE // 2,
+     "the VDD track runs into the VSS via"),
+    (WELL_TAP + ISLAND_HALF + IMPLANT_TO_OTHER_DIFF > WIDTH - UP_RIGHT,
+     "the n-tap implant reaches the right pull-up"),
+    (RWL_CUT - POLY_PAD_SHORT < Q_CUT + POLY_PAD_SHORT + POLY_SPACE,
+     "the read wordline pad runs into the Q gate pad"),
+]
+for failed, reason in PLAN_FAULTS:
+    if failed:
+        sys.exit(f"layout/array.py: {reason} with these device sizes")
+
 
 class Drawing:
-    def __init__(self, layout, cell, height=None):
+    def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
-        self.height = height
 
     def layer(self, layer):
         return self.layout.layer(*layer)
@@ -141,9 +210,8 @@ class Drawing:
         self.cell.shapes(self.layer(layer)).insert(db.Box(min(left, right), min(bottom, top),
                                                           max(left, right), max(bottom, top)))
 
-    def cell_box(self, layer, left, right, t_top, t_bottom):
-        """A box whose vertical extent is given as depths below the cell's top edge."""
-        self.box(layer, left, self.height - t_bottom, right, self.height - t_top)
+    def region(self, layer, region):
+        self.cell.shapes(self.layer(layer)).insert(region)
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2)
@@ -187,116 +255,131 @@ def met1_to_met2(draw, x, y):
 
 
 def draw_half(draw, mirror):
-    """One side of the cell: a read stack, the access and pull-down, and the pull-up."""
+    """One side of the cell: a read stack, its gate strap, the access and pull-down, and the pull-up."""
     def x(value):
         return WIDTH - value if mirror else value
 
-    def box(layer, left, right, t_top, t_bottom):
-        draw.cell_box(layer, x(left), x(right), t_top, t_bottom)
-
-    def at(value, t):
-        return x(value), draw.height - t
+    def box(layer, left, right, bottom, top):
+        draw.box(layer, x(left), bottom, x(right), top)
 
     # READ STACK
-    # The VGND contact sits on the top edge and is shared with the mirrored row above
-    box(DIFF, READ_LEFT, READ_RIGHT, -CUT // 2 - 60, READ_BOTTOM)
-    box(POLY, 0, READ_RIGHT + ENDCAP, RWL_GATE, RWL_GATE + GATE)
-    diffusion_cut(draw, *at(VGND_PAD, 0))
-    li_to_met1(draw, *at(VGND_PAD, 0), pad=False)
-    met1_to_met2(draw, *at(VGND_PAD, 0))
-    diffusion_cut(draw, *at(RBL_TRACK, RBL_CUT))
-    li_to_met1(draw, *at(RBL_TRACK, RBL_CUT), pad=False)
-    box(MET1, RBL_TRACK - TRACK // 2, RBL_TRACK + TRACK // 2, 0, draw.height)
+    # The bitline contact sits on a tab at the top edge and is shared with the mirrored row above
+    box(DIFF, RBL_CUT - TAP_HALF, MIDDLE, BAND_BOTTOM, BAND_TOP)
+    box(DIFF, RBL_CUT - TAP_HALF, RBL_CUT + TAP_HALF, BAND_BOTTOM, HEIGHT + TAP_HALF)
+    box(POLY, RS_LEFT, RS_RIGHT, BAND_BOTTOM - ENDCAP, BAND_TOP + ENDCAP)
+    box(POLY, RW_LEFT, RW_RIGHT, RWL_CUT, BAND_TOP + ENDCAP)
+    box(POLY, RW_LEFT, MIDDLE, RWL_CUT, BRIDGE_TOP)
+    diffusion_cut(draw, x(RBL_CUT), HEIGHT, wide_x=True)
+    box(LI, RBL_CUT - CUT // 2, RBL_TRACK + CUT // 2, HEIGHT - CUT // 2, HEIGHT + CUT // 2)
+    li_to_met1(draw, x(RBL_TRACK), HEIGHT, pad=False)
+    box(MET1, RBL_TRACK - TRACK // 2, RBL_TRACK + TRACK // 2, 0, HEIGHT)
+
+    # GATE STRAP
+    # The storage gate of the read device reaches the core's gate line past the end of the pull-down
+    box(POLY, STRAP_LEFT, STRAP_RIGHT, GATE_BOTTOM, BAND_BOTTOM - ENDCAP)
 
     # ACCESS AND PULL-DOWN
-    # The write bitline contact sits on the bottom edge and is shared with the mirrored row below
-    box(DIFF, CORE_LEFT, CORE_RIGHT, CORE_TOP, Q_CUT - CUT // 2)
-    box(DIFF, CORE_LEFT, ACCESS_RIGHT, Q_CUT - CUT // 2, draw.height + CUT // 2 + 60)
-    box(POLY, 0, ACCESS_RIGHT + ENDCAP, WWL_GATE, WWL_GATE + GATE)
-    diffusion_cut(draw, *at(VSS_PAD, VSS_CUT))
-    li_to_met1(draw, *at(VSS_PAD, VSS_CUT), pad=False)
-    box(MET1, VSS_PAD - PAD_WIDE // 2, VSS_PAD + PAD_WIDE // 2, VSS_CUT - CUT // 2 - 30, VSS_RAIL + PAD_NARROW // 2)
-    met1_to_met2(draw, *at(VSS_PAD, VSS_RAIL))
-    wbl_cut = CORE_LEFT + 40 + CUT // 2
-    diffusion_cut(draw, *at(wbl_cut, draw.height), wide_x=True)
-    box(LI, WBL_TRACK - CUT // 2, wbl_cut, draw.height - CUT // 2, draw.height + CUT // 2)
-    li_to_met1(draw, *at(WBL_TRACK, draw.height), pad=False)
-    box(MET1, WBL_TRACK - TRACK // 2, WBL_TRACK + TRACK // 2, 0, draw.height)
-    storage_cut = ACCESS_RIGHT - 40 - CUT // 2
-    diffusion_cut(draw, *at(storage_cut, Q_CUT), wide_x=True)
+    # The VSS contact sits on the bottom edge and is shared with the mirrored row below
+    box(DIFF, CORE_LEFT, CORE_RIGHT, -TAP_HALF, Q_CUT - CUT // 2)
+    box(DIFF, CORE_LEFT, ACCESS_RIGHT, Q_CUT - CUT // 2, ACCESS_TOP)
+    box(POLY, 0, ACCESS_RIGHT + ENDCAP, WWL_BOTTOM, WWL_TOP)
+    diffusion_cut(draw, x(VSS_CUT_X), 0, wide_x=True)
+    box(LI, 0, VSS_PAD + CUT // 2, -CUT // 2, CUT // 2)
+    li_to_met1(draw, x(VSS_PAD), 0, pad=False)
+    met1_to_met2(draw, x(VSS_PAD), 0)
+    diffusion_cut(draw, x(WBL_CUT_X), WBL_CUT, wide_x=True)
+    box(LI, min(WBL_CUT_X, WBL_TRACK) - CUT // 2, max(WBL_CUT_X, WBL_TRACK) + CUT // 2,
+        WBL_CUT - CUT // 2, WBL_CUT + CUT // 2)
+    li_to_met1(draw, x(WBL_TRACK), WBL_CUT, pad=False)
+    box(MET1, WBL_TRACK - TRACK // 2, WBL_TRACK + TRACK // 2, 0, HEIGHT)
+    storage_cut = ACCESS_RIGHT - CUT_IN_DIFF - CUT // 2
+    diffusion_cut(draw, x(storage_cut), Q_CUT, wide_x=True)
 
     # PULL-UP
-    box(DIFF, UP_LEFT, UP_RIGHT, UP_TOP, UP_BOTTOM)
-    diffusion_cut(draw, *at((UP_LEFT + UP_RIGHT) // 2, VDD_CUT), wide_x=True)
-    diffusion_cut(draw, *at((UP_LEFT + UP_RIGHT) // 2, Q_CUT), wide_x=True)
+    box(DIFF, UP_LEFT, UP_RIGHT, -TAP_HALF, UP_TOP)
+    diffusion_cut(draw, x(UP_MIDDLE), 0, wide_x=True)
+    li_to_met1(draw, x(VDD_TRACK), 0, pad=False)
+    box(MET1, VDD_TRACK - TRACK // 2, VDD_TRACK + TRACK // 2, 0, HEIGHT)
+    diffusion_cut(draw, x(UP_MIDDLE), Q_CUT, wide_x=True)
 
     # STORAGE NODE
-    box(LI, storage_cut, UP_RIGHT - PULL_UP // 2, Q_CUT - CUT // 2, Q_CUT + CUT // 2)
+    box(LI, storage_cut, UP_MIDDLE, Q_CUT - CUT // 2, Q_CUT + CUT // 2)
 
 
 def draw_bitcell(layout):
     cell = layout.create_cell("bitcell")
-    draw = Drawing(layout, cell, HEIGHT)
+    draw = Drawing(layout, cell)
     draw_half(draw, mirror=False)
     draw_half(draw, mirror=True)
+    half = GATE // 2
 
-    def box(layer, left, right, t_top, t_bottom):
-        draw.cell_box(layer, left, right, t_top, t_bottom)
+    # VGND CONTACT
+    # One contact on the top edge serves both read stacks of the cell and of the mirrored row above
+    draw.box(DIFF, MIDDLE - TAP_HALF, BAND_BOTTOM, MIDDLE + TAP_HALF, HEIGHT + TAP_HALF)
+    diffusion_cut(draw, MIDDLE, HEIGHT, wide_x=True)
+    li_to_met1(draw, MIDDLE, HEIGHT, pad=False)
+    met1_to_met2(draw, MIDDLE, HEIGHT)
 
-    def at(value, t):
-        return value, HEIGHT - t
+    # READ WORDLINE CONTACT
+    # Both read-wordline gates hang from one poly bridge below the read stacks
+    poly_cut(draw, MIDDLE, RWL_CUT)
+    li_to_met1(draw, MIDDLE, RWL_CUT, pad=False)
+    draw.box(MET1, MIDDLE - PAD_WIDE // 2, RWL_CUT - PAD_NARROW // 2, MIDDLE + PAD_WIDE // 2, RWL_VIA)
+    met1_to_met2(draw, MIDDLE, RWL_VIA)
 
     # CROSS-COUPLING
-    # QB's gate line runs into the gap to its contact; Q's line jogs under it to a contact beside Q
-    half = GATE // 2
-    box(POLY, READ_LEFT - ENDCAP, QB_GATE_CUT, QB_GATE, QB_GATE + GATE)
-    poly_cut(draw, *at(QB_GATE_CUT, QB_GATE + half))
-    box(POLY, Q_JOG - half, WIDTH - READ_LEFT + ENDCAP, QB_GATE, QB_GATE + GATE)
-    box(POLY, Q_JOG - half, Q_JOG + half, QB_GATE, Q_CUT + half)
-    box(POLY, Q_GATE_CUT, Q_JOG + half, Q_CUT - half, Q_CUT + half)
-    poly_cut(draw, *at(Q_GATE_CUT, Q_CUT), li_wide_x=False)
-    box(NPC, Q_GATE_CUT - CUT // 2 - 100, QB_GATE_CUT + CUT // 2 + 100,
-        QB_GATE + half - CUT // 2 - 100, Q_CUT + CUT // 2 + 100)
-    box(LI, UP_RIGHT - PULL_UP // 2, Q_GATE_CUT + CUT // 2, Q_CUT - CUT // 2, Q_CUT + CUT // 2)
-    storage_cut = WIDTH - (ACCESS_RIGHT - 40 - CUT // 2)
-    box(LI, QB_GATE_CUT - CUT // 2, storage_cut, Q_CUT - CUT // 2, Q_CUT + CUT // 2)
-    box(LI, QB_GATE_CUT - CUT // 2, QB_GATE_CUT + CUT // 2, QB_GATE + half, Q_CUT + CUT // 2)
+    # QB's gate line runs into the gap to its contact; Q's line jogs over it to a contact beside Q
+    draw.box(POLY, CORE_LEFT - ENDCAP, GATE_BOTTOM, QB_GATE_CUT, GATE_TOP)
+    poly_cut(draw, QB_GATE_CUT, QB_PAD)
+    draw.box(POLY, Q_JOG - half, GATE_BOTTOM, WIDTH - CORE_LEFT + ENDCAP, GATE_TOP)
+    draw.box(POLY, Q_JOG - half, GATE_BOTTOM, Q_JOG + half, Q_CUT + half)
+    draw.box(POLY, Q_GATE_CUT, Q_CUT - half, Q_JOG + half, Q_CUT + half)
+    poly_cut(draw, Q_GATE_CUT, Q_CUT, li_wide_x=False)
+    # The npc runs to the bottom edge to join the mirrored row's, and up to the read wordline
+    # contact's, since either would otherwise sit closer than the npc spacing
+    npc_left, npc_right = Q_GATE_CUT - CUT // 2 - 100, QB_GATE_CUT + CUT // 2 + 100
+    npc_top = Q_CUT + CUT // 2 + 100
+    draw.box(NPC, npc_left, 0, npc_right, npc_top)
+    draw.box(NPC, npc_left, npc_top, MIDDLE + CUT // 2 + 100, RWL_CUT + CUT // 2 + 100)
+    draw.box(LI, UP_MIDDLE, Q_CUT - CUT // 2, Q_GATE_CUT + CUT // 2, Q_CUT + CUT // 2)
+    storage_cut = WIDTH - (ACCESS_RIGHT - CUT_IN_DIFF - CUT // 2)
+    draw.box(LI, QB_GATE_CUT - CUT // 2, Q_CUT - CUT // 2, storage_cut, Q_CUT + CUT // 2)
+    draw.box(LI, QB_GATE_CUT - CUT // 2, QB_PAD, QB_GATE_CUT + CUT // 2, Q_CUT + CUT // 2)
 
     # SUPPLY
-    up = (UP_LEFT + UP_RIGHT) // 2
-    box(LI, up, WIDTH - up, VDD_CUT - CUT // 2, VDD_CUT + CUT // 2)
-    li_to_met1(draw, *at(MIDDLE, VDD_CUT), pad=False)
-    box(MET1, MIDDLE - TRACK // 2, MIDDLE + TRACK // 2, 0, HEIGHT)
-    box(MET2, 0, WIDTH, -RAIL // 2, RAIL // 2)
-    box(MET2, 0, WIDTH, VSS_RAIL - RAIL // 2, VSS_RAIL + RAIL // 2)
-    box(MET2, 0, WIDTH, RWL_RAIL - RAIL // 2, RWL_RAIL + RAIL // 2)
-    box(MET2, 0, WIDTH, WWL_RAIL - RAIL // 2, WWL_RAIL + RAIL // 2)
+    # The n-tap in the gap ties each pair of rows' well to the VDD bar on the bottom edge
+    draw.box(TAP, WELL_TAP - TAP_HALF, -TAP_LONG, WELL_TAP + TAP_HALF, TAP_LONG)
+    diffusion_cut(draw, WELL_TAP, 0)
+    li_to_met1(draw, WELL_TAP, 0, pad=False)
+    draw.box(MET1, VDD_TRACK - TRACK // 2, -PAD_NARROW // 2, WIDTH - VDD_TRACK + TRACK // 2, PAD_NARROW // 2)
+    for y in (0, VSS_RAIL, WWL_RAIL, RWL_RAIL):
+        draw.box(MET2, 0, HEIGHT - y - RAIL // 2, WIDTH, HEIGHT - y + RAIL // 2)
 
     # WELL AND IMPLANTS
-    box(NWELL, WELL_LEFT, WIDTH - WELL_LEFT, 0, HEIGHT)
-    box(PSDM, WELL_LEFT, WIDTH - WELL_LEFT, 0, HEIGHT)
-    box(NSDM, 0, WELL_LEFT, 0, HEIGHT)
-    box(NSDM, WIDTH - WELL_LEFT, WIDTH, 0, HEIGHT)
+    # The n-tap and the p-taps on the column edges cut islands out of the implant around them
+    draw.box(NWELL, WELL_LEFT, 0, WIDTH - WELL_LEFT, WELL_TOP)
+    n_island = db.Region(db.Box(WELL_TAP - ISLAND_HALF, -ISLAND_LONG, WELL_TAP + ISLAND_HALF, ISLAND_LONG))
+    p_islands = db.Region()
+    for x in (0, WIDTH):
+        p_islands.insert(db.Box(x - ISLAND_HALF, -ISLAND_LONG, x + ISLAND_HALF, ISLAND_LONG))
+    psdm = db.Region(db.Box(WELL_LEFT, 0, WIDTH - WELL_LEFT, WELL_TOP)) - n_island
+    draw.region(PSDM, psdm)
+    draw.region(NSDM, (db.Region(db.Box(0, 0, WIDTH, HEIGHT)) - psdm - p_islands) + n_island)
     return cell
 
 
-def draw_wordline_contact(layout):
-    """The read and write wordline contacts on the edge between two columns, shared by both."""
-    cell = layout.create_cell("wordline_contact")
-    draw = Drawing(layout, cell, HEIGHT)
+def draw_column_edge(layout):
+    """The write wordline contact and a substrate tap on the edge between two columns, shared by both."""
+    cell = layout.create_cell("column_edge")
+    draw = Drawing(layout, cell)
+    poly_cut(draw, 0, WWL_CUT)
+    li_to_met1(draw, 0, WWL_CUT)
+    met1_to_met2(draw, 0, WWL_CUT)
 
-    def at(t):
-        return 0, HEIGHT - t
-
-    poly_cut(draw, *at(RWL_CUT))
-    draw.cell_box(NPC, -CUT // 2 - 100, CUT // 2 + 100, 0, RWL_CUT)
-    draw.cell_box(LI, -CUT // 2, CUT // 2, RWL_CUT, RWL_RAIL + CUT // 2)
-    li_to_met1(draw, *at(RWL_RAIL))
-    met1_to_met2(draw, *at(RWL_RAIL))
-    poly_cut(draw, *at(WWL_CUT))
-    draw.cell_box(NPC, -CUT // 2 - 100, CUT // 2 + 100, WWL_CUT, HEIGHT)
-    li_to_met1(draw, *at(WWL_CUT))
-    met1_to_met2(draw, *at(WWL_CUT))
+    # SUBSTRATE TAP
+    draw.box(TAP, -TAP_HALF, -TAP_LONG, TAP_HALF, TAP_LONG)
+    draw.box(PSDM, -ISLAND_HALF, -ISLAND_LONG, ISLAND_HALF, ISLAND_LONG)
+    diffusion_cut(draw, 0, 0, wide_x=True)
     return cell
 
 
@@ -307,6 +390,7 @@ def draw_tap_row(layout):
     total = COLUMNS * WIDTH
     vss, vdd = -800, -1300
     rail = 300
+    p_taps, n_taps, p_fill, n_fill = db.Region(), db.Region(), db.Region(), db.Region()
 
     draw.box(MET2, -PORT_END, vss - rail // 2, total + PORT_END, vss + rail // 2)
     draw.box(MET2, -PORT_END, vdd - rail // 2, total + PORT_END, vdd + rail // 2)
@@ -314,9 +398,11 @@ def draw_tap_row(layout):
         x = column * WIDTH
 
         # SUBSTRATE TAP
-        # The outer two reach VSS through the substrate alone, since the dummy bitlines pass over them
+        # The outer two reach VSS through the substrate alone, since the dummy bitlines pass over them.
+        # Its implant runs up to the bottom row's own tap, which reaches into the tap row.
         draw.box(TAP, x - 250, vss - 200, x + 250, vss + 200)
-        draw.box(PSDM, x - 375, vss - 325, x + 375, vss + 325)
+        p_taps.insert(db.Box(x - 375, vss - 325, x + 375, vss + 325))
+        p_taps.insert(db.Box(x - ISLAND_HALF, vss, x + ISLAND_HALF, 0))
         diffusion_cut(draw, x, vss)
         draw.box(LI, x - CUT // 2, vss - 200, x + CUT // 2, vss + 200)
         if 0 < column < COLUMNS:
@@ -326,22 +412,30 @@ def draw_tap_row(layout):
             break
 
         # WELL TAP
-        middle = x + MIDDLE
+        well = x + WELL_TAP
         draw.box(NWELL, x + WELL_LEFT, -TAP_ROW, x + WIDTH - WELL_LEFT, 0)
-        draw.box(TAP, middle - 250, vss - 200, middle + 250, vss + 200)
-        draw.box(NSDM, middle - 375, vss - 325, middle + 375, vss + 325)
-        diffusion_cut(draw, middle, vss)
-        li_to_met1(draw, middle, vss, pad=False)
-        draw.box(MET1, middle - TRACK // 2, -TAP_ROW, middle + TRACK // 2, 0)
-        met1_to_met2(draw, middle, vdd)
+        draw.box(TAP, well - 250, vss - 200, well + 250, vss + 200)
+        n_taps.insert(db.Box(well - 375, vss - 325, well + 375, vss + 325))
+        n_taps.insert(db.Box(well - ISLAND_HALF, vss, well + ISLAND_HALF, 0))
+        diffusion_cut(draw, well, vss)
+        li_to_met1(draw, well, vss, pad=False)
+        draw.box(MET1, well - TRACK // 2, vdd, well + TRACK // 2, 0)
+        met1_to_met2(draw, well, vdd)
+        for track in (VDD_TRACK, WIDTH - VDD_TRACK):
+            draw.box(MET1, x + track - TRACK // 2, -TAP_ROW, x + track + TRACK // 2, 0)
+            met1_to_met2(draw, x + track, vdd)
 
         # BITLINES
-        # Each bitline runs through the tap row to its port on the row's lower edge
-        draw.box(NSDM, x, -2 * CUT, x + WELL_LEFT, 0)
-        draw.box(NSDM, x + WIDTH - WELL_LEFT, -2 * CUT, x + WIDTH, 0)
+        # Each bitline runs through the tap row to its port on the row's lower edge.
+        # The bottom row's diffusions reach 125 nm into the tap row, so its implants do too.
+        p_fill.insert(db.Box(x + WELL_LEFT, -2 * CUT, x + WIDTH - WELL_LEFT, 0))
+        n_fill.insert(db.Box(x, -2 * CUT, x + WIDTH, 0))
         for track in (RBL_TRACK, WBL_TRACK, WIDTH - WBL_TRACK, WIDTH - RBL_TRACK):
             draw.box(MET1, x + track - TRACK // 2, -TAP_ROW, x + track + TRACK // 2, 0)
 
+    psdm = p_taps + (p_fill - n_taps)
+    draw.region(PSDM, psdm)
+    draw.region(NSDM, n_taps + (n_fill - psdm))
     return cell
 
 
@@ -349,7 +443,7 @@ def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
     bitcell = draw_bitcell(layout)
-    contact = draw_wordline_contact(layout)
+    edge = draw_column_edge(layout)
     taps = draw_tap_row(layout)
     top = layout.create_cell("array")
     draw = Drawing(layout, top)
@@ -357,7 +451,8 @@ def build(path):
     height = ROWS * HEIGHT
 
     # CELLS
-    # Odd rows are mirrored, so each pair of rows shares its VGND rail and contacts
+    # Odd rows are mirrored, so each pair of rows shares its VGND rail and read contacts,
+    # and each row shares its VSS rail and supply contacts with the next pair
     for row in range(ROWS):
         if row % 2:
             placement = db.Trans(db.Trans.M0, 0, (row + 1) * HEIGHT)
@@ -367,7 +462,7 @@ def build(path):
             top.insert(db.CellInstArray(bitcell.cell_index(),
                                         db.Trans(db.Vector(column * WIDTH, 0)) * placement))
         for column in range(COLUMNS + 1):
-            top.insert(db.CellInstArray(contact.cell_index(),
+            top.insert(db.CellInstArray(edge.cell_index(),
                                         db.Trans(db.Vector(column * WIDTH, 0)) * placement))
     top.insert(db.CellInstArray(taps.cell_index(), db.Trans(0, 0)))
     top.insert(db.CellInstArray(taps.cell_index(), db.Trans(db.Trans.M0, 0, height)))
