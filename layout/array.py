@@ -127,10 +127,10 @@ STRAP_RIGHT = STRAP_LEFT + GATE
 UP_LEFT = max(WELL_LEFT + NWELL_TO_PDIFF, STRAP_RIGHT + POLY_TO_DIFF)
 UP_RIGHT = UP_LEFT + PULL_UP
 UP_MIDDLE = (UP_LEFT + UP_RIGHT) // 10 * 5
-# The gate contacts of Q and QB sit side by side in the gap, their pads a poly space apart corner to corner,
+# The gate contacts of Q and QB sit side by side in the gap, their pads a poly space apart,
 # and the n-tap sits between the QB pad and Q's jog, its li one li space from the QB pad's li
 Q_GATE_CUT = UP_RIGHT + POLY_CUT_TO_PDIFF + CUT // 2
-QB_GATE_CUT = Q_GATE_CUT + 2 * POLY_PAD_LONG + 80
+QB_GATE_CUT = Q_GATE_CUT + 2 * POLY_PAD_LONG + POLY_SPACE
 WELL_TAP = QB_GATE_CUT + max(POLY_PAD_LONG + POLY_TO_TAP + TAP_HALF, POLY_PAD_LONG + LI_SPACE + CUT // 2)
 Q_JOG = WELL_TAP + TAP_HALF + POLY_TO_TAP + GATE // 2
 CORE_MIDDLE = (UP_RIGHT + Q_JOG + GATE // 2 + POLY_TO_DIFF + 1) // 2
@@ -153,8 +153,8 @@ GATE_TOP = GATE_BOTTOM + GATE
 GATE_MIDDLE = GATE_BOTTOM + GATE // 2
 # The QB gate pad sits above the line's middle, one half poly space clear of the mirrored row's pad
 QB_PAD = max(GATE_MIDDLE, POLY_SPACE // 2 + POLY_PAD_SHORT)
-# The storage contacts sit 0.49 um above the gate line, where the Q gate pad clears the QB gate pad
-Q_CUT = GATE_MIDDLE + 490
+# The storage contacts sit where Q's poly, jogging back over the QB pad to its own pad, clears both gate lines
+Q_CUT = max(QB_PAD + POLY_PAD_SHORT + POLY_SPACE + GATE // 2, GATE_TOP + POLY_SPACE + POLY_PAD_SHORT)
 UP_TOP = Q_CUT + CUT // 2 + CUT_IN_DIFF
 WWL_BOTTOM = Q_CUT + CUT // 2 + CUT_TO_GATE
 WWL_TOP = WWL_BOTTOM + GATE
