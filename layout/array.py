@@ -78,8 +78,8 @@ def check_sizes(sizes):
     gate = sizes["XPUQ"][1]
     short = [name for name in DEVICES if name not in ("XRS", "XRSB") and sizes[name][1] != gate]
     if short:
-        raise SizeError(f"the layout draws one gate length, {gate} nm, for all but the storage-gated "
-                        f"read devices, and {', '.join(short)} differ")
+        raise SizeError(f"the layout draws one gate length of {gate} nm outside the storage-gated "
+                        f"read devices, which {', '.join(short)} do not have")
     unmatched = [f"{left}/{right}" for left, right in PAIRS if sizes[left] != sizes[right]]
     if unmatched:
         raise SizeError(f"the layout draws both sides of the cell alike, and {', '.join(unmatched)} differ")
@@ -110,7 +110,8 @@ TAP_LONG = CUT // 2 + 125
 ISLAND_HALF = TAP_HALF + IMPLANT_PAST_DIFF
 ISLAND_LONG = TAP_LONG + IMPLANT_PAST_DIFF
 
-# The read stacks lie along the row: bitline tab, storage-gated device, read-wordline device, VGND tab
+# Each read stack lies along the row, from its bitline tab through both devices to the VGND tab in the middle.
+# Drawn across the row, the long storage-gated gate would add its whole length to the cell's height.
 RBL_CUT = DIFF_SPACE // 2 + TAP_HALF
 RS_LEFT = RBL_CUT + TAP_HALF + POLY_TO_DIFF
 RS_RIGHT = RS_LEFT + READ_LENGTH
@@ -183,7 +184,7 @@ VGND_SPINE = 1000 + SPINE // 2
 VSS_SPINE = 1600 + SPINE // 2
 PORT_END = 2400
 
-PLAN_FAULTS = [
+CONFLICTS = [
     (STRAP_LEFT < RS_LEFT or STRAP_RIGHT > RS_RIGHT,
      "the storage-gated read device is too short to reach its gate strap"),
     (VDD_TRACK - TRACK // 2 - METAL_SPACE < VSS_PAD + PAD_WIDE // 2,
@@ -193,7 +194,7 @@ PLAN_FAULTS = [
     (RWL_CUT - POLY_PAD_SHORT < Q_CUT + POLY_PAD_SHORT + POLY_SPACE,
      "the read wordline pad runs into the Q gate pad"),
 ]
-for failed, reason in PLAN_FAULTS:
+for failed, reason in CONFLICTS:
     if failed:
         sys.exit(f"layout/array.py: {reason} with these device sizes")
 

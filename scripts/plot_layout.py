@@ -9,8 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 
 
-def snapshot(gds, cell, window, path, width, height, hidden=()):
+def snapshot(gds, cell, window, path, width, hidden=()):
     """A PNG of one cell of the GDS, over a window in um, with the kit's layer colours."""
+    left, bottom, right, top = window
+    height = round(width * (top - bottom) / (right - left))
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -47,13 +49,13 @@ def main():
     # BITCELL
     # The wordline and supply rails on metal 2 are left out, as they would hide the devices
     snapshot(gds, "bitcell", (cell.left - margin, cell.bottom - margin, cell.right + margin, cell.top + margin),
-             ROOT / "doc" / "bitcell.png", 760, 240, hidden={(69, 20), (68, 44)})
+             ROOT / "doc" / "bitcell.png", 640, hidden={(69, 20), (68, 44)})
 
     # ARRAY CORNER
     # Two columns and four rows at the lower left, with the tap row, the spines and the port ends
     corner = layout.cell("bitcell").dbbox()
     snapshot(gds, "array", (-3.2, -1.8, 2 * corner.width() + 0.5, 4 * corner.height() + 0.3),
-             ROOT / "doc" / "array_corner.png", 760, 420)
+             ROOT / "doc" / "array_corner.png", 760)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,8 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import klayout.db as db
 import pytest
 
 from keirow.macro import Cycle, Stimulus, array_is_flat, deck, stored_node
@@ -77,3 +82,88 @@ def test_deck_sets_hierarchical_nodes_of_a_schematic_array(tmp_path):
 
 def test_deck_without_stored_words_needs_no_netlist():
     assert ".ic" not in deck(Stimulus([Cycle()], saec=3), 1.8, netlist="")
+
+
+# DRAWN BITCELL
+
+def drawing():
+    """layout/array.py as a module; its name would clash with the standard library's array."""
+    path = Path(__file__).resolve().parent.parent / "layout" / "array.py"
+    spec = importlib.util.spec_from_file_location("layout_array", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+BITCELL = """.subckt bitcell WWL RWL WBL WBLB RBL RBLB VDD VSS VGND
+XPUQ  Q  QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XPUQB QB Q  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XPDQ  Q  QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XPDQB QB Q  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XAQ  WBL  WWL Q  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.173 as=0.173 pd=1.82 ps=1.82
+XAQB WBLB WWL QB VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.173 as=0.173 pd=1.82 ps=1.82
+XRSB RBL  QB RMB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XRWB RMB  RWL VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XRS  RBLB Q  RM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XRW  RM   RWL VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+.ends bitcell
+"""
+
+
+def sizes_of(tmp_path, text):
+    module = drawing()
+    return module, module.device_sizes(write(tmp_path, text))
+
+
+def test_sizes_are_read_in_nm(tmp_path):
+    _, sizes = sizes_of(tmp_path, BITCELL)
+    assert sizes["XRS"] == (420, 2000)
+    assert sizes["XRW"] == (420, 150)
+    assert sizes["XPDQ"] == (840, 150)
+
+
+def test_schematic_sizes_are_drawable(tmp_path):
+    module, sizes = sizes_of(tmp_path, BITCELL)
+    assert module.check_sizes(sizes) is sizes
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ("XRW  RM   RWL VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+     "XRW  RM   RWL VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3", "XRW"),
+    ("XRS  RBLB Q  RM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2",
+     "XRS  RBLB Q  RM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1", "XRS/XRSB"),
+    ("XAQB WBLB WWL QB VSS sky130_fd_pr__nfet_01v8 w=0.64",
+     "XAQB WBLB WWL QB VSS sky130_fd_pr__nfet_01v8 w=0.84", "XAQ/XAQB"),
+    ("XRWB RMB  RWL VGND VSS sky130_fd_pr__nfet_01v8 w=0.42", "", "XRWB"),
+])
+def test_sizes_the_drawing_cannot_show_fail(tmp_path, old, new, word):
+    assert old in BITCELL
+    module, sizes = sizes_of(tmp_path, BITCELL.replace(old, new))
+    with pytest.raises(module.SizeError, match=word):
+        module.check_sizes(sizes)
+
+
+@pytest.mark.parametrize("device, width, word", [("XRS", "0.84", "equally wide"), ("XAQ", "1", "access")])
+def test_unequal_read_widths_and_a_wide_access_fail(tmp_path, device, width, word):
+    text = BITCELL
+    for name in (device, device + "B"):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        text = text.replace(line, re.sub(r"w=[\d.]+", f"w={width}", line))
+    module, sizes = sizes_of(tmp_path, text)
+    assert sizes[device][0] == sizes[device + "B"][0] == round(float(width) * 1000)
+    with pytest.raises(module.SizeError, match=word):
+        module.check_sizes(sizes)
+
+
+def test_drawn_gates_have_the_schematic_sizes(tmp_path):
+    module = drawing()
+    layout = module.build(tmp_path / "array.gds")
+    cell = layout.cell("bitcell")
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(*module.POLY)))
+    diffusion = db.Region(cell.begin_shapes_rec(layout.layer(*module.DIFF)))
+    channels = list((poly & diffusion).merged().each())
+    assert all(channel.is_box() for channel in channels)
+    gates = sorted(tuple(sorted((channel.bbox().width(), channel.bbox().height()))) for channel in channels)
+    expected = sorted(tuple(sorted(size)) for size in module.SIZES.values())
+    assert gates == expected
+    assert gates.count((420, 2000)) == 2
