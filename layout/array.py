@@ -139,11 +139,16 @@ CORE_MIDDLE = (UP_RIGHT + Q_JOG + GATE // 2 + POLY_TO_DIFF + 1) // 2
 MIDDLE = -(-max(BAND_MIDDLE, CORE_MIDDLE) // 5) * 5
 WIDTH = 2 * MIDDLE
 
-RBL_TRACK = max(PAD_WIDE // 2 + METAL_SPACE + TRACK // 2, RBL_CUT)
-WBL_TRACK = RBL_TRACK + TRACK + METAL_SPACE
+# The write bitline runs next to the column edge and the read bitline midway between the VSS via and VDD,
+# so that no read bitline lies beside a write bitline or another column's read bitline
+WBL_TRACK = PAD_WIDE // 2 + METAL_SPACE + TRACK // 2
 VSS_PAD = WBL_TRACK + TRACK // 2 + METAL_SPACE + PAD_WIDE // 2
 VDD_TRACK = UP_MIDDLE
-WBL_CUT_X = min(max(WBL_TRACK, CORE_LEFT + CUT_IN_DIFF + CUT // 2), ACCESS_RIGHT - CUT_IN_DIFF - CUT // 2)
+RBL_LEAST = VSS_PAD + PAD_WIDE // 2 + METAL_SPACE + TRACK // 2
+RBL_MOST = VDD_TRACK - TRACK - METAL_SPACE
+RBL_TRACK = (RBL_LEAST + RBL_MOST) // 10 * 5
+# The write bitline contact ends the access diffusion with 40 nm past it, so it keeps 60 nm to the side
+WBL_CUT_X = min(max(WBL_TRACK, CORE_LEFT + 60 + CUT // 2), ACCESS_RIGHT - 60 - CUT // 2)
 # The bottom row's VSS contact has no diffusion of a row below around it, so it keeps 60 nm to the side
 VSS_CUT_X = min(VSS_PAD, CORE_RIGHT - 60 - CUT // 2)
 
@@ -187,8 +192,7 @@ PORT_END = 2400
 CONFLICTS = [
     (STRAP_LEFT < RS_LEFT or STRAP_RIGHT > RS_RIGHT,
      "the storage-gated read device is too short to reach its gate strap"),
-    (VDD_TRACK - TRACK // 2 - METAL_SPACE < VSS_PAD + PAD_WIDE // 2,
-     "the VDD track runs into the VSS via"),
+    (RBL_MOST < RBL_LEAST, "the read bitline has no room between the VSS via and the VDD track"),
     (WELL_TAP + ISLAND_HALF + IMPLANT_TO_OTHER_DIFF > WIDTH - UP_RIGHT,
      "the n-tap implant reaches the right pull-up"),
     (RWL_CUT - POLY_PAD_SHORT < Q_CUT + POLY_PAD_SHORT + POLY_SPACE,
@@ -399,16 +403,14 @@ def draw_tap_row(layout):
         x = column * WIDTH
 
         # SUBSTRATE TAP
-        # The outer two reach VSS through the substrate alone, since the dummy bitlines pass over them.
-        # Its implant runs up to the bottom row's own tap, which reaches into the tap row.
+        # Its implant runs up to the bottom row's own tap, which reaches into the tap row
         draw.box(TAP, x - 250, vss - 200, x + 250, vss + 200)
         p_taps.insert(db.Box(x - 375, vss - 325, x + 375, vss + 325))
         p_taps.insert(db.Box(x - ISLAND_HALF, vss, x + ISLAND_HALF, 0))
         diffusion_cut(draw, x, vss)
         draw.box(LI, x - CUT // 2, vss - 200, x + CUT // 2, vss + 200)
-        if 0 < column < COLUMNS:
-            li_to_met1(draw, x, vss)
-            met1_to_met2(draw, x, vss)
+        li_to_met1(draw, x, vss)
+        met1_to_met2(draw, x, vss)
         if column == COLUMNS:
             break
 
@@ -477,13 +479,6 @@ def build(path):
     for y in (-800, height + 800):
         for x in (-VSS_SPINE, total + VSS_SPINE):
             met1_to_met2(draw, x, y)
-
-    # DUMMY BITLINES
-    # The outer read bitlines get a VSS track beside them, as every inner one has a neighbour
-    for x in (-RBL_TRACK, total + RBL_TRACK):
-        draw.box(MET1, x - TRACK // 2, -800, x + TRACK // 2, height + 800)
-        met1_to_met2(draw, x, -800)
-        met1_to_met2(draw, x, height + 800)
 
     # VGND STRAPS
     # Each pair of rows has one VGND rail, joined to the spines at both array edges
