@@ -333,7 +333,7 @@ def draw_bitcell(layout):
     met1_to_met2(draw, MIDDLE, RWL_VIA)
 
     # CROSS-COUPLING
-    # QB's gate line runs into the gap to its contact; Q's line jogs over it to a contact beside Q
+    # QB's gate line runs into the gap to its contact, and Q's line jogs back over it to a contact beside Q
     draw.box(POLY, CORE_LEFT - ENDCAP, GATE_BOTTOM, QB_GATE_CUT, GATE_TOP)
     poly_cut(draw, QB_GATE_CUT, QB_PAD)
     draw.box(POLY, Q_JOG - half, GATE_BOTTOM, WIDTH - CORE_LEFT + ENDCAP, GATE_TOP)
@@ -357,6 +357,8 @@ def draw_bitcell(layout):
     diffusion_cut(draw, WELL_TAP, 0)
     li_to_met1(draw, WELL_TAP, 0, pad=False)
     draw.box(MET1, VDD_TRACK - TRACK // 2, -PAD_NARROW // 2, WIDTH - VDD_TRACK + TRACK // 2, PAD_NARROW // 2)
+
+    # RAILS
     for y in (0, VSS_RAIL, WWL_RAIL, RWL_RAIL):
         draw.box(MET2, 0, HEIGHT - y - RAIL // 2, WIDTH, HEIGHT - y + RAIL // 2)
 
