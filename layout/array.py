@@ -139,8 +139,8 @@ CORE_MIDDLE = (UP_RIGHT + Q_JOG + GATE // 2 + POLY_TO_DIFF + 1) // 2
 MIDDLE = -(-max(BAND_MIDDLE, CORE_MIDDLE) // 5) * 5
 WIDTH = 2 * MIDDLE
 
-# The write bitline runs next to the column edge and the read bitline midway between the VSS via and VDD,
-# so that no read bitline lies beside a write bitline or another column's read bitline
+# The write bitline runs next to the column edge and the read bitline between a VSS track and VDD.
+# A write bitline that switches while a slow read develops would otherwise couple straight into it.
 WBL_TRACK = PAD_WIDE // 2 + METAL_SPACE + TRACK // 2
 VSS_PAD = WBL_TRACK + TRACK // 2 + METAL_SPACE + PAD_WIDE // 2
 VDD_TRACK = UP_MIDDLE
@@ -292,6 +292,7 @@ def draw_half(draw, mirror):
     box(LI, 0, VSS_PAD + CUT // 2, -CUT // 2, CUT // 2)
     li_to_met1(draw, x(VSS_PAD), 0, pad=False)
     met1_to_met2(draw, x(VSS_PAD), 0)
+    box(MET1, VSS_PAD - TRACK // 2, VSS_PAD + TRACK // 2, 0, HEIGHT)
     diffusion_cut(draw, x(WBL_CUT_X), WBL_CUT, wide_x=True)
     box(LI, min(WBL_CUT_X, WBL_TRACK) - CUT // 2, max(WBL_CUT_X, WBL_TRACK) + CUT // 2,
         WBL_CUT - CUT // 2, WBL_CUT + CUT // 2)
