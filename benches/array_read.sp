@@ -139,9 +139,9 @@ XARRAY RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
 * The fall is timed from the wordline's mid-swing to the bitline's mid-swing
 .param half = {vdd / 2}
 .options klu
-.tran 5p 5.5n 0 20p
+.tran 5p 9n 0 20p
 .meas tran rbl_fall trig v(rwl0) val=half rise=1 targ v(rbl0) val=half fall=1
-.meas tran rblb_low min v(rblb0) from=4n to=5.5n
+.meas tran rblb_low min v(rblb0) from=4n to=9n
 .meas tran rbl_fall_ns param='rbl_fall * 1e9'
 .meas tran rblb_droop_mv param='(vdd - rblb_low) * 1e3'
 .end
