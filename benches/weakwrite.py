@@ -28,6 +28,9 @@ TE_LEAD = 20e-9
 # pulse is over, and the weak write of a 0 into the bench row follows TE_LEAD later.
 FIRST_PULSE_END = PERIOD / 2 + 8e-9
 
+# Transients run at once on one pool, each holding one core
+PARALLEL = 2
+
 
 class BenchError(RuntimeError):
     pass
@@ -395,7 +398,7 @@ def tap_settle(corner, code, fraction=0.25, rise=5e-9, stop=150e-9):
         waves = {key.lower(): value for key, value in read_table(corner.folder / f"{name}.data").items()}
         return waves["time"], waves["v(wlev)"]
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(PARALLEL) as pool:
         (time, level), (_, neighbour) = pool.map(run, (code, code ^ 1))
     step = abs(level[-1] - neighbour[-1])
     outside = numpy.nonzero(numpy.abs(level - level[-1]) > fraction * step)[0]
@@ -413,7 +416,6 @@ REACH_FIRST = 7
 # A bracket closes at 3%, below the 8 to 25% that one code step moved the reach at fs
 REACH_RATIO = 1.03
 REACH_RUNS = 48
-PARALLEL = 2
 
 
 def staircase(corner, name, weak=None):
@@ -467,8 +469,13 @@ def reach(corner, pool):
             raise BenchError(f"the reach is not resolved to {REACH_RATIO:g} within {REACH_RUNS} runs")
         tried += points
         flips += list(pool.map(run, points))
-        points = next_points(checked(brackets(tried, flips)))
-    bounds = brackets(tried, flips)
+        # The search's record in the run's log
+        first = len(tried) - len(points)
+        for number, ohms in enumerate(points, first + 1):
+            codes = "".join(str(code) for code in range(CODES) if flips[number - 1][code]) or "none"
+            print(f"reach run {number}: {ohms / 1e3:.2f} kohm flips at codes {codes}", file=sys.stderr)
+        bounds = checked(brackets(tried, flips))
+        points = next_points(bounds)
     return [None if high is None else math.sqrt(low * high) for low, high in bounds]
 
 

@@ -208,3 +208,25 @@ def test_search_fails_on_a_gap_in_the_working_codes(monkeypatch):
     monkeypatch.setattr(weakwrite, "staircase", lambda corner, name: staircase_run(good, [True] * 8))
     with pytest.raises(weakwrite.BenchError, match="not contiguous"):
         weakwrite.search_wwc(Corner())
+
+
+def test_reach_reads_the_brackets_once_a_round(monkeypatch):
+    weakwrite = bench()
+    rounds, reads = [], []
+
+    class CountingPool(Pool):
+        def map(self, function, items):
+            rounds.append(len(items))
+            return super().map(function, items)
+
+    def brackets(resistances, flips):
+        reads.append(len(resistances))
+        return original(resistances, flips)
+
+    original = weakwrite.brackets
+    monkeypatch.setattr(weakwrite, "brackets", brackets)
+    monkeypatch.setattr(weakwrite, "staircase",
+                        lambda corner, name, weak: {"open_flips": [weak > 30e3 - 2e3 * code for code in range(8)]})
+    weakwrite.reach(Corner(), CountingPool())
+    assert len(reads) == len(rounds) > 1
+    assert reads[-1] == sum(rounds)
