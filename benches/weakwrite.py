@@ -415,7 +415,10 @@ REACH_HIGH = 500e3
 REACH_FIRST = 7
 # A bracket closes at 3%, below the 8 to 25% that one code step moved the reach at fs
 REACH_RATIO = 1.03
-REACH_RUNS = 48
+# Bound the search by the runs that it needs at most, the first points and then, for every code
+# on its own, the bisections that take one step between first points down to REACH_RATIO
+REACH_STEPS = math.ceil(math.log2(math.log(REACH_HIGH / REACH_LOW) / (REACH_FIRST - 1) / math.log(REACH_RATIO)))
+REACH_RUNS = REACH_FIRST + CODES * REACH_STEPS
 
 
 def staircase(corner, name, weak=None):

@@ -2,6 +2,7 @@ import importlib.util
 import math
 from pathlib import Path
 
+import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -230,3 +231,28 @@ def test_reach_reads_the_brackets_once_a_round(monkeypatch):
     weakwrite.reach(Corner(), CountingPool())
     assert len(reads) == len(rounds) > 1
     assert reads[-1] == sum(rounds)
+
+
+def test_reach_resolves_codes_spread_over_every_first_bracket(monkeypatch):
+    weakwrite = bench()
+    first = numpy.geomspace(weakwrite.REACH_LOW, weakwrite.REACH_HIGH, weakwrite.REACH_FIRST)
+
+    def inside(low, high, fraction):
+        return math.exp(math.log(low) + fraction * math.log(high / low))
+
+    # One code in each first bracket and two more beside two of them, so that no bisection is shared
+    edges = [inside(low, high, 0.37) for low, high in zip(first, first[1:])]
+    edges += [inside(first[2], first[3], 0.8), inside(first[4], first[5], 0.8)]
+    edges.sort(reverse=True)
+    calls = []
+
+    def staircase(corner, name, weak):
+        calls.append(weak)
+        return {"open_flips": [weak > edge for edge in edges]}
+
+    monkeypatch.setattr(weakwrite, "staircase", staircase)
+    found = weakwrite.reach(Corner(), Pool())
+    for value, edge in zip(found, edges):
+        assert value == pytest.approx(edge, rel=weakwrite.REACH_RATIO - 1)
+    # 7 first points, the 6 first brackets, then 8 brackets at each of 5 further steps
+    assert len(calls) == 7 + 6 + 8 * 5 <= weakwrite.REACH_RUNS
