@@ -4,7 +4,23 @@ from pathlib import Path
 # signoff starts the bench as a script from the project root, so the package is not on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from keirow.spice import Corner, bench, load_bench, store_code  # noqa: E402
+from keirow.spice import CODES, Corner, bench, load_bench, store_code  # noqa: E402
+
+
+def store_reach(corner_name, wwc, path=CODES):
+    """The weak-write levels, reaches and window of one corner into the trim table."""
+    figures = {}
+    for code in range(8):
+        figures[f"level{code}_mv"] = wwc["levels_mv"][code]
+        if wwc["reach_kohm"][code] is not None:
+            figures[f"reach{code}_kohm"] = wwc["reach_kohm"][code]
+    store_code(corner_name, "window_mv", f"{wwc['window_mv']:.1f}", path=path, **figures)
+
+    # A code where even a nearly open pull-up holds clears the reach of an earlier search
+    for code in range(8):
+        if wwc["reach_kohm"][code] is None:
+            store_code(corner_name, f"reach{code}_kohm", "", path=path)
+    return figures
 
 
 def main():
@@ -20,12 +36,7 @@ def main():
     # WEAK-WRITE REACH
     # The code itself is chosen from 30 samples by scripts/hold_codes.py
     wwc = load_bench("weakwrite").search_wwc(corner)
-    figures = {}
-    for code in range(8):
-        figures[f"level{code}_mv"] = wwc["levels_mv"][code]
-        if wwc["reach_kohm"][code] is not None:
-            figures[f"reach{code}_kohm"] = wwc["reach_kohm"][code]
-    store_code(corner.name, "window_mv", f"{wwc['window_mv']:.1f}", **figures)
+    figures = store_reach(corner.name, wwc)
     print(f"window_mv = {wwc['window_mv']:.1f}")
     for key, value in figures.items():
         print(f"{key} = {value:.1f}")

@@ -52,3 +52,35 @@ def test_samples_refuse_an_empty_folder_or_mixed_corners(tmp_path):
     sample(tmp_path, "fs", 2, 7)
     with pytest.raises(SimulationError, match="more than one corner"):
         script().samples(tmp_path)
+
+
+# REACH FROM THE TRIM TABLE
+
+def trim_bench():
+    spec = importlib.util.spec_from_file_location("trim", ROOT / "benches" / "trim.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def search(reach):
+    return {"levels_mv": [650 - 10 * code for code in range(8)], "reach_kohm": reach, "window_mv": 540.0}
+
+
+def test_a_code_without_reach_clears_the_earlier_search(tmp_path):
+    table = tmp_path / "codes.csv"
+    trim = trim_bench()
+    trim.store_reach("ss", search([480.0, 400.0, 450.1, 330.9, 231.8, 184.8, 145.0, 121.3]), path=table)
+    trim.store_reach("ss", search([None] * 4 + [428.7, 341.8, 281.5, 247.3]), path=table)
+    assert script().reach_of("ss", table) == [None] * 4 + [428.7, 341.8, 281.5, 247.3]
+
+
+def test_reach_keeps_each_corner_apart(tmp_path):
+    table = tmp_path / "codes.csv"
+    trim = trim_bench()
+    trim.store_reach("tt", search([119.4, 101.5, 87.8, 79.7, 72.3, 67.8, 63.5, 60.5]), path=table)
+    trim.store_reach("ff", search([42.4, 38.5, 34.9, 32.2, 29.7, 28.3, 26.9, 25.7]), path=table)
+    assert script().reach_of("tt", table)[6] == pytest.approx(63.5)
+    assert script().reach_of("ff", table)[0] == pytest.approx(42.4)
+    with pytest.raises(SimulationError, match="no reach for corner sf"):
+        script().reach_of("sf", table)
