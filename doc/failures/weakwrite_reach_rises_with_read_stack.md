@@ -1,0 +1,27 @@
+# Reach rises with the slower read stack
+
+## What was seen
+
+The storage-gated read devices XRS and XRSB went from w=0.84 l=0.15 to w=0.42 l=2, which adds about 6 fF of gate to Q and to QB. With the same one-cell reach search, the reach rose at every corner, so the screen now passes cells with much weaker pull-ups than before.
+
+| corner | reach at code 0 before (kohm) | after (kohm) | reach at code 6 before (kohm) | after (kohm) |
+|---|---|---|---|---|
+| tt | 41.7 | 119.4 | 10.5 | 63.5 |
+| ss | none | none | 145.0 | 281.5 |
+| ff | 12.4 | 42.4 | 5.3 | 26.9 |
+| sf | 82.3 | 190.9 | 8.3 | 87.8 |
+| fs | 50.6 | 127.4 | 18.0 | 67.8 |
+
+At ss, codes 2 and 3 no longer have a reach either, since a cell with 500 kohm in its pull-up's drain now holds there. Code 6 is still the chosen code at every corner, and the open-pull-up cell still flips with every good sample holding, so the weak_write row is met.
+
+## Cause
+
+Not fully established. In the tt search at code 0, the cells of 118.4 and 120.4 kohm both settle within 1 ns to about 1.07 V on Q and 0.61 V on QB while the wordline is high. The 120.4 kohm cell then drifts to 1.02 V and 0.66 V by the end of the pulse and falls over as the wordline closes, while the 118.4 kohm cell recovers. The flip near the reach is therefore a slow drift past the cell's balance point within the pulse, and we take it that the added gate on Q and QB slows that drift, so that only a weaker pull-up crosses in time.
+
+## Fix
+
+None on this branch. Two ways out need a review of the read path first. The long channel could move to the read-wordline devices XRW and XRWB, whose gates sit on RWL, which keeps the read current while taking the load off the storage nodes but adds about 190 fF to each read wordline. The weak-write pulse could also be made longer than the normal write pulse, which needs a test-mode path in control.
+
+## Run
+
+`make trim` on the current design, and the trim search at sf on a copy of the design from before the read stacks were slowed, on the schematic. The earlier reaches at tt, ss, ff and fs are those of the previous trim table, from the same search.
