@@ -71,7 +71,7 @@ The plan was read against the specification by reviewers who had no part in it, 
 Review of the first cut
 -----------------------
 
-The first cut was read again once it worked on the schematic at the five corners: every netlist, bench and measurement, the failure notes and the open items, with one whole sign-off run and one probed access run at tt and ss. Its findings are R1 to R6. The drawing of the array added L1 to L3. R1 and R2 are only partly closed, and the rows say what is left.
+The first cut was read again once it worked on the schematic at the five corners: every netlist, bench and measurement, the failure notes and the open items, with one whole sign-off run and one probed access run at tt and ss. Its findings are R1 to R6. The drawing of the array added L1 to L5, and the slower read stack of R1 added R7.
 
 .. list-table::
    :header-rows: 1
@@ -85,17 +85,17 @@ The first cut was read again once it worked on the schematic at the five corners
    * - R1
      - Sense enable waited for a full bitline swing. At tt the replica bitline crossed 0.30 ns after RWLEN and SE 0.63 ns, when the bitlines had moved by 1.80 V, so the SAEC search chose code 0 at every corner and the trim could only slow a read.
      - medium
-     - Eight replica stacks and a detector skewed high, three inversions from the replica bitline to SE, the SAEC capacitors on the detector output with steps of 8 to 14 ps, and a 20 um SE pfet. The SAEC search now also asks for the latch outputs to split by 80% of VDD within 0.5 ns of SE. SE comes 0.40 ns after RWLEN at tt, and access at tt fell from 1.410 ns in the first cut's sign-off run to 1.090 ns in the CI run on the extracted array. Not closed. The differential at SE is still 1.17 to 1.38 V, and code 0 meets the search's 120 mV target at every corner, because a read bitline moves from 60 to 400 mV in 55 ps at tt and 96 ps at ss while the fewest gates from the replica bitline to SE take 149 and 267 ps. A live trim needs the cell's read current cut by about ten times or SE launched ahead of the replica, and either changes the plan (doc/failures/saec_code_zero_meets_target.md).
-     - The sense bench at every corner with 30 samples, the SAEC search of ``make trim``, and ``make saec-sweep`` (doc/records/saec_sweep.txt).
+     - Shortening the path from the replica to SE alone was not enough, since a read bitline of the first cell moved from 60 to 400 mV in 55 ps at tt while the fewest gates to SE take 149 ps (doc/failures/saec_code_zero_meets_target.md). The read current is now cut by about ten times. Each read stack's storage-gated device is 0.42/2 um and its read-wordline device 0.42/0.15 um. The replica has 32 stacks of the same sizes, which are its wordline's whole load, and LCLK is split off SE through two inverters so that SE drives only the amplifiers. The SAEC search picks code 1 at tt and sf, 3 at ff and 0 at ss and fs. Code 0 misses the 120 mV target at tt (113.7 mV), ff (90.1 mV) and sf (111.6 mV), and code 7 is needed nowhere. The slower stack has two costs, the array's own row read_bitline_fall (L5) and a weaker weak-write screen (R7).
+     - The sense bench at every corner with 30 samples, the SAEC search of ``make trim`` (trim/codes.csv), and ``make saec-sweep`` (doc/records/saec_sweep.txt).
    * - R2
      - The weak-write code barely set the screen. The search chose WWC 0 at four corners and 3 at ss, the windows of 457 to 1264 mV were far wider than the string's range, and an open pull-up flipped mainly because the far bitline lifted its other node, so a weak pull-up was hardly screened. The bench's write wordline was loaded by an ideal 30 fF capacitor.
      - high
-     - The screen's reach is now a figure: the resistance in the pull-up's drain at which the nominal cell just flips, found by ``make trim`` at all eight codes. The code at each corner is the one that reaches furthest while the weakest of 30 good samples still holds one code higher and every open-pull-up sample flips. The bench row carries the other 14 bitcells with their own drivers. Not closed. The reach moves with the code at tt, ss and sf, but at fs it stops at 25.5 kohm above code 4 and at ff it moves only from 17.2 to 13.2 kohm, where flips of cells of nearly equal resistance disagree between runs and the ff search stopped with an error (doc/failures/weakwrite_reach_cliff_at_fs.md). The string ends about 60 mV above the good cells' edge, so the rule lands on code 6 at four corners and binds only at sf, and at ss the level of code 0 sits about 500 mV above code 1.
-     - ``make trim`` (reach and levels in trim/codes.csv), ``make weakwrite-sweep`` for the 30 samples at all eight codes at fs and at the ff, 1.5 V, 85 C crossing (doc/records/weakwrite_sweep.txt, every sample holding to code 7 and flipping its open-pull-up cell from code 0), and the weakwrite bench with 30 samples at every corner.
+     - The screen's reach is now a figure: the resistance in the pull-up's drain at which the nominal cell just flips, found by ``make trim`` at all eight codes with one weak cell a run in a full column and each bracket bisected to 3%. The code at each corner is the one that reaches furthest while the weakest of 30 good samples still holds one code higher and every open-pull-up sample flips. The bench row carries the other 14 bitcells with their own drivers. The reach falls with the code at every corner that has one, and the rule picks code 6 at all five. The search at sf first ran out of its run count, which now follows from its own arithmetic of seven first points and six bisections a code (doc/failures/weakwrite_reach_search_bound_at_sf.md).
+     - ``make trim`` (reach and levels in trim/codes.csv), ``make weakwrite-sweep`` for the 30 samples at all eight codes at fs and at the ff, 1.5 V, 85 C crossing (doc/records/weakwrite_sweep.txt), and the weakwrite bench with 30 samples at every corner.
    * - R3
      - No block had been run at the crossings that the specification's ranges allow beyond the five corners.
      - medium
-     - ``make crossings`` runs the snm, sense, weakwrite and access benches once at ss with 1.95 V, ff at 85 C with 1.5 V, sf at -20 C, fs at 85 C, and the res_high_po corners crossed with the transistors (high with ff, low with ss), each with its sign-off corner's codes. Access stays at or under 2.01 ns, hold and read SNM and the read margin hold, and every write margin is at least 3.3 ns. At ss with 1.95 V and at sf with -20 C the good nominal cell flips under the weak write at its corner's code. Trimming at the crossing itself does not help. At ss with 1.95 V the weakest of 30 good samples holds only to code 0, and at sf with -20 C 17 of 30 good samples flip even at code 0 (``make weakwrite-crossings``, doc/records/weakwrite_crossings.txt). The string's levels sit too low for good cells at these two crossings. Both are listed in signoff/pending for the next revision of the leg and the string.
+     - ``make crossings`` runs the snm, sense, weakwrite and access benches once at ss with 1.95 V, ff at 85 C with 1.5 V, sf at -20 C, fs at 85 C, and the res_high_po corners crossed with the transistors (high with ff, low with ss), each with its sign-off corner's codes. Access stays at or under 2.01 ns, hold and read SNM and the read margin hold, and every write margin is at least 3.3 ns. With the first cut's read stacks, the good nominal cell flipped under the weak write at its corner's code at ss with 1.95 V and at sf with -20 C. With the slow read stack of R1, every good sample at ss with 1.95 V holds to code 7. At sf with -20 C the weakest of 30 good samples still holds only to code 0, and 18 of them flip at the sf code, so no code serves there (``make weakwrite-crossings``, doc/records/weakwrite_crossings.txt). That case is listed in signoff/pending for the next revision of the leg and the string. The sense and access figures of doc/records/crossings.txt come from the first cut's read path unless the record says otherwise.
      - ``make crossings`` (doc/records/crossings.txt), with the crossing corners in crossings/keirow_crossings.toml, and ``make weakwrite-crossings``.
    * - R4
      - Access at tt moved by 4% when the access bench's maximum step went from 50 ps to 20 ps, and the VDD current of the pattern rang in every low phase at its 0.2 ns step.
@@ -112,21 +112,36 @@ The first cut was read again once it worked on the schematic at the five corners
      - high
      - Each weakwrite sample first writes 1, 0 and 1 through the write driver, the full write bitline and control's own pulse, and prints the write margin, the write wordline's fall less the crossing of Q and QB for the worse polarity. The project row write_margin holds it to at least 1 ns at every corner with 30 samples.
      - The write_margin row in the sign-off run.
+   * - R7
+     - With the slow read stack of R1, each storage node carries about 6 fF more gate, and the weak-write screen's reach rose at every corner. At code 6 it went from 10.5 to 63.5 kohm at tt, 5.3 to 26.9 kohm at ff, 18.0 to 67.8 kohm at fs, 145.0 to 281.5 kohm at ss and 8.3 to 87.8 kohm at sf, so the screen now passes cells with much weaker pull-ups.
+     - medium
+     - None yet. A marginal cell near the reach drifts slowly past its balance point within the pulse, and we take it that the added gate slows that drift (doc/failures/weakwrite_reach_rises_with_read_stack.md). The long channel could move to the read-wordline devices, at about 190 fF more on each read wordline, or weak writes could get a longer pulse from control. Both need a review of the read path, and weak_write is still met.
+     - ``make trim`` (reach in trim/codes.csv).
    * - L1
      - The layout script skips the VGND strap of one pair of rows, so 64 read-stack sources float.
      - high
      - A planted fault, tests/faults/vgnd_strap_missing.patch, applied to a copy of layout/array.py.
      - LVS in signoff/array.toml, which must fail with the fault.
    * - L2
-     - The drawn wordlines carry 38 to 40 fF against the plan's 15 fF, because four metal-2 tracks per row sit at minimum pitch. The bitlines carry 6.7 to 7.4 fF against 10 fF.
+     - The first drawing's wordlines carried 38 to 40 fF against the plan's 15 fF, because four metal-2 tracks per row sat at minimum pitch, and its bitlines 6.7 to 7.4 fF against 10 fF. In the cell redrawn for R1 the wordlines carry 25.5 to 27.1 fF and the bitlines 9.5 to 10.8 fF.
      - low
-     - None needed. Access at tt on the extracted array was 1.409 ns against 1.410 ns on the schematic with the estimated loads, before R1, because the replica path sets it. In the pattern runs of CI the idle read wordlines rise to 46 to 74 mV in the low phase (wordline_low_phase_mv), against 6 mV on the schematic before. We take this to be coupling between the tightly packed wordline tracks, and it stays far below the read devices' threshold.
+     - None needed. Access at tt on the extracted array was 1.409 ns against 1.410 ns on the schematic with the estimated loads, before R1, because the replica path sets it. In the pattern runs of CI the idle read wordlines rise to 46 to 74 mV in the low phase (wordline_low_phase_mv), against 6 mV on the schematic before. We take this to be coupling between the tightly packed wordline tracks, and it stays far below the read devices' threshold. On the redrawn array, runs of the pattern bench at ss, ff, sf and fs outside CI gave 28 to 49 mV.
      - The access and pattern rows, now on the extracted array.
    * - L3
      - With the substrate taps only above and below the array, removing the outer edge taps broke the latch-up rule in the edge columns.
      - medium
-     - Every column edge keeps its tap. An array taller than about 30 um needs tap rows inside it (doc/failures/array_edge_taps.md).
+     - Every column edge keeps its tap (doc/failures/array_edge_taps.md). The cell redrawn for R1 made the array 34 um tall, so the well is now split into one piece a pair of rows, each cell has its own n-tap, and every column edge has a substrate tap every two rows.
      - DRC in signoff/array.toml.
+   * - L4
+     - In the redrawn cell each read bitline first ran beside its write bitline with 2.03 fF between them. At the first clock edge every write bitline pair switched as the read wordline rose, and with the slow read stack the bitlines were still the wrong way round at sense enable. Access at tt and 85 C read 0000 0000 aaaa in place of 5555 5555 aaaa on the extracted array.
+     - high
+     - A VSS track runs between each write bitline and its read bitline, which cut the coupling to 0.58 fF (doc/failures/first_read_write_bitline_coupling.md).
+     - The access and pattern rows on the extracted array at every corner.
+   * - L5
+     - The array's own row read_bitline_fall, at most 0.6 ns from the read wordline's mid-swing to the read bitline's, was set for the first cut's read stack. With the slow stack of R1 and the heavier drawn bitline it takes 0.796 ns at fs to 1.440 ns at ss.
+     - medium
+     - None. The row and its limit are kept, and it stands unmet in signoff/pending, since meeting it would take back the read current that made the trim live (doc/failures/read_bitline_fall_slow_stack.md). The bench now runs 5 ns past the wordline edge so that it measures the fall at every corner.
+     - signoff/array.toml.
 
 Changes made during design
 --------------------------
@@ -136,4 +151,4 @@ Two parts of the weak-write path differ from the plan. Both were forced by simul
 - The weak leg is a resistive divider rather than a current sink. WEN is captured at the rising edge, 10 ns before the write wordline opens, so a sink of a few microamperes empties the write bitline to VSS first and the weak write becomes a normal write.
 - The eight levels are selected by nfet switches near VSS that short binary resistor segments below the diode, in place of a transmission-gate mux at the taps. At ss and 1.5 V a mux at the diode's level of about 1 V is almost off and WLEV does not settle within a cycle.
 
-The weak-write screen is met at every corner. Since R2 the code is chosen by the screen's reach, which moves with the code at tt, ss and sf. At fs and ff the reach search is not yet reliable, and the string's range stops short of the good cells' edge, so we keep the leg and the string as open points for the next revision.
+The weak-write screen is met at every corner. Since R2 the code is chosen by the screen's reach, which falls with the code at every corner. The string's range stops short of the good cells' edge, the sf crossing at -20 C has no code, and the reach rose with the slow read stack (R7), so we keep the leg, the string and the weak-write pulse as open points for the next revision.

@@ -35,7 +35,7 @@ One block is one file under cells/, and cells/keirow.spice joins them. The array
 | readout | cells/readout.spice | read-bitline precharge, StrongARM latch sense amplifier, output latch and DOUT driver |
 | write_driver | cells/write_driver.spice | write-bitline drivers and the weak-write leg |
 | tap_string | cells/tap_string.spice | the TE-switched res_high_po string that sets the weak-write level |
-| replica | cells/replica.spice | replica wordline and bitline, detector, SAEC delay and sense-enable driver |
+| replica | cells/replica.spice | replica wordline and bitline, detector, SAEC delay, sense-enable driver and output latch clock |
 | control | cells/control.spice | clock buffers, input latches and flip-flops, precharge and wordline enables, write pulse |
 
 ## Results
@@ -75,13 +75,13 @@ On the schematic with the estimated wire loads and a 20 ps step, a run of the ac
 
 ### Array
 
-The bitcell is 7.67 by 1.64 um (12.58 um2), and the array with its tap rows and spines is 127.52 by 29.44 um, or 14.66 um2 a bit. The standard-cell bit that it replaces, a sky130_fd_sc_hd__dlxtp_1 latch with an ebufn_1 read driver, takes 25.0 um2 before routing. The extracted read bitlines carry 7.4 to 7.5 fF and the write bitlines 6.7 fF against the plan's estimate of 10 fF, and the wordlines 34 to 40 fF against 15 fF. doc/datasheet.md has the figures with their runs and the layout pictures.
+The bitcell is 6.14 by 2.14 um (13.14 um2), against about 12 um2 in the plan, because its read stacks lie along the row to hold the 2 um storage-gated device. The array with its tap rows and spines is 103.04 by 37.44 um, or 15.07 um2 a bit. The standard-cell bit that it replaces, a sky130_fd_sc_hd__dlxtp_1 latch with an ebufn_1 read driver, takes 25.0 um2 before routing. The extracted read bitlines carry 10.8 fF and the write bitlines 9.5 to 10.0 fF against the plan's estimate of 10 fF, and the wordlines 25.5 to 27.1 fF against 15 fF. doc/datasheet.md has the figures with their runs and the layout pictures.
 
-signoff/array.toml checks the drawn array on its own: DRC in the kit's KLayout deck and in Magic's full rules, LVS against cells/array.spice, and the read bitline's fall on the extracted array at every corner. In the same CI run it passed, with zero DRC errors, an LVS match, the row met at every corner and the planted VGND-strap fault caught. Its DRC, LVS, extraction and five array runs took under a minute each.
+signoff/array.toml checks the drawn array on its own: DRC in the kit's KLayout deck and in Magic's full rules, LVS against cells/array.spice, and the read bitline's fall on the extracted array at every corner. Its row read_bitline_fall was set for the first cut's read stack, and with the slow stack it is missed at every corner, so it stands in signoff/pending.
 
 ### Crossings
 
-`make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. Access stays at or under 2.01 ns, and hold SNM, read SNM, the read margin and the write margin hold at all six. At ss with 1.95 V and at sf with -20 C the weak write flips the good nominal cell at its corner's code. No other code serves there either. At ss with 1.95 V the weakest of 30 good samples holds only to code 0, and at sf with -20 C 17 of 30 good samples flip even at code 0 (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). Both cases stand in signoff/pending.
+`make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. At sf with -20 C no weak-write code serves, because the weakest of 30 good samples holds only to code 0 and 18 of them flip at the sf code (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). That case stands in signoff/pending. At ss with 1.95 V, which failed the same way with the first cut's cell, every good sample now holds to code 7.
 
 ### Convergence in time step
 
@@ -115,11 +115,11 @@ More targets run outside CI and record their results.
 | `make saec-sweep` | access time at all eight SAEC codes at ss and ff, recorded in doc/records/saec_sweep.txt |
 | `make weakwrite-sweep` | 30 samples at all eight weak-write codes at fs and at the ff, 1.5 V, 85 C crossing, recorded in doc/records/weakwrite_sweep.txt |
 | `make crossings` | each block's shortest bench at the crossings, recorded in doc/records/crossings.txt |
-| `make weakwrite-crossings` | the weak-write staircase with 30 samples at the two crossings that flip a good cell, recorded in doc/records/weakwrite_crossings.txt |
+| `make weakwrite-crossings` | the weak-write staircase with 30 samples at the two crossings where the first cut's cell flipped a good cell, recorded in doc/records/weakwrite_crossings.txt |
 | `make step-convergence` | access and supply current at tt against the time step, recorded in doc/records/step_convergence.txt |
 | `make pictures` | the layout pictures in doc/ |
 
-`make trim` stops at sf today, because the one-cell reach search there does not close within its 48 runs (doc/failures/weakwrite_reach_cliff_at_fs.md). The table in trim/codes.csv keeps the sf reach from the earlier row-based search, and its SAEC columns come from a run of the SAEC search alone after the read path changed. A one-cell reach search takes about 14 minutes at a corner with two runs at a time.
+`make trim` wrote the present trim/codes.csv. Its commands were run in two shells at up to four runs at a time, which took 59 minutes and about 200 CPU-minutes. Run as the Makefile has it, with two runs at a time, the same runs add up to about 110 minutes.
 
 The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of the CI run above, on the extracted array. `make pattern` draws it again from its own run.
 

@@ -21,7 +21,7 @@ keirow is a 16-word by 16-bit register file with one read port and one write por
 All inputs are sampled at the rising edge of CLK, with 1.5 ns of setup and 0.3 ns of hold. The read uses the high phase and the write the low phase, so a read and a write of the same word in one cycle return the old data.
 
 - RA and RE pass through latches that are transparent while CLK is low.
-- At the rising edge the bitline precharge turns off and the read and replica wordlines rise. The replica fires sense enable, which latches the sense amplifiers and ends the wordlines. DOUT updates within the high phase.
+- At the rising edge the bitline precharge turns off and the read and replica wordlines rise. The replica fires sense enable, which latches the sense amplifiers and ends the wordlines. LCLK follows sense enable through two inverters and opens the output latches. DOUT updates within the high phase.
 - At the falling edge the bitlines and sense amplifiers precharge, and a self-timed WWL pulse writes the word captured at the rising edge.
 - With RE low no read wordline fires and DOUT keeps its last value. With WE low no write wordline fires.
 
@@ -42,22 +42,22 @@ The reach of the screen is the resistance in the drain of a cell's pull-up at wh
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt level (mV) | 649 | 631 | 616 | 607 | 596 | 589 | 582 | 577 |
-| tt reach (kohm) | 41.7 | 31.2 | 22.9 | 18.9 | 14.6 | 12.4 | 10.5 | 9.0 |
-| ss level (mV) | 1090 | 563 | 530 | 517 | 503 | 495 | 488 | 482 |
-| ss reach (kohm) | | | 450.1 | 330.9 | 231.8 | 184.8 | 145.0 | 121.3 |
-| ff level (mV) | 709 | 696 | 684 | 675 | 665 | 659 | 653 | 648 |
-| ff reach (kohm) | 12.4 | 10.4 | 9.7 | 7.6 | 6.5 | 5.9 | 5.3 | 4.8 |
-| sf level (mV) | 596 | 571 | 559 | 551 | 540 | 534 | 528 | 523 |
-| sf reach (kohm) | 122.4 | 93.9 | 67.7 | 60.9 | 44.4 | 39.7 | 34.4 | 30.7 |
+| tt level (mV) | 648 | 631 | 616 | 606 | 596 | 589 | 582 | 577 |
+| tt reach (kohm) | 119.4 | 101.5 | 87.8 | 79.7 | 72.3 | 67.8 | 63.5 | 60.5 |
+| ss level (mV) | 975 | 555 | 530 | 517 | 503 | 495 | 487 | 482 |
+| ss reach (kohm) | | | | | 428.7 | 341.8 | 281.5 | 247.3 |
+| ff level (mV) | 708 | 696 | 684 | 675 | 665 | 659 | 653 | 648 |
+| ff reach (kohm) | 42.4 | 38.5 | 34.9 | 32.2 | 29.7 | 28.3 | 26.9 | 25.7 |
+| sf level (mV) | 590 | 571 | 559 | 550 | 540 | 534 | 528 | 523 |
+| sf reach (kohm) | 190.9 | 159.8 | 135.9 | 121.3 | 104.9 | 96.7 | 87.8 | 82.3 |
 | fs level (mV) | 672 | 652 | 636 | 625 | 614 | 607 | 600 | 595 |
-| fs reach (kohm) | 50.6 | 39.1 | 31.7 | 26.9 | 22.5 | 20.1 | 18.0 | 16.6 |
+| fs reach (kohm) | 127.4 | 104.9 | 90.7 | 82.3 | 74.7 | 71.1 | 67.8 | 64.5 |
 
-The search runs one weak cell at a time in a full column of 16 cells, with the row's other 15 cells good, and bisects each code's bracket to 3%. The reach then falls with the code at tt, ss, ff and fs. At sf the search did not close within its 48 runs, so the sf row still comes from the earlier search, which held 14 weak cells on the row's lightly loaded columns and is not comparable with the other rows (doc/failures/weakwrite_reach_cliff_at_fs.md).
+The search runs one weak cell at a time in a full column of 16 cells, with the row's other 15 cells good, and bisects each code's bracket to 3%. The reach falls with the code at every corner. The slow read stack puts about 6 fF more gate on each storage node, and with it the reach rose two to ten times against the first cut's cell, so the screen now passes cells with weaker pull-ups than before (doc/failures/weakwrite_reach_rises_with_read_stack.md).
 
 ### Code rule
 
-At each corner the weakwrite bench's staircase (`wwc_hold`) makes weak writes at codes 0 to 7 in rising order on 30 mismatch samples and reports each sample's highest holding code. The chosen code is the one with the lowest reach among the codes where every good sample still holds one code higher and every open-pull-up cell flips (scripts/hold_codes.py). The string ends about 60 mV above the good cells' edge, so every good sample holds to code 7 at four corners and the rule picks code 6 there. At 30 samples each for fs and for the ff, 1.5 V, 85 C crossing, every sample held to code 7 and flipped its open-pull-up cell from code 0 (`make weakwrite-sweep`, doc/records/weakwrite_sweep.txt). At two other crossings no code screens. At ss with 1.95 V and -20 C the weakest of 30 good samples flips at code 1, and at sf with 1.5 V and -20 C 17 of 30 good samples flip even at code 0 (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). The test mode must not be used at those conditions until the string is revised.
+At each corner the weakwrite bench's staircase (`wwc_hold`) makes weak writes at codes 0 to 7 in rising order on 30 mismatch samples and reports each sample's highest holding code. The chosen code is the one with the lowest reach among the codes where every good sample still holds one code higher and every open-pull-up cell flips (scripts/hold_codes.py). The string ends above the good cells' edge, so every good sample holds to code 7 at all five corners and the rule picks code 6. At ss with 1.95 V and -20 C every good sample also holds to code 7. At sf with 1.5 V and -20 C no code screens, because the weakest of 30 good samples holds only to code 0 and 18 of them flip at code 6 (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). The test mode must not be used there until the string is revised.
 
 ## Trim codes
 
@@ -65,13 +65,13 @@ The codes are chosen per corner by `make trim` and stored in trim/codes.csv, whi
 
 | corner | SAEC | read margin at the code (mV) | WWC | weakest good sample holds to | weak-write window (mV) |
 |---|---|---|---|---|---|
-| tt | 0 | 1305.4 | 6 | 7 | 539.9 |
-| ss | 0 | 1189.0 | 6 | 7 | 443.0 |
-| ff | 0 | 1378.6 | 6 | 7 | 871.0 |
-| sf | 0 | 1169.2 | 1 | 2 | 1059.2 |
-| fs | 0 | 1326.7 | 6 | 7 | 709.8 |
+| tt | 1 | 122.7 | 6 | 7 | 1393.7 or more |
+| ss | 0 | 148.3 | 6 | 7 | 453.3 or more |
+| ff | 3 | 122.1 | 6 | 7 | 1283.3 or more |
+| sf | 1 | 120.9 | 6 | 7 | 1126.3 or more |
+| fs | 0 | 126.2 | 6 | 7 | 709.6 or more |
 
-The read margin is the bitline differential at sense enable less the sense amplifier's trip, on the nominal cells of the SAEC search. The search takes the shortest code whose margin reaches 120 mV with the latch outputs split by 80% of VDD within 0.5 ns of sense enable. Code 0 meets it at every corner, because the bitlines still move by 1.17 to 1.38 V before sense enable, so SAEC only adds delay. The weak-write window is the span of bitline level over which a good cell holds while an open-pull-up cell flips.
+The read margin is the bitline differential at sense enable less the sense amplifier's trip, on the nominal cells of the SAEC search. The search takes the shortest code whose margin reaches 120 mV with the latch outputs split by 80% of VDD within 0.5 ns of sense enable. Code 0 falls short at tt, ff and sf, and no corner needs code 7. One step moves sense enable by 6 to 9 ps and the margin by 7 to 10 mV. The weak-write window is the span of bitline level over which a good cell holds while an open-pull-up cell flips. At every corner the good cell held even with the level forced to VDD, so each window is a lower bound.
 
 Access time against SAEC, from `make saec-sweep` on the schematic with the plan's estimated wire loads and a 50 ps maximum step (doc/records/saec_sweep.txt), at the corner's own temperature:
 
@@ -82,25 +82,25 @@ Access time against SAEC, from `make saec-sweep` on the schematic with the plan'
 
 ## Array
 
-The array is drawn by layout/array.py with klayout.db and checked by signoff/array.toml, which passes DRC in the kit's KLayout deck and in Magic's full rules, matches cells/array.spice in LVS, and holds the read bitline's fall on the extracted array to at most 0.6 ns at every corner. Rows are mirrored, so each pair of rows shares one VGND rail, which is joined to metal-1 spines at both array edges. Wordlines run on metal 2 and bitlines on metal 1, and tap rows sit above and below the array.
+The array is drawn by layout/array.py with klayout.db and checked by signoff/array.toml, which passes DRC in the kit's KLayout deck and in Magic's full rules and matches cells/array.spice in LVS. Each read stack lies along the row, from its bitline contact through the 2 um storage-gated device and the read-wordline device to a VGND contact in the middle of the cell. Rows are mirrored, so each pair of rows shares one VGND rail and its read contacts, and each row shares its VSS rail and supply contacts with the next pair. The VGND rails are joined to metal-1 spines at both array edges. Wordlines run on metal 2 and bitlines on metal 1, with a VSS track between each write bitline and its read bitline. The well is split into one piece a pair of rows, with an n-tap in every cell and a substrate tap on every column edge every two rows.
 
 | | size (um) | area (um2) | area a bit (um2) |
 |---|---|---|---|
-| bitcell | 7.67 by 1.64 | 12.58 | 12.58 |
-| array with tap rows, spines and port ends | 127.52 by 29.44 | 3754 | 14.66 |
+| bitcell | 6.14 by 2.14 | 13.14 | 13.14 |
+| array with tap rows, spines and port ends | 103.04 by 37.44 | 3858 | 15.07 |
 
-The standard-cell bit that it replaces, the kit's sky130_fd_sc_hd__dlxtp_1 latch (5.52 by 2.72 um) with an ebufn_1 read driver (3.68 by 2.72 um), takes 25.0 um2 before routing, so our bit takes half of that, or 0.59 of it with the array's edges. The sizes come from `python3 layout/array.py` and the kit's LEF.
+The standard-cell bit that it replaces, the kit's sky130_fd_sc_hd__dlxtp_1 latch (5.52 by 2.72 um) with an ebufn_1 read driver (3.68 by 2.72 um), takes 25.0 um2 before routing, so our bit takes 0.53 of that, or 0.60 of it with the array's edges. The plan asked for about 12 um2 a cell, and the long read device costs the difference. The sizes come from `python3 layout/array.py`, the array's area from `signoff run signoff/array.toml`, and the standard cells' from the kit's LEF.
 
-The extraction replaces the plan's estimated wire loads. The figures are each net's total capacitance with coupling, from `signoff extract signoff/array.toml array` read by `python3 scripts/array_loads.py`.
+The extraction replaces the plan's estimated wire loads. The figures are each net's total capacitance with coupling, read by `python3 scripts/array_loads.py` from the extraction that `signoff run signoff/array.toml` made.
 
 | net | extracted (fF) | estimate it replaces (fF) |
 |---|---|---|
-| RBL, RBLB | 7.44 to 7.47 | 10 |
-| WBL, WBLB | 6.73 to 6.74 | 10 |
-| RWL | 38.07 to 38.10 | 15 |
-| WWL | 33.78 to 39.85 | 15 |
+| RBL, RBLB | 10.77 to 10.83 | 10 |
+| WBL, WBLB | 9.46 to 10.01 | 10 |
+| RWL | 27.11 | 15 |
+| WWL | 25.51 to 25.53 | 15 |
 
-The wordlines carry about 2.5 times the estimate, because four metal-2 tracks per row sit at minimum pitch. Access is set by the replica path, and at tt it was 1.409 ns on the extracted array against 1.410 ns on the schematic with the estimates (`signoff sim signoff/keirow.toml access --corner tt`, before the read path was shortened).
+The array's own row read_bitline_fall holds the fall of RBL0, from half swing of RWL0 to half VDD, to at most 0.6 ns. With the slow read stack it takes 0.796 ns at fs to 1.440 ns at ss on the extracted array, so the row stands unmet in signoff/pending (doc/failures/read_bitline_fall_slow_stack.md).
 
 ![Bitcell](bitcell.png)
 

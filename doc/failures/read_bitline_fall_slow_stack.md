@@ -10,8 +10,10 @@ The storage-gated read device is now 2 um long, so that a stack draws about 26 u
 
 ## Fix
 
-None in the layout, since the slower fall is what the read path now asks for. The row's limit and bench are left as they are, and the row stands failed until its limit follows the new read stack.
+None, since the slower fall is what the read path now asks for. The row's limit and figure are kept, and the row stays unmet in signoff/pending with its figures. Meeting it would take back the read current that made the SAEC trim live.
+
+The bench now runs 5 ns past the wordline edge instead of 1.35 ns, so that it measures the fall at ss and sf as well.
 
 ## Run
 
-`signoff run -j 2 signoff/array.toml` after `make layout`, on the extracted array at all five corners. The longer transient was `signoff sim signoff/array.toml array_read --corner ss,sf -j 1` in a scratch copy of the project with the bench's stop time changed from 5.5 to 9 ns.
+`signoff run signoff/array.toml` after `make layout`, on the extracted array at all five corners, first with the bench's old stop time and then with the new one, which gave 1.440 ns at ss, 1.335 ns at sf and the same figures as above at the other three corners.

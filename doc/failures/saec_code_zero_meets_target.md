@@ -1,4 +1,4 @@
-# SAEC code 0 still meets the search target at every corner
+# SAEC code 0 met the search target at every corner
 
 ## What was seen
 
@@ -20,41 +20,35 @@ A read bitline moves fast against the logic that fires SE. Its differential grow
 
 ## Fix
 
-Not fixed. Each way to a trim that matters changes the plan.
+Each way to a trim that matters changes the plan, and we weighed three.
 
 - Launch the sense-enable chain ahead of the far wordline, from RWLEN, with the replica bitline only as a late bound. SE then no longer follows the cell current, which the plan's replica is there to do. A chain started at the replica wordline's far end is not early enough. Adding the same 267 ps at ss and 149 ps at tt to the far wordline's crossing lands past the point where the differential reaches 400 mV.
-- Slow the bitline with more capacitance or less read current, which slows every read.
+- Slow the bitline with more capacitance or less read current.
 - Keep SAEC as a trim that only adds delay, with steps of 8 to 14 ps.
 
-The read_margin limit and the search target are unchanged.
+We took the second, with less read current, because the swing at SE is then set by the cell itself and the replica still tracks it. The read_margin limit and the search target are unchanged.
 
-## A second attempt on the schematic
+- Each read stack's storage-gated device is 0.42/2 um and its read-wordline device 0.42/0.15 um. A stack then carries about 26 uA at tt with 1.8 V across it, against 252 uA before.
+- The replica has 32 stacks of the same sizes, which are also the replica wordline's whole load of 32 read gates, as on a real row.
+- LCLK is split off SE through two inverters in the replica, so that SE drives only the 16 amplifier tails and reset devices.
+- The detector pfet is 3.36 um, the D1 pfet 0.84 um and the SE pfet 12 um.
 
-We then slowed the cell and sped up the path after the replica, on a branch that has not been merged. The sizes were these.
+The nominal margins from the sense deck at the extreme codes are these.
 
-- Each read stack's storage-gated device at 0.42/2 um and its read-wordline device at 0.42/0.15 um. A stack then carries about 26 uA at tt with 1.8 V across it, against 252 uA before.
-- 32 replica stacks of the same sizes, which are also the replica wordline's whole load of 32 stack gates.
-- LCLK split off SE through two inverters in the replica, so that SE drives only the 16 amplifier tails and reset devices.
-- A detector pfet of 3.36 um, a D1 pfet of 0.84 um and an SE pfet of 12 um.
+| corner | code 0 (mV) | code 7 (mV) | SE after RWLEN at code 0 (ns) |
+|---|---|---|---|
+| tt | 113.7 | 176.6 | 0.458 |
+| ss | 148.3 | 194.7 | 0.852 |
+| ff | 90.1 | 159.8 | 0.357 |
+| sf | 111.6 | 168.1 | 0.660 |
+| fs | 126.2 | 193.8 | 0.388 |
 
-The nominal margins from the sense deck were these.
+Code 0 misses the 120 mV target at tt, ff and sf, and no corner needs code 7, so the trim is live. A step moves SE by 6 to 9 ps and the differential by 7 to 10 mV. The far wordline arrives earlier than before (0.165 ns after RWLEN at tt against 0.192 ns), because its read-wordline gates are smaller.
 
-| corner | code 0 (mV) | code 7 (mV) |
-|---|---|---|
-| tt | 114 | 177 |
-| ss | 148 | 195 |
-| ff | 90 | 160 |
-| sf | 112 | 168 |
-| fs | 126 | 194 |
+The long device brings a hazard. As a stack turns on, its channel draws charge from the bitline and lifts it. A real bitline rises by about 50 mV before it falls, and the replica bitline, with 32 stacks, by about 1 V above VDD at tt. The replica must undo that lift before it crosses, so it tracks the real bitline's lift. In a probed read at tt the differential turned positive only 0.19 ns after the far wordline crossed half VDD.
 
-Code 0 misses the 120 mV target at tt, ff and sf, and no corner needs code 7, so the trim would be live. The far wordline arrives earlier than before (0.165 ns after RWLEN at tt against 0.192 ns), because its read-wordline gates are smaller.
-
-The long device brings a hazard. As a stack turns on, its channel draws charge from the bitline and lifts it. A real bitline rises by about 50 mV before it falls, and the replica bitline, with 32 stacks, by about 1 V above VDD at tt. The replica must undo that lift before it crosses, so it tracks the real bitline's lift. In the probed read at tt the differential turned positive only 0.19 ns after the far wordline crossed half VDD.
-
-The attempt was not merged. The layout script draws one gate length, so the array would have to be redrawn with a 2 um read device, and the cell would grow. A 2 um gate in the read column's present direction adds about 1.85 um to the cell's height. Lying along the row, it could fit in about the present area. The access, pattern, mismatch and weak-write runs with the new cell were not made.
-
-The runs were the sense deck's `sample` at codes 0 and 7, through a scratch bench outside signoff at each corner, on the schematic with nominal devices.
+The read device lies along the row in the redrawn bitcell (see the datasheet's array section for its size).
 
 ## Run
 
-`search_saec` of benches/sense.py at each corner through a scratch bench outside signoff, which also wrote trim/codes.csv, and `signoff sim signoff/keirow.toml sense --corner X --samples 0`. Codes 0 and 7 were also run on a scratch copy of the sense deck with its waveforms probed.
+The first figures came from `search_saec` of benches/sense.py at each corner through a scratch bench outside signoff, and from `signoff sim signoff/keirow.toml sense --corner X --samples 0`. The figures for the slow read stack came from the sense deck's `sample` at codes 0 and 7 through a scratch bench outside signoff at each corner, on the schematic with nominal devices. Codes 0 and 7 were also run on a scratch copy of the sense deck with its waveforms probed.
