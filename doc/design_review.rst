@@ -151,4 +151,10 @@ Two parts of the weak-write path differ from the plan. Both were forced by simul
 - The weak leg is a resistive divider rather than a current sink. WEN is captured at the rising edge, 10 ns before the write wordline opens, so a sink of a few microamperes empties the write bitline to VSS first and the weak write becomes a normal write.
 - The eight levels are selected by nfet switches near VSS that short binary resistor segments below the diode, in place of a transmission-gate mux at the taps. At ss and 1.5 V a mux at the diode's level of about 1 V is almost off and WLEV does not settle within a cycle.
 
+The read path differs from the plan in three places, all from R1, and each is covered by the sense bench and the access and pattern rows.
+
+- The storage-gated read device is 0.42/2 um, so that the bitline moves slowly enough against the replica path for SAEC to set the swing at sense enable.
+- The replica has 32 stacks of the cell's sizes on its own wordline in place of dummy gates, so that its wordline carries a real row's read gates.
+- The output latches are clocked by LCLK, two inversions after sense enable, so that the sense-enable driver carries only the amplifiers.
+
 The weak-write screen is met at every corner. Since R2 the code is chosen by the screen's reach, which falls with the code at every corner. The string's range stops short of the good cells' edge, the sf crossing at -20 C has no code, and the reach rose with the slow read stack (R7), so we keep the leg, the string and the weak-write pulse as open points for the next revision.
