@@ -21,7 +21,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - Four replica stacks on a light bitline fire sense enable long before a real bitline has moved, and the replica's own lightly loaded wordline starts ahead of the far end of a real row.
      - medium
      - The replica wordline is a dummy row with the read driver type and a real row's load, with the replica stacks at its far end. The replica bitline carries a real bitline's load. SAEC adds short steps on top.
-     - The sense bench prints the replica crossing, the far-end wordline and sense enable at the far column at every corner. The SAEC sweep of the access bench at ss and ff (``make saec-sweep``, recorded in doc/records/saec_sweep.txt) reads correctly at all eight codes, with each step adding about 57 ps at ss and 22 ps at ff.
+     - The sense bench prints the replica crossing, the far-end wordline and sense enable at the far column at every corner. The SAEC sweep of the access bench at ss and ff (``make saec-sweep``, recorded in doc/records/saec_sweep.txt) reads correctly at all eight codes at ff and at codes 0 to 6 at ss, where the run reached its 45-minute limit during code 7. Each step adds about 9 ps at ss and 6 ps at ff.
    * - A3
      - VGND driven through 1 kohm rises by about 0.4 V on each read at ss.
      - low
@@ -95,7 +95,7 @@ The first cut was read again once it worked on the schematic at the five corners
    * - R3
      - No block had been run at the crossings that the specification's ranges allow beyond the five corners.
      - medium
-     - ``make crossings`` runs the snm, sense, weakwrite and access benches once at ss with 1.95 V, ff at 85 C with 1.5 V, sf at -20 C, fs at 85 C, and the res_high_po corners crossed with the transistors (high with ff, low with ss), each with its sign-off corner's codes. Access stays at or under 2.01 ns, hold and read SNM and the read margin hold, and every write margin is at least 3.3 ns. With the first cut's read stacks, the good nominal cell flipped under the weak write at its corner's code at ss with 1.95 V and at sf with -20 C. With the slow read stack of R1, every good sample at ss with 1.95 V holds to code 7. At sf with -20 C the weakest of 30 good samples still holds only to code 0, and 18 of them flip at the sf code, so no code serves there (``make weakwrite-crossings``, doc/records/weakwrite_crossings.txt). That case is listed in signoff/pending for the next revision of the leg and the string. The sense and access figures of doc/records/crossings.txt come from the first cut's read path unless the record says otherwise.
+     - ``make crossings`` runs the snm, sense, weakwrite and access benches once at ss with 1.95 V, ff at 85 C with 1.5 V, sf at -20 C, fs at 85 C, and the res_high_po corners crossed with the transistors (high with ff, low with ss), each with its sign-off corner's codes. With the slow read stack, access stays at or under 2.16 ns, hold and read SNM hold, and every write margin is at least 3.3 ns. The nominal read margin is lowest at fs with 85 C (57.7 mV), and a 30-sample run there gives 14.1 mV against 30 mV, because the SAEC search takes each corner at its own temperature only (doc/failures/read_margin_fs_hot.md). That case is listed in signoff/pending. With the first cut's read stacks, the good nominal cell flipped under the weak write at its corner's code at ss with 1.95 V and at sf with -20 C. With the slow read stack of R1, every good sample at ss with 1.95 V holds to code 7. At sf with -20 C the weakest of 30 good samples still holds only to code 0, and 18 of them flip at the sf code, so no code serves there (``make weakwrite-crossings``, doc/records/weakwrite_crossings.txt). That case is listed in signoff/pending for the next revision of the leg and the string.
      - ``make crossings`` (doc/records/crossings.txt), with the crossing corners in crossings/keirow_crossings.toml, and ``make weakwrite-crossings``.
    * - R4
      - Access at tt moved by 4% when the access bench's maximum step went from 50 ps to 20 ps, and the VDD current of the pattern rang in every low phase at its 0.2 ns step.

@@ -81,7 +81,7 @@ signoff/array.toml checks the drawn array on its own: DRC in the kit's KLayout d
 
 ### Crossings
 
-`make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. At sf with -20 C no weak-write code serves, because the weakest of 30 good samples holds only to code 0 and 18 of them flip at the sf code (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). That case stands in signoff/pending. At ss with 1.95 V, which failed the same way with the first cut's cell, every good sample now holds to code 7.
+`make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. With the slow read stack, access stays at or under 2.16 ns, hold and read SNM hold, and every write margin is at least 3.3 ns. The read margin is lowest at fs with 85 C, 57.7 mV on the nominal cell, and a 30-sample run there gives 14.1 mV as mean less 3 sigma, under the 30 mV limit, because the SAEC search takes each corner at its own temperature only (doc/failures/read_margin_fs_hot.md). At sf with -20 C no weak-write code serves, because the weakest of 30 good samples holds only to code 0 and 18 of them flip at the sf code (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). Both cases stand in signoff/pending. At ss with 1.95 V, which failed the same way with the first cut's cell, every good sample now holds to code 7.
 
 ### Convergence in time step
 

@@ -73,12 +73,12 @@ The codes are chosen per corner by `make trim` and stored in trim/codes.csv, whi
 
 The read margin is the bitline differential at sense enable less the sense amplifier's trip, on the nominal cells of the SAEC search. The search takes the shortest code whose margin reaches 120 mV with the latch outputs split by 80% of VDD within 0.5 ns of sense enable. Code 0 falls short at tt, ff and sf, and no corner needs code 7. One step moves sense enable by 6 to 9 ps and the margin by 7 to 10 mV. The weak-write window is the span of bitline level over which a good cell holds while an open-pull-up cell flips. At every corner the good cell held even with the level forced to VDD, so each window is a lower bound.
 
-Access time against SAEC, from `make saec-sweep` on the schematic with the plan's estimated wire loads and a 50 ps maximum step (doc/records/saec_sweep.txt), at the corner's own temperature:
+Access time against SAEC, from `make saec-sweep` with the extracted array and a 20 ps maximum step (doc/records/saec_sweep.txt), at the corner's own temperature. The ss run reached the bench's 45-minute limit during code 7, so its codes 0 to 6 are read from that run's command.log and code 7 was not measured.
 
 | SAEC | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.5 V, -20 C (ns) | 2.03 | 2.04 | 2.05 | 2.07 | 2.08 | 2.09 | 2.11 | 2.12 |
-| ff, 1.95 V, 85 C (ns) | 0.91 | 0.93 | 0.93 | 0.94 | 0.95 | 0.96 | 0.96 | 0.98 |
+| ss, 1.5 V, -20 C (ns) | 2.160 | 2.170 | 2.178 | 2.188 | 2.197 | 2.206 | 2.214 | not measured |
+| ff, 1.95 V, 85 C (ns) | 0.971 | 0.977 | 0.983 | 0.988 | 0.996 | 1.001 | 1.005 | 1.012 |
 
 ## Array
 
