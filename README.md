@@ -40,38 +40,30 @@ One block is one file under cells/, and cells/keirow.spice joins them. The array
 
 ## Results
 
-Every figure comes from one whole run of `.ci/run` in a fresh clone of commit d6ba625 with an empty HOME, which ended with SIGNOFF PASS for signoff/array.toml and SIGNOFF OPEN for signoff/keirow.toml, exit 0. The pattern and access runs take the array from its capacitance-only extraction, and the blocks around it from their schematics. Their run folders hold the flat extracted array with its coupling capacitors, although signoff's table labels those rows 'met on the schematic'. The other benches simulate the schematic of the blocks that they list. The locked rows and their limits are in signoff/keirow.limits.toml.
+The figures below come from the run folders of one run of `.ci/run` in a fresh clone of commit 71c8b25 with an empty HOME. That run did not pass. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. In signoff/keirow.toml the leakage bench, whose array now carries the 2 um read devices, made no progress in ngspice for over 20 minutes, and the cause is not yet found (doc/failures/leakage_hangs_with_long_read_device.md). The pattern and access runs take the array from its capacitance-only extraction, and the other benches simulate the schematic of the blocks that they list. The locked rows and their limits are in signoff/keirow.limits.toml.
 
 | row | limit | figure | corners |
 |---|---|---|---|
 | pattern_typical | 0 wrong bits | 0 | tt |
 | pattern | 0 wrong bits | 0 at every corner, extracted array | all five |
-| access | at most 5 ns | 2.007 ns worst (ss, -20 C), 0.838 ns best (ff, -20 C), extracted array | all five at -20 C and 85 C |
-| read_margin | at least 30 mV, mean less 3 sigma | 956 mV worst (ss) | all five, 30 samples |
-| hold_snm | at least 150 mV, mean less 3 sigma | 503 mV worst (sf) | all five at 1.5 V, 30 samples |
-| read_snm | at least 95% | 100% | all five |
-| weak_write | 0 cells | 0 | all five, 30 samples |
-| supply_current | at most 300 uA | 267.96 uA, extracted array | tt |
-| standby_leakage (stretch) | at most 2 uA | 0.94 uA | ff, 85 C, VGND at 100 mV |
-| weak_write_pulse (project row) | at least 2.5 ns | 3.08 ns worst (fs) | all five, 30 samples |
-| write_margin (project row) | at least 1 ns | 2.93 ns worst (fs) | all five, 30 samples |
-| read_bitline_fall (signoff/array.toml) | at most 0.6 ns | 0.323 ns worst (ss), 0.122 ns best (ff), extracted array | all five |
+| access | at most 5 ns | 2.160 ns worst (ss, -20 C), 0.913 ns best (ff, -20 C), extracted array | all five at -20 C and 85 C |
+| supply_current | at most 300 uA | 257.46 uA, extracted array | tt |
+| standby_leakage (stretch) | at most 2 uA | no figure, the run hung | ff, 85 C, VGND at 100 mV |
+| read_bitline_fall (signoff/array.toml) | at most 0.6 ns | 1.440 ns worst (ss), 0.796 ns best (fs), extracted array, unmet | all five |
 | model_agreement | at most 15% | not built | |
 | bist_bench, bist_reset | 0 | not built | |
 | flow_setup_slack, flow_hold_slack, flow_drc | 0 | not built | |
 
-The read margin is still close to VDD, because the bitlines move by more than 1 V before sense enable at every corner (see the read path below).
+The rows read_margin, hold_snm, read_snm, weak_write, weak_write_pulse and write_margin ran in full in that run, but signoff's judgement of them was not printed before the leakage run stopped the sign-off, so we give no figures for them here.
 
 ### Read path before and after
 
-Sense enable used to wait for a full bitline swing. It now follows the replica bitline through three inversions, with eight replica stacks and a detector skewed high, and comes 0.40 ns after RWLEN at tt instead of 0.63 ns. The trim is still not live. SAEC 0 meets the search's target at every corner, because a read bitline moves from 60 to 400 mV in 55 ps at tt while the three inversions to sense enable take 149 ps (doc/failures/saec_code_zero_meets_target.md). A live trim needs a read current about ten times lower, or sense enable launched ahead of the replica, and either changes the plan.
+To make SAEC matter, each read stack's storage-gated device is now 0.42/2 um, which cuts the read current by about ten times. The replica has 32 stacks of the same sizes, and LCLK is split off SE. The SAEC search now chooses code 1 at tt and sf, 3 at ff and 0 at ss and fs, and code 0 misses its 120 mV target at tt, ff and sf (doc/failures/saec_code_zero_meets_target.md).
 
-| figure at tt | before | after | run |
-|---|---|---|---|
-| access, -20 C | 1.410 ns | 1.090 ns | before: the sign-off run of the first cut, schematic with estimated wire loads, 50 ps step. After: this sign-off run, extracted array, 20 ps step |
-| supply current | 270.6 uA | 267.96 uA | the same two runs |
-
-On the schematic with the estimated wire loads and a 20 ps step, a run of the access bench on the first cut gave 1.352 ns at tt, and `signoff sim signoff/keirow.toml access --corner tt --schematic` on the shortened read path gives 1.092 ns. The supply current hardly moves, because the wordline stays high for about 0.8 ns after sense enable and the bitlines still swing nearly fully.
+| figure at tt | first cut | shortened replica path | slow read stack | run |
+|---|---|---|---|---|
+| access, -20 C | 1.410 ns | 1.090 ns | 1.183 ns | first cut: its sign-off run, schematic with estimated wire loads, 50 ps step. The other two: the CI runs of d6ba625 and 71c8b25, extracted array, 20 ps step |
+| supply current | 270.6 uA | 267.96 uA | 257.46 uA | the same three runs |
 
 ### Array
 
@@ -127,19 +119,18 @@ The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of th
 
 ## CPU time
 
-The plan's CPU budget is replaced here by the measured time of each run of the sign-off run above, from its run folders by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core.
+From the run folders of the CI run of 71c8b25 by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core. The leakage run is missing, because it hung.
 
 | bench | runs | each, mean (CPU-min) | longest (CPU-min) | total (CPU-min) |
 |---|---|---|---|---|
-| access | 10 | 4.80 | 5.23 | 48.0 |
-| leakage | 1 | 0.24 | 0.24 | 0.2 |
-| pattern | 5 | 9.18 | 9.59 | 45.9 |
-| sense | 150 | 0.11 | 0.15 | 16.7 |
-| snm | 155 | 0.02 | 0.02 | 2.7 |
-| weakwrite | 150 | 0.30 | 0.38 | 45.2 |
-| all | 471 | | | 158.8 |
+| access | 10 | 6.77 | 7.08 | 67.7 |
+| pattern | 5 | 13.35 | 14.07 | 66.7 |
+| sense | 150 | 0.16 | 0.25 | 23.5 |
+| snm | 155 | 0.02 | 0.04 | 3.8 |
+| weakwrite | 150 | 0.49 | 0.65 | 74.0 |
+| all but leakage | 470 | | | 235.7 |
 
-The whole `.ci/run` took 32.8 minutes on eight cores with five runs at a time, and 162 CPU-minutes of user and system time by `time`, the array's configuration and the planted faults included. That is under the 180 CPU-minutes that keep a two-core machine inside CI's 120 minutes, though no two-core run was made. The 30 minutes we aim at on eight cores were passed by about three minutes, mostly because the access runs now take a 20 ps step and the weakwrite runs carry the row's cells and three normal writes. Each whole-macro run holds about 3.7 GB, so `make test` caps the parallel runs by memory as well as by cores (see doc/failures/parallel_runs_out_of_memory.md).
+That is over the 180 CPU-minutes that keep a two-core machine inside CI's 120 minutes, and the run had passed 50 minutes on eight cores before the leakage run hung, against the 30 minutes we aim at. The slow read stack and the redrawn array made every whole-macro run about 40% longer. Each whole-macro run holds about 3.7 GB, so `make test` caps the parallel runs by memory as well as by cores (see doc/failures/parallel_runs_out_of_memory.md).
 
 ## Documents
 
