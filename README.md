@@ -40,7 +40,7 @@ One block is one file under cells/, and cells/keirow.spice joins them. The array
 
 ## Results
 
-The figures below come from the run folders of one run of `.ci/run` in a fresh clone of commit 71c8b25 with an empty HOME. That run did not pass. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. In signoff/keirow.toml the leakage bench, whose array now carries the 2 um read devices, made no progress in ngspice for over 20 minutes, and the cause is not yet found (doc/failures/leakage_hangs_with_long_read_device.md). The pattern and access runs take the array from its capacitance-only extraction, and the other benches simulate the schematic of the blocks that they list. The locked rows and their limits are in signoff/keirow.limits.toml.
+The figures below come from one run of `.ci/run` in a fresh clone of commit 71c8b25 with an empty HOME, which exited 0 after 78.5 minutes. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended SIGNOFF OPEN with 10 of 16 rows met and the six unbuilt rows open. Its leakage run, whose array now carries the 2 um read devices, made no progress in ngspice and was stopped at its 30-minute limit, so the stretch row standby_leakage has no figure (doc/failures/leakage_hangs_with_long_read_device.md). The pattern and access runs take the array from its capacitance-only extraction, and the other benches simulate the schematic of the blocks that they list. The locked rows and their limits are in signoff/keirow.limits.toml.
 
 | row | limit | figure | corners |
 |---|---|---|---|
@@ -54,7 +54,7 @@ The figures below come from the run folders of one run of `.ci/run` in a fresh c
 | bist_bench, bist_reset | 0 | not built | |
 | flow_setup_slack, flow_hold_slack, flow_drc | 0 | not built | |
 
-The rows read_margin, hold_snm, read_snm, weak_write, weak_write_pulse and write_margin ran in full in that run, but signoff's judgement of them was not printed before the leakage run stopped the sign-off, so we give no figures for them here.
+The rows read_margin, hold_snm, read_snm, weak_write, weak_write_pulse and write_margin were met at every corner in that run. We did not read their figures out of its run folders, so they are not given here.
 
 ### Read path before and after
 
@@ -130,7 +130,7 @@ From the run folders of the CI run of 71c8b25 by `python3 scripts/run_times.py b
 | weakwrite | 150 | 0.49 | 0.65 | 74.0 |
 | all but leakage | 470 | | | 235.7 |
 
-That is over the 180 CPU-minutes that keep a two-core machine inside CI's 120 minutes, and the run had passed 50 minutes on eight cores before the leakage run hung, against the 30 minutes we aim at. The slow read stack and the redrawn array made every whole-macro run about 40% longer. Each whole-macro run holds about 3.7 GB, so `make test` caps the parallel runs by memory as well as by cores (see doc/failures/parallel_runs_out_of_memory.md).
+That is over the 180 CPU-minutes that keep a two-core machine inside CI's 120 minutes, and the whole run took 78.5 minutes on eight cores and 241 CPU-minutes of user and system time by `time`, against the 30 minutes we aim at. About 30 of those minutes were the hung leakage run. The slow read stack and the redrawn array made every whole-macro run about 40% longer. Each whole-macro run holds about 3.7 GB, so `make test` caps the parallel runs by memory as well as by cores (see doc/failures/parallel_runs_out_of_memory.md).
 
 ## Documents
 

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-In the CI run of commit 71c8b25 the leakage bench at ff, 85 C and VGND at 100 mV printed its operating point within a minute and then made no progress for over 20 minutes. Before the read stacks were slowed, the same bench took 0.24 CPU-minutes. Copies of its deck cut to 10 ps, 3 ns and 200 ns of transient did not finish within 60 to 120 seconds either. Neither trapezoidal integration, nor leaving out KLU, nor looser tolerances, nor leaving out the .ic lines changed that.
+In the CI run of commit 71c8b25 the leakage bench at ff, 85 C and VGND at 100 mV printed its operating point within a minute, then made no progress, and was stopped by signoff at its 30-minute limit. Before the read stacks were slowed, the same bench took 0.24 CPU-minutes. Copies of its deck cut to 10 ps, 3 ns and 200 ns of transient did not finish within 60 to 120 seconds either. Neither trapezoidal integration, nor leaving out KLU, nor looser tolerances, nor leaving out the .ic lines changed that.
 
 ## Cause
 
