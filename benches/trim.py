@@ -9,18 +9,12 @@ from keirow.spice import CODES, Corner, bench, load_bench, store_code  # noqa: E
 
 def store_reach(corner_name, wwc, path=CODES):
     """The weak-write levels, reaches and window of one corner into the trim table."""
-    figures = {}
-    for code in range(8):
-        figures[f"level{code}_mv"] = wwc["levels_mv"][code]
-        if wwc["reach_kohm"][code] is not None:
-            figures[f"reach{code}_kohm"] = wwc["reach_kohm"][code]
-    store_code(corner_name, "window_mv", f"{wwc['window_mv']:.1f}", path=path, **figures)
+    levels = {f"level{code}_mv": wwc["levels_mv"][code] for code in range(8)}
 
     # A code where even a nearly open pull-up holds clears the reach of an earlier search
-    for code in range(8):
-        if wwc["reach_kohm"][code] is None:
-            store_code(corner_name, f"reach{code}_kohm", "", path=path)
-    return figures
+    reaches = {f"reach{code}_kohm": wwc["reach_kohm"][code] for code in range(8)}
+    store_code(corner_name, "window_mv", f"{wwc['window_mv']:.1f}", path=path, **levels, **reaches)
+    return {**levels, **{name: value for name, value in reaches.items() if value is not None}}
 
 
 def main():
