@@ -9,7 +9,6 @@ from keirow.spice import bench  # noqa: E402
 from keirow.measure import MeasureError, mean_current, read_table  # noqa: E402
 
 SIZE = 16
-RAMP = 1e-9
 STEP = 20e-9
 STOP = 4e-6
 WINDOW = (3e-6, 4e-6)
@@ -25,14 +24,13 @@ def deck(vdd, vgnd):
     pins = ([f"rwl{row}" for row in range(SIZE)] + [f"wwl{row}" for row in range(SIZE)]
             + [f"rbl{column}" for column in range(SIZE)] + [f"rblb{column}" for column in range(SIZE)]
             + [f"wbl{column}" for column in range(SIZE)] + [f"wblb{column}" for column in range(SIZE)])
-    ramp = f"pwl(0 0 {RAMP:.3e} {{vdd}})"
     lines = [f".include {spice.ROOT / 'cells' / 'array.spice'}", "",
              "* ARRAY",
              "xa " + " ".join(pins) + " vdd 0 vgnd array", "",
              "* SUPPLIES",
-             f"vsupply vdd 0 {ramp}",
-             f"vread read_supply 0 {ramp}",
-             f"vwrite write_supply 0 {ramp}",
+             "vsupply vdd 0 {vdd}",
+             "vread read_supply 0 {vdd}",
+             "vwrite write_supply 0 {vdd}",
              f"vvgnd vgnd_source 0 {vgnd:g}",
              "rvgnd vgnd_source vgnd 10", "",
              "* WORDLINES LOW",
@@ -55,9 +53,10 @@ def deck(vdd, vgnd):
             cell = f"xa.x{row}_{column}"
             lines.append(f".ic v({cell}.q)={one * vdd:g} v({cell}.qb)={(1 - one) * vdd:g}")
 
-    # Gear integration, because trapezoidal steps leave the bitline capacitors on their
-    # sources ringing by microamperes after the ramp. The run lasts microseconds, because
-    # the read-stack middle nodes charge through subthreshold current long after the ramp.
+    # The supplies start at full voltage, so the operating point under the .ic lines is
+    # the standby state itself, middle nodes of the read stacks included. A supply ramp
+    # with the 2 um storage-gated devices stalled the transient at ff and 85 C. The run
+    # still lasts microseconds, so that a state that drifts shows in the settling check.
     nodes = " ".join(f"v(xa.x{row}_{column}.q)" for row in range(SIZE) for column in range(SIZE))
     lines += ["", ".options klu method=gear",
               f".save i(vsupply) i(vread) i(vwrite) v(vdd) {nodes}",
