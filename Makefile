@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff trim saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence netlists layout pictures clean
+.PHONY: all deps pattern test unit signoff trim trim-saec saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence netlists layout pictures clean
 
 all: pattern
 
@@ -66,6 +66,10 @@ trim: deps netlists
 			--out build/wwc_hold/$$corner || exit 1; \
 		$(PYTHON) scripts/hold_codes.py --store build/wwc_hold/$$corner/spec/wwc_hold || exit 1; \
 	done
+
+# The SAEC columns alone, when only the read path has changed
+trim-saec: deps netlists
+	$(SIGNOFF) sim signoff/keirow.toml trim_saec --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/trim_saec
 
 # RECORDED SWEEPS
 saec-sweep: deps netlists layout

@@ -5,7 +5,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import measure  # noqa: E402
-from keirow.spice import Corner, SimulationError, bench, codes, run, values  # noqa: E402
+from keirow.spice import (Corner, SimulationError, at_temperature, bench, codes, run,  # noqa: E402
+                          temperature_ends, values)
 
 ROWS = 16
 CODES = 8
@@ -253,18 +254,30 @@ def resolution(corner, name, high, low):
 
 
 def search_saec(corner):
-    """The shortest SAEC code whose nominal margin reaches the target with the latch resolved in time."""
+    """The shortest SAEC code whose nominal margin reaches the target with the latch resolved in time,
+    at the corner's own temperature and at both ends of the range."""
+    # A part is trimmed once and then runs across the whole range, so every code is judged at
+    # its worst temperature. At fs the margin at 85 C lies about two codes below that at -20 C.
+    temps = sorted({corner.temp, *temperature_ends()})
+    runs = {temp: corner if temp == corner.temp else at_temperature(corner, temp) for temp in temps}
     found = []
     for code in range(CODES):
-        try:
-            figures = sample(corner, code, name=f"saec{code}")
-        except (ReadFailed, measure.UnresolvedError) as error:
-            found.append(f"{code}: {error}")
-            continue
-        margin, resolve = figures["margin"], figures["resolve"]
-        found.append(f"{code}: {margin * 1e3:.1f} mV, {resolve * 1e9:.3f} ns")
-        if margin >= TARGET and resolve <= RESOLVE_LIMIT:
-            return {"code": code, "margin_mv": margin * 1e3, "resolve_ns": resolve * 1e9, "tried": found}
+        results = []
+        for temp, own in runs.items():
+            try:
+                figures = sample(own, code, name=f"saec{code}")
+            except (ReadFailed, measure.UnresolvedError) as error:
+                found.append(f"{code} at {temp:g} C: {error}")
+                break
+            margin, resolve = figures["margin"], figures["resolve"]
+            found.append(f"{code} at {temp:g} C: {margin * 1e3:.1f} mV, {resolve * 1e9:.3f} ns")
+            if margin < TARGET or resolve > RESOLVE_LIMIT:
+                break
+            results.append((margin, resolve, temp))
+        else:
+            margin, _, temp = min(results)
+            return {"code": code, "margin_mv": margin * 1e3, "temp": temp,
+                    "resolve_ns": max(resolve for _, resolve, _ in results) * 1e9, "tried": found}
     raise SimulationError(f"no SAEC code reaches {TARGET * 1e3:.0f} mV resolved within "
                           f"{RESOLVE_LIMIT * 1e9:.1f} ns at {corner.name} ({'; '.join(found)})")
 

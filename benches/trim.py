@@ -25,10 +25,13 @@ def main():
     store_code(corner.name, "saec", saec["code"], margin_mv=saec["margin_mv"])
     print(f"saec = {saec['code']}")
     print(f"margin_mv = {saec['margin_mv']:.1f}")
+    print(f"margin_temp_c = {saec['temp']:g}")
     print(f"saec_resolve_ns = {saec['resolve_ns']:.3f}")
 
     # WEAK-WRITE REACH
     # The code itself is chosen from 30 samples by scripts/hold_codes.py
+    if sys.argv[1:] == ["--saec"]:
+        return
     wwc = load_bench("weakwrite").search_wwc(corner)
     figures = store_reach(corner.name, wwc)
     print(f"window_mv = {wwc['window_mv']:.1f}")

@@ -15,9 +15,10 @@ XWN RWLR WLN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3
 CRWL RWLR VSS 15f
 
 * REPLICA STACKS
-* Bitcell read stacks with the storage gate tied high, placed past the last column
-* 32 stacks give the replica wordline a real row's 32 read gates, and pull the replica bitline
-* down about twice as fast as a real one, so that it crosses while a real bitline has moved little
+* Bitcell read stacks placed past the last column, 32 of them so that the replica wordline carries
+* a real row's 32 read gates. Only the first 20 have their storage gate tied high. With all 32 on,
+* the replica bitline crossed within 40 to 90 ps of the far wordline, SE was timed by gate delays,
+* and the margin at 85 C fell to half that at -20 C. The other 12 are off like unselected cells.
 XRS0 RBLR VDD RM0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRW0 RM0 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRS1 RBLR VDD RM1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
@@ -58,29 +59,29 @@ XRS18 RBLR VDD RM18 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=
 XRW18 RM18 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRS19 RBLR VDD RM19 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRW19 RM19 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS20 RBLR VDD RM20 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XRS20 RBLR VSS RM20 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRW20 RM20 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS21 RBLR VDD RM21 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XRS21 RBLR VSS RM21 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRW21 RM21 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS22 RBLR VDD RM22 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XRS22 RBLR VSS RM22 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRW22 RM22 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS23 RBLR VDD RM23 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XRS23 RBLR VSS RM23 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRW23 RM23 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS24 RBLR VDD RM24 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XRS24 RBLR VSS RM24 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRW24 RM24 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS25 RBLR VDD RM25 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XRS25 RBLR VSS RM25 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRW25 RM25 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS26 RBLR VDD RM26 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XRS26 RBLR VSS RM26 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRW26 RM26 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS27 RBLR VDD RM27 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XRS27 RBLR VSS RM27 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRW27 RM27 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS28 RBLR VDD RM28 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XRS28 RBLR VSS RM28 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRW28 RM28 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS29 RBLR VDD RM29 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XRS29 RBLR VSS RM29 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRW29 RM29 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS30 RBLR VDD RM30 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XRS30 RBLR VSS RM30 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRW30 RM30 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS31 RBLR VDD RM31 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XRS31 RBLR VSS RM31 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XRW31 RM31 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 
 * BITLINE LOAD

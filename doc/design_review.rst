@@ -71,7 +71,7 @@ The plan was read against the specification by reviewers who had no part in it, 
 Review of the first cut
 -----------------------
 
-The first cut was read again once it worked on the schematic at the five corners: every netlist, bench and measurement, the failure notes and the open items, with one whole sign-off run and one probed access run at tt and ss. Its findings are R1 to R6. The drawing of the array added L1 to L5, and the slower read stack of R1 added R7.
+The first cut was read again once it worked on the schematic at the five corners: every netlist, bench and measurement, the failure notes and the open items, with one whole sign-off run and one probed access run at tt and ss. Its findings are R1 to R6. The drawing of the array added L1 to L5, the slower read stack of R1 added R7, and the crossings of R3 added R8.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ The first cut was read again once it worked on the schematic at the five corners
    * - R1
      - Sense enable waited for a full bitline swing. At tt the replica bitline crossed 0.30 ns after RWLEN and SE 0.63 ns, when the bitlines had moved by 1.80 V, so the SAEC search chose code 0 at every corner and the trim could only slow a read.
      - medium
-     - Shortening the path from the replica to SE alone was not enough, since a read bitline of the first cell moved from 60 to 400 mV in 55 ps at tt while the fewest gates to SE take 149 ps (doc/failures/saec_code_zero_meets_target.md). The read current is now cut by about ten times. Each read stack's storage-gated device is 0.42/2 um and its read-wordline device 0.42/0.15 um. The replica has 32 stacks of the same sizes, which are its wordline's whole load, and LCLK is split off SE through two inverters so that SE drives only the amplifiers. The SAEC search picks code 1 at tt and sf, 3 at ff and 0 at ss and fs. Code 0 misses the 120 mV target at tt (113.7 mV), ff (90.1 mV) and sf (111.6 mV), and code 7 is needed nowhere. The slower stack has two costs, the array's own row read_bitline_fall (L5) and a weaker weak-write screen (R7).
+     - Shortening the path from the replica to SE alone was not enough, since a read bitline of the first cell moved from 60 to 400 mV in 55 ps at tt while the fewest gates to SE take 149 ps (doc/failures/saec_code_zero_meets_target.md). The read current is now cut by about ten times. Each read stack's storage-gated device is 0.42/2 um and its read-wordline device 0.42/0.15 um. The replica has 32 stacks of the same sizes, which are its wordline's whole load, and LCLK is split off SE through two inverters so that SE drives only the amplifiers. The SAEC search picks code 1 at tt and sf, 3 at ff and 0 at ss and fs. Code 0 misses the 120 mV target at tt (113.7 mV), ff (90.1 mV) and sf (111.6 mV), and code 7 is needed nowhere. The slower stack has two costs, the array's own row read_bitline_fall (L5) and a weaker weak-write screen (R7). R8 later turned 12 of the replica stacks off and moved the codes.
      - The sense bench at every corner with 30 samples, the SAEC search of ``make trim`` (trim/codes.csv), and ``make saec-sweep`` (doc/records/saec_sweep.txt).
    * - R2
      - The weak-write code barely set the screen. The search chose WWC 0 at four corners and 3 at ss, the windows of 457 to 1264 mV were far wider than the string's range, and an open pull-up flipped mainly because the far bitline lifted its other node, so a weak pull-up was hardly screened. The bench's write wordline was loaded by an ideal 30 fF capacitor.
@@ -95,7 +95,7 @@ The first cut was read again once it worked on the schematic at the five corners
    * - R3
      - No block had been run at the crossings that the specification's ranges allow beyond the five corners.
      - medium
-     - ``make crossings`` runs the snm, sense, weakwrite and access benches once at ss with 1.95 V, ff at 85 C with 1.5 V, sf at -20 C, fs at 85 C, and the res_high_po corners crossed with the transistors (high with ff, low with ss), each with its sign-off corner's codes. With the slow read stack, access stays at or under 2.16 ns, hold and read SNM hold, and every write margin is at least 3.3 ns. The nominal read margin is lowest at fs with 85 C (57.7 mV), and a 30-sample run there gives 14.1 mV against 30 mV, because the SAEC search takes each corner at its own temperature only (doc/failures/read_margin_fs_hot.md). That case is listed in signoff/pending. With the first cut's read stacks, the good nominal cell flipped under the weak write at its corner's code at ss with 1.95 V and at sf with -20 C. With the slow read stack of R1, every good sample at ss with 1.95 V holds to code 7. At sf with -20 C the weakest of 30 good samples still holds only to code 0, and 18 of them flip at the sf code, so no code serves there (``make weakwrite-crossings``, doc/records/weakwrite_crossings.txt). That case is listed in signoff/pending for the next revision of the leg and the string.
+     - ``make crossings`` runs the snm, sense, weakwrite and access benches once at ss with 1.95 V, ff at 85 C with 1.5 V, sf at -20 C, fs at 85 C, and the res_high_po corners crossed with the transistors (high with ff, low with ss), each with its sign-off corner's codes. With the slow read stack, access stays at or under 2.16 ns, hold and read SNM hold, and every write margin is at least 3.3 ns. The nominal read margin is lowest at fs with 85 C (57.7 mV), and a 30-sample run there gives 14.1 mV against 30 mV, because the SAEC search took each corner at its own temperature only (doc/failures/read_margin_fs_hot.md). R8 mends it. Rerun after R8, access stays at or under 2.216 ns (ss with res_high_po low, -20 C), and the nominal read margin is lowest at ff with 1.5 V and 85 C (133.8 mV) and 124.2 mV at fs with 85 C. With the first cut's read stacks, the good nominal cell flipped under the weak write at its corner's code at ss with 1.95 V and at sf with -20 C. With the slow read stack of R1, every good sample at ss with 1.95 V holds to code 7. At sf with -20 C the weakest of 30 good samples still holds only to code 0, and 18 of them flip at the sf code, so no code serves there (``make weakwrite-crossings``, doc/records/weakwrite_crossings.txt). That case is listed in signoff/pending for the next revision of the leg and the string.
      - ``make crossings`` (doc/records/crossings.txt), with the crossing corners in crossings/keirow_crossings.toml, and ``make weakwrite-crossings``.
    * - R4
      - Access at tt moved by 4% when the access bench's maximum step went from 50 ps to 20 ps, and the VDD current of the pattern rang in every low phase at its 0.2 ns step.
@@ -117,6 +117,11 @@ The first cut was read again once it worked on the schematic at the five corners
      - medium
      - None yet. A marginal cell near the reach drifts slowly past its balance point within the pulse, and we take it that the added gate slows that drift (doc/failures/weakwrite_reach_rises_with_read_stack.md). The long channel could move to the read-wordline devices, at about 190 fF more on each read wordline, or weak writes could get a longer pulse from control. Both need a review of the read path, and weak_write is still met.
      - ``make trim`` (reach in trim/codes.csv).
+   * - R8
+     - The replica did not track the cell over temperature. With all 32 replica stacks on, the replica bitline crossed 40 to 90 ps after the far wordline, so SE was timed by gate delays, and the read margin at 85 C was about half that at -20 C. The SAEC search took each corner at its own temperature only, so at fs with 1.95 V and 85 C the 30-sample read margin was 14.1 mV against 30 mV. Judged at both ends of the range, no code served ss or fs, since code 7 reached only 115.5 and 112.9 mV at 85 C.
+     - high
+     - Only 20 of the 32 replica stacks are on, and the other 12 load the wordline and bitline as unselected cells do. The replica bitline's crossing now carries about 0.2 ns that scales with the cell current. The SAEC search takes every code at the corner's own temperature and at -20 and 85 C and keeps the worst. It picks code 0 at tt, ff and sf and code 2 at ss and fs, with 85 C limiting each, and the fs 85 C crossing now gives 78.6 mV with 30 samples (doc/failures/read_margin_fs_hot.md).
+     - ``make trim-saec`` (trim/codes.csv), ``make crossings`` (doc/records/crossings.txt), and the sense bench with 30 samples at every corner.
    * - L1
      - The layout script skips the VGND strap of one pair of rows, so 64 read-stack sources float.
      - high

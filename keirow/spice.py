@@ -40,6 +40,32 @@ class Corner:
         return float(value)
 
 
+def at_temperature(corner, temp):
+    """A copy of a corner run at another temperature, in a run folder of its own."""
+    import copy
+    text = corner.header.read_text()
+    if not re.search(r"^\.temp\s", text, re.M):
+        raise SimulationError(f"{corner.header} sets no .temp")
+    own = copy.copy(corner)
+    own.temp = float(temp)
+    own.folder = corner.folder / f"temp_{temp:g}"
+    own.folder.mkdir(parents=True, exist_ok=True)
+    own.header = own.folder / "header.spice"
+    own.header.write_text(re.sub(r"^\.temp\s.*$", f".temp {temp:g}", text, flags=re.M))
+    return own
+
+
+def temperature_ends(limits=ROOT / "signoff" / "keirow.limits.toml"):
+    """The two ends of the specification's temperature range, as the access row is judged at them."""
+    import tomllib
+    rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text()).get("spec", [])}
+    try:
+        temps = rows["access"]["at"]["temp"]
+    except KeyError:
+        raise SimulationError(f"{limits} gives the access row no temperatures") from None
+    return min(temps), max(temps)
+
+
 def run(corner, name, body, netlist=None):
     """Run one ngspice deck in the run folder and return its log."""
     deck = corner.folder / f"{name}.sp"

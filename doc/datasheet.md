@@ -21,7 +21,7 @@ keirow is a 16-word by 16-bit register file with one read port and one write por
 All inputs are sampled at the rising edge of CLK, with 1.5 ns of setup and 0.3 ns of hold. The read uses the high phase and the write the low phase, so a read and a write of the same word in one cycle return the old data.
 
 - RA and RE pass through latches that are transparent while CLK is low.
-- At the rising edge the bitline precharge turns off and the read and replica wordlines rise. The replica fires sense enable, which latches the sense amplifiers and ends the wordlines. LCLK follows sense enable through two inverters and opens the output latches. DOUT updates within the high phase.
+- At the rising edge the bitline precharge turns off and the read and replica wordlines rise. The replica row carries a real row's 32 read gates, and 20 of its stacks discharge the replica bitline, which fires sense enable through the SAEC delay. Sense enable latches the sense amplifiers and ends the wordlines. LCLK follows sense enable through two inverters and opens the output latches. DOUT updates within the high phase.
 - At the falling edge the bitlines and sense amplifiers precharge, and a self-timed WWL pulse writes the word captured at the rising edge.
 - With RE low no read wordline fires and DOUT keeps its last value. With WE low no write wordline fires.
 
@@ -61,17 +61,17 @@ At each corner the weakwrite bench's staircase (`wwc_hold`) makes weak writes at
 
 ## Trim codes
 
-The codes are chosen per corner by `make trim` and stored in trim/codes.csv, which the benches read.
+The codes are chosen per corner by `make trim` and stored in trim/codes.csv, which the benches read. The SAEC columns were last written by `make trim-saec`, which reruns that part alone.
 
-| corner | SAEC | read margin at the code (mV) | WWC | weakest good sample holds to | weak-write window (mV) |
+| corner | SAEC | worst read margin at the code (mV) | WWC | weakest good sample holds to | weak-write window (mV) |
 |---|---|---|---|---|---|
-| tt | 1 | 122.7 | 6 | 7 | 1393.7 or more |
-| ss | 0 | 148.3 | 6 | 7 | 453.3 or more |
-| ff | 3 | 122.1 | 6 | 7 | 1283.3 or more |
-| sf | 1 | 120.9 | 6 | 7 | 1126.3 or more |
-| fs | 0 | 126.2 | 6 | 7 | 709.6 or more |
+| tt | 0 | 124.1 | 6 | 7 | 1393.7 or more |
+| ss | 2 | 126.7 | 6 | 7 | 453.3 or more |
+| ff | 0 | 137.0 | 6 | 7 | 1283.3 or more |
+| sf | 0 | 155.5 | 6 | 7 | 1126.3 or more |
+| fs | 2 | 124.2 | 6 | 7 | 709.6 or more |
 
-The read margin is the bitline differential at sense enable less the sense amplifier's trip, on the nominal cells of the SAEC search. The search takes the shortest code whose margin reaches 120 mV with the latch outputs split by 80% of VDD within 0.5 ns of sense enable. Code 0 falls short at tt, ff and sf, and no corner needs code 7. One step moves sense enable by 6 to 9 ps and the margin by 7 to 10 mV. The weak-write window is the span of bitline level over which a good cell holds while an open-pull-up cell flips. At every corner the good cell held even with the level forced to VDD, so each window is a lower bound.
+A part is trimmed once and then runs across the whole temperature range, so the SAEC search takes each code at the corner's own temperature and at -20 and 85 C, and judges it by the worst of them. The read margin is the bitline differential at sense enable less the sense amplifier's trip, on the nominal cells. The search takes the shortest code whose margin reaches 120 mV with the latch outputs split by 80% of VDD within 0.5 ns of sense enable. The margin is lowest at 85 C at every corner. Code 0 falls short at ss and fs, and no corner needs code 7. The weak-write window is the span of bitline level over which a good cell holds while an open-pull-up cell flips. At every corner the good cell held even with the level forced to VDD, so each window is a lower bound.
 
 Access time against SAEC, from `make saec-sweep` with the extracted array and a 20 ps maximum step (doc/records/saec_sweep.txt), at the corner's own temperature. The ss run reached the bench's 45-minute limit during code 7, so its codes 0 to 6 are read from that run's command.log and code 7 was not measured.
 
