@@ -18,9 +18,9 @@ MAX_STEP = 20e-12
 
 def access(corner, saec, name, max_step=MAX_STEP):
     """Read access in ns at one SAEC code, after checking every word that was read."""
-    # Word 7 is the bitwise inverse of word 6, so every DOUT toggles on the last read
+    # Word 7 is the bitwise inverse of word 6, so every DOUT toggles on the second read. The reads
+    # are back to back, and the pattern run checks that DOUT holds through a cycle without a read.
     cycles = [Cycle(read=FIRST, expected=checkerboard(FIRST)),
-              Cycle(),
               Cycle(read=SECOND, expected=checkerboard(SECOND))]
     stimulus = Stimulus(cycles, saec=saec,
                         initial={FIRST: checkerboard(FIRST), SECOND: checkerboard(SECOND)})
@@ -30,12 +30,12 @@ def access(corner, saec, name, max_step=MAX_STEP):
     douts = [table[f"v(dout{bit})"] for bit in range(BITS)]
 
     words = measure.sampled_words(time, douts, corner.vdd, stimulus.sample_times())
-    expected = [checkerboard(FIRST), checkerboard(FIRST), checkerboard(SECOND)]
+    expected = [checkerboard(FIRST), checkerboard(SECOND)]
     if words != expected:
         raise SimulationError("read words " + " ".join(f"{word:04x}" for word in words)
                               + ", expected " + " ".join(f"{word:04x}" for word in expected))
 
-    after = stimulus.edge(2) - 1e-9
+    after = stimulus.edge(1) - 1e-9
     return (measure.access_time(time, table["v(clk)"], douts, corner.vdd, after) * 1e9,
             float(table["v(vgnd)"].max()) * 1e3)
 

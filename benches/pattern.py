@@ -15,7 +15,8 @@ MAX_STEP = 0.2e-9
 
 
 def cycles():
-    """Checkerboard into every word, then its inverse word by word, each cycle reading the last write."""
+    """Checkerboard into every word, then its inverse word by word, each cycle reading the last write,
+    and a last cycle without a read in which DOUT must hold."""
     sequence = [Cycle(write=0, data=checkerboard(0))]
     for word in range(1, WORDS):
         sequence.append(Cycle(write=word, data=checkerboard(word),
@@ -26,6 +27,7 @@ def cycles():
         sequence.append(Cycle(write=word, data=checkerboard(word) ^ INVERSE,
                               read=word - 1, expected=checkerboard(word - 1) ^ INVERSE))
     sequence.append(Cycle(read=WORDS - 1, expected=checkerboard(WORDS - 1) ^ INVERSE))
+    sequence.append(Cycle(expected=checkerboard(WORDS - 1) ^ INVERSE))
     return sequence
 
 
@@ -38,10 +40,14 @@ def pattern(corner, max_step=MAX_STEP):
     douts = [table[f"v(dout{bit})"] for bit in range(BITS)]
 
     # WRONG BITS
-    reads = [(index, cycle) for index, cycle in enumerate(stimulus.cycles) if cycle.read is not None]
+    # The specification's pattern ends with the final read, so the held word is counted apart
+    checked = [(index, cycle) for index, cycle in enumerate(stimulus.cycles) if cycle.expected is not None]
     times = stimulus.sample_times()
-    words = measure.sampled_words(time, douts, corner.vdd, [times[index] for index, _ in reads])
-    errors = measure.wrong_bits(words, [cycle.expected for _, cycle in reads])
+    words = measure.sampled_words(time, douts, corner.vdd, [times[index] for index, _ in checked])
+    reads = [(word, cycle) for word, (_, cycle) in zip(words, checked) if cycle.read is not None]
+    holds = [(word, cycle) for word, (_, cycle) in zip(words, checked) if cycle.read is None]
+    errors = measure.wrong_bits([word for word, _ in reads], [cycle.expected for _, cycle in reads])
+    hold_errors = measure.wrong_bits([word for word, _ in holds], [cycle.expected for _, cycle in holds])
 
     # SUPPLY CURRENT
     current = -table["vvdd#branch"]
@@ -53,15 +59,17 @@ def pattern(corner, max_step=MAX_STEP):
            | ((time > stimulus.edge(1) + PERIOD / 2 + 0.5e-9) & (time < stimulus.edge(2))))
     wordline_low = max(float(table[f"v(xkeirow.rwl{word})"][low].max()) for word in range(WORDS))
 
-    misses = [f"cycle {index} read word {cycle.read}: {word:04x}, expected {cycle.expected:04x}"
-              for (index, cycle), word in zip(reads, words) if word != cycle.expected]
-    return {"errors": errors, "idd_ua": idd * 1e6, "vgnd_peak_mv": float(table["v(vgnd)"].max()) * 1e3,
+    misses = [f"cycle {index} " + (f"read word {cycle.read}" if cycle.read is not None else "held")
+              + f": {word:04x}, expected {cycle.expected:04x}"
+              for (index, cycle), word in zip(checked, words) if word != cycle.expected]
+    return {"errors": errors, "hold_errors": hold_errors, "idd_ua": idd * 1e6, "vgnd_peak_mv": float(table["v(vgnd)"].max()) * 1e3,
             "wordline_low_phase_mv": wordline_low * 1e3, "misses": misses}
 
 
 def main():
     figures = pattern(Corner())
     print(f"errors = {figures['errors']}")
+    print(f"hold_errors = {figures['hold_errors']}")
     print(f"idd_ua = {figures['idd_ua']:.2f}")
     print(f"vgnd_peak_mv = {figures['vgnd_peak_mv']:.1f}")
     print(f"wordline_low_phase_mv = {figures['wordline_low_phase_mv']:.1f}")

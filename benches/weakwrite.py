@@ -222,8 +222,11 @@ def deck(corner, cell_text, name, timeline, level=None, width=None, weak=None):
                   f"CWBL{column} WBL{column} 0 10f", f"CWBLB{column} WBLB{column} 0 10f"]
 
     saved = ["v(wwl)", "v(wlev)", "v(wbl0)", "v(wbl1)", "v(xgood.q)", "v(xgood.qb)", "v(xopen.q)", "v(xopen.qb)"]
+    # Bypass skips the evaluation of devices whose voltages have not moved, mostly the idle cells of
+    # the two columns and the row. It took a third off each run at tt and moved no figure by more
+    # than a few ps or mV.
     lines += ["", "* ANALYSIS",
-              ".options klu",
+              ".options klu bypass=1",
               f".tran 10p {timeline.stop():.4e} 0 0.2n",
               ".control",
               "set wr_singlescale",

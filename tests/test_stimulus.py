@@ -1,32 +1,31 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from keirow.macro import EDGE, FIRST_EDGE, INPUT_DELAY, PERIOD, Cycle, Stimulus, checkerboard, input_levels, pwl
-from keirow.spice import SimulationError, codes, store_code, values
-
-ROOT = Path(__file__).resolve().parent.parent
+from keirow.spice import (Corner, SimulationError, at_temperature, codes, load_bench, store_code,
+                          temperature_ends, values)
 
 
 def pattern_cycles():
-    spec = importlib.util.spec_from_file_location("pattern", ROOT / "benches" / "pattern.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.cycles()
+    return load_bench("pattern").cycles()
 
 
 # PATTERN
 
-def test_pattern_has_33_cycles_and_32_reads():
+def test_pattern_has_34_cycles_and_32_reads():
     cycles = pattern_cycles()
-    assert len(cycles) == 33
+    assert len(cycles) == 34
     assert sum(cycle.read is not None for cycle in cycles) == 32
-    assert cycles[0].read is None and cycles[-1].write is None
+    assert cycles[0].read is None and cycles[-2].write is None
+
+
+def test_pattern_ends_with_a_held_word():
+    cycles = pattern_cycles()
+    assert cycles[-1].read is None and cycles[-1].write is None
+    assert cycles[-1].expected == cycles[-2].expected
 
 
 def test_pattern_reads_back_the_previous_write():
-    cycles = pattern_cycles()
+    cycles = pattern_cycles()[:-1]
     for before, after in zip(cycles, cycles[1:]):
         assert after.read == before.write
         assert after.expected == before.data
@@ -98,3 +97,38 @@ def test_values_take_the_last_print():
     assert values(log, "margin_mv") == {"margin_mv": 4.0}
     with pytest.raises(SimulationError, match="access_ns was not printed"):
         values(log, "access_ns")
+
+
+# TEMPERATURE ENDS
+
+def corner_in(folder, header):
+    (folder / "header.spice").write_text(header)
+    environ = {"SIGNOFF_CORNER": "fs", "SIGNOFF_VDD": "1.95", "SIGNOFF_TEMP": "-20",
+               "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+               "SIGNOFF_NETLIST": str(folder / "cells.spice")}
+    return Corner(environ)
+
+
+def test_a_corner_moves_to_another_temperature_in_its_own_folder(tmp_path):
+    corner = corner_in(tmp_path, ".param vdd=1.95\n.temp -20\n.option seed=1\n")
+    hot = at_temperature(corner, 85)
+    assert hot.temp == 85 and corner.temp == -20
+    assert hot.folder == tmp_path / "temp_85"
+    assert ".temp 85\n" in hot.header.read_text()
+    assert ".temp -20" not in hot.header.read_text()
+    assert ".temp -20" in corner.header.read_text()
+
+
+def test_a_header_without_temperature_fails(tmp_path):
+    corner = corner_in(tmp_path, ".param vdd=1.95\n")
+    with pytest.raises(SimulationError, match="sets no .temp"):
+        at_temperature(corner, 85)
+
+
+def test_temperature_ends_come_from_the_access_row(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "access"\nat = {temp = [85, -20]}\n')
+    assert temperature_ends(limits) == (-20, 85)
+    limits.write_text('[[spec]]\nname = "access"\n')
+    with pytest.raises(SimulationError, match="no temperatures"):
+        temperature_ends(limits)
