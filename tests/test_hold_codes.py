@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from keirow.spice import SimulationError
+from keirow.spice import SimulationError, load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -57,10 +57,7 @@ def test_samples_refuse_an_empty_folder_or_mixed_corners(tmp_path):
 # REACH FROM THE TRIM TABLE
 
 def trim_bench():
-    spec = importlib.util.spec_from_file_location("trim", ROOT / "benches" / "trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("trim")
 
 
 def search(reach):

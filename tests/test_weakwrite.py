@@ -1,19 +1,17 @@
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy
 import pytest
 
+from keirow.spice import load_bench
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 
 def bench():
-    spec = importlib.util.spec_from_file_location("weakwrite", ROOT / "benches" / "weakwrite.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("weakwrite")
 
 
 # OPEN-PULL-UP CELL
@@ -143,9 +141,8 @@ class Pool:
         return [function(item) for item in items]
 
 
-def test_reach_bisects_each_code_to_its_flip(monkeypatch):
-    weakwrite = bench()
-    edges = [60e3, 50e3, 41e3, 35e3, 30e3, 27e3, 25e3, 600e3]
+def fake_staircase(monkeypatch, weakwrite, edges):
+    """Replace the staircase run by cells that flip above each code's edge, and list the calls."""
     calls = []
 
     def staircase(corner, name, weak):
@@ -153,6 +150,13 @@ def test_reach_bisects_each_code_to_its_flip(monkeypatch):
         return {"open_flips": [weak > edge for edge in edges]}
 
     monkeypatch.setattr(weakwrite, "staircase", staircase)
+    return calls
+
+
+def test_reach_bisects_each_code_to_its_flip(monkeypatch):
+    weakwrite = bench()
+    edges = [60e3, 50e3, 41e3, 35e3, 30e3, 27e3, 25e3, 600e3]
+    calls = fake_staircase(monkeypatch, weakwrite, edges)
     found = weakwrite.reach(Corner(), Pool())
     assert found[7] is None
     for value, edge in zip(found[:7], edges):
@@ -244,13 +248,7 @@ def test_reach_resolves_codes_spread_over_every_first_bracket(monkeypatch):
     edges = [inside(low, high, 0.37) for low, high in zip(first, first[1:])]
     edges += [inside(first[2], first[3], 0.8), inside(first[4], first[5], 0.8)]
     edges.sort(reverse=True)
-    calls = []
-
-    def staircase(corner, name, weak):
-        calls.append(weak)
-        return {"open_flips": [weak > edge for edge in edges]}
-
-    monkeypatch.setattr(weakwrite, "staircase", staircase)
+    calls = fake_staircase(monkeypatch, weakwrite, edges)
     found = weakwrite.reach(Corner(), Pool())
     for value, edge in zip(found, edges):
         assert value == pytest.approx(edge, rel=weakwrite.REACH_RATIO - 1)
