@@ -32,9 +32,11 @@ layout: build/layout/array.gds
 build/layout/array.gds: layout/array.py cells/bitcell.spice
 	$(PYTHON_EXE) layout/array.py $@
 
-# Outside CI; redraws the two layout pictures in doc/ from the built array
+# Outside CI; redraws the two layout pictures in doc/ from the built array, and the weak-write
+# curves from the trim table
 pictures: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/array.gds
+	$(PYTHON) scripts/plot_trim.py doc/weakwrite_code.png
 
 # MAIN JOB
 pattern: deps netlists layout

@@ -1,0 +1,43 @@
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+# Run as a script, so the package is not on the path
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from keirow.spice import CODES, trim_rows  # noqa: E402
+
+
+def column(row, name):
+    return [float(row[f"{name}{code}_{'mv' if name == 'level' else 'kohm'}"] or "nan") for code in range(8)]
+
+
+def main(output):
+    rows = trim_rows(CODES)
+    figure, (levels, reaches) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=90)
+    for row in rows:
+        levels.plot(range(8), column(row, "level"), marker="o", markersize=3, label=row["corner"])
+        reaches.plot(range(8), column(row, "reach"), marker="o", markersize=3, label=row["corner"])
+
+    levels.set_xlabel("WWC")
+    levels.set_ylabel("weak-write level (mV)")
+    reaches.set_xlabel("WWC")
+    reaches.set_ylabel("reach (kohm in the pull-up drain)")
+    reaches.set_yscale("log")
+    for axis in (levels, reaches):
+        axis.grid(True, linewidth=0.4)
+        axis.set_xticks(range(8))
+    levels.legend(fontsize=8)
+    figure.suptitle("Weak-write level and reach against code, nominal cell, schematic (trim/codes.csv)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: plot_trim.py OUTPUT.png")
+    main(sys.argv[1])

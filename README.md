@@ -58,7 +58,7 @@ The rows read_margin, hold_snm, read_snm, weak_write, weak_write_pulse and write
 
 ### Read path before and after
 
-To make SAEC matter, each read stack's storage-gated device is now 0.42/2 um, which cuts the read current by about ten times. The replica has 32 stacks of the same sizes, and LCLK is split off SE. The SAEC search now chooses code 1 at tt and sf, 3 at ff and 0 at ss and fs, and code 0 misses its 120 mV target at tt, ff and sf (doc/failures/saec_code_zero_meets_target.md).
+To make SAEC matter, each read stack's storage-gated device is now 0.42/2 um, which cuts the read current by about ten times, and LCLK is split off SE. The replica first had 32 stacks of the same sizes, all on. Its bitline then crossed within 90 ps of the far wordline, so the gates after it set the timing and the margin at 85 C fell to about half that at -20 C (doc/failures/read_margin_fs_hot.md). Now 20 of its 32 stacks are on, and the SAEC search judges each code at -20 and 85 C as well as at the corner's own temperature. It chooses code 0 at tt, ff and sf and code 2 at ss and fs, 85 C limits every corner, and code 0 misses the 120 mV target at ss and fs.
 
 | figure at tt | first cut | shortened replica path | slow read stack | run |
 |---|---|---|---|---|
@@ -73,11 +73,11 @@ signoff/array.toml checks the drawn array on its own: DRC in the kit's KLayout d
 
 ### Crossings
 
-`make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. With the slow read stack, access stays at or under 2.16 ns, hold and read SNM hold, and every write margin is at least 3.3 ns. The read margin is lowest at fs with 85 C, 57.7 mV on the nominal cell, and a 30-sample run there gives 14.1 mV as mean less 3 sigma, under the 30 mV limit, because the SAEC search takes each corner at its own temperature only (doc/failures/read_margin_fs_hot.md). At sf with -20 C no weak-write code serves, because the weakest of 30 good samples holds only to code 0 and 18 of them flip at the sf code (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). Both cases stand in signoff/pending. At ss with 1.95 V, which failed the same way with the first cut's cell, every good sample now holds to code 7.
+`make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. Its last run was made after the replica change. Access stays at or under 2.216 ns, hold and read SNM hold, and every write margin is at least 3.3 ns. The nominal read margin is lowest at ff with 1.5 V and 85 C (133.8 mV). At fs with 85 C it is 124.2 mV, and a 30-sample run there gives 78.6 mV as mean less 3 sigma against the 30 mV limit. Before the replica change that run gave 14.1 mV. At sf with -20 C no weak-write code serves, because the weakest of 30 good samples holds only to code 0 and 18 of them flip at the sf code (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). That case stands in signoff/pending. At ss with 1.95 V, which failed the same way with the first cut's cell, every good sample now holds to code 7.
 
 ### Convergence in time step
 
-`make step-convergence` runs access and the pattern's supply current at tt at three maximum steps (doc/records/step_convergence.txt). At the steps that CI uses, access (20 ps) lies 0.59% and the supply current (0.2 ns) 0.41% from the finest run.
+`make step-convergence` runs access and the pattern's supply current at tt at three maximum steps (doc/records/step_convergence.txt). At the steps that CI uses, access (20 ps) lies 0.59% and the supply current (0.2 ns) 0.41% from the finest run. That record was made before the replica change and while the access run still had a cycle without a read between its two reads, and it was not run again.
 
 ## Sign-off
 
@@ -85,7 +85,7 @@ The project needs `signoff`, the sign-off tool installed on the design machines.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/keirow.toml | models | the locked rows of the specification on the whole macro and its blocks, and the project rows weak_write_pulse and write_margin |
+| signoff/keirow.toml | models | the locked rows of the specification on the whole macro and its blocks, and the project rows dout_hold, weak_write_pulse and write_margin |
 | signoff/array.toml | analog | DRC, LVS and extraction of the drawn array, and its row read_bitline_fall |
 
 Two planted faults are run by the sign-off. The read-wordline device of one read stack with its drain on Q must fail read_snm, and a layout script that skips one VGND strap must fail the array's LVS.
@@ -96,7 +96,7 @@ Two commands do all the set-up on a fresh machine with the design tools.
 
 | command | what it does |
 |---|---|
-| `make pattern` | the main job: the 33-cycle pattern at tt on the whole macro, then doc/pattern_tt.png (DOUT against the expected words) |
+| `make pattern` | the main job: the specification's 33-cycle pattern and one cycle without a read at tt on the whole macro, then doc/pattern_tt.png (DOUT against the expected words) |
 | `make test` | the layout, the unit tests, then `signoff run` on each configuration in signoff/ and the open items |
 
 More targets run outside CI and record their results.
@@ -104,6 +104,7 @@ More targets run outside CI and record their results.
 | command | what it does |
 |---|---|
 | `make trim` | searches SAEC and the weak-write reach on transistors at every corner, then picks WWC from 30 staircase samples a corner, and writes trim/codes.csv |
+| `make trim-saec` | the SAEC part of `make trim` alone |
 | `make saec-sweep` | access time at all eight SAEC codes at ss and ff, recorded in doc/records/saec_sweep.txt |
 | `make weakwrite-sweep` | 30 samples at all eight weak-write codes at fs and at the ff, 1.5 V, 85 C crossing, recorded in doc/records/weakwrite_sweep.txt |
 | `make crossings` | each block's shortest bench at the crossings, recorded in doc/records/crossings.txt |
@@ -111,7 +112,7 @@ More targets run outside CI and record their results.
 | `make step-convergence` | access and supply current at tt against the time step, recorded in doc/records/step_convergence.txt |
 | `make pictures` | the layout pictures in doc/ |
 
-`make trim` wrote the present trim/codes.csv. Its commands were run in two shells at up to four runs at a time, which took 59 minutes and about 200 CPU-minutes. Run as the Makefile has it, with two runs at a time, the same runs add up to about 110 minutes.
+`make trim` wrote the present trim/codes.csv, and `make trim-saec` rewrote its SAEC columns after the replica change in about 4 minutes. The commands of `make trim` were run in two shells at up to four runs at a time, which took 59 minutes and about 200 CPU-minutes. Run as the Makefile has it, with two runs at a time, the same runs add up to about 110 minutes.
 
 The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of the CI run above, on the extracted array. `make pattern` draws it again from its own run.
 

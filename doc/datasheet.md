@@ -55,6 +55,10 @@ The reach of the screen is the resistance in the drain of a cell's pull-up at wh
 
 The search runs one weak cell at a time in a full column of 16 cells, with the row's other 15 cells good, and bisects each code's bracket to 3%. The reach falls with the code at every corner. The slow read stack puts about 6 fF more gate on each storage node, and with it the reach rose two to ten times against the first cut's cell, so the screen now passes cells with weaker pull-ups than before (doc/failures/weakwrite_reach_rises_with_read_stack.md).
 
+![Weak-write level and reach against code](weakwrite_code.png)
+
+The picture is drawn by `make pictures` from trim/codes.csv.
+
 ### Code rule
 
 At each corner the weakwrite bench's staircase (`wwc_hold`) makes weak writes at codes 0 to 7 in rising order on 30 mismatch samples and reports each sample's highest holding code. The chosen code is the one with the lowest reach among the codes where every good sample still holds one code higher and every open-pull-up cell flips (scripts/hold_codes.py). The string ends above the good cells' edge, so every good sample holds to code 7 at all five corners and the rule picks code 6. At 30 samples each for fs and for the ff, 1.5 V, 85 C crossing, every sample held to code 7 and flipped its open-pull-up cell from code 0 (`make weakwrite-sweep`, doc/records/weakwrite_sweep.txt). At ss with 1.95 V and -20 C every good sample also holds to code 7. At sf with 1.5 V and -20 C no code screens, because the weakest of 30 good samples holds only to code 0 and 18 of them flip at code 6 (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). The test mode must not be used there until the string is revised.
