@@ -16,12 +16,14 @@ At ss, codes 2 and 3 no longer have a reach either, since a cell with 500 kohm i
 
 ## Cause
 
-Not fully established. In the tt search at code 0, the cells of 118.4 and 120.4 kohm both settle within 1 ns to about 1.07 V on Q and 0.61 V on QB while the wordline is high. The 120.4 kohm cell then drifts to 1.02 V and 0.66 V by the end of the pulse and falls over as the wordline closes, while the 118.4 kohm cell recovers. The flip near the reach is therefore a slow drift past the cell's balance point within the pulse, and we take it that the added gate on Q and QB slows that drift, so that only a weaker pull-up crosses in time.
+The added capacitance on the storage nodes. In the tt search at code 0, the cells of 118.4 and 120.4 kohm both settle within 1 ns to about 1.07 V on Q and 0.61 V on QB while the wordline is high. The 120.4 kohm cell then drifts to 1.02 V and 0.66 V by the end of the pulse and falls over as the wordline closes, while the 118.4 kohm cell recovers. The flip near the reach is therefore a slow drift past the cell's balance point within the pulse, and more capacitance on Q and QB slows it, so that only a weaker pull-up crosses in time.
+
+We ran the same reach search at tt on two copies of the netlist. With the storage-gated devices at 0.42/0.15 um, the reach came back to 6.2 kohm at code 6 (31.2 at code 0). With 6 fF added from Q and from QB to VSS in that copy, it rose again to 62.5 kohm at code 6 (119.4 at code 0), against 63.5 kohm with the 2 um devices. The gate area, not the device's current, sets the reach.
 
 ## Fix
 
-None on this branch. Two ways out need a review of the read path first. The long channel could move to the read-wordline devices XRW and XRWB, whose gates sit on RWL, which keeps the read current while taking the load off the storage nodes but adds about 190 fF to each read wordline. The weak-write pulse could also be made longer than the normal write pulse, which needs a test-mode path in control.
+None yet. Two ways out need a review of the read path first. The long channel could move to the read-wordline devices XRW and XRWB, whose gates sit on RWL, which keeps the read current while taking the load off the storage nodes but adds about 190 fF to each read wordline. The weak-write pulse could also be made longer than the normal write pulse, which needs a test-mode path in control.
 
 ## Run
 
-`make trim` on the current design, and the trim search at sf on a copy of the design from before the read stacks were slowed, on the schematic. The earlier reaches at tt, ss, ff and fs are those of the previous trim table, from the same search.
+`make trim` on the current design, and the trim search at sf on a copy of the design from before the read stacks were slowed, on the schematic. The earlier reaches at tt, ss, ff and fs are those of the previous trim table, from the same search. The two copies were searched by a probe that calls the reach search of benches/weakwrite.py on an edited copy of signoff's netlist, outside the repository.
