@@ -77,12 +77,14 @@ The codes are chosen per corner by `make trim` and stored in trim/codes.csv, whi
 
 A part is trimmed once and then runs across the whole temperature range, so the SAEC search takes each code at the corner's own temperature and at -20 and 85 C, and judges it by the worst of them. The read margin is the bitline differential at sense enable less the sense amplifier's trip, on the nominal cells. The search takes the shortest code whose margin reaches 120 mV with the latch outputs split by 80% of VDD within 0.5 ns of sense enable. The margin is lowest at 85 C at every corner. Code 0 falls short at ss and fs, and no corner needs code 7. The weak-write window is the span of bitline level over which a good cell holds while an open-pull-up cell flips. At every corner the good cell held even with the level forced to VDD, so each window is a lower bound.
 
-Access time against SAEC, from `make saec-sweep` with the extracted array and a 20 ps maximum step (doc/records/saec_sweep.txt), at the corner's own temperature. The ss run reached the bench's 45-minute limit during code 7, so its codes 0 to 6 are read from that run's command.log and code 7 was not measured.
+Access time against SAEC, from `make saec-sweep` with the extracted array and a 20 ps maximum step (doc/records/saec_sweep.txt), at the corner's own temperature. It was run after the replica change, with the access run's two reads back to back.
 
 | SAEC | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.5 V, -20 C (ns) | 2.160 | 2.170 | 2.178 | 2.188 | 2.197 | 2.206 | 2.214 | not measured |
-| ff, 1.95 V, 85 C (ns) | 0.971 | 0.977 | 0.983 | 0.988 | 0.996 | 1.001 | 1.005 | 1.012 |
+| ss, 1.5 V, -20 C (ns) | 2.196 | 2.208 | 2.216 | 2.227 | 2.236 | 2.245 | 2.254 | 2.261 |
+| ff, 1.95 V, 85 C (ns) | 0.994 | 1.001 | 1.006 | 1.016 | 1.021 | 1.026 | 1.034 | 1.039 |
+
+A step adds 5 to 12 ps to access, and the whole range 65 ps at ss and 45 ps at ff.
 
 ## Array
 
