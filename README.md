@@ -40,30 +40,39 @@ One block is one file under cells/, and cells/keirow.spice joins them. The array
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 71c8b25 with an empty HOME, which exited 0 after 78.5 minutes. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended SIGNOFF OPEN with 10 of 16 rows met and the six unbuilt rows open. Its leakage run, whose array now carries the 2 um read devices, made no progress in ngspice and was stopped at its 30-minute limit, so the stretch row standby_leakage has no figure (doc/failures/leakage_hangs_with_long_read_device.md). The pattern and access runs take the array from its capacitance-only extraction, and the other benches simulate the schematic of the blocks that they list. The locked rows and their limits are in signoff/keirow.limits.toml.
+The figures below come from one run of `.ci/run` in a fresh clone of commit 9150e99 with an empty HOME, which exited 0 after 37.4 minutes. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended SIGNOFF OPEN with 11 of 17 rows met and the six unbuilt rows open, and its stretch row standby_leakage was met. The pattern and access runs take the array from its capacitance-only extraction, and the other benches simulate the schematic of the blocks that they list. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | row | limit | figure | corners |
 |---|---|---|---|
-| pattern_typical | 0 wrong bits | 0 | tt |
+| pattern_typical | 0 wrong bits | 0, extracted array | tt |
 | pattern | 0 wrong bits | 0 at every corner, extracted array | all five |
-| access | at most 5 ns | 2.160 ns worst (ss, -20 C), 0.913 ns best (ff, -20 C), extracted array | all five at -20 C and 85 C |
-| supply_current | at most 300 uA | 257.46 uA, extracted array | tt |
-| standby_leakage (stretch) | at most 2 uA | no figure, the run hung | ff, 85 C, VGND at 100 mV |
+| access | at most 5 ns | 2.216 ns worst (ss, -20 C), 0.915 ns best (ff, -20 C), extracted array | all five at -20 C and 85 C |
+| read_margin | at least 30 mV | 91.7 mV worst (ff), schematic | all five |
+| hold_snm | at least 150 mV | 502.8 mV worst (sf at 1.5 V), schematic | all five |
+| read_snm | at least 95% | 100% at every corner, schematic | all five |
+| weak_write | 0 cells | 0 in all 150 samples, schematic | all five |
+| supply_current | at most 300 uA | 251.55 uA, extracted array | tt |
+| standby_leakage (stretch) | at most 2 uA | 0.9357 uA, schematic | ff, 85 C, VGND at 100 mV |
+| dout_hold (project) | 0 wrong bits | 0 at every corner, extracted array | all five |
+| weak_write_pulse (project) | at least 2.5 ns | 3.076 ns worst (fs), schematic | all five |
+| write_margin (project) | at least 1 ns | 2.948 ns worst (fs), schematic | all five |
 | read_bitline_fall (signoff/array.toml) | at most 0.6 ns | 1.440 ns worst (ss), 0.796 ns best (fs), extracted array, unmet | all five |
 | model_agreement | at most 15% | not built | |
 | bist_bench, bist_reset | 0 | not built | |
 | flow_setup_slack, flow_hold_slack, flow_drc | 0 | not built | |
 
-The rows read_margin, hold_snm, read_snm, weak_write, weak_write_pulse and write_margin were met at every corner in that run. We did not read their figures out of its run folders, so they are not given here.
+The leakage run had hung in the CI run of 71c8b25. Its supply ramp stalled ngspice with the 2 um read devices, and it now starts at full supply (doc/failures/leakage_ramp_stalls_with_long_read_device.md).
 
 ### Read path before and after
 
 To make SAEC matter, each read stack's storage-gated device is now 0.42/2 um, which cuts the read current by about ten times, and LCLK is split off SE. The replica first had 32 stacks of the same sizes, all on. Its bitline then crossed within 90 ps of the far wordline, so the gates after it set the timing and the margin at 85 C fell to about half that at -20 C (doc/failures/read_margin_fs_hot.md). Now 20 of its 32 stacks are on, and the SAEC search judges each code at -20 and 85 C as well as at the corner's own temperature. It chooses code 0 at tt, ff and sf and code 2 at ss and fs, 85 C limits every corner, and code 0 misses the 120 mV target at ss and fs.
 
-| figure at tt | first cut | shortened replica path | slow read stack | run |
-|---|---|---|---|---|
-| access, -20 C | 1.410 ns | 1.090 ns | 1.183 ns | first cut: its sign-off run, schematic with estimated wire loads, 50 ps step. The other two: the CI runs of d6ba625 and 71c8b25, extracted array, 20 ps step |
-| supply current | 270.6 uA | 267.96 uA | 257.46 uA | the same three runs |
+| figure at tt | first cut | shortened replica path | slow read stack | replica with 20 stacks on | run |
+|---|---|---|---|---|---|
+| access, -20 C | 1.410 ns | 1.090 ns | 1.183 ns | 1.202 ns | first cut: its sign-off run, schematic with estimated wire loads, 50 ps step. The others: the CI runs of d6ba625, 71c8b25 and 9150e99, extracted array, 20 ps step |
+| supply current | 270.6 uA | 267.96 uA | 257.46 uA | 251.55 uA | the same four runs |
+
+The access run of 9150e99 makes its two reads back to back, where the earlier runs left a cycle without a read between them.
 
 ### Array
 
@@ -120,18 +129,32 @@ The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of th
 
 ## CPU time
 
-From the run folders of the CI run of 71c8b25 by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core. The leakage run is missing, because it hung.
+From the run folders of the CI run of 9150e99 by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core, and the times are each run's wall time.
 
-| bench | runs | each, mean (CPU-min) | longest (CPU-min) | total (CPU-min) |
+| bench | runs | each, mean (min) | longest (min) | total (CPU-min) |
 |---|---|---|---|---|
-| access | 10 | 6.77 | 7.08 | 67.7 |
-| pattern | 5 | 13.35 | 14.07 | 66.7 |
-| sense | 150 | 0.16 | 0.25 | 23.5 |
-| snm | 155 | 0.02 | 0.04 | 3.8 |
-| weakwrite | 150 | 0.49 | 0.65 | 74.0 |
-| all but leakage | 470 | | | 235.7 |
+| access | 10 | 4.49 | 4.74 | 44.9 |
+| leakage | 1 | 0.32 | 0.32 | 0.3 |
+| pattern | 5 | 11.00 | 11.54 | 55.0 |
+| sense | 150 | 0.15 | 0.21 | 22.0 |
+| snm | 155 | 0.03 | 0.04 | 4.1 |
+| weakwrite | 150 | 0.36 | 0.56 | 54.0 |
+| all | 471 | | | 180.3 |
 
-That is over the 180 CPU-minutes that keep a two-core machine inside CI's 120 minutes, and the whole run took 78.5 minutes on eight cores and 241 CPU-minutes of user and system time by `time`, against the 30 minutes we aim at. About 30 of those minutes were the hung leakage run. The slow read stack and the redrawn array made every whole-macro run about 40% longer. Each whole-macro run holds about 3.7 GB, so `make test` caps the parallel runs by memory as well as by cores (see doc/failures/parallel_runs_out_of_memory.md).
+The whole run took 37.4 minutes on eight cores, and 184.5 CPU-minutes of user and system time by `time`. Both are still over our aims of 30 minutes and 180 CPU-minutes, so the item stands in signoff/pending. The run of 71c8b25 had taken 78.5 minutes and 241 CPU-minutes. We did not run CI on a two-core machine. By estimate, at two runs at a time the 184.5 CPU-minutes take about 95 minutes there, inside CI's 120.
+
+These changes made the difference.
+
+- The leakage run starts at full supply and takes 19 s, where it hung for 30 minutes.
+- The access run makes its two reads back to back, 50 ns in place of 70 ns. The check that DOUT holds through a cycle without a read moved to one cycle after the pattern's final read, as the project row dout_hold.
+- The weak-write run sets ngspice's bypass, which skips devices whose voltages have not moved. On a copy of one tt run of the earlier CI, run alone, it cut the analysis from 25.1 to 15.2 s, and at tt and ss it moved no printed figure by more than 1 ps or 0.1 mV.
+
+These were tried and not kept.
+
+- The pattern run at a 0.4 ns step with bypass took 501 s against 709 s at 0.2 ns, but its supply current moved from 251.55 to 255.08 uA, more than the 1% that the step convergence allows. At 0.4 ns without bypass, on the replica with all stacks on, it moved by 0.63% for 15% less time.
+- Bypass in the sense run saved about a tenth of its time and moved the bitline differential by 2 mV.
+
+What is left is mostly fixed cost. A whole-macro run spends about 73 s reading and expanding the kit's device models before its transient starts (27.6 s parsing and 44.9 s of subcircuit and parameter expansion in a tt access run), since every kit device carries its own model copy. That also makes each run hold about 3.6 GB, so `make test` caps the parallel runs at five by memory (doc/failures/parallel_runs_out_of_memory.md).
 
 ## Documents
 

@@ -25,6 +25,20 @@ All inputs are sampled at the rising edge of CLK, with 1.5 ns of setup and 0.3 n
 - At the falling edge the bitlines and sense amplifiers precharge, and a self-timed WWL pulse writes the word captured at the rising edge.
 - With RE low no read wordline fires and DOUT keeps its last value. With WE low no write wordline fires.
 
+## Characteristics
+
+From the CI run of commit 9150e99, at the codes of trim/codes.csv. Sampled figures are the worst corner's mean less 3 sigma of 30 mismatch samples.
+
+| figure | value | where | run on |
+|---|---|---|---|
+| read access, CLK to the last DOUT bit | 2.216 ns worst, 0.915 ns best | ss at -20 C, ff at -20 C | extracted array |
+| supply current, a read and a write every cycle at 50 MHz | 251.55 uA | tt, 1.8 V | extracted array |
+| read margin at sense enable | 91.7 mV | ff | schematic |
+| hold SNM at 1.5 V | 502.8 mV | sf | schematic |
+| read SNM over hold SNM | 100% | every corner | schematic |
+| array standby leakage, VGND at 100 mV | 0.9357 uA | ff, 85 C | schematic |
+| write margin, wordline fall less the cell's flip | 2.948 ns | fs | schematic |
+
 ## Weak-write test mode
 
 With TE high, a write does not pull the low-going write bitline to VSS. Its weak leg, a resistive divider whose lower device is gated by WLEV, holds that bitline at a level set by WWC, and the other bitline stays at VDD. A good cell keeps its state because its pull-up current lifts its storage node above the level, while a cell with an open pull-up flips. The tap string and the legs draw current only while TE is high, about 28 uA for the string and 18 uA for each leg while WEN is high.
