@@ -115,7 +115,7 @@ The first cut was read again once it worked on the schematic at the five corners
    * - R7
      - With the slow read stack of R1, each storage node carries about 6 fF more gate, and the weak-write screen's reach rose at every corner. At code 6 it went from 10.5 to 63.5 kohm at tt, 5.3 to 26.9 kohm at ff, 18.0 to 67.8 kohm at fs, 145.0 to 281.5 kohm at ss and 8.3 to 87.8 kohm at sf, so the screen now passes cells with much weaker pull-ups.
      - medium
-     - None yet. A marginal cell near the reach drifts slowly past its balance point within the pulse, and the added gate slows that drift. With 0.15 um storage-gated devices the tt reach at code 6 fell back to 6.2 kohm, and 6 fF added to each storage node raised it again to 62.5 kohm (doc/failures/weakwrite_reach_rises_with_read_stack.md). The long channel could move to the read-wordline devices, at about 190 fF more on each read wordline, or weak writes could get a longer pulse from control. Both need a review of the read path, and weak_write is still met.
+     - None yet. With 0.15 um storage-gated devices the tt reach at code 6 fell back to 6.2 kohm, and 6 fF added to each storage node raised it again to 62.5 kohm, so the added gate sets the reach. A pulse of 8 ns in place of 4 ns left it where it was, so a longer weak-write pulse is no way out (doc/failures/weakwrite_reach_rises_with_read_stack.md). The long channel could move to the read-wordline devices, at about 190 fF more on each read wordline, which needs a review of the read path and the cell's layout. weak_write is still met.
      - ``make trim`` (reach in trim/codes.csv).
    * - R8
      - The replica did not track the cell over temperature. With all 32 replica stacks on, the replica bitline crossed 40 to 90 ps after the far wordline, so SE was timed by gate delays, and the read margin at 85 C was about half that at -20 C. The SAEC search took each corner at its own temperature only, so at fs with 1.95 V and 85 C the 30-sample read margin was 14.1 mV against 30 mV. Judged at both ends of the range, no code served ss or fs, since code 7 reached only 115.5 and 112.9 mV at 85 C.

@@ -16,14 +16,16 @@ At ss, codes 2 and 3 no longer have a reach either, since a cell with 500 kohm i
 
 ## Cause
 
-The added capacitance on the storage nodes. In the tt search at code 0, the cells of 118.4 and 120.4 kohm both settle within 1 ns to about 1.07 V on Q and 0.61 V on QB while the wordline is high. The 120.4 kohm cell then drifts to 1.02 V and 0.66 V by the end of the pulse and falls over as the wordline closes, while the 118.4 kohm cell recovers. The flip near the reach is therefore a slow drift past the cell's balance point within the pulse, and more capacitance on Q and QB slows it, so that only a weaker pull-up crosses in time.
+The added capacitance on the storage nodes. In the tt search at code 0, the cells of 118.4 and 120.4 kohm both settle within 1 ns to about 1.07 V on Q and 0.61 V on QB while the wordline is high. The 120.4 kohm cell then drifts to 1.02 V and 0.66 V by the end of the pulse and falls over as the wordline closes, while the 118.4 kohm cell recovers. The flip near the reach is decided late in the pulse or as the wordline closes.
 
 We ran the same reach search at tt on two copies of the netlist. With the storage-gated devices at 0.42/0.15 um, the reach came back to 6.2 kohm at code 6 (31.2 at code 0). With 6 fF added from Q and from QB to VSS in that copy, it rose again to 62.5 kohm at code 6 (119.4 at code 0), against 63.5 kohm with the 2 um devices. The gate area, not the device's current, sets the reach.
 
+The time within the pulse does not. With control's pulse replaced by a stand-in of 4 ns or of 8 ns, the tt reach at code 6 lay between 63.4 and 64.1 kohm for both. We take it that the cell is decided as the wordline closes, where the charge that the access devices couple onto Q and QB moves them less when those nodes carry more capacitance. We have not shown that step.
+
 ## Fix
 
-None yet. Two ways out need a review of the read path first. The long channel could move to the read-wordline devices XRW and XRWB, whose gates sit on RWL, which keeps the read current while taking the load off the storage nodes but adds about 190 fF to each read wordline. The weak-write pulse could also be made longer than the normal write pulse, which needs a test-mode path in control.
+None yet. A longer weak-write pulse would not help, as the stand-in runs show. The long channel could move to the read-wordline devices XRW and XRWB, whose gates sit on RWL, which keeps the read current while taking the load off the storage nodes but adds about 190 fF to each read wordline and needs a review of the read path and the cell's layout first.
 
 ## Run
 
-`make trim` on the current design, and the trim search at sf on a copy of the design from before the read stacks were slowed, on the schematic. The earlier reaches at tt, ss, ff and fs are those of the previous trim table, from the same search. The two copies were searched by a probe that calls the reach search of benches/weakwrite.py on an edited copy of signoff's netlist, outside the repository.
+`make trim` on the current design, and the trim search at sf on a copy of the design from before the read stacks were slowed, on the schematic. The earlier reaches at tt, ss, ff and fs are those of the previous trim table, from the same search. The two copies were searched by a probe that calls the reach search of benches/weakwrite.py on an edited copy of signoff's netlist, and the stand-in pulses by a probe that bisects the resistance at code 6 through the bench's own stand-in pulse, both at tt and outside the repository.
