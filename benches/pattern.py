@@ -10,8 +10,11 @@ from keirow.spice import Corner, bench, codes, run  # noqa: E402
 
 INVERSE = 0xFFFF
 
-# The mean supply current moved by 0.1% from 0.2 ns to 0.05 ns at tt (make step-convergence)
-MAX_STEP = 0.2e-9
+# With bypass, which skips devices whose voltages have not moved, a 0.4 ns step keeps the mean
+# supply current at tt within 1% of a 0.05 ns run without it, in about 30% less time
+# (make step-convergence)
+MAX_STEP = 0.4e-9
+BYPASS = True
 
 
 def cycles():
@@ -31,10 +34,10 @@ def cycles():
     return sequence
 
 
-def pattern(corner, max_step=MAX_STEP):
+def pattern(corner, max_step=MAX_STEP, bypass=BYPASS):
     """Wrong bits, mean supply current and the low-phase wordline peak of one pattern run."""
     stimulus = Stimulus(cycles(), saec=codes(corner.name, "saec"))
-    run(corner, "pattern", deck(stimulus, corner.vdd, max_step=max_step))
+    run(corner, "pattern", deck(stimulus, corner.vdd, max_step=max_step, bypass=bypass))
     table = waveforms(corner.folder)
     time = table["time"]
     douts = [table[f"v(dout{bit})"] for bit in range(BITS)]

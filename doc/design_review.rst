@@ -100,7 +100,7 @@ The first cut was read again once it worked on the schematic at the five corners
    * - R4
      - Access at tt moved by 4% when the access bench's maximum step went from 50 ps to 20 ps, and the VDD current of the pattern rang in every low phase at its 0.2 ns step.
      - medium
-     - The access bench runs at 20 ps, within 1% of a 5 ps run. The pattern keeps 0.2 ns, because its mean current moved by 0.1% down to 0.05 ns, and the ringing is trapezoidal integration that averages out (doc/failures/access_step_not_converged.md).
+     - The access bench runs at 20 ps, within 1% of a 5 ps run. The pattern kept 0.2 ns at first, because its mean current moved by 0.1% down to 0.05 ns, and the ringing is trapezoidal integration that averages out (doc/failures/access_step_not_converged.md). To bring CI down it now runs at 0.4 ns with ngspice's bypass, which stays within 1% of a 0.05 ns run without bypass.
      - ``make step-convergence`` at tt (doc/records/step_convergence.txt).
    * - R5
      - The planned read-device fault could be planted once the read port existed, and was not.

@@ -98,7 +98,7 @@ def stored_node(word, bit, node, flat):
     return f"{cell}_{node}" if flat else f"{cell}.{node}"
 
 
-def deck(stimulus, vdd, max_step=0.2e-9, probes=(), netlist=None):
+def deck(stimulus, vdd, max_step=0.2e-9, probes=(), netlist=None, bypass=False):
     """The whole-macro transient of a stimulus, saving DOUT, VGND, the supply current and RWL."""
     lines = [f".include {ROOT / 'cells' / 'keirow.spice'}",
              "",
@@ -142,7 +142,7 @@ def deck(stimulus, vdd, max_step=0.2e-9, probes=(), netlist=None):
     saved = [f"v(dout{bit})" for bit in range(BITS)] + ["v(clk)", "v(vgnd)", "vvdd#branch"]
     saved += [f"v(xkeirow.rwl{word})" for word in range(WORDS)] + list(probes)
     lines += ["", "* ANALYSIS",
-              ".options klu",
+              ".options klu bypass=1" if bypass else ".options klu",
               f".tran 20p {stimulus.stop:.4e} 0 {max_step:.3e}",
               ".control",
               "set wr_singlescale",
