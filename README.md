@@ -40,7 +40,7 @@ One block is one file under cells/, and cells/keirow.spice joins them. The array
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 9150e99 with an empty HOME, which exited 0 after 37.4 minutes. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended SIGNOFF OPEN with 11 of 17 rows met and the six unbuilt rows open, and its stretch row standby_leakage was met. The pattern and access runs take the array from its capacitance-only extraction, and the other benches simulate the schematic of the blocks that they list. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
+The figures below come from one run of `.ci/run` in a fresh clone of commit 0701f85 with an empty HOME, which exited 0 after 33.9 minutes. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended SIGNOFF OPEN with 11 of 17 rows met and the six unbuilt rows open, and its stretch row standby_leakage was met. The pattern and access runs take the array from its capacitance-only extraction, and the other benches simulate the schematic of the blocks that they list. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | row | limit | figure | corners |
 |---|---|---|---|
@@ -51,7 +51,7 @@ The figures below come from one run of `.ci/run` in a fresh clone of commit 9150
 | hold_snm | at least 150 mV | 502.8 mV worst (sf at 1.5 V), schematic | all five |
 | read_snm | at least 95% | 100% at every corner, schematic | all five |
 | weak_write | 0 cells | 0 in all 150 samples, schematic | all five |
-| supply_current | at most 300 uA | 251.55 uA, extracted array | tt |
+| supply_current | at most 300 uA | 255.08 uA, extracted array | tt |
 | standby_leakage (stretch) | at most 2 uA | 0.9357 uA, schematic | ff, 85 C, VGND at 100 mV |
 | dout_hold (project) | 0 wrong bits | 0 at every corner, extracted array | all five |
 | weak_write_pulse (project) | at least 2.5 ns | 3.076 ns worst (fs), schematic | all five |
@@ -69,10 +69,10 @@ To make SAEC matter, each read stack's storage-gated device is now 0.42/2 um, wh
 
 | figure at tt | first cut | shortened replica path | slow read stack | replica with 20 stacks on | run |
 |---|---|---|---|---|---|
-| access, -20 C | 1.410 ns | 1.090 ns | 1.183 ns | 1.202 ns | first cut: its sign-off run, schematic with estimated wire loads, 50 ps step. The others: the CI runs of d6ba625, 71c8b25 and 9150e99, extracted array, 20 ps step |
-| supply current | 270.6 uA | 267.96 uA | 257.46 uA | 251.55 uA | the same four runs |
+| access, -20 C | 1.410 ns | 1.090 ns | 1.183 ns | 1.202 ns | first cut: its sign-off run, schematic with estimated wire loads, 50 ps step. The others: the CI runs of d6ba625, 71c8b25 and 0701f85, extracted array, 20 ps step |
+| supply current | 270.6 uA | 267.96 uA | 257.46 uA | 251.55 uA | the same runs at a 0.2 ns step, the last from the CI run of 9150e99. The CI run of 0701f85, at 0.4 ns with bypass, gave 255.08 uA |
 
-The access run of 9150e99 makes its two reads back to back, where the earlier runs left a cycle without a read between them.
+The access runs of 9150e99 and 0701f85 make their two reads back to back, where the earlier runs left a cycle without a read between them.
 
 ### Array
 
@@ -129,32 +129,30 @@ The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of th
 
 ## CPU time
 
-From the run folders of the CI run of 9150e99 by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core, and the times are each run's wall time.
+From the run folders of the CI run of 0701f85 by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core, and the times are each run's wall time.
 
 | bench | runs | each, mean (min) | longest (min) | total (CPU-min) |
 |---|---|---|---|---|
-| access | 10 | 4.49 | 4.74 | 44.9 |
-| leakage | 1 | 0.32 | 0.32 | 0.3 |
-| pattern | 5 | 11.00 | 11.54 | 55.0 |
-| sense | 150 | 0.15 | 0.21 | 22.0 |
+| access | 10 | 4.66 | 5.17 | 46.6 |
+| leakage | 1 | 0.26 | 0.26 | 0.3 |
+| pattern | 5 | 8.33 | 8.78 | 41.6 |
+| sense | 150 | 0.15 | 0.20 | 21.8 |
 | snm | 155 | 0.03 | 0.04 | 4.1 |
-| weakwrite | 150 | 0.36 | 0.56 | 54.0 |
-| all | 471 | | | 180.3 |
+| weakwrite | 150 | 0.32 | 0.50 | 48.7 |
+| all | 471 | | | 163.1 |
 
-The whole run took 37.4 minutes on eight cores, and 184.5 CPU-minutes of user and system time by `time`. Both are still over our aims of 30 minutes and 180 CPU-minutes, so the item stands in signoff/pending. The run of 71c8b25 had taken 78.5 minutes and 241 CPU-minutes. We did not run CI on a two-core machine. By estimate, at two runs at a time the 184.5 CPU-minutes take about 95 minutes there, inside CI's 120.
+The whole run took 33.9 minutes on eight cores, and 167.1 CPU-minutes of user and system time by `time`. That is inside our aim of 180 CPU-minutes but still over the 30 minutes that we aim at on eight cores, so the wall time stands in signoff/pending. The run of 71c8b25 had taken 78.5 minutes and 241 CPU-minutes, and that of 9150e99 37.4 minutes and 184.5 CPU-minutes. We did not run CI on a two-core machine. By estimate, at two runs at a time the 167.1 CPU-minutes take about 85 minutes there, inside CI's 120.
 
 These changes made the difference.
 
-- The leakage run starts at full supply and takes 19 s, where it hung for 30 minutes.
+- The leakage run starts at full supply and takes 16 s, where it hung for 30 minutes.
 - The access run makes its two reads back to back, 50 ns in place of 70 ns. The check that DOUT holds through a cycle without a read moved to one cycle after the pattern's final read, as the project row dout_hold.
-- The weak-write run sets ngspice's bypass, which skips devices whose voltages have not moved. On a copy of one tt run of the earlier CI, run alone, it cut the analysis from 25.1 to 15.2 s, and at tt and ss it moved no printed figure by more than 1 ps or 0.1 mV.
+- The weak-write run sets ngspice's bypass, which skips devices whose voltages have not moved. On a copy of one tt run of an earlier CI, run alone, it cut the analysis from 25.1 to 15.2 s, and at tt and ss it moved no printed figure by more than 1 ps or 0.1 mV.
+- The pattern runs at a 0.4 ns step with bypass, in about 30% less time. Its supply current at tt lies within 1% of a 0.05 ns run without bypass (Convergence in time step above).
 
-These were tried and not kept.
+Bypass in the sense run was tried and not kept, since it saved about a tenth of the run and moved the bitline differential by 2 mV.
 
-- The pattern run at a 0.4 ns step with bypass took 501 s against 709 s at 0.2 ns, but its supply current moved from 251.55 to 255.08 uA, more than the 1% that the step convergence allows. At 0.4 ns without bypass, on the replica with all stacks on, it moved by 0.63% for 15% less time.
-- Bypass in the sense run saved about a tenth of its time and moved the bitline differential by 2 mV.
-
-What is left is mostly fixed cost. A whole-macro run spends about 73 s reading and expanding the kit's device models before its transient starts (27.6 s parsing and 44.9 s of subcircuit and parameter expansion in a tt access run), since every kit device carries its own model copy. That also makes each run hold about 3.6 GB, so `make test` caps the parallel runs at five by memory (doc/failures/parallel_runs_out_of_memory.md).
+What is left is mostly fixed cost. A whole-macro run spends about 73 s reading and expanding the kit's device models before its transient starts (27.6 s parsing and 44.9 s of subcircuit and parameter expansion in a tt access run), since every kit device carries its own model copy. That also makes each run hold about 3.6 GB, so `make test` caps the parallel runs at five by memory (doc/failures/parallel_runs_out_of_memory.md), and the eight-core wall time is about a fifth of the CPU time.
 
 ## Documents
 

@@ -27,12 +27,12 @@ All inputs are sampled at the rising edge of CLK, with 1.5 ns of setup and 0.3 n
 
 ## Characteristics
 
-From the CI run of commit 9150e99, at the codes of trim/codes.csv. Sampled figures are the worst corner's mean less 3 sigma of 30 mismatch samples.
+From the CI run of commit 0701f85, at the codes of trim/codes.csv. Sampled figures are the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | figure | value | where | run on |
 |---|---|---|---|
 | read access, CLK to the last DOUT bit | 2.216 ns worst, 0.915 ns best | ss at -20 C, ff at -20 C | extracted array |
-| supply current, a read and a write every cycle at 50 MHz | 251.55 uA | tt, 1.8 V | extracted array |
+| supply current, a read and a write every cycle at 50 MHz | 255.08 uA | tt, 1.8 V | extracted array |
 | read margin at sense enable | 91.7 mV | ff | schematic |
 | hold SNM at 1.5 V | 502.8 mV | sf | schematic |
 | read SNM over hold SNM | 100% | every corner | schematic |
