@@ -86,7 +86,7 @@ signoff/array.toml checks the drawn array on its own: DRC in the kit's KLayout d
 
 ### Convergence in time step
 
-`make step-convergence` runs access and the pattern's supply current at tt at three maximum steps (doc/records/step_convergence.txt). At the steps that CI uses, access (20 ps) lies 0.59% and the supply current (0.2 ns) 0.41% from the finest run. That record was made before the replica change and while the access run still had a cycle without a read between its two reads, and it was not run again.
+`make step-convergence` runs access and the pattern's supply current at tt at the CI setting and at finer maximum steps (doc/records/step_convergence.txt). It was rerun on the present design, with the access run's reads back to back. Access at the 20 ps step that CI uses lies 0.51% from a 5 ps run. The supply current at CI's 0.4 ns step with bypass is 255.08 uA, 0.69% from 253.33 uA at 0.05 ns without bypass, and at 0.2 ns without bypass it lies 0.70% below.
 
 ## Sign-off
 
