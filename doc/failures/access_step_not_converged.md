@@ -10,19 +10,20 @@ The access figure depends on where the sense amplifier's regeneration and the DO
 
 ## Fix
 
-The access bench runs at a 20 ps maximum step. The pattern bench keeps 0.2 ns and trapezoidal integration, which is cheaper than Gear. On the final design with the extracted array, `make step-convergence` gave these figures at tt (doc/records/step_convergence.txt).
+The access bench runs at a 20 ps maximum step. The pattern bench first kept 0.2 ns and trapezoidal integration, which is cheaper than Gear. To bring CI down it now runs at 0.4 ns with ngspice's bypass. On the present design with the extracted array, the last `make step-convergence` gave these figures at tt (doc/records/step_convergence.txt).
 
 | bench | step | figure | change against the finest step |
 |---|---|---|---|
-| access | 50 ps | 1.129 ns | 2.65% |
-| access | 20 ps | 1.107 ns | 0.59% |
-| access | 5 ps | 1.100 ns | |
-| pattern | 0.2 ns | 267.96 uA | -0.41% |
-| pattern | 0.1 ns | 267.51 uA | -0.57% |
-| pattern | 0.05 ns | 269.05 uA | |
+| access | 50 ps | 1.257 ns | 2.14% |
+| access | 20 ps | 1.237 ns | 0.51% |
+| access | 5 ps | 1.231 ns | |
+| pattern | 0.4 ns with bypass | 255.08 uA | 0.69% |
+| pattern | 0.2 ns | 251.55 uA | -0.70% |
+| pattern | 0.1 ns | 253.19 uA | -0.05% |
+| pattern | 0.05 ns | 253.33 uA | |
 
 One run of the old access deck at a 10 ps step stopped with "timestep too small" at a falling clock edge, with trapezoidal and with Gear integration. The convergence bench leaves that step out, and we have not found the cause.
 
 ## Run
 
-The first figures came from the access and pattern decks at tt on the schematic, run through a scratch configuration outside the project. The final figures come from `make step-convergence`.
+The first figures came from the access and pattern decks at tt on the schematic, run through a scratch configuration outside the project. The figures of the table come from the last `make step-convergence`.
