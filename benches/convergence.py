@@ -1,4 +1,3 @@
-import copy
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -22,9 +21,7 @@ def label(name, step, bypass):
 
 def figure(corner, name, step, bypass):
     """The signed-off figure of one bench at one maximum step, in a run folder of its own."""
-    own = copy.copy(corner)
-    own.folder = corner.folder / label(name, step, bypass)
-    own.folder.mkdir(parents=True, exist_ok=True)
+    own = corner.in_folder(label(name, step, bypass))
     if name == "access":
         return load_bench("access").access(own, codes(corner.name, "saec"), "access", max_step=step)[0]
     return load_bench("pattern").pattern(own, max_step=step, bypass=bypass)["idd_ua"]

@@ -31,6 +31,14 @@ class Corner:
         self.params = {key[len("SIGNOFF_"):].lower(): value for key, value in environ.items()
                        if key.startswith("SIGNOFF_")}
 
+    def in_folder(self, name):
+        """A copy of this corner that runs in a subfolder of its own run folder."""
+        import copy
+        own = copy.copy(self)
+        own.folder = self.folder / name
+        own.folder.mkdir(parents=True, exist_ok=True)
+        return own
+
     def param(self, name, default=None):
         value = self.params.get(name.lower())
         if value in (None, ""):
@@ -42,14 +50,11 @@ class Corner:
 
 def at_temperature(corner, temp):
     """A copy of a corner run at another temperature, in a run folder of its own."""
-    import copy
     text = corner.header.read_text()
     if not re.search(r"^\.temp\s", text, re.M):
         raise SimulationError(f"{corner.header} sets no .temp")
-    own = copy.copy(corner)
+    own = corner.in_folder(f"temp_{temp:g}")
     own.temp = float(temp)
-    own.folder = corner.folder / f"temp_{temp:g}"
-    own.folder.mkdir(parents=True, exist_ok=True)
     own.header = own.folder / "header.spice"
     own.header.write_text(re.sub(r"^\.temp\s.*$", f".temp {temp:g}", text, flags=re.M))
     return own
