@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff trim trim-saec saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence netlists layout pictures clean
+.PHONY: all deps pattern test unit signoff trim trim-saec saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence readwrite-sweep netlists layout pictures clean
 
 all: pattern
 
@@ -110,6 +110,14 @@ step-convergence: deps netlists layout
 	@{ echo "# Recorded by make step-convergence: access and pattern at tt at three maximum steps"; \
 	  $(SIGNOFF) sim signoff/keirow.toml step_convergence --corner tt --samples 0 --out build/step_convergence 2>&1; \
 	} | tee doc/records/step_convergence.txt
+
+# The read differential at SE while the write port swings its bitlines, at every corner's SAEC code
+readwrite-sweep: deps netlists layout
+	@mkdir -p doc/records
+	@{ echo "# Recorded by make readwrite-sweep: reads with written data equal and opposite, extracted array, 50 ps step"; \
+	  $(SIGNOFF) sim signoff/keirow.toml readwrite --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 2 \
+		--out build/readwrite_sweep 2>&1; \
+	} | tee doc/records/readwrite_sweep.txt
 
 # Each block's shortest bench once at the crossings beyond the sign-off corners
 CROSSINGS := ss_1v95 ff_1v5 sf_cold fs_hot ff_res_high ss_res_low

@@ -98,8 +98,9 @@ def stored_node(word, bit, node, flat):
     return f"{cell}_{node}" if flat else f"{cell}.{node}"
 
 
-def deck(stimulus, vdd, max_step=0.2e-9, probes=(), netlist=None, bypass=False):
-    """The whole-macro transient of a stimulus, saving DOUT, VGND, the supply current and RWL."""
+def deck(stimulus, vdd, max_step=0.2e-9, probes=(), netlist=None, bypass=False, monitors=True):
+    """The whole-macro transient of a stimulus, saving DOUT, CLK and the probes, and with monitors VGND,
+    the supply current and RWL."""
     lines = [f".include {ROOT / 'cells' / 'keirow.spice'}",
              "",
              "* SUPPLIES",
@@ -139,8 +140,10 @@ def deck(stimulus, vdd, max_step=0.2e-9, probes=(), netlist=None, bypass=False):
                 one = (value >> bit) & 1
                 lines.append(f".ic v({stored_node(word, bit, 'q', flat)})={one * vdd} "
                              f"v({stored_node(word, bit, 'qb', flat)})={(1 - one) * vdd}")
-    saved = [f"v(dout{bit})" for bit in range(BITS)] + ["v(clk)", "v(vgnd)", "vvdd#branch"]
-    saved += [f"v(xkeirow.rwl{word})" for word in range(WORDS)] + list(probes)
+    saved = [f"v(dout{bit})" for bit in range(BITS)] + ["v(clk)"]
+    if monitors:
+        saved += ["v(vgnd)", "vvdd#branch"] + [f"v(xkeirow.rwl{word})" for word in range(WORDS)]
+    saved += list(probes)
     lines += ["", "* ANALYSIS",
               ".options klu bypass=1" if bypass else ".options klu",
               f".tran 20p {stimulus.stop:.4e} 0 {max_step:.3e}",

@@ -429,3 +429,30 @@ def _codes(name, codes, low, high):
         if not low <= code <= high:
             raise MeasureError(f"{name} {index} is {code}, outside {low} to {high}")
     return [int(code) for code in codes]
+
+
+# READ WHILE WRITING
+
+def differential_at_rise(t, trigger, high, low, level, after, before):
+    """high less low where trigger first rises through level after a moment, which must come before another."""
+    t, trigger = _waveform(t, trigger, "trigger")
+    _, high = _waveform(t, high, "high")
+    _, low = _waveform(t, low, "low")
+    before = _scalar("before", before)
+    moment = crossing(t, trigger, level, "rise", after)
+    if moment > before:
+        raise MeasureError(f"the trigger rises at {moment:g} s, after {before:g} s")
+    return float(np.interp(moment, t, high - low))
+
+
+def least_differential(differentials):
+    """The smallest of the columns' differentials."""
+    return float(np.min(_trace("differentials", differentials)))
+
+
+def largest_change(first, second):
+    """The largest change of one column's differential between two cases."""
+    first = _trace("first", first)
+    second = _trace("second", second)
+    _same_length("first", first, "second", second)
+    return float(np.max(np.abs(first - second)))
