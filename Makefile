@@ -20,7 +20,7 @@ deps:
 
 netlists: cells/array.spice
 
-cells/array.spice: scripts/array_netlist.py
+cells/array.spice: scripts/array_netlist.py cells/bitcell.spice
 	$(PYTHON) scripts/array_netlist.py > $@
 
 # LAYOUT

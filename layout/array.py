@@ -8,6 +8,14 @@ ROOT = Path(__file__).resolve().parent.parent
 ROWS = 16
 COLUMNS = 16
 
+# The replica row sits above the last row with a dummy row as its mirrored partner, so the pair
+# keeps the array's shared VGND and read contacts. Its first columns, near the wordline driver,
+# carry read stacks that are off, and the rest discharge the replica bitline at the row's far end.
+REPLICA_ROW = ROWS
+DUMMY_ROW = ROWS + 1
+DRAWN_ROWS = ROWS + 2
+REPLICA_OFF_COLUMNS = 6
+
 # LAYERS
 NWELL = (64, 20)
 DIFF = (65, 20)
@@ -151,6 +159,8 @@ RBL_TRACK = (RBL_LEAST + RBL_MOST) // 10 * 5
 WBL_CUT_X = min(max(WBL_TRACK, CORE_LEFT + 60 + CUT // 2), ACCESS_RIGHT - 60 - CUT // 2)
 # The bottom row's VSS contact has no diffusion of a row below around it, so it keeps 60 nm to the side
 VSS_CUT_X = min(VSS_PAD, CORE_RIGHT - 60 - CUT // 2)
+# A replica cell's VSS tie reaches the VSS track one li space clear of the write bitline's li
+TIE_VSS_X = max(VSS_PAD, max(WBL_CUT_X + CUT // 2 + 80, WBL_TRACK + CUT // 2) + LI_SPACE + CUT // 2)
 
 # ROWS OF THE CELL
 # y runs up from the cell's bottom edge, where the mirrored row below shares the VSS, VDD and tap contacts
@@ -259,13 +269,17 @@ def met1_to_met2(draw, x, y):
     draw.box(MET2, x - PAD_WIDE // 2, y - PAD_NARROW // 2, x + PAD_WIDE // 2, y + PAD_NARROW // 2)
 
 
-def draw_half(draw, mirror):
-    """One side of the cell: a read stack, its gate strap, the access and pull-down, and the pull-up."""
+def draw_half(draw, mirror, tie=None):
+    """One side of the cell: a read stack, its gate strap, the access and pull-down, and the pull-up.
+    A replica cell ties the storage gate to VDD or VSS, cuts its bitlines from the row below and
+    joins its read bitline to the rail of the write wordline, which its tied row leaves free."""
     def x(value):
         return WIDTH - value if mirror else value
 
     def box(layer, left, right, bottom, top):
         draw.box(layer, x(left), bottom, x(right), top)
+
+    track_bottom = 0 if tie is None else METAL_SPACE
 
     # READ STACK
     # The bitline contact sits on a tab at the top edge and is shared with the mirrored row above
@@ -277,11 +291,30 @@ def draw_half(draw, mirror):
     diffusion_cut(draw, x(RBL_CUT), HEIGHT, wide_x=True)
     box(LI, RBL_CUT - CUT // 2, RBL_TRACK + CUT // 2, HEIGHT - CUT // 2, HEIGHT + CUT // 2)
     li_to_met1(draw, x(RBL_TRACK), HEIGHT, pad=False)
-    box(MET1, RBL_TRACK - TRACK // 2, RBL_TRACK + TRACK // 2, 0, HEIGHT)
+    box(MET1, RBL_TRACK - TRACK // 2, RBL_TRACK + TRACK // 2, track_bottom, HEIGHT)
 
-    # GATE STRAP
-    # The storage gate of the read device reaches the core's gate line past the end of the pull-down
-    box(POLY, STRAP_LEFT, STRAP_RIGHT, GATE_BOTTOM, BAND_BOTTOM - ENDCAP)
+    if tie is None:
+        # GATE STRAP
+        # The storage gate of the read device reaches the core's gate line past the end of the pull-down
+        box(POLY, STRAP_LEFT, STRAP_RIGHT, GATE_BOTTOM, BAND_BOTTOM - ENDCAP)
+    else:
+        # STORAGE GATE TIE
+        # The gate contact sits under the VDD track at the read wordline contact's height
+        poly_cut(draw, x(VDD_TRACK), RWL_CUT)
+        box(POLY, VDD_TRACK - POLY_PAD_LONG, VDD_TRACK + POLY_PAD_LONG, RWL_CUT, BAND_BOTTOM)
+        if not mirror:
+            # Closer than the npc spacing to the cross-coupling's npc, so the two are joined
+            box(NPC, VDD_TRACK, Q_GATE_CUT - CUT // 2 - 100, RWL_CUT - CUT // 2 - 100, RWL_CUT + CUT // 2 + 100)
+        if tie == "VDD":
+            li_to_met1(draw, x(VDD_TRACK), RWL_CUT, pad=False)
+        else:
+            box(LI, TIE_VSS_X - CUT // 2, VDD_TRACK, RWL_CUT - CUT // 2, RWL_CUT + CUT // 2)
+            li_to_met1(draw, x(TIE_VSS_X), RWL_CUT, pad=False)
+            box(MET1, VSS_PAD - TRACK // 2, TIE_VSS_X + CUT // 2 + 30,
+                RWL_CUT - CUT // 2 - 60, RWL_CUT + CUT // 2 + 60)
+
+        # REPLICA BITLINE
+        met1_to_met2(draw, x(RBL_TRACK), WWL_CUT)
 
     # ACCESS AND PULL-DOWN
     # The VSS contact sits on the bottom edge and is shared with the mirrored row below
@@ -297,7 +330,7 @@ def draw_half(draw, mirror):
     box(LI, min(WBL_CUT_X, WBL_TRACK) - CUT // 2, max(WBL_CUT_X, WBL_TRACK) + CUT // 2,
         WBL_CUT - CUT // 2, WBL_CUT + CUT // 2)
     li_to_met1(draw, x(WBL_TRACK), WBL_CUT, pad=False)
-    box(MET1, WBL_TRACK - TRACK // 2, WBL_TRACK + TRACK // 2, 0, HEIGHT)
+    box(MET1, WBL_TRACK - TRACK // 2, WBL_TRACK + TRACK // 2, track_bottom, HEIGHT)
     storage_cut = ACCESS_RIGHT - CUT_IN_DIFF - CUT // 2
     diffusion_cut(draw, x(storage_cut), Q_CUT, wide_x=True)
 
@@ -312,11 +345,11 @@ def draw_half(draw, mirror):
     box(LI, storage_cut, UP_MIDDLE, Q_CUT - CUT // 2, Q_CUT + CUT // 2)
 
 
-def draw_bitcell(layout):
-    cell = layout.create_cell("bitcell")
+def draw_bitcell(layout, tie=None):
+    cell = layout.create_cell("bitcell" if tie is None else f"replica_{tie.lower()}")
     draw = Drawing(layout, cell)
-    draw_half(draw, mirror=False)
-    draw_half(draw, mirror=True)
+    draw_half(draw, mirror=False, tie=tie)
+    draw_half(draw, mirror=True, tie=tie)
     half = GATE // 2
 
     # VGND CONTACT
@@ -376,13 +409,17 @@ def draw_bitcell(layout):
     return cell
 
 
-def draw_column_edge(layout):
+def draw_column_edge(layout, tied=False):
     """The write wordline contact and a substrate tap on the edge between two columns, shared by both."""
-    cell = layout.create_cell("column_edge")
+    cell = layout.create_cell("column_edge_tied" if tied else "column_edge")
     draw = Drawing(layout, cell)
     poly_cut(draw, 0, WWL_CUT)
-    li_to_met1(draw, 0, WWL_CUT)
-    met1_to_met2(draw, 0, WWL_CUT)
+    if tied:
+        # The replica row never writes, so its write wordline is tied in li to the tap below
+        draw.box(LI, -CUT // 2, 0, CUT // 2, WWL_CUT)
+    else:
+        li_to_met1(draw, 0, WWL_CUT)
+        met1_to_met2(draw, 0, WWL_CUT)
 
     # SUBSTRATE TAP
     draw.box(TAP, -TAP_HALF, -TAP_LONG, TAP_HALF, TAP_LONG)
@@ -449,26 +486,31 @@ def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
     bitcell = draw_bitcell(layout)
+    replicas = {tie: draw_bitcell(layout, tie) for tie in ("VDD", "VSS")}
     edge = draw_column_edge(layout)
+    tied_edge = draw_column_edge(layout, tied=True)
     taps = draw_tap_row(layout)
     top = layout.create_cell("array")
     draw = Drawing(layout, top)
     total = COLUMNS * WIDTH
-    height = ROWS * HEIGHT
+    height = DRAWN_ROWS * HEIGHT
 
     # CELLS
     # Odd rows are mirrored, so each pair of rows shares its VGND rail and read contacts,
     # and each row shares its VSS rail and supply contacts with the next pair
-    for row in range(ROWS):
+    for row in range(DRAWN_ROWS):
         if row % 2:
             placement = db.Trans(db.Trans.M0, 0, (row + 1) * HEIGHT)
         else:
             placement = db.Trans(0, row * HEIGHT)
         for column in range(COLUMNS):
-            top.insert(db.CellInstArray(bitcell.cell_index(),
+            cell = bitcell
+            if row == REPLICA_ROW:
+                cell = replicas["VSS" if column < REPLICA_OFF_COLUMNS else "VDD"]
+            top.insert(db.CellInstArray(cell.cell_index(),
                                         db.Trans(db.Vector(column * WIDTH, 0)) * placement))
         for column in range(COLUMNS + 1):
-            top.insert(db.CellInstArray(edge.cell_index(),
+            top.insert(db.CellInstArray((tied_edge if row == REPLICA_ROW else edge).cell_index(),
                                         db.Trans(db.Vector(column * WIDTH, 0)) * placement))
     top.insert(db.CellInstArray(taps.cell_index(), db.Trans(0, 0)))
     top.insert(db.CellInstArray(taps.cell_index(), db.Trans(db.Trans.M0, 0, height)))
@@ -485,7 +527,7 @@ def build(path):
 
     # VGND STRAPS
     # Each pair of rows has one VGND rail, joined to the spines at both array edges
-    for row in range(0, ROWS, 2):
+    for row in range(0, DRAWN_ROWS, 2):
         y = rail_y(row, 0)
         draw.box(MET2, -VGND_SPINE - SPINE // 2, y - RAIL // 2, 0, y + RAIL // 2)
         draw.box(MET2, total, y - RAIL // 2, total + VGND_SPINE + SPINE // 2, y + RAIL // 2)
@@ -493,19 +535,29 @@ def build(path):
         met1_to_met2(draw, total + VGND_SPINE, y)
 
     # VSS STRAPS
-    for row in range(ROWS):
+    # The dummy row's wordlines are held low from the VSS spine
+    for row in range(DRAWN_ROWS):
         y = rail_y(row, VSS_RAIL)
         draw.box(MET2, -VSS_SPINE - SPINE // 2, y - RAIL // 2, 0, y + RAIL // 2)
         draw.box(MET2, total, y - RAIL // 2, total + VSS_SPINE + SPINE // 2, y + RAIL // 2)
         met1_to_met2(draw, -VSS_SPINE, y)
         met1_to_met2(draw, total + VSS_SPINE, y)
+    for t in (RWL_RAIL, WWL_RAIL):
+        y = rail_y(DUMMY_ROW, t)
+        draw.box(MET2, -VSS_SPINE - SPINE // 2, y - RAIL // 2, 0, y + RAIL // 2)
+        met1_to_met2(draw, -VSS_SPINE, y)
 
     # PORTS
-    for row in range(ROWS):
+    # The replica row's write wordline rail carries the replica bitline
+    for row in range(ROWS + 1):
         for name, t in (("RWL", RWL_RAIL), ("WWL", WWL_RAIL)):
+            if row == REPLICA_ROW:
+                name = {"RWL": "RWLR", "WWL": "RBLR"}[name]
+            else:
+                name = f"{name}{row}"
             y = rail_y(row, t)
             draw.box(MET2, -PORT_END, y - RAIL // 2, 0, y + RAIL // 2)
-            draw.label(MET2_LABEL, f"{name}{row}", -PORT_END + 100, y)
+            draw.label(MET2_LABEL, name, -PORT_END + 100, y)
     for column in range(COLUMNS):
         x = column * WIDTH
         for name, track in (("RBL", RBL_TRACK), ("WBL", WBL_TRACK),
