@@ -269,17 +269,21 @@ def met1_to_met2(draw, x, y):
     draw.box(MET2, x - PAD_WIDE // 2, y - PAD_NARROW // 2, x + PAD_WIDE // 2, y + PAD_NARROW // 2)
 
 
-def draw_half(draw, mirror, tie=None):
+def draw_half(draw, mirror, kind="bitcell"):
     """One side of the cell: a read stack, its gate strap, the access and pull-down, and the pull-up.
-    A replica cell ties the storage gate to VDD or VSS, cuts its bitlines from the row below and
-    joins its read bitline to the rail of the write wordline, which its tied row leaves free."""
+    A replica cell ties the storage gate to VDD or VSS and cuts its write bitline from the row below.
+    The read bitline contact it shares with the dummy row is the dummy cell's, whose track runs
+    only through that contact or, above a discharging replica cell, down to the write wordline
+    rail that carries the replica bitline."""
     def x(value):
         return WIDTH - value if mirror else value
 
     def box(layer, left, right, bottom, top):
         draw.box(layer, x(left), bottom, x(right), top)
 
+    tie = {"replica_vdd": "VDD", "replica_vss": "VSS"}.get(kind)
     track_bottom = 0 if tie is None else METAL_SPACE
+    past_contact = HEIGHT + CUT // 2 + 60
 
     # READ STACK
     # The bitline contact sits on a tab at the top edge and is shared with the mirrored row above
@@ -290,8 +294,16 @@ def draw_half(draw, mirror, tie=None):
     box(POLY, RW_LEFT, MIDDLE, RWL_CUT, BRIDGE_TOP)
     diffusion_cut(draw, x(RBL_CUT), HEIGHT, wide_x=True)
     box(LI, RBL_CUT - CUT // 2, RBL_TRACK + CUT // 2, HEIGHT - CUT // 2, HEIGHT + CUT // 2)
-    li_to_met1(draw, x(RBL_TRACK), HEIGHT, pad=False)
-    box(MET1, RBL_TRACK - TRACK // 2, RBL_TRACK + TRACK // 2, track_bottom, HEIGHT)
+    if kind == "bitcell":
+        li_to_met1(draw, x(RBL_TRACK), HEIGHT, pad=False)
+        box(MET1, RBL_TRACK - TRACK // 2, RBL_TRACK + TRACK // 2, 0, HEIGHT)
+    elif kind == "dummy":
+        li_to_met1(draw, x(RBL_TRACK), HEIGHT, pad=False)
+        box(MET1, RBL_TRACK - TRACK // 2, RBL_TRACK + TRACK // 2, HEIGHT - 300, past_contact)
+    elif kind == "dummy_strap":
+        li_to_met1(draw, x(RBL_TRACK), HEIGHT, pad=False)
+        box(MET1, RBL_TRACK - TRACK // 2, RBL_TRACK + TRACK // 2, WWL_CUT, past_contact)
+        met1_to_met2(draw, x(RBL_TRACK), WWL_CUT)
 
     if tie is None:
         # GATE STRAP
@@ -313,8 +325,6 @@ def draw_half(draw, mirror, tie=None):
             box(MET1, VSS_PAD - TRACK // 2, TIE_VSS_X + CUT // 2 + 30,
                 RWL_CUT - CUT // 2 - 60, RWL_CUT + CUT // 2 + 60)
 
-        # REPLICA BITLINE
-        met1_to_met2(draw, x(RBL_TRACK), WWL_CUT)
 
     # ACCESS AND PULL-DOWN
     # The VSS contact sits on the bottom edge and is shared with the mirrored row below
@@ -345,11 +355,11 @@ def draw_half(draw, mirror, tie=None):
     box(LI, storage_cut, UP_MIDDLE, Q_CUT - CUT // 2, Q_CUT + CUT // 2)
 
 
-def draw_bitcell(layout, tie=None):
-    cell = layout.create_cell("bitcell" if tie is None else f"replica_{tie.lower()}")
+def draw_bitcell(layout, kind="bitcell"):
+    cell = layout.create_cell(kind)
     draw = Drawing(layout, cell)
-    draw_half(draw, mirror=False, tie=tie)
-    draw_half(draw, mirror=True, tie=tie)
+    draw_half(draw, mirror=False, kind=kind)
+    draw_half(draw, mirror=True, kind=kind)
     half = GATE // 2
 
     # VGND CONTACT
@@ -393,7 +403,10 @@ def draw_bitcell(layout, tie=None):
     draw.box(MET1, VDD_TRACK - TRACK // 2, -PAD_NARROW // 2, WIDTH - VDD_TRACK + TRACK // 2, PAD_NARROW // 2)
 
     # RAILS
+    # The replica bitline's rail runs only over the cells that discharge it
     for y in (0, VSS_RAIL, WWL_RAIL, RWL_RAIL):
+        if y == WWL_RAIL and kind == "dummy":
+            continue
         draw.box(MET2, 0, HEIGHT - y - RAIL // 2, WIDTH, HEIGHT - y + RAIL // 2)
 
     # WELL AND IMPLANTS
@@ -428,9 +441,10 @@ def draw_column_edge(layout, tied=False):
     return cell
 
 
-def draw_tap_row(layout):
-    """Substrate and well taps below the array, with the VDD and VSS rails that join the columns."""
-    cell = layout.create_cell("tap_row")
+def draw_tap_row(layout, read_bitlines=True):
+    """Substrate and well taps below the array, with the VDD and VSS rails that join the columns.
+    Above the dummy row the read bitlines end, so that the replica bitline carries no stub."""
+    cell = layout.create_cell("tap_row" if read_bitlines else "tap_row_top")
     draw = Drawing(layout, cell)
     total = COLUMNS * WIDTH
     vss, vdd = -800, -1300
@@ -473,7 +487,8 @@ def draw_tap_row(layout):
         # The bottom row's diffusions reach 125 nm into the tap row, so its implants do too.
         p_fill.insert(db.Box(x + WELL_LEFT, -2 * CUT, x + WIDTH - WELL_LEFT, 0))
         n_fill.insert(db.Box(x, -2 * CUT, x + WIDTH, 0))
-        for track in (RBL_TRACK, WBL_TRACK, WIDTH - WBL_TRACK, WIDTH - RBL_TRACK):
+        tracks = (RBL_TRACK, WBL_TRACK, WIDTH - WBL_TRACK, WIDTH - RBL_TRACK)
+        for track in tracks if read_bitlines else tracks[1:3]:
             draw.box(MET1, x + track - TRACK // 2, -TAP_ROW, x + track + TRACK // 2, 0)
 
     psdm = p_taps + (p_fill - n_taps)
@@ -486,10 +501,12 @@ def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
     bitcell = draw_bitcell(layout)
-    replicas = {tie: draw_bitcell(layout, tie) for tie in ("VDD", "VSS")}
+    replicas = {tie: draw_bitcell(layout, f"replica_{tie.lower()}") for tie in ("VDD", "VSS")}
+    dummies = {tie: draw_bitcell(layout, "dummy" if tie == "VSS" else "dummy_strap") for tie in ("VDD", "VSS")}
     edge = draw_column_edge(layout)
     tied_edge = draw_column_edge(layout, tied=True)
     taps = draw_tap_row(layout)
+    top_taps = draw_tap_row(layout, read_bitlines=False)
     top = layout.create_cell("array")
     draw = Drawing(layout, top)
     total = COLUMNS * WIDTH
@@ -505,15 +522,18 @@ def build(path):
             placement = db.Trans(0, row * HEIGHT)
         for column in range(COLUMNS):
             cell = bitcell
+            tie = "VSS" if column < REPLICA_OFF_COLUMNS else "VDD"
             if row == REPLICA_ROW:
-                cell = replicas["VSS" if column < REPLICA_OFF_COLUMNS else "VDD"]
+                cell = replicas[tie]
+            elif row == DUMMY_ROW:
+                cell = dummies[tie]
             top.insert(db.CellInstArray(cell.cell_index(),
                                         db.Trans(db.Vector(column * WIDTH, 0)) * placement))
         for column in range(COLUMNS + 1):
-            top.insert(db.CellInstArray((tied_edge if row == REPLICA_ROW else edge).cell_index(),
+            top.insert(db.CellInstArray((edge if row < ROWS else tied_edge).cell_index(),
                                         db.Trans(db.Vector(column * WIDTH, 0)) * placement))
     top.insert(db.CellInstArray(taps.cell_index(), db.Trans(0, 0)))
-    top.insert(db.CellInstArray(taps.cell_index(), db.Trans(db.Trans.M0, 0, height)))
+    top.insert(db.CellInstArray(top_taps.cell_index(), db.Trans(db.Trans.M0, 0, height)))
 
     def rail_y(row, t):
         return row * HEIGHT + t if row % 2 else (row + 1) * HEIGHT - t
@@ -535,29 +555,33 @@ def build(path):
         met1_to_met2(draw, total + VGND_SPINE, y)
 
     # VSS STRAPS
-    # The dummy row's wordlines are held low from the VSS spine
+    # The dummy row's read wordline is held low from the VSS spine, and so is the replica row's
+    # write wordline rail, which its tied wordline leaves free but a real row's would load the replica wordline
     for row in range(DRAWN_ROWS):
         y = rail_y(row, VSS_RAIL)
         draw.box(MET2, -VSS_SPINE - SPINE // 2, y - RAIL // 2, 0, y + RAIL // 2)
         draw.box(MET2, total, y - RAIL // 2, total + VSS_SPINE + SPINE // 2, y + RAIL // 2)
         met1_to_met2(draw, -VSS_SPINE, y)
         met1_to_met2(draw, total + VSS_SPINE, y)
-    for t in (RWL_RAIL, WWL_RAIL):
-        y = rail_y(DUMMY_ROW, t)
+    for row, t in ((DUMMY_ROW, RWL_RAIL), (REPLICA_ROW, WWL_RAIL)):
+        y = rail_y(row, t)
         draw.box(MET2, -VSS_SPINE - SPINE // 2, y - RAIL // 2, 0, y + RAIL // 2)
         met1_to_met2(draw, -VSS_SPINE, y)
 
     # PORTS
-    # The replica row's write wordline rail carries the replica bitline
-    for row in range(ROWS + 1):
+    # The replica wordline enters with the others at the driver's end. The replica bitline runs on
+    # the dummy row's write wordline rail, away from the replica wordline, and leaves at the far end.
+    for row in range(ROWS):
         for name, t in (("RWL", RWL_RAIL), ("WWL", WWL_RAIL)):
-            if row == REPLICA_ROW:
-                name = {"RWL": "RWLR", "WWL": "RBLR"}[name]
-            else:
-                name = f"{name}{row}"
             y = rail_y(row, t)
             draw.box(MET2, -PORT_END, y - RAIL // 2, 0, y + RAIL // 2)
-            draw.label(MET2_LABEL, name, -PORT_END + 100, y)
+            draw.label(MET2_LABEL, f"{name}{row}", -PORT_END + 100, y)
+    y = rail_y(REPLICA_ROW, RWL_RAIL)
+    draw.box(MET2, -PORT_END, y - RAIL // 2, 0, y + RAIL // 2)
+    draw.label(MET2_LABEL, "RWLR", -PORT_END + 100, y)
+    y = rail_y(DUMMY_ROW, WWL_RAIL)
+    draw.box(MET2, total, y - RAIL // 2, total + PORT_END, y + RAIL // 2)
+    draw.label(MET2_LABEL, "RBLR", total + PORT_END - 100, y)
     for column in range(COLUMNS):
         x = column * WIDTH
         for name, track in (("RBL", RBL_TRACK), ("WBL", WBL_TRACK),

@@ -52,16 +52,19 @@ def netlist(bitcell):
             lines.append(f"X{row}_{column} WWL{row} RWL{row} WBL{column} WBLB{column} "
                          f"RBL{column} RBLB{column} VDD VSS VGND bitcell")
 
-    # The write bitlines of both rows end in stubs cut from the columns below
+    # Both rows' bitlines are cut from the columns below. The write bitlines and the read
+    # bitlines of the cells tied low end in stubs.
     lines += ["", "* REPLICA ROW"]
+    read = {}
     for column in range(COLUMNS):
-        tie = "VSS" if column < REPLICA_OFF_COLUMNS else "VDD"
+        off = column < REPLICA_OFF_COLUMNS
+        read[column] = (f"RBL{column}_STUB RBLB{column}_STUB" if off else "RBLR RBLR")
         lines.append(f"X{REPLICA_ROW}_{column} VSS RWLR WBL{column}_STUB WBLB{column}_STUB "
-                     f"RBLR RBLR VDD VSS VGND {tie} replica_cell")
+                     f"{read[column]} VDD VSS VGND {'VSS' if off else 'VDD'} replica_cell")
     lines += ["", "* DUMMY ROW"]
     for column in range(COLUMNS):
         lines.append(f"X{DUMMY_ROW}_{column} VSS VSS WBL{column}_STUB WBLB{column}_STUB "
-                     f"RBLR RBLR VDD VSS VGND bitcell")
+                     f"{read[column]} VDD VSS VGND bitcell")
     lines += ["", ".ends array", "", replica_cell(bitcell), ""]
     return "\n".join(lines)
 
