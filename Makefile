@@ -29,7 +29,7 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/array.gds
 
-build/layout/array.gds: layout/array.py cells/bitcell.spice
+build/layout/array.gds: layout/array.py scripts/array_netlist.py cells/bitcell.spice
 	$(PYTHON_EXE) layout/array.py $@
 
 # Outside CI; redraws the two layout pictures in doc/ from the built array, and the weak-write

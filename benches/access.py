@@ -15,16 +15,19 @@ CODES = range(8)
 # Within 1% of a 5 ps run at tt, where 50 ps read 4% slow (make step-convergence)
 MAX_STEP = 20e-12
 
+REPLICA_PROBES = ("v(xkeirow.rwlr)", "v(xkeirow.rblr)")
+
 
 def access(corner, saec, name, max_step=MAX_STEP):
-    """Read access in ns at one SAEC code, after checking every word that was read."""
+    """Read access in ns at one SAEC code, after checking every word that was read, with the peak of
+    VGND in mV and the half-VDD crossings of the read and replica wordlines and the replica bitline."""
     # Word 7 is the bitwise inverse of word 6, so every DOUT toggles on the second read. The reads
     # are back to back, and the pattern run checks that DOUT holds through a cycle without a read.
     cycles = [Cycle(read=FIRST, expected=checkerboard(FIRST)),
               Cycle(read=SECOND, expected=checkerboard(SECOND))]
     stimulus = Stimulus(cycles, saec=saec,
                         initial={FIRST: checkerboard(FIRST), SECOND: checkerboard(SECOND)})
-    run(corner, name, deck(stimulus, corner.vdd, max_step=max_step))
+    run(corner, name, deck(stimulus, corner.vdd, max_step=max_step, probes=REPLICA_PROBES))
     table = waveforms(corner.folder)
     time = table["time"]
     douts = [table[f"v(dout{bit})"] for bit in range(BITS)]
@@ -36,8 +39,13 @@ def access(corner, saec, name, max_step=MAX_STEP):
                               + ", expected " + " ".join(f"{word:04x}" for word in expected))
 
     after = stimulus.edge(1) - 1e-9
+    edge = measure.crossing(time, table["v(clk)"], corner.vdd / 2, "rise", after)
+    crossings = {name: (measure.crossing(time, table[vector], corner.vdd / 2, direction, edge) - edge) * 1e9
+                 for name, vector, direction in (("wordline_ns", f"v(xkeirow.rwl{SECOND})", "rise"),
+                                                 ("replica_wordline_ns", "v(xkeirow.rwlr)", "rise"),
+                                                 ("replica_ns", "v(xkeirow.rblr)", "fall"))}
     return (measure.access_time(time, table["v(clk)"], douts, corner.vdd, after) * 1e9,
-            float(table["v(vgnd)"].max()) * 1e3)
+            float(table["v(vgnd)"].max()) * 1e3, crossings)
 
 
 def main():
@@ -47,13 +55,15 @@ def main():
     # Every code at the run's corner, for the datasheet and the replica tracking check
     if sys.argv[1:] == ["--sweep"]:
         for code in CODES:
-            nanoseconds, _ = access(corner, code, f"access_saec{code}")
+            nanoseconds = access(corner, code, f"access_saec{code}")[0]
             print(f"access_ns_saec{code} = {nanoseconds:.3f}")
         return
 
-    nanoseconds, vgnd = access(corner, codes(corner.name, "saec"), "access")
+    nanoseconds, vgnd, crossings = access(corner, codes(corner.name, "saec"), "access")
     print(f"access_ns = {nanoseconds:.3f}")
     print(f"vgnd_peak_mv = {vgnd:.1f}")
+    for name, value in crossings.items():
+        print(f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":

@@ -46,6 +46,7 @@ RRWL12 RWL12 0 1k
 RRWL13 RWL13 0 1k
 RRWL14 RWL14 0 1k
 RRWL15 RWL15 0 1k
+RRWLR RWLR 0 1k
 
 * WRITE BITLINES
 * Every column writes a 0, so the read discharges RBL in all 16 columns at once
@@ -86,7 +87,7 @@ RWBLB15 WBLB_SOURCE WBLB15 200
 
 * READ BITLINE LOADS
 * Column 0 gets the readout's precharge, equaliser and sense-amplifier input with the amplifier off;
-* the other columns are held at VDD through their precharge devices alone
+* the other columns and the replica bitline are held at VDD through their precharge devices alone
 VPCHB PCHB_SOURCE 0 pwl(0 0 3.8n 0 3.95n {vdd})
 RPCHB PCHB_SOURCE PCHB 1k
 XPCL RBL0 PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
@@ -125,6 +126,7 @@ XPB12 RBLB12 PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.22
 XPB13 RBLB13 PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XPB14 RBLB14 PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XPB15 RBLB15 PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XPR RBLR PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 
 * ARRAY
 XARRAY RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
@@ -133,7 +135,7 @@ XARRAY RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
 + RBLB0 RBLB1 RBLB2 RBLB3 RBLB4 RBLB5 RBLB6 RBLB7 RBLB8 RBLB9 RBLB10 RBLB11 RBLB12 RBLB13 RBLB14 RBLB15
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
 + WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
-+ VDD VSS VGND array
++ RWLR RBLR VDD VSS VGND array
 
 * ANALYSIS
 * The fall is timed from the wordline's mid-swing to the bitline's mid-swing

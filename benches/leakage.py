@@ -9,6 +9,7 @@ from keirow.spice import bench  # noqa: E402
 from keirow.measure import MeasureError, mean_current, read_table  # noqa: E402
 
 SIZE = 16
+DRAWN_ROWS = SIZE + 2
 STEP = 20e-9
 STOP = 4e-6
 WINDOW = (3e-6, 4e-6)
@@ -23,7 +24,8 @@ def stored(row, column):
 def deck(vdd, vgnd):
     pins = ([f"rwl{row}" for row in range(SIZE)] + [f"wwl{row}" for row in range(SIZE)]
             + [f"rbl{column}" for column in range(SIZE)] + [f"rblb{column}" for column in range(SIZE)]
-            + [f"wbl{column}" for column in range(SIZE)] + [f"wblb{column}" for column in range(SIZE)])
+            + [f"wbl{column}" for column in range(SIZE)] + [f"wblb{column}" for column in range(SIZE)]
+            + ["rwlr", "rblr"])
     lines = [f".include {spice.ROOT / 'cells' / 'array.spice'}", "",
              "* ARRAY",
              "xa " + " ".join(pins) + " vdd 0 vgnd array", "",
@@ -38,6 +40,7 @@ def deck(vdd, vgnd):
     for row in range(SIZE):
         lines.append(f"rrwl{row} wordline_source rwl{row} 1k")
         lines.append(f"rwwl{row} wordline_source wwl{row} 1k")
+    lines.append("rrwlr wordline_source rwlr 1k")
 
     # Zero-volt sources join each bitline to its supply, so one source sums every column.
     lines += ["", "* BITLINES AT VDD"]
@@ -45,9 +48,11 @@ def deck(vdd, vgnd):
         for name, supply in (("rbl", "read_supply"), ("rblb", "read_supply"),
                              ("wbl", "write_supply"), ("wblb", "write_supply")):
             lines.append(f"v{name}{column} {name}{column} {supply} 0")
+    lines.append("vrblr rblr read_supply 0")
 
+    # The replica and dummy rows above the array hold the pattern too, so that no core starts balanced
     lines += ["", "* CHECKERBOARD"]
-    for row in range(SIZE):
+    for row in range(DRAWN_ROWS):
         for column in range(SIZE):
             one = stored(row, column)
             cell = f"xa.x{row}_{column}"

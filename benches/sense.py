@@ -5,6 +5,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import measure  # noqa: E402
+from keirow.extraction import ExtractionError, named_loads  # noqa: E402
+from scripts.array_netlist import COLUMNS as REPLICA_COLUMNS, REPLICA_OFF_COLUMNS  # noqa: E402
 from keirow.spice import (Corner, SimulationError, at_temperature, bench, codes, run,  # noqa: E402
                           temperature_ends, values)
 
@@ -58,7 +60,52 @@ def pwl(steps):
     return "pwl(" + " ".join(points) + ")"
 
 
-def netlist(code):
+def replica_wire(netlist_path):
+    """The extracted wire of the replica wordline and bitline in fF, from the run's netlist."""
+    try:
+        return named_loads(netlist_path, ["RWLR", "RBLR"])
+    except ExtractionError as error:
+        raise SimulationError(f"replica loads: {error}") from None
+
+
+def stack(name, bitline, storage, wordline):
+    """One read stack with the bitcell's sizes."""
+    return [f"XRS{name} {bitline} {storage} RM{name} 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 "
+            "ad=0.113 as=0.113 pd=1.38 ps=1.38",
+            f"XRW{name} RM{name} {wordline} VGND 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
+            "ad=0.113 as=0.113 pd=1.38 ps=1.38"]
+
+
+def replica(wire):
+    """The replica with the drawn replica row's stacks and the extracted wire of its wordline and bitline."""
+    lines = ["* REPLICA",
+             "XREPLICA RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK RWLR RBLR VDD 0 replica",
+             "* Wire of the drawn replica wordline and bitline, from the extraction",
+             f"CRWLR RWLR 0 {wire['RWLR']:.3f}f",
+             f"CRBLR RBLR 0 {wire['RBLR']:.3f}f",
+             "* Replica row: stacks tied off near the driver, on stubs cut from the columns and held",
+             "* at VDD here, then stacks tied on at the far end that discharge the replica bitline"]
+    for column in range(REPLICA_COLUMNS):
+        for side in ("L", "R"):
+            if column < REPLICA_OFF_COLUMNS:
+                lines += stack(f"{column}{side}", "VDD", "0", "RWLR")
+            else:
+                lines += stack(f"{column}{side}", "RBLR", "VDD", "RWLR")
+    lines.append("* Dummy row: its stacks share the replica's bitline contacts and are tied off")
+    for column in range(REPLICA_OFF_COLUMNS, REPLICA_COLUMNS):
+        for side in ("L", "R"):
+            lines += stack(f"D{column}{side}", "RBLR", "0", "0")
+    lines += ["* SAE gates of the other 15 readouts",
+              "XSENP VDD SE VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=6.804 as=6.804 pd=50.94 ps=50.94",
+              "XSENN 0 SE 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.05 as=4.05 pd=30.54 ps=30.54",
+              "* LCLK gates of the other 15 readouts",
+              "XLCLKP VDD LCLK VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.402 as=3.402 pd=25.74 ps=25.74",
+              "XLCLKN 0 LCLK 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=6.804 as=6.804 pd=50.94 ps=50.94",
+              ""]
+    return lines
+
+
+def netlist(code, wire):
     lines = [".param data=1 trip=0",
              "",
              "* SUPPLIES",
@@ -140,15 +187,7 @@ def netlist(code):
               "RFORCER FORCER RBLB {trip > 0.5 ? 1e3 : 1e12}",
               ""]
 
-    lines += ["* REPLICA",
-              "XREPLICA RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK VDD 0 VGND replica",
-              "* SAE gates of the other 15 readouts",
-              "XSENP VDD SE VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=6.804 as=6.804 pd=50.94 ps=50.94",
-              "XSENN 0 SE 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.05 as=4.05 pd=30.54 ps=30.54",
-              "* LCLK gates of the other 15 readouts",
-              "XLCLKP VDD LCLK VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.402 as=3.402 pd=25.74 ps=25.74",
-              "XLCLKN 0 LCLK 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=6.804 as=6.804 pd=50.94 ps=50.94",
-              ""]
+    lines += replica(wire)
     return lines
 
 
@@ -163,8 +202,8 @@ def control(vdd):
                 f"tran {TIME_STEP:.4e} {READ_STOP:.4e}",
                 f"meas tran edge_{name} when v(rwlen)={half} rise=1 {after}",
                 f"meas tran wordline_{name} when v(rwla)={half} rise=1 {after}",
-                f"meas tran replica_wordline_{name} when v(xreplica.rwlr)={half} rise=1 {after}",
-                f"meas tran replica_{name} when v(xreplica.rblr)={half} fall=1 {after}",
+                f"meas tran replica_wordline_{name} when v(rwlr)={half} rise=1 {after}",
+                f"meas tran replica_{name} when v(rblr)={half} fall=1 {after}",
                 f"meas tran se_{name} when v(se)={half} rise=1 {after}",
                 f"let bitlines = {bitlines}",
                 f"meas tran diff_{name} find bitlines at=$&se_{name}",
@@ -219,7 +258,7 @@ def control(vdd):
 
 def sample(corner, code, name="sense"):
     """One session: both reads on the far column, then the sense amplifier's trip on the same draw."""
-    body = netlist(code) + control(corner.vdd)
+    body = netlist(code, replica_wire(corner.netlist)) + control(corner.vdd)
     log = run(corner, name, "\n".join(body))
     figures = values(log, "edge_one", "wordline_one", "replica_wordline_one", "replica_one", "se_one",
                      "diff_one", "dout_one", "diff_zero", "dout_zero", "trip", "unresolved")

@@ -21,10 +21,11 @@ XARRAY RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
 + RBLB0 RBLB1 RBLB2 RBLB3 RBLB4 RBLB5 RBLB6 RBLB7 RBLB8 RBLB9 RBLB10 RBLB11 RBLB12 RBLB13 RBLB14 RBLB15
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
 + WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
-+ VDD VSS VGND array
++ RWLR RBLR VDD VSS VGND array
 
 * REPLICA
-XREPLICA RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK VDD VSS VGND replica
+* The replica row and its bitline are drawn with the array
+XREPLICA RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK RWLR RBLR VDD VSS replica
 
 * READOUT
 * The output latches are clocked by LCLK, which follows sense enable

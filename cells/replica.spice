@@ -1,4 +1,4 @@
-.subckt replica RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK VDD VSS VGND
+.subckt replica RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK RWLR RBLR VDD VSS
 
 * WORDLINE DRIVER
 * Sizes of a read row's NAND3 and inverter in the decoder, RWLEN on the enable input and the address inputs tied high
@@ -11,82 +11,8 @@ XNNC WM2 RWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.34 as=0.34 pd=
 XWP RWLR WLN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
 XWN RWLR WLN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
 
-* WORDLINE WIRE
-CRWL RWLR VSS 15f
-
-* REPLICA STACKS
-* Bitcell read stacks placed past the last column, 32 of them so that the replica wordline carries
-* a real row's 32 read gates. Only the first 20 have their storage gate tied high. With all 32 on,
-* the replica bitline crossed within 40 to 90 ps of the far wordline, SE was timed by gate delays,
-* and the margin at 85 C fell to half that at -20 C. The other 12 are off like unselected cells.
-XRS0 RBLR VDD RM0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW0 RM0 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS1 RBLR VDD RM1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW1 RM1 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS2 RBLR VDD RM2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW2 RM2 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS3 RBLR VDD RM3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW3 RM3 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS4 RBLR VDD RM4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW4 RM4 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS5 RBLR VDD RM5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW5 RM5 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS6 RBLR VDD RM6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW6 RM6 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS7 RBLR VDD RM7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW7 RM7 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS8 RBLR VDD RM8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW8 RM8 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS9 RBLR VDD RM9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW9 RM9 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS10 RBLR VDD RM10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW10 RM10 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS11 RBLR VDD RM11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW11 RM11 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS12 RBLR VDD RM12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW12 RM12 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS13 RBLR VDD RM13 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW13 RM13 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS14 RBLR VDD RM14 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW14 RM14 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS15 RBLR VDD RM15 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW15 RM15 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS16 RBLR VDD RM16 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW16 RM16 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS17 RBLR VDD RM17 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW17 RM17 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS18 RBLR VDD RM18 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW18 RM18 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS19 RBLR VDD RM19 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW19 RM19 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS20 RBLR VSS RM20 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW20 RM20 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS21 RBLR VSS RM21 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW21 RM21 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS22 RBLR VSS RM22 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW22 RM22 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS23 RBLR VSS RM23 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW23 RM23 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS24 RBLR VSS RM24 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW24 RM24 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS25 RBLR VSS RM25 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW25 RM25 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS26 RBLR VSS RM26 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW26 RM26 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS27 RBLR VSS RM27 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW27 RM27 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS28 RBLR VSS RM28 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW28 RM28 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS29 RBLR VSS RM29 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW29 RM29 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS30 RBLR VSS RM30 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW30 RM30 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRS31 RBLR VSS RM31 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XRW31 RM31 RWLR VGND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-
 * BITLINE LOAD
-* The wire and one readout's precharge and input gate
-CRBL RBLR VSS 10f
+* The replica row and its stacks are drawn with the array; here is one readout's precharge and input gate
 XPC RBLR PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XEQ RBLR VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XSA VSS RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.54 as=0.54 pd=4.54 ps=4.54

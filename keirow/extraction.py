@@ -53,3 +53,24 @@ def read_loads(path, prefixes):
     if not path.is_file():
         raise ExtractionError(f"{path} is missing")
     return group_loads(net_capacitance(path.read_text()), prefixes)
+
+
+def subcircuit_text(text, name):
+    """The lines of one subcircuit of a netlist, such as the extracted array among the schematic cells."""
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not match:
+        raise ExtractionError(f"no subcircuit {name} in the netlist")
+    return match.group(0)
+
+
+def named_loads(path, nets, subcircuit="array"):
+    """Total wiring capacitance in fF of each named net of one subcircuit in a netlist file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractionError(f"{path} is missing")
+    totals = {net.lower(): value for net, value in
+              net_capacitance(subcircuit_text(path.read_text(), subcircuit)).items()}
+    missing = [net for net in nets if net.lower() not in totals]
+    if missing:
+        raise ExtractionError(f"no capacitance on {', '.join(missing)} in {subcircuit}")
+    return {net: totals[net.lower()] for net in nets}

@@ -5,16 +5,18 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from array_netlist import REPLICA_OFF_COLUMNS  # noqa: E402
+
 ROWS = 16
 COLUMNS = 16
 
 # The replica row sits above the last row with a dummy row as its mirrored partner, so the pair
-# keeps the array's shared VGND and read contacts. Its first columns, near the wordline driver,
-# carry read stacks that are off, and the rest discharge the replica bitline at the row's far end.
+# keeps the array's shared VGND and read contacts
 REPLICA_ROW = ROWS
 DUMMY_ROW = ROWS + 1
 DRAWN_ROWS = ROWS + 2
-REPLICA_OFF_COLUMNS = 6
 
 # LAYERS
 NWELL = (64, 20)
@@ -272,17 +274,18 @@ def met1_to_met2(draw, x, y):
 def draw_half(draw, mirror, kind="bitcell"):
     """One side of the cell: a read stack, its gate strap, the access and pull-down, and the pull-up.
     A replica cell ties the storage gate to VDD or VSS and cuts its write bitline from the row below.
-    The read bitline contact it shares with the dummy row is the dummy cell's, whose track runs
-    only through that contact or, above a discharging replica cell, down to the write wordline
-    rail that carries the replica bitline."""
+    A dummy cell ties it to VSS, so that its stacks keep their middle nodes off the replica bitline.
+    The read bitline contact that the two share is the dummy cell's, whose track runs only through
+    that contact or, above a discharging replica cell, down to the write wordline rail that
+    carries the replica bitline."""
     def x(value):
         return WIDTH - value if mirror else value
 
     def box(layer, left, right, bottom, top):
         draw.box(layer, x(left), bottom, x(right), top)
 
-    tie = {"replica_vdd": "VDD", "replica_vss": "VSS"}.get(kind)
-    track_bottom = 0 if tie is None else METAL_SPACE
+    tie = {"bitcell": None, "replica_vdd": "VDD"}.get(kind, "VSS")
+    track_bottom = METAL_SPACE if kind.startswith("replica") else 0
     past_contact = HEIGHT + CUT // 2 + 60
 
     # READ STACK

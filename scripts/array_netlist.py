@@ -7,6 +7,11 @@ ROWS = 16
 COLUMNS = 16
 REPLICA_ROW = ROWS
 DUMMY_ROW = ROWS + 1
+# The replica row's first 6 columns, near the wordline driver, carry 12 read stacks tied off, and
+# the other 20 discharge the replica bitline at the row's far end. With all 32 on, the schematic
+# replica's bitline crossed within 40 to 90 ps of the far wordline, SE was timed by gate delays,
+# and the margin at 85 C fell to half that at -20 C. On the drawn row, all 32 on move SE only
+# 12 ps earlier at tt, since the replica bitline's rail grows with the columns that it joins.
 REPLICA_OFF_COLUMNS = 6
 
 
@@ -64,7 +69,7 @@ def netlist(bitcell):
     lines += ["", "* DUMMY ROW"]
     for column in range(COLUMNS):
         lines.append(f"X{DUMMY_ROW}_{column} VSS VSS WBL{column}_STUB WBLB{column}_STUB "
-                     f"{read[column]} VDD VSS VGND bitcell")
+                     f"{read[column]} VDD VSS VGND VSS replica_cell")
     lines += ["", ".ends array", "", replica_cell(bitcell), ""]
     return "\n".join(lines)
 

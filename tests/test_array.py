@@ -86,13 +86,16 @@ def test_deck_without_stored_words_needs_no_netlist():
 
 # DRAWN BITCELL
 
-def drawing():
-    """layout/array.py as a module; its name would clash with the standard library's array."""
-    path = Path(__file__).resolve().parent.parent / "layout" / "array.py"
-    spec = importlib.util.spec_from_file_location("layout_array", path)
+def script(relative, name):
+    spec = importlib.util.spec_from_file_location(name, Path(__file__).resolve().parent.parent / relative)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def drawing():
+    """layout/array.py as a module; its name would clash with the standard library's array."""
+    return script("layout/array.py", "layout_array")
 
 
 BITCELL = """.subckt bitcell WWL RWL WBL WBLB RBL RBLB VDD VSS VGND
@@ -167,3 +170,49 @@ def test_drawn_gates_have_the_schematic_sizes(tmp_path):
     expected = sorted(tuple(sorted(size)) for size in module.SIZES.values())
     assert gates == expected
     assert gates.count((420, 2000)) == 2
+
+
+# REPLICA ROW
+
+def generator():
+    return script("scripts/array_netlist.py", "array_netlist")
+
+
+def test_replica_cell_ties_both_storage_gates():
+    text = generator().replica_cell(BITCELL)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt replica_cell WWL RWL WBL WBLB RBL RBLB VDD VSS VGND TIE"
+    devices = {line.split()[0]: line.split() for line in lines[1:-1]}
+    assert devices["XRS"][:4] == ["XRS", "RBLB", "TIE", "RM"]
+    assert devices["XRSB"][:4] == ["XRSB", "RBL", "TIE", "RMB"]
+    assert devices["XPDQ"][2] == "QB"
+    assert len(devices) == 10
+
+
+def test_replica_cell_needs_both_read_devices():
+    module = generator()
+    with pytest.raises(module.BitcellError):
+        module.replica_cell(BITCELL.replace("XRSB RBL  QB", "XRSX RBL  QB"))
+
+
+def test_replica_row_discharges_at_the_far_end():
+    module = generator()
+    cells = [line.split() for line in module.netlist(BITCELL).splitlines() if line.startswith("X16_")]
+    assert len(cells) == 16
+    assert all(cell[1:3] == ["VSS", "RWLR"] and cell[-1] == "replica_cell" for cell in cells)
+    ties = [cell[-2] for cell in cells]
+    assert ties == ["VSS"] * 6 + ["VDD"] * 10
+    assert sum(cell[5:7].count("RBLR") for cell in cells) == 20
+
+
+def test_drawn_replica_cells_keep_the_bitcell_gates(tmp_path):
+    module = drawing()
+    layout = module.build(tmp_path / "array.gds")
+    channels = {}
+    for name in ("bitcell", "replica_vdd", "replica_vss", "dummy", "dummy_strap"):
+        cell = layout.cell(name)
+        poly = db.Region(cell.begin_shapes_rec(layout.layer(*module.POLY)))
+        diffusion = db.Region(cell.begin_shapes_rec(layout.layer(*module.DIFF)))
+        channels[name] = sorted(tuple(sorted((box.bbox().width(), box.bbox().height())))
+                                for box in (poly & diffusion).merged().each())
+    assert all(found == channels["bitcell"] for found in channels.values())

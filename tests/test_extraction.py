@@ -1,6 +1,7 @@
 import pytest
 
-from keirow.extraction import ExtractionError, capacitor_value, group_loads, net_capacitance, read_loads
+from keirow.extraction import (ExtractionError, capacitor_value, group_loads, named_loads, net_capacitance,
+                               read_loads)
 
 NETLIST = """* array, extracted by Magic
 .subckt array RBL0 RBL1 RWL0 VSS
@@ -64,3 +65,45 @@ def test_short_capacitor_line_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ExtractionError):
         read_loads(tmp_path / "array.spice", ["RBL"])
+
+
+# NAMED NETS
+
+CELLS = """.subckt replica RWLR RBLR VSS
+CWIRE RBLR VSS 10f
+.ends replica
+.subckt array RWL0 RWLR RBLR VSS
+C0 RWL0 VSS 1.5f
+C1 RBLR VSS 7f
+C2 RWLR RBLR 0.5f
+.ends
+"""
+
+
+def test_named_nets_come_from_the_array_alone(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS)
+    loads = named_loads(path, ["RBLR", "RWLR", "RWL0"])
+    assert loads == {"RBLR": pytest.approx(7.5), "RWLR": pytest.approx(0.5), "RWL0": pytest.approx(1.5)}
+
+
+def test_named_nets_ignore_case(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST.lower())
+    assert named_loads(path, ["RBL1"]) == {"RBL1": pytest.approx(4.0)}
+
+
+def test_missing_named_net_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    with pytest.raises(ExtractionError, match="RWLR"):
+        named_loads(path, ["RBL0", "RWLR"])
+
+
+def test_netlist_without_the_subcircuit_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt replica RBLR VSS\nC0 RBLR VSS 1f\n.ends\n")
+    with pytest.raises(ExtractionError, match="array"):
+        named_loads(path, ["RBLR"])
+    with pytest.raises(ExtractionError):
+        named_loads(tmp_path / "none.spice", ["RBLR"])
