@@ -328,7 +328,6 @@ def draw_half(draw, mirror, kind="bitcell"):
             box(MET1, VSS_PAD - TRACK // 2, TIE_VSS_X + CUT // 2 + 30,
                 RWL_CUT - CUT // 2 - 60, RWL_CUT + CUT // 2 + 60)
 
-
     # ACCESS AND PULL-DOWN
     # The VSS contact sits on the bottom edge and is shared with the mirrored row below
     box(DIFF, CORE_LEFT, CORE_RIGHT, -TAP_HALF, Q_CUT - CUT // 2)
@@ -505,7 +504,7 @@ def build(path):
     layout.dbu = 0.001
     bitcell = draw_bitcell(layout)
     replicas = {tie: draw_bitcell(layout, f"replica_{tie.lower()}") for tie in ("VDD", "VSS")}
-    dummies = {tie: draw_bitcell(layout, "dummy" if tie == "VSS" else "dummy_strap") for tie in ("VDD", "VSS")}
+    dummies = {"VSS": draw_bitcell(layout, "dummy"), "VDD": draw_bitcell(layout, "dummy_strap")}
     edge = draw_column_edge(layout)
     tied_edge = draw_column_edge(layout, tied=True)
     taps = draw_tap_row(layout)
@@ -558,8 +557,9 @@ def build(path):
         met1_to_met2(draw, total + VGND_SPINE, y)
 
     # VSS STRAPS
-    # The dummy row's read wordline is held low from the VSS spine, and so is the replica row's
-    # write wordline rail, which its tied wordline leaves free but a real row's would load the replica wordline
+    # The dummy row's read wordline and the replica row's write-wordline rail are held low from the
+    # VSS spine. The replica row's write wordline is tied in its edges, and the rail stays so that the
+    # replica wordline has a real row's neighbours.
     for row in range(DRAWN_ROWS):
         y = rail_y(row, VSS_RAIL)
         draw.box(MET2, -VSS_SPINE - SPINE // 2, y - RAIL // 2, 0, y + RAIL // 2)
