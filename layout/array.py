@@ -189,6 +189,8 @@ HEIGHT = BAND_TOP + ENDCAP + POLY_SPACE // 2
 # RAILS
 # Metal 2 rails are given as depths below the cell's top edge, where the mirrored row above shares VGND
 RAIL = 260
+# The replica bitline's rail is drawn at the least width of metal 2 between its vias, for less wire
+NARROW_RAIL = 140
 VSS_RAIL = HEIGHT
 WWL_RAIL = HEIGHT - WWL_CUT
 RWL_VIA = (WWL_CUT + RAIL + METAL_SPACE + HEIGHT - RAIL - METAL_SPACE) // 10 * 5
@@ -409,7 +411,8 @@ def draw_bitcell(layout, kind="bitcell"):
     for y in (0, VSS_RAIL, WWL_RAIL, RWL_RAIL):
         if y == WWL_RAIL and kind == "dummy":
             continue
-        draw.box(MET2, 0, HEIGHT - y - RAIL // 2, WIDTH, HEIGHT - y + RAIL // 2)
+        width = NARROW_RAIL if y == WWL_RAIL and kind == "dummy_strap" else RAIL
+        draw.box(MET2, 0, HEIGHT - y - width // 2, WIDTH, HEIGHT - y + width // 2)
 
     # WELL AND IMPLANTS
     # The n-tap and the p-taps on the column edges cut islands out of the implant around them
