@@ -6,9 +6,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import measure  # noqa: E402
 from keirow.extraction import ExtractionError, named_loads  # noqa: E402
-from scripts.array_netlist import COLUMNS as REPLICA_COLUMNS, REPLICA_OFF_COLUMNS  # noqa: E402
 from keirow.spice import (Corner, SimulationError, at_temperature, bench, codes, run,  # noqa: E402
                           temperature_ends, values)
+from scripts.array_netlist import COLUMNS as REPLICA_COLUMNS, REPLICA_OFF_COLUMNS  # noqa: E402
 
 ROWS = 16
 CODES = 8
