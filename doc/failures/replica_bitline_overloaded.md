@@ -12,12 +12,12 @@ The read tracks of the replica cells ran on through the dummy row and the top ta
 
 ## Fix
 
-- The replica bitline runs on the dummy row's write-wordline rail, over the 10 discharging columns only. The dummy row's read wordline and the VGND rail lie between it and the replica wordline.
+- The replica bitline runs on the dummy row's write-wordline rail, over the 10 discharging columns only, at the least metal 2 width between its vias. The dummy row's read wordline and the VGND rail lie between it and the replica wordline.
 - The replica cells draw no read track. The dummy cells carry the shared read contact, with a track down to that rail above a discharging cell and a short stub elsewhere, and the top tap row draws no read tracks.
 - The replica row keeps its write-wordline rail, tied to VSS, so the replica wordline sees a real row's neighbours.
 - The dummy cells tie their storage gates low, so that no stack's middle node hangs on the replica bitline.
 
-The replica bitline now has 25.0 fF of wire with 0.11 fF to the replica wordline, and the replica wordline 26.5 fF against 27.1 fF on a real row. The replica bitline still carries about 2.4 times a real bitline's wire, since its 20 stacks lie along 10 columns of the row. In the sense bench at tt it crosses half VDD 0.228 ns after the replica wordline, against 0.189 ns on the schematic replica.
+The replica bitline now has 23.8 fF of wire with about 0.1 fF to the replica wordline, and the replica wordline 26.5 fF against 27.1 fF on a real row. The replica bitline still carries about 2.3 times a real bitline's wire, since its 20 stacks lie along 10 columns of the row. In the sense bench at tt it crosses half VDD 0.226 ns after the replica wordline, against 0.189 ns on the schematic replica.
 
 ## Run
 
