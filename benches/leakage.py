@@ -50,10 +50,10 @@ def deck(vdd, vgnd):
             lines.append(f"v{name}{column} {name}{column} {supply} 0")
     lines.append("vrblr rblr read_supply 0")
 
-    # The replica and dummy rows above the array hold the pattern too, so that no core starts balanced
+    # The replica and dummy rows and the replica column hold the pattern too, so that no core starts balanced
     lines += ["", "* CHECKERBOARD"]
     for row in range(DRAWN_ROWS):
-        for column in range(SIZE):
+        for column in range(SIZE + 1):
             one = stored(row, column)
             cell = f"xa.x{row}_{column}"
             lines.append(f".ic v({cell}.q)={one * vdd:g} v({cell}.qb)={(1 - one) * vdd:g}")

@@ -8,7 +8,7 @@ from keirow import measure  # noqa: E402
 from keirow.extraction import ExtractionError, named_loads  # noqa: E402
 from keirow.spice import (Corner, SimulationError, at_temperature, bench, codes, run,  # noqa: E402
                           temperature_ends, values)
-from scripts.array_netlist import COLUMNS as REPLICA_COLUMNS, REPLICA_OFF_COLUMNS  # noqa: E402
+from scripts.array_netlist import COLUMN_DISCHARGING_ROWS, COLUMNS as REPLICA_COLUMNS  # noqa: E402
 
 ROWS = 16
 CODES = 8
@@ -77,24 +77,21 @@ def stack(name, bitline, storage, wordline):
 
 
 def replica(wire):
-    """The replica with the drawn replica row's stacks and the extracted wire of its wordline and bitline."""
+    """The replica with the drawn replica row's and column's stacks and the extracted wire of its wordline and bitline."""
     lines = ["* REPLICA",
              "XREPLICA RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK RWLR RBLR VDD 0 replica",
              "* Wire of the drawn replica wordline and bitline, from the extraction",
              f"CRWLR RWLR 0 {wire['RWLR']:.3f}f",
              f"CRBLR RBLR 0 {wire['RBLR']:.3f}f",
-             "* Replica row: stacks tied off near the driver, on stubs cut from the columns and held",
-             "* at VDD here, then stacks tied on at the far end that discharge the replica bitline"]
-    for column in range(REPLICA_COLUMNS):
+             "* Replica row and the replica column's corner cell: read gates on the replica wordline,",
+             "* stacks tied off on stubs cut from the columns and held at VDD here"]
+    for column in range(REPLICA_COLUMNS + 1):
         for side in ("L", "R"):
-            if column < REPLICA_OFF_COLUMNS:
-                lines += stack(f"{column}{side}", "VDD", "0", "RWLR")
-            else:
-                lines += stack(f"{column}{side}", "RBLR", "VDD", "RWLR")
-    lines.append("* Dummy row: its stacks share the replica's bitline contacts and are tied off")
-    for column in range(REPLICA_OFF_COLUMNS, REPLICA_COLUMNS):
-        for side in ("L", "R"):
-            lines += stack(f"D{column}{side}", "RBLR", "0", "0")
+            lines += stack(f"{column}{side}", "VDD", "0", "RWLR")
+    lines.append("* Replica column: RBL side on the replica bitline, RBLB side tied off on its own bitline")
+    for row in range(ROWS):
+        lines += stack(f"C{row}L", "RBLR", "VDD" if row in COLUMN_DISCHARGING_ROWS else "0", "RWLR")
+        lines += stack(f"C{row}R", "VDD", "0", "RWLR")
     lines += ["* SAE gates of the other 15 readouts",
               "XSENP VDD SE VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=6.804 as=6.804 pd=50.94 ps=50.94",
               "XSENN 0 SE 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.05 as=4.05 pd=30.54 ps=30.54",

@@ -24,7 +24,7 @@ XARRAY RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
 + RWLR RBLR VDD VSS VGND array
 
 * REPLICA
-* The replica row and its bitline are drawn with the array
+* The replica row and the replica column with its bitline are drawn with the array
 XREPLICA RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK RWLR RBLR VDD VSS replica
 
 * READOUT

@@ -1,18 +1,21 @@
 .subckt replica RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK RWLR RBLR VDD VSS
 
 * WORDLINE DRIVER
-* Sizes of a read row's NAND3 and inverter in the decoder, RWLEN on the enable input and the address inputs tied high
-XNPA WLN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
-XNPB WLN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
-XNPC WLN RWLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
-XNNA WLN VDD WM1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.34 as=0.34 pd=3.06 ps=3.06
-XNNB WM1 VDD WM2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.34 as=0.34 pd=3.06 ps=3.06
-XNNC WM2 RWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.34 as=0.34 pd=3.06 ps=3.06
-XWP RWLR WLN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XWN RWLR WLN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
+* A read row's NAND3 and inverter in the decoder at 1.75 times their sizes, RWLEN on the enable input
+* and the address inputs tied high. The replica wordline carries a row's read gates and wire and then
+* the replica column's strap and gates, 1.75 times a row's load, and at a row's sizes it crossed half
+* VDD 68 ps after the far wordline at tt.
+XNPA WLN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.47 l=0.15 ad=0.397 as=0.397 pd=3.48 ps=3.48
+XNPB WLN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.47 l=0.15 ad=0.397 as=0.397 pd=3.48 ps=3.48
+XNPC WLN RWLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.47 l=0.15 ad=0.397 as=0.397 pd=3.48 ps=3.48
+XNNA WLN VDD WM1 VSS sky130_fd_pr__nfet_01v8 w=2.205 l=0.15 ad=0.595 as=0.595 pd=4.95 ps=4.95
+XNNB WM1 VDD WM2 VSS sky130_fd_pr__nfet_01v8 w=2.205 l=0.15 ad=0.595 as=0.595 pd=4.95 ps=4.95
+XNNC WM2 RWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=2.205 l=0.15 ad=0.595 as=0.595 pd=4.95 ps=4.95
+XWP RWLR WLN VDD VDD sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.417 as=1.417 pd=11.04 ps=11.04
+XWN RWLR WLN VSS VSS sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.709 as=0.709 pd=5.79 ps=5.79
 
 * BITLINE LOAD
-* The replica row and its stacks are drawn with the array; here is one readout's precharge and input gate
+* The replica column and its stacks are drawn with the array; here is one readout's precharge and input gate
 XPC RBLR PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XEQ RBLR VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XSA VSS RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.54 as=0.54 pd=4.54 ps=4.54

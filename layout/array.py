@@ -7,7 +7,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from array_netlist import REPLICA_OFF_COLUMNS  # noqa: E402
+from array_netlist import COLUMN_DISCHARGING_ROWS  # noqa: E402
 
 ROWS = 16
 COLUMNS = 16
@@ -17,6 +17,10 @@ COLUMNS = 16
 REPLICA_ROW = ROWS
 DUMMY_ROW = ROWS + 1
 DRAWN_ROWS = ROWS + 2
+
+# The replica column stands a gap past the last column. Its write wordlines are cut from the rows',
+# and the last column's wordline contact on the shared edge leaves no room for a poly cut.
+COLUMN_GAP = 800
 
 # LAYERS
 NWELL = (64, 20)
@@ -30,6 +34,8 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 MET1_LABEL = (68, 5)
@@ -55,6 +61,9 @@ NWELL_TO_NDIFF = 340
 IMPLANT_PAST_DIFF = 125
 IMPLANT_TO_OTHER_DIFF = 130
 VIA_SIZE = 150
+VIA2_SIZE = 200
+MET2_AROUND_VIA2 = (85, 40)
+MET3_AROUND_VIA2 = 65
 PAD_WIDE = 320
 PAD_NARROW = 260
 TRACK = 230
@@ -189,8 +198,6 @@ HEIGHT = BAND_TOP + ENDCAP + POLY_SPACE // 2
 # RAILS
 # Metal 2 rails are given as depths below the cell's top edge, where the mirrored row above shares VGND
 RAIL = 260
-# The replica bitline's rail is drawn at the least width of metal 2 between its vias, for less wire
-NARROW_RAIL = 140
 VSS_RAIL = HEIGHT
 WWL_RAIL = HEIGHT - WWL_CUT
 RWL_VIA = (WWL_CUT + RAIL + METAL_SPACE + HEIGHT - RAIL - METAL_SPACE) // 10 * 5
@@ -273,21 +280,28 @@ def met1_to_met2(draw, x, y):
     draw.box(MET2, x - PAD_WIDE // 2, y - PAD_NARROW // 2, x + PAD_WIDE // 2, y + PAD_NARROW // 2)
 
 
-def draw_half(draw, mirror, kind="bitcell"):
+def met2_to_met3(draw, x, y):
+    draw.square(VIA2, x, y, VIA2_SIZE)
+    wide, narrow = (VIA2_SIZE // 2 + side for side in MET2_AROUND_VIA2)
+    draw.box(MET2, x - wide, y - narrow, x + wide, y + narrow)
+    reach = VIA2_SIZE // 2 + MET3_AROUND_VIA2
+    draw.box(MET3, x - reach, y - reach, x + reach, y + reach)
+
+
+def draw_half(draw, mirror, kind="bitcell", tie=None):
     """One side of the cell: a read stack, its gate strap, the access and pull-down, and the pull-up.
-    A replica cell ties the storage gate to VDD or VSS and cuts its write bitline from the row below.
-    A dummy cell ties it to VSS, so that its stacks keep their middle nodes off the replica bitline.
-    The read bitline contact that the two share is the dummy cell's, whose track runs only through
-    that contact or, above a discharging replica cell, down to the write wordline rail that
-    carries the replica bitline."""
+    Outside the array's own cells the storage gate is tied to VDD or VSS instead.
+    A replica cell cuts its write bitline from the row below and draws no read track.
+    The read bitline contact that it shares with the dummy cell above is the dummy cell's,
+    whose track ends just past that contact.
+    A replica column cell keeps a real cell's tracks."""
     def x(value):
         return WIDTH - value if mirror else value
 
     def box(layer, left, right, bottom, top):
         draw.box(layer, x(left), bottom, x(right), top)
 
-    tie = {"bitcell": None, "replica_vdd": "VDD"}.get(kind, "VSS")
-    track_bottom = METAL_SPACE if kind.startswith("replica") else 0
+    track_bottom = METAL_SPACE if kind == "replica" else 0
     past_contact = HEIGHT + CUT // 2 + 60
 
     # READ STACK
@@ -299,16 +313,12 @@ def draw_half(draw, mirror, kind="bitcell"):
     box(POLY, RW_LEFT, MIDDLE, RWL_CUT, BRIDGE_TOP)
     diffusion_cut(draw, x(RBL_CUT), HEIGHT, wide_x=True)
     box(LI, RBL_CUT - CUT // 2, RBL_TRACK + CUT // 2, HEIGHT - CUT // 2, HEIGHT + CUT // 2)
-    if kind == "bitcell":
+    if kind in ("bitcell", "column"):
         li_to_met1(draw, x(RBL_TRACK), HEIGHT, pad=False)
         box(MET1, RBL_TRACK - TRACK // 2, RBL_TRACK + TRACK // 2, 0, HEIGHT)
     elif kind == "dummy":
         li_to_met1(draw, x(RBL_TRACK), HEIGHT, pad=False)
         box(MET1, RBL_TRACK - TRACK // 2, RBL_TRACK + TRACK // 2, HEIGHT - 300, past_contact)
-    elif kind == "dummy_strap":
-        li_to_met1(draw, x(RBL_TRACK), HEIGHT, pad=False)
-        box(MET1, RBL_TRACK - TRACK // 2, RBL_TRACK + TRACK // 2, WWL_CUT, past_contact)
-        met1_to_met2(draw, x(RBL_TRACK), WWL_CUT)
 
     if tie is None:
         # GATE STRAP
@@ -359,11 +369,13 @@ def draw_half(draw, mirror, kind="bitcell"):
     box(LI, storage_cut, UP_MIDDLE, Q_CUT - CUT // 2, Q_CUT + CUT // 2)
 
 
-def draw_bitcell(layout, kind="bitcell"):
-    cell = layout.create_cell(kind)
+def draw_bitcell(layout, kind="bitcell", ties=(None, None), name=None):
+    """A cell of the array, the replica row, its dummy partner or the replica column. The ties are
+    the storage gates' of the RBL side and the RBLB side, or None for the bitcell's own gate straps."""
+    cell = layout.create_cell(name or kind)
     draw = Drawing(layout, cell)
-    draw_half(draw, mirror=False, kind=kind)
-    draw_half(draw, mirror=True, kind=kind)
+    draw_half(draw, mirror=False, kind=kind, tie=ties[0])
+    draw_half(draw, mirror=True, kind=kind, tie=ties[1])
     half = GATE // 2
 
     # VGND CONTACT
@@ -407,12 +419,13 @@ def draw_bitcell(layout, kind="bitcell"):
     draw.box(MET1, VDD_TRACK - TRACK // 2, -PAD_NARROW // 2, WIDTH - VDD_TRACK + TRACK // 2, PAD_NARROW // 2)
 
     # RAILS
-    # The replica bitline's rail runs only over the cells that discharge it
-    for y in (0, VSS_RAIL, WWL_RAIL, RWL_RAIL):
-        if y == WWL_RAIL and kind == "dummy":
-            continue
-        width = NARROW_RAIL if y == WWL_RAIL and kind == "dummy_strap" else RAIL
-        draw.box(MET2, 0, HEIGHT - y - width // 2, WIDTH, HEIGHT - y + width // 2)
+    # The dummy row has no write wordline. The replica column has neither row wordline, and its
+    # read wordline contact reaches up to the strap from the replica wordline.
+    rails = {"dummy": (0, VSS_RAIL, RWL_RAIL), "column": (0, VSS_RAIL)}.get(kind, (0, VSS_RAIL, WWL_RAIL, RWL_RAIL))
+    for y in rails:
+        draw.box(MET2, 0, HEIGHT - y - RAIL // 2, WIDTH, HEIGHT - y + RAIL // 2)
+    if kind == "column":
+        met2_to_met3(draw, MIDDLE, RWL_VIA)
 
     # WELL AND IMPLANTS
     # The n-tap and the p-taps on the column edges cut islands out of the implant around them
@@ -446,21 +459,26 @@ def draw_column_edge(layout, tied=False):
     return cell
 
 
+def column_lefts():
+    """Left edges of the array's columns and of the replica column past them."""
+    return [column * WIDTH for column in range(COLUMNS)] + [COLUMNS * WIDTH + COLUMN_GAP]
+
+
 def draw_tap_row(layout, read_bitlines=True):
     """Substrate and well taps below the array, with the VDD and VSS rails that join the columns.
-    Above the dummy row the read bitlines end, so that the replica bitline carries no stub."""
+    Above the dummy row the read bitlines end, so that the replica row's read contacts carry no stub."""
     cell = layout.create_cell("tap_row" if read_bitlines else "tap_row_top")
     draw = Drawing(layout, cell)
-    total = COLUMNS * WIDTH
+    lefts = column_lefts()
+    total = lefts[-1] + WIDTH
     vss, vdd = -800, -1300
     rail = 300
     p_taps, n_taps, p_fill, n_fill = db.Region(), db.Region(), db.Region(), db.Region()
 
     draw.box(MET2, -PORT_END, vss - rail // 2, total + PORT_END, vss + rail // 2)
     draw.box(MET2, -PORT_END, vdd - rail // 2, total + PORT_END, vdd + rail // 2)
-    for column in range(COLUMNS + 1):
-        x = column * WIDTH
-
+    edges = sorted(set(lefts) | {left + WIDTH for left in lefts})
+    for x in edges:
         # SUBSTRATE TAP
         # Its implant runs up to the bottom row's own tap, which reaches into the tap row
         draw.box(TAP, x - 250, vss - 200, x + 250, vss + 200)
@@ -470,9 +488,11 @@ def draw_tap_row(layout, read_bitlines=True):
         draw.box(LI, x - CUT // 2, vss - 200, x + CUT // 2, vss + 200)
         li_to_met1(draw, x, vss)
         met1_to_met2(draw, x, vss)
-        if column == COLUMNS:
-            break
 
+    # The implants of the taps on both sides of the replica column's gap are joined across it
+    p_taps.insert(db.Box(COLUMNS * WIDTH, vss - 325, lefts[-1], 0))
+
+    for x in lefts:
         # WELL TAP
         well = x + WELL_TAP
         draw.box(NWELL, x + WELL_LEFT, -TAP_ROW, x + WIDTH - WELL_LEFT, 0)
@@ -506,42 +526,67 @@ def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
     bitcell = draw_bitcell(layout)
-    replicas = {tie: draw_bitcell(layout, f"replica_{tie.lower()}") for tie in ("VDD", "VSS")}
-    dummies = {"VSS": draw_bitcell(layout, "dummy"), "VDD": draw_bitcell(layout, "dummy_strap")}
+    replica = draw_bitcell(layout, "replica", ("VSS", "VSS"))
+    dummy = draw_bitcell(layout, "dummy", ("VSS", "VSS"))
+    columns = {tie: draw_bitcell(layout, "column", (tie, "VSS"), name=f"column_{tie.lower()}")
+               for tie in ("VDD", "VSS")}
     edge = draw_column_edge(layout)
     tied_edge = draw_column_edge(layout, tied=True)
     taps = draw_tap_row(layout)
     top_taps = draw_tap_row(layout, read_bitlines=False)
     top = layout.create_cell("array")
     draw = Drawing(layout, top)
-    total = COLUMNS * WIDTH
+    lefts = column_lefts()
+    array_end = COLUMNS * WIDTH
+    column_left = lefts[-1]
+    total = column_left + WIDTH
     height = DRAWN_ROWS * HEIGHT
 
     # CELLS
     # Odd rows are mirrored, so each pair of rows shares its VGND rail and read contacts,
-    # and each row shares its VSS rail and supply contacts with the next pair
+    # and each row shares its VSS rail and supply contacts with the next pair.
+    # The replica column's write wordlines are tied low in its edges.
     for row in range(DRAWN_ROWS):
         if row % 2:
             placement = db.Trans(db.Trans.M0, 0, (row + 1) * HEIGHT)
         else:
             placement = db.Trans(0, row * HEIGHT)
-        for column in range(COLUMNS):
+        for column, left in enumerate(lefts):
             cell = bitcell
-            tie = "VSS" if column < REPLICA_OFF_COLUMNS else "VDD"
             if row == REPLICA_ROW:
-                cell = replicas[tie]
+                cell = replica
             elif row == DUMMY_ROW:
-                cell = dummies[tie]
-            top.insert(db.CellInstArray(cell.cell_index(),
-                                        db.Trans(db.Vector(column * WIDTH, 0)) * placement))
-        for column in range(COLUMNS + 1):
-            top.insert(db.CellInstArray((edge if row < ROWS else tied_edge).cell_index(),
-                                        db.Trans(db.Vector(column * WIDTH, 0)) * placement))
+                cell = dummy
+            elif column == COLUMNS:
+                cell = columns["VDD" if row in COLUMN_DISCHARGING_ROWS else "VSS"]
+            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(left, 0)) * placement))
+        for x in sorted(set(lefts) | {left + WIDTH for left in lefts}):
+            tied = row >= ROWS or x >= column_left
+            top.insert(db.CellInstArray((tied_edge if tied else edge).cell_index(),
+                                        db.Trans(db.Vector(x, 0)) * placement))
     top.insert(db.CellInstArray(taps.cell_index(), db.Trans(0, 0)))
     top.insert(db.CellInstArray(top_taps.cell_index(), db.Trans(db.Trans.M0, 0, height)))
 
     def rail_y(row, t):
         return row * HEIGHT + t if row % 2 else (row + 1) * HEIGHT - t
+
+    # REPLICA COLUMN GAP
+    # Only the supply rails and the replica and dummy rows' rails cross it. Its implant joins the
+    # p-tap islands on both sides.
+    draw.box(PSDM, array_end, 0, column_left, height)
+    crossing = [rail_y(row, 0) for row in range(0, DRAWN_ROWS, 2)]
+    crossing += [rail_y(row, VSS_RAIL) for row in range(DRAWN_ROWS)]
+    crossing += [rail_y(REPLICA_ROW, t) for t in (WWL_RAIL, RWL_RAIL)] + [rail_y(DUMMY_ROW, RWL_RAIL)]
+    for y in crossing:
+        draw.box(MET2, array_end, y - RAIL // 2, column_left, y + RAIL // 2)
+
+    # REPLICA WORDLINE STRAP
+    # Metal 3 runs down the replica column from the replica wordline at the row's far end, since
+    # metal 2 carries the supply rails across the column and metal 1 its bitlines
+    strap = column_left + MIDDLE
+    reach = VIA2_SIZE // 2 + MET3_AROUND_VIA2
+    draw.box(MET3, strap - reach, rail_y(0, RWL_RAIL) - reach, strap + reach, rail_y(REPLICA_ROW, RWL_RAIL) + reach)
+    met2_to_met3(draw, strap, rail_y(REPLICA_ROW, RWL_RAIL))
 
     # SPINES
     for x in (-VGND_SPINE, total + VGND_SPINE, -VSS_SPINE, total + VSS_SPINE):
@@ -575,8 +620,8 @@ def build(path):
         met1_to_met2(draw, -VSS_SPINE, y)
 
     # PORTS
-    # The replica wordline enters with the others at the driver's end. The replica bitline runs on
-    # the dummy row's write wordline rail, away from the replica wordline, and leaves at the far end.
+    # The replica wordline enters with the others at the driver's end. The replica bitline leaves
+    # through the tap row like the array's read bitlines.
     for row in range(ROWS):
         for name, t in (("RWL", RWL_RAIL), ("WWL", WWL_RAIL)):
             y = rail_y(row, t)
@@ -585,14 +630,12 @@ def build(path):
     y = rail_y(REPLICA_ROW, RWL_RAIL)
     draw.box(MET2, -PORT_END, y - RAIL // 2, 0, y + RAIL // 2)
     draw.label(MET2_LABEL, "RWLR", -PORT_END + 100, y)
-    y = rail_y(DUMMY_ROW, WWL_RAIL)
-    draw.box(MET2, total, y - RAIL // 2, total + PORT_END, y + RAIL // 2)
-    draw.label(MET2_LABEL, "RBLR", total + PORT_END - 100, y)
     for column in range(COLUMNS):
         x = column * WIDTH
         for name, track in (("RBL", RBL_TRACK), ("WBL", WBL_TRACK),
                             ("WBLB", WIDTH - WBL_TRACK), ("RBLB", WIDTH - RBL_TRACK)):
             draw.label(MET1_LABEL, f"{name}{column}", x + track, -TAP_ROW + 100)
+    draw.label(MET1_LABEL, "RBLR", column_left + RBL_TRACK, -TAP_ROW + 100)
     draw.label(MET2_LABEL, "VDD", -PORT_END + 100, -1300)
     draw.label(MET1_LABEL, "VSS", -VSS_SPINE, -TAP_ROW + 100)
     draw.label(MET1_LABEL, "VGND", -VGND_SPINE, -TAP_ROW + 100)

@@ -7,12 +7,12 @@ ROWS = 16
 COLUMNS = 16
 REPLICA_ROW = ROWS
 DUMMY_ROW = ROWS + 1
-# The replica row's first 6 columns, near the wordline driver, carry 12 read stacks tied off, and
-# the other 20 discharge the replica bitline at the row's far end. With all 32 on, the schematic
-# replica's bitline crossed within 40 to 90 ps of the far wordline, SE was timed by gate delays,
-# and the margin at 85 C fell to half that at -20 C. On the drawn row, all 32 on move SE only
-# 12 ps earlier at tt, since the replica bitline's rail grows with the columns that it joins.
-REPLICA_OFF_COLUMNS = 6
+# The replica column's cells in these rows discharge the replica bitline from their RBL side, all 16
+# as on a real bitline. Joining their RBLB side too moved SE only 12 ps earlier at tt (0.577 against
+# 0.589 ns from RWLEN), since the replica wordline with the column's strap and gates set most of the lag.
+# With the replica's wordline driver scaled to that load, SE comes at 0.515 ns, against 0.494 ns on the
+# schematic replica and 0.559 ns on the replica row alone.
+COLUMN_DISCHARGING_ROWS = tuple(range(ROWS))
 
 
 class BitcellError(ValueError):
@@ -20,7 +20,8 @@ class BitcellError(ValueError):
 
 
 def replica_cell(text):
-    """The bitcell with the storage gates of both read devices on a TIE port, as the replica row draws it."""
+    """The bitcell with the storage gates of its read devices on tie ports, TIE for XRS and TIEB for XRSB,
+    as the replica row, the dummy row and the replica column draw it."""
     match = re.search(r"^\.subckt\s+bitcell\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
         raise BitcellError("no bitcell subcircuit")
@@ -31,13 +32,13 @@ def replica_cell(text):
         if not words or words[0].startswith("*"):
             continue
         if words[0].upper() in ("XRS", "XRSB"):
-            words[2] = "TIE"
+            words[2] = "TIE" if words[0].upper() == "XRS" else "TIEB"
             line = " ".join(words)
             tied += 1
         lines.append(line)
     if tied != 2:
         raise BitcellError(f"found {tied} of the read devices XRS and XRSB")
-    return "\n".join([f".subckt replica_cell {match.group(1).strip()} TIE", *lines, ".ends replica_cell"])
+    return "\n".join([f".subckt replica_cell {match.group(1).strip()} TIE TIEB", *lines, ".ends replica_cell"])
 
 
 def netlist(bitcell):
@@ -57,19 +58,21 @@ def netlist(bitcell):
             lines.append(f"X{row}_{column} WWL{row} RWL{row} WBL{column} WBLB{column} "
                          f"RBL{column} RBLB{column} VDD VSS VGND bitcell")
 
-    # Both rows' bitlines are cut from the columns below. The write bitlines and the read
-    # bitlines of the cells tied low end in stubs.
-    lines += ["", "* REPLICA ROW"]
-    read = {}
-    for column in range(COLUMNS):
-        off = column < REPLICA_OFF_COLUMNS
-        read[column] = (f"RBL{column}_STUB RBLB{column}_STUB" if off else "RBLR RBLR")
-        lines.append(f"X{REPLICA_ROW}_{column} VSS RWLR WBL{column}_STUB WBLB{column}_STUB "
-                     f"{read[column]} VDD VSS VGND {'VSS' if off else 'VDD'} replica_cell")
-    lines += ["", "* DUMMY ROW"]
-    for column in range(COLUMNS):
-        lines.append(f"X{DUMMY_ROW}_{column} VSS VSS WBL{column}_STUB WBLB{column}_STUB "
-                     f"{read[column]} VDD VSS VGND VSS replica_cell")
+    # The replica column's write wordlines are tied low and its other bitlines are its own
+    lines += ["", "* REPLICA COLUMN"]
+    for row in range(ROWS):
+        tie = "VDD" if row in COLUMN_DISCHARGING_ROWS else "VSS"
+        lines.append(f"X{row}_{COLUMNS} VSS RWLR WBL_COLUMN WBLB_COLUMN RBLR RBLB_COLUMN "
+                     f"VDD VSS VGND VSS {tie} replica_cell")
+
+    # Both rows span the replica column too, with every stack tied off. Their bitlines are cut from
+    # the columns below and end in stubs.
+    names = [str(column) for column in range(COLUMNS)] + ["_COLUMN"]
+    for title, row, wordline in (("REPLICA ROW", REPLICA_ROW, "RWLR"), ("DUMMY ROW", DUMMY_ROW, "VSS")):
+        lines += ["", f"* {title}"]
+        for column, name in enumerate(names):
+            lines.append(f"X{row}_{column} VSS {wordline} WBL{name}_STUB WBLB{name}_STUB "
+                         f"RBL{name}_STUB RBLB{name}_STUB VDD VSS VGND VSS VSS replica_cell")
     lines += ["", ".ends array", "", replica_cell(bitcell), ""]
     return "\n".join(lines)
 

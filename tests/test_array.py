@@ -181,10 +181,10 @@ def generator():
 def test_replica_cell_ties_both_storage_gates():
     text = generator().replica_cell(BITCELL)
     lines = text.splitlines()
-    assert lines[0] == ".subckt replica_cell WWL RWL WBL WBLB RBL RBLB VDD VSS VGND TIE"
+    assert lines[0] == ".subckt replica_cell WWL RWL WBL WBLB RBL RBLB VDD VSS VGND TIE TIEB"
     devices = {line.split()[0]: line.split() for line in lines[1:-1]}
     assert devices["XRS"][:4] == ["XRS", "RBLB", "TIE", "RM"]
-    assert devices["XRSB"][:4] == ["XRSB", "RBL", "TIE", "RMB"]
+    assert devices["XRSB"][:4] == ["XRSB", "RBL", "TIEB", "RMB"]
     assert devices["XPDQ"][2] == "QB"
     assert len(devices) == 10
 
@@ -195,24 +195,49 @@ def test_replica_cell_needs_both_read_devices():
         module.replica_cell(BITCELL.replace("XRSB RBL  QB", "XRSX RBL  QB"))
 
 
-def test_replica_row_discharges_at_the_far_end():
+def test_replica_row_keeps_its_stacks_off_the_replica_bitline():
     module = generator()
-    cells = [line.split() for line in module.netlist(BITCELL).splitlines() if line.startswith("X16_")]
-    assert len(cells) == 16
-    assert all(cell[1:3] == ["VSS", "RWLR"] and cell[-1] == "replica_cell" for cell in cells)
-    ties = [cell[-2] for cell in cells]
-    assert ties == ["VSS"] * 6 + ["VDD"] * 10
-    assert sum(cell[5:7].count("RBLR") for cell in cells) == 20
+    cells = [line.split() for line in module.netlist(BITCELL).splitlines() if line.startswith(("X16_", "X17_"))]
+    assert len(cells) == 34
+    assert all(cell[-3:] == ["VSS", "VSS", "replica_cell"] for cell in cells)
+    assert not any("RBLR" in cell for cell in cells)
+    assert sum(cell[2] == "RWLR" for cell in cells) == 17
+
+
+def test_replica_column_discharges_the_replica_bitline():
+    module = generator()
+    column = [line.split() for line in module.netlist(BITCELL).splitlines()
+              if re.match(rf"X\d+_{module.COLUMNS}\s", line)]
+    column = [cell for cell in column if int(cell[0][1:].split("_")[0]) < module.ROWS]
+    assert len(column) == module.ROWS
+    assert all(cell[1:3] == ["VSS", "RWLR"] and cell[5:7] == ["RBLR", "RBLB_COLUMN"] for cell in column)
+    assert all(cell[-3] == "VSS" for cell in column)
+    discharging = [cell for cell in column if cell[-2] == "VDD"]
+    assert len(discharging) == len(module.COLUMN_DISCHARGING_ROWS)
+    assert all(cell[-2] == "VSS" for cell in column if cell not in discharging)
 
 
 def test_drawn_replica_cells_keep_the_bitcell_gates(tmp_path):
     module = drawing()
     layout = module.build(tmp_path / "array.gds")
     channels = {}
-    for name in ("bitcell", "replica_vdd", "replica_vss", "dummy", "dummy_strap"):
+    for name in ("bitcell", "replica", "dummy", "column_vdd", "column_vss"):
         cell = layout.cell(name)
         poly = db.Region(cell.begin_shapes_rec(layout.layer(*module.POLY)))
         diffusion = db.Region(cell.begin_shapes_rec(layout.layer(*module.DIFF)))
         channels[name] = sorted(tuple(sorted((box.bbox().width(), box.bbox().height())))
                                 for box in (poly & diffusion).merged().each())
     assert all(found == channels["bitcell"] for found in channels.values())
+
+
+def test_replica_column_has_no_row_wordlines(tmp_path):
+    module = drawing()
+    layout = module.build(tmp_path / "array.gds")
+    top = layout.cell("array")
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*module.MET2))).merged()
+    left = module.COLUMNS * module.WIDTH + module.COLUMN_GAP
+    for row in range(module.ROWS):
+        for depth in (module.WWL_RAIL, module.RWL_RAIL):
+            y = row * module.HEIGHT + depth if row % 2 else (row + 1) * module.HEIGHT - depth
+            rail = next(piece for piece in metal.each() if piece.bbox().contains(db.Point(0, y)))
+            assert rail.bbox().right <= left

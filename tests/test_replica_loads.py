@@ -28,15 +28,16 @@ def test_schematic_array_gives_no_replica_wire(sense, tmp_path):
         sense.replica_wire(path)
 
 
-def test_replica_section_holds_the_drawn_row(sense):
-    lines = sense.replica({"RWLR": 26.5, "RBLR": 23.8})
+def test_replica_section_holds_the_drawn_row_and_column(sense):
+    from scripts.array_netlist import COLUMN_DISCHARGING_ROWS, COLUMNS, ROWS
+    lines = sense.replica({"RWLR": 39.7, "RBLR": 9.5})
     devices = [line.split() for line in lines if line.startswith("X")]
     read_wordline = [words for words in devices if words[0].startswith("XRW") and words[2] == "RWLR"]
-    discharging = [words for words in devices if words[0].startswith("XRS") and words[1:3] == ["RBLR", "VDD"]]
-    tied_off = [words for words in devices if words[0].startswith("XRS") and words[1] == "RBLR" and words[2] == "0"]
-    assert len(read_wordline) == 32
-    assert len(discharging) == 20
-    assert len(tied_off) == 20
-    assert "CRWLR RWLR 0 26.500f" in lines
-    assert "CRBLR RBLR 0 23.800f" in lines
+    on_bitline = [words for words in devices if words[0].startswith("XRS") and words[1] == "RBLR"]
+    discharging = [words for words in on_bitline if words[2] == "VDD"]
+    assert len(read_wordline) == 2 * (COLUMNS + 1) + 2 * ROWS
+    assert len(on_bitline) == ROWS
+    assert len(discharging) == len(COLUMN_DISCHARGING_ROWS)
+    assert "CRWLR RWLR 0 39.700f" in lines
+    assert "CRBLR RBLR 0 9.500f" in lines
     assert "XREPLICA RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK RWLR RBLR VDD 0 replica" in lines
