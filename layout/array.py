@@ -528,8 +528,8 @@ def build(path):
     bitcell = draw_bitcell(layout)
     replica = draw_bitcell(layout, "replica", ("VSS", "VSS"))
     dummy = draw_bitcell(layout, "dummy", ("VSS", "VSS"))
-    columns = {tie: draw_bitcell(layout, "column", (tie, "VSS"), name=f"column_{tie.lower()}")
-               for tie in ("VDD", "VSS")}
+    ties = {"VDD" if row in COLUMN_DISCHARGING_ROWS else "VSS" for row in range(ROWS)}
+    columns = {tie: draw_bitcell(layout, "column", (tie, "VSS"), name=f"column_{tie.lower()}") for tie in ties}
     edge = draw_column_edge(layout)
     tied_edge = draw_column_edge(layout, tied=True)
     taps = draw_tap_row(layout)

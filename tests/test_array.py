@@ -223,11 +223,18 @@ def test_drawn_replica_cells_keep_the_bitcell_gates(tmp_path):
     channels = {}
     for name in ("bitcell", "replica", "dummy", "column_vdd", "column_vss"):
         cell = layout.cell(name)
+        if cell is None:
+            continue
         poly = db.Region(cell.begin_shapes_rec(layout.layer(*module.POLY)))
         diffusion = db.Region(cell.begin_shapes_rec(layout.layer(*module.DIFF)))
         channels[name] = sorted(tuple(sorted((box.bbox().width(), box.bbox().height())))
                                 for box in (poly & diffusion).merged().each())
     assert all(found == channels["bitcell"] for found in channels.values())
+
+
+def test_array_has_one_top_cell(tmp_path):
+    layout = drawing().build(tmp_path / "array.gds")
+    assert [cell.name for cell in layout.top_cells()] == ["array"]
 
 
 def test_replica_column_has_no_row_wordlines(tmp_path):
