@@ -370,8 +370,8 @@ def draw_half(draw, mirror, kind="bitcell", tie=None):
 
 
 def draw_bitcell(layout, kind="bitcell", ties=(None, None), name=None):
-    """A cell of the array, the replica row, its dummy partner or the replica column. The ties are
-    the storage gates' of the RBL side and the RBLB side, or None for the bitcell's own gate straps."""
+    """A cell of the array, the replica row, its dummy partner or the replica column. Ties gives the
+    supply on the storage gate of the RBL side and of the RBLB side, None where the gate strap is drawn."""
     cell = layout.create_cell(name or kind)
     draw = Drawing(layout, cell)
     draw_half(draw, mirror=False, kind=kind, tie=ties[0])
