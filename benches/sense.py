@@ -5,8 +5,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import measure  # noqa: E402
+from keirow.extraction import ExtractionError, named_loads  # noqa: E402
 from keirow.spice import (Corner, SimulationError, at_temperature, bench, codes, run,  # noqa: E402
                           temperature_ends, values)
+from scripts.array_netlist import COLUMN_DISCHARGING_ROWS, COLUMNS as REPLICA_COLUMNS  # noqa: E402
 
 ROWS = 16
 CODES = 8
@@ -58,7 +60,49 @@ def pwl(steps):
     return "pwl(" + " ".join(points) + ")"
 
 
-def netlist(code):
+def replica_wire(netlist_path):
+    """The extracted wire of the replica wordline and bitline in fF, from the run's netlist."""
+    try:
+        return named_loads(netlist_path, ["RWLR", "RBLR"])
+    except ExtractionError as error:
+        raise SimulationError(f"replica loads: {error}") from None
+
+
+def stack(name, bitline, storage, wordline):
+    """One read stack with the bitcell's sizes."""
+    return [f"XRS{name} {bitline} {storage} RM{name} 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 "
+            "ad=0.113 as=0.113 pd=1.38 ps=1.38",
+            f"XRW{name} RM{name} {wordline} VGND 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
+            "ad=0.113 as=0.113 pd=1.38 ps=1.38"]
+
+
+def replica(wire):
+    """The replica with the drawn replica row's and column's stacks and the extracted wire of its wordline and bitline."""
+    lines = ["* REPLICA",
+             "XREPLICA RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK RWLR RBLR VDD 0 replica",
+             "* Wire of the drawn replica wordline and bitline, from the extraction",
+             f"CRWLR RWLR 0 {wire['RWLR']:.3f}f",
+             f"CRBLR RBLR 0 {wire['RBLR']:.3f}f",
+             "* Replica row and the replica column's corner cell: read gates on the replica wordline,",
+             "* stacks tied off on stubs cut from the columns and held at VDD here"]
+    for column in range(REPLICA_COLUMNS + 1):
+        for side in ("L", "R"):
+            lines += stack(f"{column}{side}", "VDD", "0", "RWLR")
+    lines.append("* Replica column: RBL side on the replica bitline, RBLB side tied off on its own bitline")
+    for row in range(ROWS):
+        lines += stack(f"C{row}L", "RBLR", "VDD" if row in COLUMN_DISCHARGING_ROWS else "0", "RWLR")
+        lines += stack(f"C{row}R", "VDD", "0", "RWLR")
+    lines += ["* SAE gates of the other 15 readouts",
+              "XSENP VDD SE VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=6.804 as=6.804 pd=50.94 ps=50.94",
+              "XSENN 0 SE 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.05 as=4.05 pd=30.54 ps=30.54",
+              "* LCLK gates of the other 15 readouts",
+              "XLCLKP VDD LCLK VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.402 as=3.402 pd=25.74 ps=25.74",
+              "XLCLKN 0 LCLK 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=6.804 as=6.804 pd=50.94 ps=50.94",
+              ""]
+    return lines
+
+
+def netlist(code, wire):
     lines = [".param data=1 trip=0",
              "",
              "* SUPPLIES",
@@ -140,15 +184,7 @@ def netlist(code):
               "RFORCER FORCER RBLB {trip > 0.5 ? 1e3 : 1e12}",
               ""]
 
-    lines += ["* REPLICA",
-              "XREPLICA RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK VDD 0 VGND replica",
-              "* SAE gates of the other 15 readouts",
-              "XSENP VDD SE VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=6.804 as=6.804 pd=50.94 ps=50.94",
-              "XSENN 0 SE 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.05 as=4.05 pd=30.54 ps=30.54",
-              "* LCLK gates of the other 15 readouts",
-              "XLCLKP VDD LCLK VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.402 as=3.402 pd=25.74 ps=25.74",
-              "XLCLKN 0 LCLK 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=6.804 as=6.804 pd=50.94 ps=50.94",
-              ""]
+    lines += replica(wire)
     return lines
 
 
@@ -163,8 +199,8 @@ def control(vdd):
                 f"tran {TIME_STEP:.4e} {READ_STOP:.4e}",
                 f"meas tran edge_{name} when v(rwlen)={half} rise=1 {after}",
                 f"meas tran wordline_{name} when v(rwla)={half} rise=1 {after}",
-                f"meas tran replica_wordline_{name} when v(xreplica.rwlr)={half} rise=1 {after}",
-                f"meas tran replica_{name} when v(xreplica.rblr)={half} fall=1 {after}",
+                f"meas tran replica_wordline_{name} when v(rwlr)={half} rise=1 {after}",
+                f"meas tran replica_{name} when v(rblr)={half} fall=1 {after}",
                 f"meas tran se_{name} when v(se)={half} rise=1 {after}",
                 f"let bitlines = {bitlines}",
                 f"meas tran diff_{name} find bitlines at=$&se_{name}",
@@ -219,7 +255,7 @@ def control(vdd):
 
 def sample(corner, code, name="sense"):
     """One session: both reads on the far column, then the sense amplifier's trip on the same draw."""
-    body = netlist(code) + control(corner.vdd)
+    body = netlist(code, replica_wire(corner.netlist)) + control(corner.vdd)
     log = run(corner, name, "\n".join(body))
     figures = values(log, "edge_one", "wordline_one", "replica_wordline_one", "replica_one", "se_one",
                      "diff_one", "dout_one", "diff_zero", "dout_zero", "trip", "unresolved")

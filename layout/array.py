@@ -5,8 +5,22 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from array_netlist import COLUMN_DISCHARGING_ROWS  # noqa: E402
+
 ROWS = 16
 COLUMNS = 16
+
+# The replica row sits above the last row with a dummy row as its mirrored partner, so the pair
+# keeps the array's shared VGND and read contacts
+REPLICA_ROW = ROWS
+DUMMY_ROW = ROWS + 1
+DRAWN_ROWS = ROWS + 2
+
+# The replica column stands a gap past the last column. Its write wordlines are cut from the rows',
+# and the last column's wordline contact on the shared edge leaves no room for a poly cut.
+COLUMN_GAP = 800
 
 # LAYERS
 NWELL = (64, 20)
@@ -20,6 +34,8 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 MET1_LABEL = (68, 5)
@@ -45,6 +61,9 @@ NWELL_TO_NDIFF = 340
 IMPLANT_PAST_DIFF = 125
 IMPLANT_TO_OTHER_DIFF = 130
 VIA_SIZE = 150
+VIA2_SIZE = 200
+MET2_AROUND_VIA2 = (85, 40)
+MET3_AROUND_VIA2 = 65
 PAD_WIDE = 320
 PAD_NARROW = 260
 TRACK = 230
@@ -151,6 +170,8 @@ RBL_TRACK = (RBL_LEAST + RBL_MOST) // 10 * 5
 WBL_CUT_X = min(max(WBL_TRACK, CORE_LEFT + 60 + CUT // 2), ACCESS_RIGHT - 60 - CUT // 2)
 # The bottom row's VSS contact has no diffusion of a row below around it, so it keeps 60 nm to the side
 VSS_CUT_X = min(VSS_PAD, CORE_RIGHT - 60 - CUT // 2)
+# A replica cell's VSS tie reaches the VSS track one li space clear of the write bitline's li
+TIE_VSS_X = max(VSS_PAD, max(WBL_CUT_X + CUT // 2 + 80, WBL_TRACK + CUT // 2) + LI_SPACE + CUT // 2)
 
 # ROWS OF THE CELL
 # y runs up from the cell's bottom edge, where the mirrored row below shares the VSS, VDD and tap contacts
@@ -259,13 +280,29 @@ def met1_to_met2(draw, x, y):
     draw.box(MET2, x - PAD_WIDE // 2, y - PAD_NARROW // 2, x + PAD_WIDE // 2, y + PAD_NARROW // 2)
 
 
-def draw_half(draw, mirror):
-    """One side of the cell: a read stack, its gate strap, the access and pull-down, and the pull-up."""
+def met2_to_met3(draw, x, y):
+    draw.square(VIA2, x, y, VIA2_SIZE)
+    wide, narrow = (VIA2_SIZE // 2 + side for side in MET2_AROUND_VIA2)
+    draw.box(MET2, x - wide, y - narrow, x + wide, y + narrow)
+    reach = VIA2_SIZE // 2 + MET3_AROUND_VIA2
+    draw.box(MET3, x - reach, y - reach, x + reach, y + reach)
+
+
+def draw_half(draw, mirror, kind="bitcell", tie=None):
+    """One side of the cell: a read stack, its gate strap, the access and pull-down, and the pull-up.
+    Outside the array's own cells the storage gate is tied to VDD or VSS instead.
+    A replica cell cuts its write bitline from the row below and draws no read track.
+    The read bitline contact that it shares with the dummy cell above is the dummy cell's,
+    whose track ends just past that contact.
+    A replica column cell keeps a real cell's tracks."""
     def x(value):
         return WIDTH - value if mirror else value
 
     def box(layer, left, right, bottom, top):
         draw.box(layer, x(left), bottom, x(right), top)
+
+    track_bottom = METAL_SPACE if kind == "replica" else 0
+    past_contact = HEIGHT + CUT // 2 + 60
 
     # READ STACK
     # The bitline contact sits on a tab at the top edge and is shared with the mirrored row above
@@ -276,12 +313,32 @@ def draw_half(draw, mirror):
     box(POLY, RW_LEFT, MIDDLE, RWL_CUT, BRIDGE_TOP)
     diffusion_cut(draw, x(RBL_CUT), HEIGHT, wide_x=True)
     box(LI, RBL_CUT - CUT // 2, RBL_TRACK + CUT // 2, HEIGHT - CUT // 2, HEIGHT + CUT // 2)
-    li_to_met1(draw, x(RBL_TRACK), HEIGHT, pad=False)
-    box(MET1, RBL_TRACK - TRACK // 2, RBL_TRACK + TRACK // 2, 0, HEIGHT)
+    if kind in ("bitcell", "column"):
+        li_to_met1(draw, x(RBL_TRACK), HEIGHT, pad=False)
+        box(MET1, RBL_TRACK - TRACK // 2, RBL_TRACK + TRACK // 2, 0, HEIGHT)
+    elif kind == "dummy":
+        li_to_met1(draw, x(RBL_TRACK), HEIGHT, pad=False)
+        box(MET1, RBL_TRACK - TRACK // 2, RBL_TRACK + TRACK // 2, HEIGHT - 300, past_contact)
 
-    # GATE STRAP
-    # The storage gate of the read device reaches the core's gate line past the end of the pull-down
-    box(POLY, STRAP_LEFT, STRAP_RIGHT, GATE_BOTTOM, BAND_BOTTOM - ENDCAP)
+    if tie is None:
+        # GATE STRAP
+        # The storage gate of the read device reaches the core's gate line past the end of the pull-down
+        box(POLY, STRAP_LEFT, STRAP_RIGHT, GATE_BOTTOM, BAND_BOTTOM - ENDCAP)
+    else:
+        # STORAGE GATE TIE
+        # The gate contact sits under the VDD track at the read wordline contact's height
+        poly_cut(draw, x(VDD_TRACK), RWL_CUT)
+        box(POLY, VDD_TRACK - POLY_PAD_LONG, VDD_TRACK + POLY_PAD_LONG, RWL_CUT, BAND_BOTTOM)
+        if not mirror:
+            # Closer than the npc spacing to the cross-coupling's npc, so the two are joined
+            box(NPC, VDD_TRACK, Q_GATE_CUT - CUT // 2 - 100, RWL_CUT - CUT // 2 - 100, RWL_CUT + CUT // 2 + 100)
+        if tie == "VDD":
+            li_to_met1(draw, x(VDD_TRACK), RWL_CUT, pad=False)
+        else:
+            box(LI, TIE_VSS_X - CUT // 2, VDD_TRACK, RWL_CUT - CUT // 2, RWL_CUT + CUT // 2)
+            li_to_met1(draw, x(TIE_VSS_X), RWL_CUT, pad=False)
+            box(MET1, VSS_PAD - TRACK // 2, TIE_VSS_X + CUT // 2 + 30,
+                RWL_CUT - CUT // 2 - 60, RWL_CUT + CUT // 2 + 60)
 
     # ACCESS AND PULL-DOWN
     # The VSS contact sits on the bottom edge and is shared with the mirrored row below
@@ -297,7 +354,7 @@ def draw_half(draw, mirror):
     box(LI, min(WBL_CUT_X, WBL_TRACK) - CUT // 2, max(WBL_CUT_X, WBL_TRACK) + CUT // 2,
         WBL_CUT - CUT // 2, WBL_CUT + CUT // 2)
     li_to_met1(draw, x(WBL_TRACK), WBL_CUT, pad=False)
-    box(MET1, WBL_TRACK - TRACK // 2, WBL_TRACK + TRACK // 2, 0, HEIGHT)
+    box(MET1, WBL_TRACK - TRACK // 2, WBL_TRACK + TRACK // 2, track_bottom, HEIGHT)
     storage_cut = ACCESS_RIGHT - CUT_IN_DIFF - CUT // 2
     diffusion_cut(draw, x(storage_cut), Q_CUT, wide_x=True)
 
@@ -312,11 +369,13 @@ def draw_half(draw, mirror):
     box(LI, storage_cut, UP_MIDDLE, Q_CUT - CUT // 2, Q_CUT + CUT // 2)
 
 
-def draw_bitcell(layout):
-    cell = layout.create_cell("bitcell")
+def draw_bitcell(layout, kind="bitcell", ties=(None, None), name=None):
+    """A cell of the array, the replica row, its dummy partner or the replica column. Ties gives the
+    supply on the storage gate of the RBL side and of the RBLB side, None where the gate strap is drawn."""
+    cell = layout.create_cell(name or kind)
     draw = Drawing(layout, cell)
-    draw_half(draw, mirror=False)
-    draw_half(draw, mirror=True)
+    draw_half(draw, mirror=False, kind=kind, tie=ties[0])
+    draw_half(draw, mirror=True, kind=kind, tie=ties[1])
     half = GATE // 2
 
     # VGND CONTACT
@@ -360,8 +419,13 @@ def draw_bitcell(layout):
     draw.box(MET1, VDD_TRACK - TRACK // 2, -PAD_NARROW // 2, WIDTH - VDD_TRACK + TRACK // 2, PAD_NARROW // 2)
 
     # RAILS
-    for y in (0, VSS_RAIL, WWL_RAIL, RWL_RAIL):
+    # The dummy row has no write wordline. The replica column has neither row wordline, and its
+    # read wordline contact reaches up to the strap from the replica wordline.
+    rails = {"dummy": (0, VSS_RAIL, RWL_RAIL), "column": (0, VSS_RAIL)}.get(kind, (0, VSS_RAIL, WWL_RAIL, RWL_RAIL))
+    for y in rails:
         draw.box(MET2, 0, HEIGHT - y - RAIL // 2, WIDTH, HEIGHT - y + RAIL // 2)
+    if kind == "column":
+        met2_to_met3(draw, MIDDLE, RWL_VIA)
 
     # WELL AND IMPLANTS
     # The n-tap and the p-taps on the column edges cut islands out of the implant around them
@@ -376,13 +440,17 @@ def draw_bitcell(layout):
     return cell
 
 
-def draw_column_edge(layout):
+def draw_column_edge(layout, tied=False):
     """The write wordline contact and a substrate tap on the edge between two columns, shared by both."""
-    cell = layout.create_cell("column_edge")
+    cell = layout.create_cell("column_edge_tied" if tied else "column_edge")
     draw = Drawing(layout, cell)
     poly_cut(draw, 0, WWL_CUT)
-    li_to_met1(draw, 0, WWL_CUT)
-    met1_to_met2(draw, 0, WWL_CUT)
+    if tied:
+        # The replica row never writes, so its write wordline is tied in li to the tap below
+        draw.box(LI, -CUT // 2, 0, CUT // 2, WWL_CUT)
+    else:
+        li_to_met1(draw, 0, WWL_CUT)
+        met1_to_met2(draw, 0, WWL_CUT)
 
     # SUBSTRATE TAP
     draw.box(TAP, -TAP_HALF, -TAP_LONG, TAP_HALF, TAP_LONG)
@@ -391,20 +459,26 @@ def draw_column_edge(layout):
     return cell
 
 
-def draw_tap_row(layout):
-    """Substrate and well taps below the array, with the VDD and VSS rails that join the columns."""
-    cell = layout.create_cell("tap_row")
+def column_lefts():
+    """Left edges of the array's columns and of the replica column past them."""
+    return [column * WIDTH for column in range(COLUMNS)] + [COLUMNS * WIDTH + COLUMN_GAP]
+
+
+def draw_tap_row(layout, read_bitlines=True):
+    """Substrate and well taps below the array, with the VDD and VSS rails that join the columns.
+    Above the dummy row the read bitlines end, so that the replica row's read contacts carry no stub."""
+    cell = layout.create_cell("tap_row" if read_bitlines else "tap_row_top")
     draw = Drawing(layout, cell)
-    total = COLUMNS * WIDTH
+    lefts = column_lefts()
+    total = lefts[-1] + WIDTH
     vss, vdd = -800, -1300
     rail = 300
     p_taps, n_taps, p_fill, n_fill = db.Region(), db.Region(), db.Region(), db.Region()
 
     draw.box(MET2, -PORT_END, vss - rail // 2, total + PORT_END, vss + rail // 2)
     draw.box(MET2, -PORT_END, vdd - rail // 2, total + PORT_END, vdd + rail // 2)
-    for column in range(COLUMNS + 1):
-        x = column * WIDTH
-
+    edges = sorted(set(lefts) | {left + WIDTH for left in lefts})
+    for x in edges:
         # SUBSTRATE TAP
         # Its implant runs up to the bottom row's own tap, which reaches into the tap row
         draw.box(TAP, x - 250, vss - 200, x + 250, vss + 200)
@@ -414,9 +488,11 @@ def draw_tap_row(layout):
         draw.box(LI, x - CUT // 2, vss - 200, x + CUT // 2, vss + 200)
         li_to_met1(draw, x, vss)
         met1_to_met2(draw, x, vss)
-        if column == COLUMNS:
-            break
 
+    # The implants of the taps on both sides of the replica column's gap are joined across it
+    p_taps.insert(db.Box(COLUMNS * WIDTH, vss - 325, lefts[-1], 0))
+
+    for x in lefts:
         # WELL TAP
         well = x + WELL_TAP
         draw.box(NWELL, x + WELL_LEFT, -TAP_ROW, x + WIDTH - WELL_LEFT, 0)
@@ -436,7 +512,8 @@ def draw_tap_row(layout):
         # The bottom row's diffusions reach 125 nm into the tap row, so its implants do too.
         p_fill.insert(db.Box(x + WELL_LEFT, -2 * CUT, x + WIDTH - WELL_LEFT, 0))
         n_fill.insert(db.Box(x, -2 * CUT, x + WIDTH, 0))
-        for track in (RBL_TRACK, WBL_TRACK, WIDTH - WBL_TRACK, WIDTH - RBL_TRACK):
+        tracks = (RBL_TRACK, WBL_TRACK, WIDTH - WBL_TRACK, WIDTH - RBL_TRACK)
+        for track in tracks if read_bitlines else tracks[1:3]:
             draw.box(MET1, x + track - TRACK // 2, -TAP_ROW, x + track + TRACK // 2, 0)
 
     psdm = p_taps + (p_fill - n_taps)
@@ -449,32 +526,67 @@ def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
     bitcell = draw_bitcell(layout)
+    replica = draw_bitcell(layout, "replica", ("VSS", "VSS"))
+    dummy = draw_bitcell(layout, "dummy", ("VSS", "VSS"))
+    ties = {"VDD" if row in COLUMN_DISCHARGING_ROWS else "VSS" for row in range(ROWS)}
+    columns = {tie: draw_bitcell(layout, "column", (tie, "VSS"), name=f"column_{tie.lower()}") for tie in ties}
     edge = draw_column_edge(layout)
+    tied_edge = draw_column_edge(layout, tied=True)
     taps = draw_tap_row(layout)
+    top_taps = draw_tap_row(layout, read_bitlines=False)
     top = layout.create_cell("array")
     draw = Drawing(layout, top)
-    total = COLUMNS * WIDTH
-    height = ROWS * HEIGHT
+    lefts = column_lefts()
+    array_end = COLUMNS * WIDTH
+    column_left = lefts[-1]
+    total = column_left + WIDTH
+    height = DRAWN_ROWS * HEIGHT
 
     # CELLS
     # Odd rows are mirrored, so each pair of rows shares its VGND rail and read contacts,
-    # and each row shares its VSS rail and supply contacts with the next pair
-    for row in range(ROWS):
+    # and each row shares its VSS rail and supply contacts with the next pair.
+    # The replica column's write wordlines are tied low in its edges.
+    for row in range(DRAWN_ROWS):
         if row % 2:
             placement = db.Trans(db.Trans.M0, 0, (row + 1) * HEIGHT)
         else:
             placement = db.Trans(0, row * HEIGHT)
-        for column in range(COLUMNS):
-            top.insert(db.CellInstArray(bitcell.cell_index(),
-                                        db.Trans(db.Vector(column * WIDTH, 0)) * placement))
-        for column in range(COLUMNS + 1):
-            top.insert(db.CellInstArray(edge.cell_index(),
-                                        db.Trans(db.Vector(column * WIDTH, 0)) * placement))
+        for column, left in enumerate(lefts):
+            cell = bitcell
+            if row == REPLICA_ROW:
+                cell = replica
+            elif row == DUMMY_ROW:
+                cell = dummy
+            elif column == COLUMNS:
+                cell = columns["VDD" if row in COLUMN_DISCHARGING_ROWS else "VSS"]
+            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(left, 0)) * placement))
+        for x in sorted(set(lefts) | {left + WIDTH for left in lefts}):
+            tied = row >= ROWS or x >= column_left
+            top.insert(db.CellInstArray((tied_edge if tied else edge).cell_index(),
+                                        db.Trans(db.Vector(x, 0)) * placement))
     top.insert(db.CellInstArray(taps.cell_index(), db.Trans(0, 0)))
-    top.insert(db.CellInstArray(taps.cell_index(), db.Trans(db.Trans.M0, 0, height)))
+    top.insert(db.CellInstArray(top_taps.cell_index(), db.Trans(db.Trans.M0, 0, height)))
 
     def rail_y(row, t):
         return row * HEIGHT + t if row % 2 else (row + 1) * HEIGHT - t
+
+    # REPLICA COLUMN GAP
+    # Only the supply rails and the replica and dummy rows' rails cross it. Its implant joins the
+    # p-tap islands on both sides.
+    draw.box(PSDM, array_end, 0, column_left, height)
+    crossing = [rail_y(row, 0) for row in range(0, DRAWN_ROWS, 2)]
+    crossing += [rail_y(row, VSS_RAIL) for row in range(DRAWN_ROWS)]
+    crossing += [rail_y(REPLICA_ROW, t) for t in (WWL_RAIL, RWL_RAIL)] + [rail_y(DUMMY_ROW, RWL_RAIL)]
+    for y in crossing:
+        draw.box(MET2, array_end, y - RAIL // 2, column_left, y + RAIL // 2)
+
+    # REPLICA WORDLINE STRAP
+    # Metal 3 runs down the replica column from the replica wordline at the row's far end, since
+    # metal 2 carries the supply rails across the column and metal 1 its bitlines
+    strap = column_left + MIDDLE
+    reach = VIA2_SIZE // 2 + MET3_AROUND_VIA2
+    draw.box(MET3, strap - reach, rail_y(0, RWL_RAIL) - reach, strap + reach, rail_y(REPLICA_ROW, RWL_RAIL) + reach)
+    met2_to_met3(draw, strap, rail_y(REPLICA_ROW, RWL_RAIL))
 
     # SPINES
     for x in (-VGND_SPINE, total + VGND_SPINE, -VSS_SPINE, total + VSS_SPINE):
@@ -485,7 +597,7 @@ def build(path):
 
     # VGND STRAPS
     # Each pair of rows has one VGND rail, joined to the spines at both array edges
-    for row in range(0, ROWS, 2):
+    for row in range(0, DRAWN_ROWS, 2):
         y = rail_y(row, 0)
         draw.box(MET2, -VGND_SPINE - SPINE // 2, y - RAIL // 2, 0, y + RAIL // 2)
         draw.box(MET2, total, y - RAIL // 2, total + VGND_SPINE + SPINE // 2, y + RAIL // 2)
@@ -493,24 +605,37 @@ def build(path):
         met1_to_met2(draw, total + VGND_SPINE, y)
 
     # VSS STRAPS
-    for row in range(ROWS):
+    # The dummy row's read wordline and the replica row's write-wordline rail are held low from the
+    # VSS spine. The replica row's write wordline is tied in its edges, and the rail stays so that the
+    # replica wordline has a real row's neighbours.
+    for row in range(DRAWN_ROWS):
         y = rail_y(row, VSS_RAIL)
         draw.box(MET2, -VSS_SPINE - SPINE // 2, y - RAIL // 2, 0, y + RAIL // 2)
         draw.box(MET2, total, y - RAIL // 2, total + VSS_SPINE + SPINE // 2, y + RAIL // 2)
         met1_to_met2(draw, -VSS_SPINE, y)
         met1_to_met2(draw, total + VSS_SPINE, y)
+    for row, t in ((DUMMY_ROW, RWL_RAIL), (REPLICA_ROW, WWL_RAIL)):
+        y = rail_y(row, t)
+        draw.box(MET2, -VSS_SPINE - SPINE // 2, y - RAIL // 2, 0, y + RAIL // 2)
+        met1_to_met2(draw, -VSS_SPINE, y)
 
     # PORTS
+    # The replica wordline enters with the others at the driver's end. The replica bitline leaves
+    # through the tap row like the array's read bitlines.
     for row in range(ROWS):
         for name, t in (("RWL", RWL_RAIL), ("WWL", WWL_RAIL)):
             y = rail_y(row, t)
             draw.box(MET2, -PORT_END, y - RAIL // 2, 0, y + RAIL // 2)
             draw.label(MET2_LABEL, f"{name}{row}", -PORT_END + 100, y)
+    y = rail_y(REPLICA_ROW, RWL_RAIL)
+    draw.box(MET2, -PORT_END, y - RAIL // 2, 0, y + RAIL // 2)
+    draw.label(MET2_LABEL, "RWLR", -PORT_END + 100, y)
     for column in range(COLUMNS):
         x = column * WIDTH
         for name, track in (("RBL", RBL_TRACK), ("WBL", WBL_TRACK),
                             ("WBLB", WIDTH - WBL_TRACK), ("RBLB", WIDTH - RBL_TRACK)):
             draw.label(MET1_LABEL, f"{name}{column}", x + track, -TAP_ROW + 100)
+    draw.label(MET1_LABEL, "RBLR", column_left + RBL_TRACK, -TAP_ROW + 100)
     draw.label(MET2_LABEL, "VDD", -PORT_END + 100, -1300)
     draw.label(MET1_LABEL, "VSS", -VSS_SPINE, -TAP_ROW + 100)
     draw.label(MET1_LABEL, "VGND", -VGND_SPINE, -TAP_ROW + 100)
