@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -5,6 +6,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import measure  # noqa: E402
+from keirow.extraction import ExtractionError, net_loads  # noqa: E402
+from keirow.macro import PERIOD  # noqa: E402
 from keirow.spice import (Corner, SimulationError, at_temperature, bench, codes, run,  # noqa: E402
                           temperature_ends, values)
 
@@ -12,10 +15,27 @@ ROWS = 16
 CODES = 8
 RAMP = 0.5e-9
 EDGE = 150e-12
-CLOCK_EDGE = 2e-9
-ENABLE_DELAY = 0.25e-9
+
+# The read follows one cycle that stores the read data in the far column's write flop. Its high
+# phase is short, since nothing is read in it, and its low phase is the full half period, so the
+# write pair is where control leaves it at 50 MHz when the read edge comes.
+WRITE_EDGE = 1.5e-9
+WRITE_HIGH = 1e-9
+LOW_PHASE = PERIOD / 2
+CLOCK_EDGE = WRITE_EDGE + WRITE_HIGH + LOW_PHASE
 READ_STOP = CLOCK_EDGE + 3e-9
+INPUT_DELAY = 0.2e-9
+
+# The trip runs hold both read bitlines through 1 kohm, so the write pair cannot reach them. They
+# skip the write cycle and read at TRIP_EDGE, to save most of the simulated time of a sample.
+TRIP_FIRST = 0.7e-9
+TRIP_HIGH = 0.2e-9
+TRIP_EDGE = 1.6e-9
 TRIP_AFTER_SE = 1.5e-9
+
+# The drawn column and row that the bench stands for
+COLUMN = 15
+ROW = 0
 
 # Near the trip the latch regenerates slowly at ss and -20 C, where the thresholds of its nfet and
 # pfet add up to about VDD. A step left below this output split lies within a fraction of a mV of
@@ -58,8 +78,76 @@ def pwl(steps):
     return "pwl(" + " ".join(points) + ")"
 
 
-def netlist(code):
+def column_loads(corner):
+    """Wiring of the drawn far column and accessed row, from the extracted array in signoff's netlist."""
+    nets = [f"RBL{COLUMN}", f"RBLB{COLUMN}", f"WBL{COLUMN}", f"WBLB{COLUMN}", f"RWL{ROW}"]
+    pairs = [(f"WBL{COLUMN}", f"RBL{COLUMN}"), (f"WBLB{COLUMN}", f"RBLB{COLUMN}")]
+    try:
+        found = net_loads(corner.netlist, nets, pairs)
+    except ExtractionError as error:
+        raise SimulationError(f"the extracted array gives no column loads: {error}") from None
+    loads = {"rbl": found[nets[0]], "rblb": found[nets[1]], "wbl": found[nets[2]], "wblb": found[nets[3]],
+             "rwl": found[nets[4]], "coupling": found[pairs[0]], "coupling_b": found[pairs[1]]}
+    if min(loads.values()) <= 0:
+        raise SimulationError(f"the extracted array gives a load of zero: {loads}")
+    return loads
+
+
+def bench_control(netlist_text, connections):
+    """Control from the netlist as subcircuit sense_control, without the storage elements whose outputs
+    the bench leaves open, and its instance with the given nets.
+
+    Their clock gates stay on CLKI and CLKBI as lumped devices of the pass gates' width. Each 400 kit
+    devices add about 7 s to the netlist expansion of a sample, and these are most of control's.
+    """
+    match = re.search(r"^\.subckt\s+control\s.*?^\.ends\b[^\n]*", netlist_text, re.M | re.S | re.I)
+    passes = re.search(r"^\.subckt\s+control_pass\s.*?^\.ends\b", netlist_text, re.M | re.S | re.I)
+    if not match or not passes:
+        raise SimulationError("the netlist has no control or control_pass subcircuit")
+    widths = {}
+    for line in passes.group(0).splitlines():
+        found = re.search(r"sky130_fd_pr__([np])fet_01v8\s.*\bw=([\d.]+)", line)
+        if found:
+            widths[found.group(1)] = float(found.group(2))
+    if set(widths) != {"n", "p"}:
+        raise SimulationError("control_pass lacks an nfet or a pfet with a width")
+
+    lines = re.sub(r"\n\+", " ", match.group(0)).splitlines()
+    ports = lines[0].split()[2:]
+    kept, flops, latches = [], 0, 0
+    for line in lines[1:-1]:
+        words = line.split()
+        kind = words[-1].lower() if words and line[:1] in ("x", "X") else ""
+        if kind in ("control_flop", "control_latch") and words[2] in ports and words[2] not in connections:
+            flops += kind == "control_flop"
+            latches += kind == "control_latch"
+            continue
+        kept.append(line)
+    if not flops + latches:
+        raise SimulationError("control has no storage element that the bench leaves open")
+
+    # A flop puts two nfet and two pfet pass gates on each clock phase, a latch one of each
+    for clock in ("CLKI", "CLKBI"):
+        for kind, rail in (("n", "VSS"), ("p", "VDD")):
+            width = widths[kind] * (2 * flops + latches)
+            kept.append(f"XLOAD{clock}{kind.upper()} {rail} {clock} {rail} {rail} sky130_fd_pr__{kind}fet_01v8 "
+                        f"w={width:.4g} l=0.15 ad={width * 0.27:.4g} as={width * 0.27:.4g} "
+                        f"pd={2 * width + 0.54:.4g} ps={2 * width + 0.54:.4g}")
+    used = set(" ".join(kept).split())
+    ports = [port for port in ports if port in used]
+    missing = [port for port in ports if port not in connections]
+    if missing:
+        raise SimulationError("the bench gives control no net for " + ", ".join(missing))
+    return ["* Control without its unused storage elements",
+            ".subckt sense_control " + " ".join(ports), *kept, ".ends sense_control",
+            "XCONTROL " + " ".join(connections[port] for port in ports) + " sense_control"]
+
+
+def netlist(code, loads, control_text):
     lines = [".param data=1 trip=0",
+             f".param first={{trip > 0.5 ? {TRIP_FIRST:.4e} : {WRITE_EDGE:.4e}}}",
+             f".param high={{trip > 0.5 ? {TRIP_HIGH:.4e} : {WRITE_HIGH:.4e}}}",
+             f".param edge={{trip > 0.5 ? {TRIP_EDGE:.4e} : {CLOCK_EDGE:.4e}}}",
              "",
              "* SUPPLIES",
              f"VVDD VDD 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
@@ -69,22 +157,35 @@ def netlist(code):
 
     # Every cell is written during the ramp with the inverse of the accessed cell, then the
     # accessed row alone takes the read data, so the unselected stacks leak against the read.
+    # The data sources reach the write pair through switches of 10 ohm, which overpower the
+    # write driver while control's flops power up and open before the first clock edge.
     lines += ["* CELL DATA",
               "VWWLO WWLO_SOURCE 0 " + pwl([(0, 1), ("0.7n", 0)]),
               "RWWLO WWLO_SOURCE WWLO 1k",
               "VWWLA WWLA_SOURCE 0 " + pwl([(0, 1), ("1.2n", 0)]),
               "RWWLA WWLA_SOURCE WWLA 1k",
-              "VWBL WBL_SOURCE 0 " + pwl([(0, "(1-data)"), ("0.85n", "data"), ("1.35n", 1)]),
-              "RWBL WBL_SOURCE WBL 1k",
-              "VWBLB WBLB_SOURCE 0 " + pwl([(0, "data"), ("0.85n", "(1-data)"), ("1.35n", 1)]),
-              "RWBLB WBLB_SOURCE WBLB 1k",
+              "VWBL WBL_SOURCE 0 " + pwl([(0, "(1-data)"), ("0.85n", "data")]),
+              "VWBLB WBLB_SOURCE 0 " + pwl([(0, "data"), ("0.85n", "(1-data)")]),
+              "VDATA DATA 0 " + pwl([(0, 1), ("1.25n", 0)]),
+              "SWBL WBL_SOURCE WBL DATA 0 data_switch",
+              "SWBLB WBLB_SOURCE WBLB DATA 0 data_switch",
+              ".model data_switch sw vt=0.5 vh=0 ron=10 roff=1e12",
               ""]
 
-    lines += ["* CLOCK PHASE",
-              "VPCHB PCHB_SOURCE 0 " + pwl([(0, 0), (f"{CLOCK_EDGE:.4e}", 1)]),
-              "RPCHB PCHB_SOURCE PCHB 200",
-              "VEN EN_SOURCE 0 " + pwl([(0, 0), (f"{CLOCK_EDGE + ENABLE_DELAY:.4e}", 1)]),
-              "REN EN_SOURCE EN 1k",
+    # The write cycle stores the read data in the flop, and the read cycle's data is its inverse, so
+    # an enabled write driver swings both write bitlines against the read at the read edge. The trip
+    # runs leave out the write cycle's clock pulse and read from the start.
+    changed = f"first+high+{INPUT_DELAY:.4e}"
+    lines += ["* CLOCK AND INPUTS",
+              "VCLK CLK_SOURCE 0 " + pwl([(0, 0), ("first", "(1-trip)"), ("first+high", 0), ("edge", 1)]),
+              "RCLK CLK_SOURCE CLK 200",
+              "VRE RE_SOURCE 0 " + pwl([(0, "trip"), (changed, 1)]),
+              "RRE RE_SOURCE RE 1k",
+              "VWE WE_SOURCE 0 {vdd}",
+              "RWE WE_SOURCE WE 1k",
+              "VDIN DIN_SOURCE 0 " + pwl([(0, "data"), (changed, "(1-data)")]),
+              "RDIN DIN_SOURCE DIN 1k",
+              "VLOW LOW 0 0",
               "VADDRESS ADDRESS_SOURCE 0 {(1-trip)*vdd}",
               "RADDRESS ADDRESS_SOURCE ADDRESS 1k"]
     for bit in range(3):
@@ -92,19 +193,19 @@ def netlist(code):
                   f"RSAEC{bit} SAEC{bit}_SOURCE SAEC{bit} 1k"]
     lines.append("")
 
-    # RWLEN is latched RE and CLK high and not SE in the control block; here EN stands for the first two
-    lines += ["* WORDLINE ENABLE",
-              "XSEBP SEB SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22",
-              "XSEBN SEB SE 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38",
-              "XRWPA RWN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22",
-              "XRWPB RWN SEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22",
-              "XRWNA RWN EN RWM 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22",
-              "XRWNB RWM SEB 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22",
-              "XRWDP RWLEN RWN VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.680 as=0.680 pd=5.58 ps=5.58",
-              "XRWDN RWLEN RWN 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.340 as=0.340 pd=3.06 ps=3.06",
+    connections = {"CLK": "CLK", "RE": "RE", "WE": "WE", f"DIN{COLUMN}": "DIN", "SE": "SE", "PCHB": "PCHB",
+                   "RWLEN": "RWLEN", "WWLEN": "WWLEN", "WEN": "WEN", f"DQ{COLUMN}": "DQ",
+                   "VDD": "VDD", "VSS": "0"}
+    lines += ["* CONTROL",
+              *bench_control(control_text, connections),
               "* Enable inputs of the other 15 row drivers",
               "XRWLP VDD RWLEN VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.402 as=3.402 pd=25.74 ps=25.74",
               "XRWLN 0 RWLEN 0 0 sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.103 as=5.103 pd=38.34 ps=38.34",
+              "* Precharge gates of the other 15 readouts",
+              "XPCHP VDD PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 ad=8.505 as=8.505 pd=63.54 ps=63.54",
+              "* Enable inputs of the other 15 write drivers",
+              "XWENP VDD WEN VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.402 as=3.402 pd=25.74 ps=25.74",
+              "XWENN 0 WEN 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.701 as=1.701 pd=13.14 ps=13.14",
               ""]
 
     lines += ["* ACCESSED ROW",
@@ -117,19 +218,28 @@ def netlist(code):
               "XRDNC RDM2 RWLEN 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.340 as=0.340 pd=3.06 ps=3.06",
               "XRDP RWLA RWLN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54",
               "XRDN RWLA RWLN 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54",
-              "* Read-wordline gates of the other 15 columns, with the row's wire",
+              "* Read-wordline gates of the other 15 columns, and the drawn row's wire",
               "XRWLOAD VGND RWLA VGND 0 sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.402 as=3.402 pd=25.74 ps=25.74",
-              "CRWLA RWLA 0 15f",
+              f"CRWLA RWLA 0 {loads['rwl']:.4g}f",
               ""]
 
+    # The column's wire capacitances are the drawn ones, with each write bitline's coupling to its
+    # read bitline taken out of both totals and placed between them
     lines.append("* FAR COLUMN")
     lines.append("XCELL0 WWLA RWLA WBL WBLB RBL RBLB VDD 0 VGND bitcell")
     for row in range(1, ROWS):
         lines.append(f"XCELL{row} WWLO 0 WBL WBLB RBL RBLB VDD 0 VGND bitcell")
-    lines += ["CRBL RBL 0 10f",
-              "CRBLB RBLB 0 10f",
+    lines += [f"CRBL RBL 0 {loads['rbl'] - loads['coupling']:.4g}f",
+              f"CRBLB RBLB 0 {loads['rblb'] - loads['coupling_b']:.4g}f",
+              f"CWBL WBL 0 {loads['wbl'] - loads['coupling']:.4g}f",
+              f"CWBLB WBLB 0 {loads['wblb'] - loads['coupling_b']:.4g}f",
+              f"CCOUPLE WBL RBL {loads['coupling']:.4g}f",
+              f"CCOUPLEB WBLB RBLB {loads['coupling_b']:.4g}f",
               "XREADOUT RBL RBLB PCHB SE LCLK DOUT VDD 0 readout",
               "CDOUT DOUT 0 20f",
+              "",
+              "* WRITE DRIVER",
+              "XWRITE DQ WEN LOW LOW WBL WBLB VDD 0 write_driver",
               ""]
 
     # The trip search holds the bitlines through 1 kohm, which is opened to 1 Tohm for the reads
@@ -158,7 +268,7 @@ def control(vdd):
 
     # Vectors live in the plot of their run, so results carried between runs are variables
     def read(name, data, bitlines):
-        figures = ("edge", "wordline", "replica_wordline", "replica", "se", "diff", "dout")
+        figures = ("edge", "wordline", "replica_wordline", "replica", "se", "diff", "dout", "swing")
         return [*([f"alterparam data={data}", "reset"] if data != 1 else []),
                 f"tran {TIME_STEP:.4e} {READ_STOP:.4e}",
                 f"meas tran edge_{name} when v(rwlen)={half} rise=1 {after}",
@@ -168,6 +278,10 @@ def control(vdd):
                 f"meas tran se_{name} when v(se)={half} rise=1 {after}",
                 f"let bitlines = {bitlines}",
                 f"meas tran diff_{name} find bitlines at=$&se_{name}",
+                "let pair = v(wbl) - v(wblb)",
+                f"meas tran pair_edge_{name} find pair at={CLOCK_EDGE:.4e}",
+                f"meas tran pair_se_{name} find pair at=$&se_{name}",
+                f"let swing_{name} = abs(pair_se_{name} - pair_edge_{name})",
                 f"let dout_{name} = v(dout)[length(v(dout))-1]",
                 f"wrdata latch_{name}.data v(se) v(xreadout.sal) v(xreadout.sar)",
                 *[f'set {figure}_{name} = "$&{figure}_{name}"' for figure in figures],
@@ -182,7 +296,7 @@ def control(vdd):
     # leaves it. The midpoint of a full swing would sit near VDD/2, where no small differential is
     # ever sensed and the nfet pair is too slow to decide at ss.
     lines += [f"set common = {vdd - TRIP_BELOW_PRECHARGE:.4f}",
-              f"let stop = $se_one + {TRIP_AFTER_SE:.4e}",
+              f"let stop = $se_one + {TRIP_AFTER_SE - (CLOCK_EDGE - TRIP_EDGE):.4e}",
               'set stop = "$&stop"',
               f"set low = {BRACKET[0]:.5f}",
               f"set high = {BRACKET[1]:.5f}",
@@ -219,10 +333,10 @@ def control(vdd):
 
 def sample(corner, code, name="sense"):
     """One session: both reads on the far column, then the sense amplifier's trip on the same draw."""
-    body = netlist(code) + control(corner.vdd)
+    body = netlist(code, column_loads(corner), corner.netlist.read_text()) + control(corner.vdd)
     log = run(corner, name, "\n".join(body))
     figures = values(log, "edge_one", "wordline_one", "replica_wordline_one", "replica_one", "se_one",
-                     "diff_one", "dout_one", "diff_zero", "dout_zero", "trip", "unresolved")
+                     "diff_one", "dout_one", "diff_zero", "dout_zero", "swing_one", "swing_zero", "trip", "unresolved")
 
     if figures["dout_one"] < 0.8 * corner.vdd or figures["dout_zero"] > 0.2 * corner.vdd:
         raise ReadFailed(f"{name}: DOUT read {figures['dout_one']:.3f} V for a 1 and "
@@ -291,6 +405,7 @@ def main():
     print(f"diff_zero_mv = {figures['diff_zero'] * 1e3:.2f}")
     print(f"trip_mv = {figures['trip'] * 1e3:.2f}")
     print(f"resolve_ns = {figures['resolve'] * 1e9:.3f}")
+    print(f"write_swing_mv = {max(figures['swing_one'], figures['swing_zero']) * 1e3:.1f}")
     print(f"wordline_far_ns = {(figures['wordline_one'] - edge) * 1e9:.3f}")
     print(f"replica_wordline_ns = {(figures['replica_wordline_one'] - edge) * 1e9:.3f}")
     print(f"replica_ns = {(figures['replica_one'] - edge) * 1e9:.3f}")

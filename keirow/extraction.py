@@ -53,3 +53,45 @@ def read_loads(path, prefixes):
     if not path.is_file():
         raise ExtractionError(f"{path} is missing")
     return group_loads(net_capacitance(path.read_text()), prefixes)
+
+
+def subcircuit(text, name):
+    """The body of one subcircuit of a netlist, from its .subckt line to its .ends."""
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not match:
+        raise ExtractionError(f"the netlist has no subcircuit {name}")
+    return match.group(0)
+
+
+def coupling(text, first, second):
+    """Capacitance in fF of the capacitors joining two nets, in either order."""
+    pair = {first.lower(), second.lower()}
+    if len(pair) != 2:
+        raise ExtractionError(f"a coupling needs two different nets, not {first} twice")
+    total = 0.0
+    found = False
+    for line in text.splitlines():
+        if line[:1] not in ("c", "C"):
+            continue
+        words = line.split()
+        if len(words) >= 4 and {words[1].lower(), words[2].lower()} == pair:
+            total += capacitor_value(words[3]) * 1e15
+            found = True
+    if not found:
+        raise ExtractionError(f"no capacitor between {first} and {second}")
+    return total
+
+
+def net_loads(path, nets, pairs=(), name="array"):
+    """Totals of the named nets and couplings of the named pairs, in fF, within one subcircuit of a file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractionError(f"{path} is missing")
+    text = subcircuit(path.read_text(), name)
+    totals = {net.lower(): value for net, value in net_capacitance(text).items()}
+    missing = [net for net in nets if net.lower() not in totals]
+    if missing:
+        raise ExtractionError(f"subcircuit {name} has no capacitance on " + ", ".join(missing))
+    loads = {net: totals[net.lower()] for net in nets}
+    loads.update({pair: coupling(text, *pair) for pair in pairs})
+    return loads

@@ -1,6 +1,7 @@
 import pytest
 
-from keirow.extraction import ExtractionError, capacitor_value, group_loads, net_capacitance, read_loads
+from keirow.extraction import (ExtractionError, capacitor_value, coupling, group_loads, net_capacitance, net_loads,
+                               read_loads)
 
 NETLIST = """* array, extracted by Magic
 .subckt array RBL0 RBL1 RWL0 VSS
@@ -64,3 +65,56 @@ def test_short_capacitor_line_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ExtractionError):
         read_loads(tmp_path / "array.spice", ["RBL"])
+
+
+# COLUMN LOADS
+
+LIBRARY = """.subckt control CLK VSS
+CCLK CLK VSS 30f
+.ends control
+.subckt array RBL15 WBL15 RWL0 VSS
+C0 RBL15 WBL15 0.5f
+C1 WBL15 RBL15 0.25f
+C2 RBL15 VSS 10f
+C3 WBL15 VSS 9f
+C4 RWL0 VSS 27f
+.ends array
+"""
+
+
+def test_coupling_adds_both_orders():
+    assert coupling(LIBRARY, "RBL15", "WBL15") == pytest.approx(0.75)
+
+
+def test_coupling_without_capacitor_fails():
+    with pytest.raises(ExtractionError):
+        coupling(LIBRARY, "RBL15", "RWL0")
+
+
+def test_coupling_of_a_net_with_itself_fails():
+    with pytest.raises(ExtractionError):
+        coupling(LIBRARY, "RBL15", "rbl15")
+
+
+def test_net_loads_read_the_array_alone(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(LIBRARY)
+    loads = net_loads(path, ["RBL15", "wbl15", "RWL0"], [("RBL15", "WBL15")])
+    assert loads["RBL15"] == pytest.approx(10.75)
+    assert loads["wbl15"] == pytest.approx(9.75)
+    assert loads["RWL0"] == pytest.approx(27.0)
+    assert loads[("RBL15", "WBL15")] == pytest.approx(0.75)
+    with pytest.raises(ExtractionError):
+        net_loads(path, ["CLK"])
+
+
+def test_net_loads_without_array_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt control CLK VSS\nCCLK CLK VSS 30f\n.ends control\n")
+    with pytest.raises(ExtractionError):
+        net_loads(path, ["CLK"])
+
+
+def test_net_loads_missing_file_fails(tmp_path):
+    with pytest.raises(ExtractionError):
+        net_loads(tmp_path / "cells.spice", ["RBL15"])
