@@ -194,7 +194,7 @@ def netlist(code, loads, control_text):
     lines.append("")
 
     connections = {"CLK": "CLK", "RE": "RE", "WE": "WE", f"DIN{COLUMN}": "DIN", "SE": "SE", "PCHB": "PCHB",
-                   "RWLEN": "RWLEN", "WWLEN": "WWLEN", "WEN": "WEN", f"DQ{COLUMN}": "DQ",
+                   "RWLEN": "RWLEN", "WWLEN": "WWLEN", "WEN": "WEN", "WIN": "WIN", f"DQ{COLUMN}": "DQ",
                    "VDD": "VDD", "VSS": "0"}
     lines += ["* CONTROL",
               *bench_control(control_text, connections),
@@ -203,9 +203,11 @@ def netlist(code, loads, control_text):
               "XRWLN 0 RWLEN 0 0 sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.103 as=5.103 pd=38.34 ps=38.34",
               "* Precharge gates of the other 15 readouts",
               "XPCHP VDD PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 ad=8.505 as=8.505 pd=63.54 ps=63.54",
-              "* Enable inputs of the other 15 write drivers",
-              "XWENP VDD WEN VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.402 as=3.402 pd=25.74 ps=25.74",
-              "XWENN 0 WEN 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.701 as=1.701 pd=13.14 ps=13.14",
+              "* Enable and window inputs of the other 15 write drivers",
+              "XWENP VDD WEN VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=6.804 as=6.804 pd=50.94 ps=50.94",
+              "XWENN 0 WEN 0 0 sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.402 as=3.402 pd=25.74 ps=25.74",
+              "XWINP VDD WIN VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=6.804 as=6.804 pd=50.94 ps=50.94",
+              "XWINN 0 WIN 0 0 sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.402 as=3.402 pd=25.74 ps=25.74",
               ""]
 
     lines += ["* ACCESSED ROW",
@@ -239,7 +241,7 @@ def netlist(code, loads, control_text):
               "CDOUT DOUT 0 20f",
               "",
               "* WRITE DRIVER",
-              "XWRITE DQ WEN LOW LOW WBL WBLB VDD 0 write_driver",
+              "XWRITE DQ WEN WIN LOW LOW WBL WBLB VDD 0 write_driver",
               ""]
 
     # The trip search holds the bitlines through 1 kohm, which is opened to 1 Tohm for the reads

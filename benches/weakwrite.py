@@ -11,11 +11,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import spice  # noqa: E402
 from keirow.macro import EDGE, PERIOD, RAMP  # noqa: E402
-from keirow.measure import MeasureError, crossing, holding_code, read_table, weak_write_misses, write_margin  # noqa: E402
+from keirow.measure import (MeasureError, bitline_timing, crossing, holding_code, read_table,  # noqa: E402
+                            weak_write_misses, write_margin)
 
 FIRST_EDGE = 5e-9
 # Delay of control from the falling clock to WWLEN, which the stand-in pulse reproduces
-STANDIN_DELAY = 0.35e-9
+STANDIN_DELAY = 0.83e-9
 ROWS = 16
 COLUMNS = 16
 CODES = 8
@@ -180,7 +181,7 @@ def deck(corner, cell_text, name, timeline, level=None, width=None, weak=None):
               "* CONTROL",
               "XCONTROL CLK LOW LOW LOW LOW LOW WE LOW LOW LOW LOW",
               "+ " + " ".join(row_data),
-              "+ LOW PCHB RWLEN RAL0 RAL1 RAL2 RAL3 WWLEN WAQ0 WAQ1 WAQ2 WAQ3 WEN",
+              "+ LOW PCHB RWLEN RAL0 RAL1 RAL2 RAL3 WWLEN WAQ0 WAQ1 WAQ2 WAQ3 WEN WIN",
               "+ " + " ".join(f"DQ{bit}" for bit in range(16)) + " VDD VSS control",
               "",
               "* WORDLINE DRIVER",
@@ -218,10 +219,11 @@ def deck(corner, cell_text, name, timeline, level=None, width=None, weak=None):
 
     lines += ["", "* WRITE DRIVERS"]
     for column in range(COLUMNS):
-        lines += [f"XW{column} DQ{column} WEN TE WLEV WBL{column} WBLB{column} VDD VSS write_driver",
+        lines += [f"XW{column} DQ{column} WEN WIN TE WLEV WBL{column} WBLB{column} VDD VSS write_driver",
                   f"CWBL{column} WBL{column} 0 10f", f"CWBLB{column} WBLB{column} 0 10f"]
 
-    saved = ["v(wwl)", "v(wlev)", "v(wbl0)", "v(wbl1)", "v(xgood.q)", "v(xgood.qb)", "v(xopen.q)", "v(xopen.qb)"]
+    saved = ["v(wwl)", "v(wlev)", "v(wbl0)", "v(wblb0)", "v(wbl1)", "v(xgood.q)", "v(xgood.qb)", "v(xopen.q)",
+             "v(xopen.qb)"]
     # Bypass skips the evaluation of devices whose voltages have not moved, mostly the idle cells of
     # the two columns and the row. It took a third off each run at tt and moved no figure by more
     # than a few ps or mV.
@@ -274,6 +276,8 @@ def figures(corner, name, timeline):
     if writes:
         result["write_margin"] = write_margin(time, waves["v(wwl)"], waves["v(xgood.q)"],
                                               waves["v(xgood.qb)"], vdd, writes)
+        result["bitline_lead"], result["bitline_release"] = bitline_timing(
+            time, waves["v(wwl)"], waves["v(wbl0)"], waves["v(wblb0)"], vdd, writes)
 
     # WEAK WRITES
     first = crossing(time, waves["v(wwl)"], vdd / 2, "rise", timeline.weak_edge())
@@ -365,9 +369,10 @@ RLOW LOW_SOURCE LOW 1k
 {codes}
 
 * STRING AND LEGS
+* The window follows WEN, so the two drivers pull their bitlines low before TE rises as well
 XTAPS TE WWC0 WWC1 WWC2 WLEV VDD VSS tap_string
-XW0 LOW WEN TE WLEV WBL0 WBLB0 VDD VSS write_driver
-XW1 LOW WEN TE WLEV WBL1 WBLB1 VDD VSS write_driver
+XW0 LOW WEN WEN TE WLEV WBL0 WBLB0 VDD VSS write_driver
+XW1 LOW WEN WEN TE WLEV WBL1 WBLB1 VDD VSS write_driver
 CWBL0 WBL0 0 20f
 CWBL1 WBL1 0 20f
 {others}
@@ -393,7 +398,7 @@ def tap_settle(corner, code, fraction=0.25, rise=5e-9, stop=150e-9):
         bits = [(value >> bit) & 1 for bit in range(3)]
         codes = "\n".join(f"VWWC{bit} WWC{bit}_SOURCE 0 {bits[bit] * corner.vdd:g}\n"
                           f"RWWC{bit} WWC{bit}_SOURCE WWC{bit} 1k" for bit in range(3))
-        others = "\n".join(f"XW{column} LOW LOW TE WLEV WBL{column} WBLB{column} VDD VSS write_driver"
+        others = "\n".join(f"XW{column} LOW LOW LOW TE WLEV WBL{column} WBLB{column} VDD VSS write_driver"
                            for column in range(2, COLUMNS))
         name = f"settle{value}"
         spice.run(corner, name, SETTLE.format(vdd=f"{corner.vdd:g}", rise=rise, edge=rise + EDGE,
@@ -568,6 +573,8 @@ def main(arguments):
     misses = weak_write_misses(run["good_flipped"], run["open_flipped"])
     print(f"misses = {misses}")
     print(f"write_margin_ns = {run['write_margin'] * 1e9:.3f}")
+    print(f"bitline_lead_ns = {run['bitline_lead'] * 1e9:.3f}")
+    print(f"bitline_release_ns = {run['bitline_release'] * 1e9:.3f}")
     print(f"good_low_mv = {run['good_low'] * 1e3:.1f}")
     print(f"level_mv = {run['level'] * 1e3:.1f}")
     print(f"wwl_ns = {run['wwl_width'] * 1e9:.3f}")

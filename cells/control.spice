@@ -60,7 +60,7 @@ XCN VSS Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.27 as=0.27 pd=2.54 ps=2.5
 * CONTROL
 .subckt control CLK RE RA0 RA1 RA2 RA3 WE WA0 WA1 WA2 WA3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
-+ SE PCHB RWLEN RAL0 RAL1 RAL2 RAL3 WWLEN WAQ0 WAQ1 WAQ2 WAQ3 WEN
++ SE PCHB RWLEN RAL0 RAL1 RAL2 RAL3 WWLEN WAQ0 WAQ1 WAQ2 WAQ3 WEN WIN
 + DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 VDD VSS
 
 * Clock buffers
@@ -112,13 +112,26 @@ XFD14 DIN14 DQ14 CLKI CLKBI VDD VSS control_flop
 XFD15 DIN15 DQ15 CLKI CLKBI VDD VSS control_flop
 
 * Write pulse
-* Starts at the falling clock and ends after the slow chain, well before the next rising edge
+* Ends after the slow chain from the falling clock, well before the next rising edge. It starts
+* two long-channel stages late, once the write window has swung the bitlines, which costs the
+* pulse that much of its width.
+XWS1 CLKBI WS1 VDD VSS control_inv l=0.8
+XWS2 WS1 CLKBD VDD VSS control_inv l=0.8
 XWD1 CLKBI WD1 VDD VSS control_slow
 XWD2 WD1 WD2 VDD VSS control_slow
 XWD3 WD2 WD3 VDD VSS control_slow
 XWD4 WD3 WD4 VDD VSS control_slow
 XWD5 WD4 WDN VDD VSS control_inv
-XWPN CLKBI WDN WEN WPN VDD VSS control_nand3
+XWPN CLKBD WDN WEN WPN VDD VSS control_nand3
 XWPD WPN WWLEN VDD VSS control_inv wp=2.52 wn=1.26
 
+* Write window
+* The write drivers swing the bitlines only inside the window, so the pairs stay high through
+* the read in the high phase. It opens at the falling clock and closes two stages after the
+* write pulse, once the wordline has fallen through the decoder.
+XWC1 WDN WC1 VDD VSS control_inv l=0.3
+XWC2 WC1 WCN VDD VSS control_inv l=0.3
+* WIN loads 16 write drivers with about 40 um of gate
+XWWN CLKBI WCN WEN WWN VDD VSS control_nand3 wp=1.68 wn=2.52
+XWWD WWN WIN VDD VSS control_inv wp=6.72 wn=3.36
 .ends control

@@ -6,7 +6,7 @@
 * CONTROL
 XCONTROL CLK RE RA0 RA1 RA2 RA3 WE WA0 WA1 WA2 WA3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
-+ SE PCHB RWLEN RAL0 RAL1 RAL2 RAL3 WWLEN WAQ0 WAQ1 WAQ2 WAQ3 WEN
++ SE PCHB RWLEN RAL0 RAL1 RAL2 RAL3 WWLEN WAQ0 WAQ1 WAQ2 WAQ3 WEN WIN
 + DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 VDD VSS control
 
 * DECODERS
@@ -47,21 +47,21 @@ XREAD15 RBL15 RBLB15 PCHB SE LCLK DOUT15 VDD VSS readout
 
 * WRITE
 XTAPS TE WWC0 WWC1 WWC2 WLEV VDD VSS tap_string
-XWRITE0 DQ0 WEN TE WLEV WBL0 WBLB0 VDD VSS write_driver
-XWRITE1 DQ1 WEN TE WLEV WBL1 WBLB1 VDD VSS write_driver
-XWRITE2 DQ2 WEN TE WLEV WBL2 WBLB2 VDD VSS write_driver
-XWRITE3 DQ3 WEN TE WLEV WBL3 WBLB3 VDD VSS write_driver
-XWRITE4 DQ4 WEN TE WLEV WBL4 WBLB4 VDD VSS write_driver
-XWRITE5 DQ5 WEN TE WLEV WBL5 WBLB5 VDD VSS write_driver
-XWRITE6 DQ6 WEN TE WLEV WBL6 WBLB6 VDD VSS write_driver
-XWRITE7 DQ7 WEN TE WLEV WBL7 WBLB7 VDD VSS write_driver
-XWRITE8 DQ8 WEN TE WLEV WBL8 WBLB8 VDD VSS write_driver
-XWRITE9 DQ9 WEN TE WLEV WBL9 WBLB9 VDD VSS write_driver
-XWRITE10 DQ10 WEN TE WLEV WBL10 WBLB10 VDD VSS write_driver
-XWRITE11 DQ11 WEN TE WLEV WBL11 WBLB11 VDD VSS write_driver
-XWRITE12 DQ12 WEN TE WLEV WBL12 WBLB12 VDD VSS write_driver
-XWRITE13 DQ13 WEN TE WLEV WBL13 WBLB13 VDD VSS write_driver
-XWRITE14 DQ14 WEN TE WLEV WBL14 WBLB14 VDD VSS write_driver
-XWRITE15 DQ15 WEN TE WLEV WBL15 WBLB15 VDD VSS write_driver
+XWRITE0 DQ0 WEN WIN TE WLEV WBL0 WBLB0 VDD VSS write_driver
+XWRITE1 DQ1 WEN WIN TE WLEV WBL1 WBLB1 VDD VSS write_driver
+XWRITE2 DQ2 WEN WIN TE WLEV WBL2 WBLB2 VDD VSS write_driver
+XWRITE3 DQ3 WEN WIN TE WLEV WBL3 WBLB3 VDD VSS write_driver
+XWRITE4 DQ4 WEN WIN TE WLEV WBL4 WBLB4 VDD VSS write_driver
+XWRITE5 DQ5 WEN WIN TE WLEV WBL5 WBLB5 VDD VSS write_driver
+XWRITE6 DQ6 WEN WIN TE WLEV WBL6 WBLB6 VDD VSS write_driver
+XWRITE7 DQ7 WEN WIN TE WLEV WBL7 WBLB7 VDD VSS write_driver
+XWRITE8 DQ8 WEN WIN TE WLEV WBL8 WBLB8 VDD VSS write_driver
+XWRITE9 DQ9 WEN WIN TE WLEV WBL9 WBLB9 VDD VSS write_driver
+XWRITE10 DQ10 WEN WIN TE WLEV WBL10 WBLB10 VDD VSS write_driver
+XWRITE11 DQ11 WEN WIN TE WLEV WBL11 WBLB11 VDD VSS write_driver
+XWRITE12 DQ12 WEN WIN TE WLEV WBL12 WBLB12 VDD VSS write_driver
+XWRITE13 DQ13 WEN WIN TE WLEV WBL13 WBLB13 VDD VSS write_driver
+XWRITE14 DQ14 WEN WIN TE WLEV WBL14 WBLB14 VDD VSS write_driver
+XWRITE15 DQ15 WEN WIN TE WLEV WBL15 WBLB15 VDD VSS write_driver
 
 .ends keirow

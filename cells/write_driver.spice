@@ -4,6 +4,16 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 p
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 .ends write_driver_inv
 
+* Y is low while A is high, or B and C both are
+.subckt write_driver_aoi21 A B C Y VDD VSS
+XPA Y A PM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
+XPB PM B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
+XPC PM C VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XNB Y B NM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XNC NM C VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+.ends write_driver_aoi21
+
 .subckt write_driver_nor2 A B Y VDD VSS
 XPA MID A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
 XPB Y B MID VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
@@ -12,15 +22,17 @@ XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 
 .ends write_driver_nor2
 
 * WRITE DRIVER
-.subckt write_driver D WEN TE WLEV WBL WBLB VDD VSS
+.subckt write_driver D WEN WIN TE WLEV WBL WBLB VDD VSS
 
 * Side selection
+* The window WIN enables a normal write. In test mode WEN enables the whole cycle, as the weak
+* level needs most of the high phase to settle before the write wordline opens.
 * LOW is high while WBL is the low-going side, LOWB while WBLB is
-XWENB WEN WENB VDD VSS write_driver_inv
+XENB WIN TE WEN ENB VDD VSS write_driver_aoi21
 XTEB TE TEB VDD VSS write_driver_inv
 XDB D DB VDD VSS write_driver_inv
-XLOW WENB D LOW VDD VSS write_driver_nor2
-XLOWB WENB DB LOWB VDD VSS write_driver_nor2
+XLOW ENB D LOW VDD VSS write_driver_nor2
+XLOWB ENB DB LOWB VDD VSS write_driver_nor2
 
 * Bitline drivers
 * Sized for 16 access junctions and 10 fF of wire, about 20 fF, to swing in about 0.1 ns
@@ -38,7 +50,7 @@ XPDT PDM TEB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 
 XSW WBL LOW SWM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XSWB WBLB LOWB SWM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XSWT SWM TE LEG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XLEGW LEGM WENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XLEGW LEGM ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XLEGT LEGTOP TEB LEGM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 * About 52 and 17 kohm, so the level sits between 0.32 and 0.45 VDD at every corner and code
 XRUP LEGTOP LEG VSS sky130_fd_pr__res_high_po w=0.35 l=55

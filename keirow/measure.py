@@ -370,6 +370,35 @@ def write_margin(t, wwl, q, qb, vdd, writes):
     return float(min(margins))
 
 
+def bitline_timing(t, wwl, wbl, wblb, vdd, writes):
+    """Least lead of the low-going write bitline over its wordline, and least release after it.
+
+    Each write is (after, value) as for write_margin; a 1 pulls WBLB low and a 0 pulls WBL low.
+    The lead runs from that bitline's fall through VDD/2 to the wordline's rise, the release from
+    the wordline's fall to the bitline's rise back through VDD/2. A negative release means the
+    bitline let go while its wordline was still open.
+    """
+    t, wwl = _waveform(t, wwl, "wwl")
+    pair = [_waveform(t, line, name)[1] for line, name in ((wbl, "wbl"), (wblb, "wblb"))]
+    vdd = _positive("vdd", vdd)
+    if not len(writes):
+        raise MeasureError("no writes given")
+
+    leads, releases = [], []
+    for after, value in writes:
+        if value not in (0, 1):
+            raise MeasureError(f"written data must be 0 or 1, not {value!r}")
+        bitline = pair[value]
+        rise = crossing(t, wwl, vdd / 2, "rise", after)
+        fall = crossing(t, wwl, vdd / 2, "fall", rise)
+        low = crossing(t, bitline, vdd / 2, "fall", after)
+        if low > fall:
+            raise MeasureError(f"the write bitline of the write at {rise:g} s falls after its wordline")
+        back = crossing(t, bitline, vdd / 2, "rise", low)
+        leads.append(rise - low)
+        releases.append(back - fall)
+    return float(min(leads)), float(min(releases))
+
 # WEAK-WRITE CODES
 
 def holding_code(codes, flipped):

@@ -6,7 +6,7 @@ import pytest
 from keirow.measure import (MeasureError, MonostableError, UnresolvedError, access_time, butterfly_snm,
                             chosen_code, crossing, holding_code, mean_current, read_table, resolve_time,
                             sampled_words, sense_margin, slower_resolution, weak_write_misses, write_margin,
-                            wrong_bits)
+                            wrong_bits, bitline_timing)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -464,3 +464,46 @@ def test_chosen_code_skips_codes_without_reach():
     assert chosen_code([None, None, 44.0, 40.0], [3, 3], [2, 2]) == 2
     with pytest.raises(MeasureError, match="no code has a step to spare"):
         chosen_code([None, None, 44.0, 40.0], [2, 3], [0, 0])
+
+
+# WRITE BITLINES
+
+def write_pair(lows, pulses):
+    """Wordline pulses and a write pair whose WBL (0) or WBLB (1) is low over each given span."""
+    t, wwl, _, _ = written_cell([], pulses)
+    wbl = np.full_like(t, VDD)
+    wblb = np.full_like(t, VDD)
+    for start, end, value in lows:
+        (wblb if value else wbl)[(t >= start) & (t < end)] = 0.0
+    return t, wwl, wbl, wblb
+
+
+def test_bitline_lead_and_release_around_the_wordline():
+    t, wwl, wbl, wblb = write_pair([(10.1e-9, 16.8e-9, 0)], [(10.4e-9, 16e-9)])
+    lead, release = bitline_timing(t, wwl, wbl, wblb, VDD, [(10e-9, 0)])
+    assert lead == pytest.approx(0.3e-9, abs=5e-12)
+    assert release == pytest.approx(0.8e-9, abs=5e-12)
+
+
+def test_bitline_timing_takes_the_worse_write_of_each():
+    t, wwl, wbl, wblb = write_pair([(10.1e-9, 16.8e-9, 0), (29.8e-9, 34.2e-9, 1)],
+                                   [(10.4e-9, 16e-9), (30e-9, 34e-9)])
+    lead, release = bitline_timing(t, wwl, wbl, wblb, VDD, [(10e-9, 0), (29e-9, 1)])
+    assert lead == pytest.approx(0.2e-9, abs=5e-12)
+    assert release == pytest.approx(0.2e-9, abs=5e-12)
+
+
+def test_early_release_is_negative():
+    t, wwl, wbl, wblb = write_pair([(10.1e-9, 15.5e-9, 1)], [(10.4e-9, 16e-9)])
+    lead, release = bitline_timing(t, wwl, wbl, wblb, VDD, [(10e-9, 1)])
+    assert release == pytest.approx(-0.5e-9, abs=5e-12)
+
+
+def test_bitline_timing_refuses_a_bitline_that_falls_late_or_never():
+    t, wwl, wbl, wblb = write_pair([(17e-9, 18e-9, 0)], [(10.4e-9, 16e-9)])
+    with pytest.raises(MeasureError, match="falls after its wordline"):
+        bitline_timing(t, wwl, wbl, wblb, VDD, [(10e-9, 0)])
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        bitline_timing(t, wwl, wbl, wblb, VDD, [(10e-9, 1)])
+    with pytest.raises(MeasureError, match="no writes"):
+        bitline_timing(t, wwl, wbl, wblb, VDD, [])

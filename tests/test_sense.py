@@ -13,7 +13,8 @@ def bench():
 
 def connections():
     nets = {"CLK": "CLK", "RE": "RE", "WE": "WE", "DIN15": "DIN", "SE": "SE", "PCHB": "PCHB",
-            "RWLEN": "RWLEN", "WWLEN": "WWLEN", "WEN": "WEN", "DQ15": "DQ", "VDD": "VDD", "VSS": "0"}
+            "RWLEN": "RWLEN", "WWLEN": "WWLEN", "WEN": "WEN", "WIN": "WIN", "DQ15": "DQ", "VDD": "VDD",
+            "VSS": "0"}
     return (ROOT / "cells" / "control.spice").read_text(), nets
 
 
