@@ -5,6 +5,7 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 p
 .ends write_driver_inv
 
 * Y is low while A is high, or B and C both are
+* Its pfets are in series like the nor2's and get the same width
 .subckt write_driver_aoi21 A B C Y VDD VSS
 XPA Y A PM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
 XPB PM B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9

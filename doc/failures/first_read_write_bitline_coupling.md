@@ -15,3 +15,7 @@ A VSS track now runs the full height of the cell between each write bitline and 
 ## Run
 
 `signoff sim signoff/keirow.toml access --corner tt -j 1 --out build/access_tt` on the extracted array, which then read every word at both temperatures and gave 1.179 ns at -20 C and 1.243 ns at 85 C. The probes were plain ngspice runs of a copy of the failing deck with the bitlines, WBL0, WBLB0, WEN, SE and PCHB saved.
+
+## What remained
+
+The shield left 0.58 fF, which still cost a read most of its differential whenever a write changed the data at the same edge. The note "Read margin lost to the write pair moving during the read" gives that case and the write window that now holds the pairs high through every read.
