@@ -2,7 +2,7 @@
 
 ## What was seen
 
-Whole-macro reads on the extracted array, with the new write data the inverse of the read data, left a differential at SE of 54.0 mV at tt, 50.5 mV at ff, 97.9 mV at ss, 44.4 mV at sf and 73.8 mV at fs. With the new data equal to the read data it was 212 to 296 mV. The sense bench behind read_margin held both write bitlines at VDD, so it judged a read that the product never makes and still gave 112.2 mV at tt.
+Whole-macro reads on the extracted array, with the new write data the inverse of the read data, left a differential at SE of 54.0 mV at tt, 50.5 mV at ff, 97.9 mV at ss, 44.4 mV at sf and 73.8 mV at fs. With the new data equal to the read data it was 212 to 296 mV. The sense bench behind read_margin held both write bitlines at VDD, so it judged a read that the product never makes and still gave 112.2 mV at tt (30 samples of `signoff sim signoff/keirow.toml sense --corner tt` before this change).
 
 We rebuilt the sense bench so that its read edge also moves the column's write pair against the read, through control and a write driver, with the drawn column's wiring from the extraction. Column 15 and row 0 gave these totals.
 
@@ -32,9 +32,9 @@ Control now makes a write window, WIN, and a normal write drives its bitlines on
 
 The delayed start lets the bitline swing before the wordline opens, and it shortens the pulse by the same delay, since the chain still starts at the falling clock. The delayed close keeps the bitline low until the wordline has fallen through the decoder. The write driver enables its sides with WIN or, in test mode, with WEN and TE, through one AOI gate in place of the WEN inverter.
 
-Test mode keeps the old timing. The weak leg sets the low-going bitline through tens of kohm, and turning on 16 legs together kicks the shared WLEV, so the level needs much of the high phase to settle before the write wordline opens. We tried the window in test mode on a copy of the nominal tt weakwrite deck at code 6, with the driver's TE term removed. When the wordline rose through 90% of VDD, the low-going bitlines stood at 1.234 V instead of the settled 0.590 V, WLEV was kicked from 1.228 to 1.319 V, and 1 ns later the bitlines were still at 0.89 and 0.92 V. The screen would then judge cells at a level other than the trimmed one for the first nanosecond of its 3.6 ns pulse.
+Test mode keeps the old timing. The weak leg sets the low-going bitline through tens of kohm, and turning on 16 legs together kicks the shared WLEV, so the level needs much of the high phase to settle before the write wordline opens. We tried the window in test mode on a copy of the nominal tt weakwrite deck at code 6, with the driver's TE term removed, run in plain ngspice outside signoff. When the wordline rose through 90% of VDD, the low-going bitlines stood at 1.234 V instead of the settled 0.590 V, WLEV was kicked from 1.228 to 1.319 V, and 1 ns later the bitlines were still at 0.89 and 0.92 V. The screen would then judge cells at a level other than the trimmed one for the first nanosecond of its 3.6 ns pulse.
 
-A read in test mode therefore still sees the pair move at the rising edge when the written data change, although the low side only falls to the weak level through the leg. In a copy of one tt sample's sense deck with TE high and WLEV held at 1.234 V, the pair moved by 1.50 V during the read and the differential at SE fell from 173 to 127 mV for a 1 and from 151 to 105 mV for a 0.
+A read in test mode therefore still sees the pair move at the rising edge when the written data change, although the low side only falls to the weak level through the leg. In a copy of one tt sample's sense deck with TE high and WLEV held at 1.234 V, run the same way, the pair moved by 1.50 V during the read and the differential at SE fell from 173 to 127 mV for a 1 and from 151 to 105 mV for a 0.
 
 ## Runs
 
@@ -54,3 +54,7 @@ The sense runs used the schematic cells with the extracted array's capacitances,
 |---|---|---|
 | Before, new bench | -15.7 | -16.4 |
 | After | 94.6 | 76.5 |
+
+After the change WBL less WBLB moved by at most 1.3 mV between the read edge and SE in these runs, against 3.6 V at tt and 3.0 V at sf before, when both sides swung rail to rail. A second draw of 30 samples at tt (`--seed 2`) gave 95.6 mV.
+
+The pattern at tt (`signoff sim signoff/keirow.toml pattern --corner tt -j 1`, extracted array) read every bit, and its supply current rose from 255.08 to 289.33 uA, inside the 300 uA limit.
