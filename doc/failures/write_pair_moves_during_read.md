@@ -48,6 +48,8 @@ The weakwrite figures below are nominal runs of the final design (`signoff sim s
 
 With 30 samples at fs (`--corner fs -j 2`) the bench gave no miss, a WWL width of at least 2.773 ns and a write margin of at least 2.534 ns, against 3.076 and 2.948 ns before the change. The lead was at least 0.293 ns and the release at least 0.301 ns.
 
+With 30 samples at tt and at ss there was no miss either, and the least WWL width and write margin were 3.531 and 3.365 ns at tt and 6.051 and 5.927 ns at ss.
+
 The sense runs used the schematic cells with the extracted array's capacitances, with `signoff sim signoff/keirow.toml sense --corner X -j 2`.
 
 | Circuit | tt read_margin (mV) | sf read_margin (mV) |
@@ -55,6 +57,6 @@ The sense runs used the schematic cells with the extracted array's capacitances,
 | Before, new bench | -15.7 | -16.4 |
 | After | 94.6 | 76.5 |
 
-After the change WBL less WBLB moved by at most 1.3 mV between the read edge and SE in these runs, against 3.6 V at tt and 3.0 V at sf before, when both sides swung rail to rail. A second draw of 30 samples at tt (`--seed 2`) gave 95.6 mV.
+After the change WBL less WBLB moved by at most 1.3 mV between the read edge and SE in these runs, against 3.6 V at tt and 3.0 V at sf before, when both sides swung rail to rail. A second draw of 30 samples at tt (`--seed 2`) gave 95.6 mV. After the change the other corners gave 114.3 mV at ss, 67.1 mV at ff and 127.1 mV at fs, each with 30 samples.
 
 The pattern at tt (`signoff sim signoff/keirow.toml pattern --corner tt -j 1`, extracted array) read every bit, and its supply current rose from 255.08 to 289.33 uA, inside the 300 uA limit.
