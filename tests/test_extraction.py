@@ -1,6 +1,6 @@
 import pytest
 
-from keirow.extraction import (ExtractionError, capacitor_value, group_loads, named_loads, net_capacitance,
+from keirow.extraction import (ExtractionError, capacitor_value, coupling, group_loads, net_capacitance, net_loads,
                                read_loads)
 
 NETLIST = """* array, extracted by Magic
@@ -67,43 +67,54 @@ def test_missing_file_fails(tmp_path):
         read_loads(tmp_path / "array.spice", ["RBL"])
 
 
-# NAMED NETS
+# COLUMN LOADS
 
-CELLS = """.subckt replica RWLR RBLR VSS
-CWIRE RBLR VSS 10f
-.ends replica
-.subckt array RWL0 RWLR RBLR VSS
-C0 RWL0 VSS 1.5f
-C1 RBLR VSS 7f
-C2 RWLR RBLR 0.5f
-.ends
+LIBRARY = """.subckt control CLK VSS
+CCLK CLK VSS 30f
+.ends control
+.subckt array RBL15 WBL15 RWL0 VSS
+C0 RBL15 WBL15 0.5f
+C1 WBL15 RBL15 0.25f
+C2 RBL15 VSS 10f
+C3 WBL15 VSS 9f
+C4 RWL0 VSS 27f
+.ends array
 """
 
 
-def test_named_nets_come_from_the_array_alone(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(CELLS)
-    loads = named_loads(path, ["RBLR", "RWLR", "RWL0"])
-    assert loads == {"RBLR": pytest.approx(7.5), "RWLR": pytest.approx(0.5), "RWL0": pytest.approx(1.5)}
+def test_coupling_adds_both_orders():
+    assert coupling(LIBRARY, "RBL15", "WBL15") == pytest.approx(0.75)
 
 
-def test_named_nets_ignore_case(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(NETLIST.lower())
-    assert named_loads(path, ["RBL1"]) == {"RBL1": pytest.approx(4.0)}
-
-
-def test_missing_named_net_fails(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(NETLIST)
-    with pytest.raises(ExtractionError, match="RWLR"):
-        named_loads(path, ["RBL0", "RWLR"])
-
-
-def test_netlist_without_the_subcircuit_fails(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(".subckt replica RBLR VSS\nC0 RBLR VSS 1f\n.ends\n")
-    with pytest.raises(ExtractionError, match="array"):
-        named_loads(path, ["RBLR"])
+def test_coupling_without_capacitor_fails():
     with pytest.raises(ExtractionError):
-        named_loads(tmp_path / "none.spice", ["RBLR"])
+        coupling(LIBRARY, "RBL15", "RWL0")
+
+
+def test_coupling_of_a_net_with_itself_fails():
+    with pytest.raises(ExtractionError):
+        coupling(LIBRARY, "RBL15", "rbl15")
+
+
+def test_net_loads_read_the_array_alone(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(LIBRARY)
+    loads = net_loads(path, ["RBL15", "wbl15", "RWL0"], [("RBL15", "WBL15")])
+    assert loads["RBL15"] == pytest.approx(10.75)
+    assert loads["wbl15"] == pytest.approx(9.75)
+    assert loads["RWL0"] == pytest.approx(27.0)
+    assert loads[("RBL15", "WBL15")] == pytest.approx(0.75)
+    with pytest.raises(ExtractionError):
+        net_loads(path, ["CLK"])
+
+
+def test_net_loads_without_array_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt control CLK VSS\nCCLK CLK VSS 30f\n.ends control\n")
+    with pytest.raises(ExtractionError):
+        net_loads(path, ["CLK"])
+
+
+def test_net_loads_missing_file_fails(tmp_path):
+    with pytest.raises(ExtractionError):
+        net_loads(tmp_path / "cells.spice", ["RBL15"])
