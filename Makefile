@@ -77,7 +77,7 @@ trim-saec: deps netlists
 saec-sweep: deps netlists layout
 	@mkdir -p doc/records
 	@{ echo "# Recorded by make saec-sweep: access time with the extracted array at every SAEC code"; \
-	  $(SIGNOFF) sim signoff/keirow.toml saec_sweep --corner ss,ff --samples 0 --out build/saec_sweep 2>&1; \
+	  $(SIGNOFF) sim signoff/keirow.toml saec_sweep --corner ss,ff --samples 0 -j 2 --out build/saec_sweep 2>&1; \
 	} | tee doc/records/saec_sweep.txt
 
 # Every code at fs and at the ff, 1.5 V, 85 C crossing, 30 samples each

@@ -1,18 +1,20 @@
 .subckt replica RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK RWLR RBLR VDD VSS
 
 * WORDLINE DRIVER
-* A read row's NAND3 and inverter in the decoder at 1.75 times their sizes, RWLEN on the enable input
+* A read row's NAND3 and inverter in the decoder at 2.25 times their sizes, RWLEN on the enable input
 * and the address inputs tied high. The replica wordline carries a row's read gates and wire and then
-* the replica column's strap and gates, 1.75 times a row's load, and at a row's sizes it crossed half
-* VDD 68 ps after the far wordline at tt.
-XNPA WLN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.47 l=0.15 ad=0.397 as=0.397 pd=3.48 ps=3.48
-XNPB WLN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.47 l=0.15 ad=0.397 as=0.397 pd=3.48 ps=3.48
-XNPC WLN RWLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.47 l=0.15 ad=0.397 as=0.397 pd=3.48 ps=3.48
-XNNA WLN VDD WM1 VSS sky130_fd_pr__nfet_01v8 w=2.205 l=0.15 ad=0.595 as=0.595 pd=4.95 ps=4.95
-XNNB WM1 VDD WM2 VSS sky130_fd_pr__nfet_01v8 w=2.205 l=0.15 ad=0.595 as=0.595 pd=4.95 ps=4.95
-XNNC WM2 RWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=2.205 l=0.15 ad=0.595 as=0.595 pd=4.95 ps=4.95
-XWP RWLR WLN VDD VDD sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.417 as=1.417 pd=11.04 ps=11.04
-XWN RWLR WLN VSS VSS sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.709 as=0.709 pd=5.79 ps=5.79
+* the replica column's strap and gates, 1.75 times a row's load. At a row's sizes it crossed half VDD
+* 68 ps after the far wordline at tt. At 1.75 times them, code 0 met the SAEC target at every corner
+* and the trim could only slow a read, so the driver is stronger still and the replica wordline leads
+* the far wordline by about a sixth of its delay, which the SAEC steps give back.
+XNPA WLN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5103 as=0.5103 pd=4.32 ps=4.32
+XNPB WLN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5103 as=0.5103 pd=4.32 ps=4.32
+XNPC WLN RWLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5103 as=0.5103 pd=4.32 ps=4.32
+XNNA WLN VDD WM1 VSS sky130_fd_pr__nfet_01v8 w=2.835 l=0.15 ad=0.7655 as=0.7655 pd=6.21 ps=6.21
+XNNB WM1 VDD WM2 VSS sky130_fd_pr__nfet_01v8 w=2.835 l=0.15 ad=0.7655 as=0.7655 pd=6.21 ps=6.21
+XNNC WM2 RWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=2.835 l=0.15 ad=0.7655 as=0.7655 pd=6.21 ps=6.21
+XWP RWLR WLN VDD VDD sky130_fd_pr__pfet_01v8 w=6.75 l=0.15 ad=1.823 as=1.823 pd=14.04 ps=14.04
+XWN RWLR WLN VSS VSS sky130_fd_pr__nfet_01v8 w=3.375 l=0.15 ad=0.9113 as=0.9113 pd=7.29 ps=7.29
 
 * BITLINE LOAD
 * The replica column and its stacks are drawn with the array; here is one readout's precharge and input gate
@@ -21,8 +23,9 @@ XEQ RBLR VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=
 XSA VSS RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.54 as=0.54 pd=4.54 ps=4.54
 
 * DETECTOR
-* Skewed high so that it trips early on the falling replica bitline
-XDTP DET RBLR VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.907 as=0.907 pd=7.26 ps=7.26
+* Skewed high so that it trips early on the falling replica bitline. The 5 um pfet took about 8 mV
+* off code 0's margin at each corner against 3.4 um, and a wider one gains little more for its gate load.
+XDTP DET RBLR VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.361 as=1.361 pd=10.62 ps=10.62
 XDTN DET RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 
 * SAEC DELAY
