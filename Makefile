@@ -117,6 +117,10 @@ readwrite-sweep: deps netlists layout
 	@{ echo "# Recorded by make readwrite-sweep: reads with written data equal and opposite, extracted array, 50 ps step"; \
 	  $(SIGNOFF) sim signoff/keirow.toml readwrite --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 2 \
 		--out build/readwrite_sweep 2>&1; \
+	  for corner in $(CORNERS); do \
+		echo "# $$corner, differential at SE by column"; \
+		grep '^# ' build/readwrite_sweep/spec/readwrite/$$corner/command.log || echo "no columns at $$corner"; \
+	  done; \
 	} | tee doc/records/readwrite_sweep.txt
 
 # Each block's shortest bench once at the crossings beyond the sign-off corners

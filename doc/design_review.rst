@@ -21,7 +21,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - Four replica stacks on a light bitline fire sense enable long before a real bitline has moved, and the replica's own lightly loaded wordline starts ahead of the far end of a real row.
      - medium
      - The replica wordline is a dummy row with the read driver type and a real row's load, with the replica stacks at its far end. The replica bitline carries a real bitline's load. SAEC adds short steps on top.
-     - The sense bench prints the replica crossing, the far-end wordline and sense enable at the far column at every corner. The SAEC sweep of the access bench at ss and ff (``make saec-sweep``, recorded in doc/records/saec_sweep.txt) reads correctly at all eight codes at ff and at codes 0 to 6 at ss, where the run reached its 45-minute limit during code 7. Each step adds about 9 ps at ss and 6 ps at ff.
+     - The sense bench prints the replica crossing, the far-end wordline and sense enable at the far column at every corner. The SAEC sweep of the access bench at ss and ff (``make saec-sweep``, recorded in doc/records/saec_sweep.txt) reads correctly at all eight codes at ss and ff on the drawn replica of D2. Each step adds about 7 ps at ss and 4 ps at ff.
    * - A3
      - VGND driven through 1 kohm rises by about 0.4 V on each read at ss.
      - low
@@ -71,7 +71,7 @@ The plan was read against the specification by reviewers who had no part in it, 
 Review of the first cut
 -----------------------
 
-The first cut was read again once it worked on the schematic at the five corners: every netlist, bench and measurement, the failure notes and the open items, with one whole sign-off run and one probed access run at tt and ss. Its findings are R1 to R6. The drawing of the array added L1 to L5, the slower read stack of R1 added R7, and the crossings of R3 added R8.
+The first cut was read again once it worked on the schematic at the five corners: every netlist, bench and measurement, the failure notes and the open items, with one whole sign-off run and one probed access run at tt and ss. Its findings are R1 to R6. The drawing of the array added L1 to L5, the slower read stack of R1 added R7, and the crossings of R3 added R8. The review of the drawn array, with whole-macro reads on its extraction at every corner, added D1 and D2.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +147,16 @@ The first cut was read again once it worked on the schematic at the five corners
      - medium
      - None. The row and its limit are kept, and it stands unmet in signoff/pending, since meeting it would take back the read current that made the trim live (doc/failures/read_bitline_fall_slow_stack.md). The bench now runs 5 ns past the wordline edge so that it measures the fall at every corner.
      - signoff/array.toml.
+   * - D1
+     - WEN and the data flops change at the rising edge and the write drivers followed them, so a write pair swung rail to rail while the read bitlines floated, with 0.58 fF from each write bitline to its read bitline. Whole-macro reads with the written data the inverse of the read data left 44.4 mV at SE at sf against 212 to 296 mV with equal data, while the sense bench behind read_margin held the write pairs still. At ss the first read after power-up read all 16 bits wrong.
+     - high
+     - Control makes a write window, WIN, from the falling clock to two stages after the write pulse's chain, and WWLEN starts two stages after the falling clock. A normal write drives its bitlines only inside the window, so both write bitlines stand at VDD through the high phase and at power-up. Test mode keeps the old timing, since the weak level needs most of the high phase to settle (doc/failures/write_pair_moves_during_read.md). The sense bench now moves its column's write pair against the read at the read edge through control and a write driver, with the drawn column's loads and coupling from the extraction. On the old circuit it gave -16.4 mV at sf, with 30 samples.
+     - read_margin with 30 samples at every corner in the sign-off run. ``make readwrite-sweep`` reads all 16 columns of the extracted array with written data equal and opposite, and the first read after power-up, at every corner (doc/records/readwrite_sweep.txt). write_margin and weak_write_pulse with 30 samples.
+   * - D2
+     - The replica row and column were schematic with a 15 fF wordline estimate, while the drawn wordlines carry 25.5 to 27.1 fF. The replica wordline crossed 19 to 43 ps ahead of the drawn one, and the SAEC search, with both wordlines on the same estimate, never saw it.
+     - medium
+     - The replica row and a replica column are drawn with the array from the bitcell, checked in the array's DRC and LVS, and taken from the extraction. The column's RBL track is the replica bitline, with a real bitline's 16 cells and wire, and a metal 3 strap brings the replica wordline to it from the row's far end (doc/failures/replica_bitline_overloaded.md, doc/failures/replica_wordline_strap_load.md). The drawn replica then left code 0 meeting the SAEC target at every corner, so its driver is 2.25 times a read row's and the detector's pfet 5.04 um (doc/failures/saec_trim_dead_after_replica_drawn.md).
+     - DRC and LVS in signoff/array.toml. The sense bench and ``make trim-saec`` read both wordlines and both replica nets from the extraction, and the access and pattern rows simulate the whole extracted array with its replica. ``make saec-sweep`` (doc/records/saec_sweep.txt).
 
 Changes made during design
 --------------------------
@@ -156,10 +166,12 @@ Two parts of the weak-write path differ from the plan. Both were forced by simul
 - The weak leg is a resistive divider rather than a current sink. WEN is captured at the rising edge, 10 ns before the write wordline opens, so a sink of a few microamperes empties the write bitline to VSS first and the weak write becomes a normal write.
 - The eight levels are selected by nfet switches near VSS that short binary resistor segments below the diode, in place of a transmission-gate mux at the taps. At ss and 1.5 V a mux at the diode's level of about 1 V is almost off and WLEV does not settle within a cycle.
 
-The read path differs from the plan in three places, all from R1, and each is covered by the sense bench and the access and pattern rows.
+The read path differs from the plan in three places, from R1 and D2, and each is covered by the sense bench and the access and pattern rows.
 
 - The storage-gated read device is 0.42/2 um, so that the bitline moves slowly enough against the replica path for SAEC to set the swing at sense enable.
-- The replica has 32 stacks of the cell's sizes on its own wordline in place of dummy gates, so that its wordline carries a real row's read gates.
+- The replica row and column are drawn with the array from the bitcell (D2). The replica wordline carries a real row's read gates and then the column's, and the replica bitline is a real column's read bitline with all 16 cells discharging it.
 - The output latches are clocked by LCLK, two inversions after sense enable, so that the sense-enable driver carries only the amplifiers.
+
+The write port differs from the plan in its timing (D1). A normal write drives its bitlines only inside a window that opens at the falling clock, and the write wordline pulse starts two stages later.
 
 The weak-write screen is met at every corner. Since R2 the code is chosen by the screen's reach, which falls with the code at every corner. The string's range stops short of the good cells' edge, the sf crossing at -20 C has no code, and the reach rose with the slow read stack (R7), so we keep the leg, the string and the weak-write pulse as open points for the next revision.

@@ -21,7 +21,7 @@ The bitcell is a read-disturb-free differential 10T cell. Its 6T core has write-
  +---------+------------>+---------------------+             +-----------+
                                     ^ WBL, WBLB
  TE WWC[2:0]   +------------+ WLEV  |
- ------------->| tap_string |------>+-- write_driver x16 <-- DQ[15:0], WEN from control
+ ------------->| tap_string |------>+-- write_driver x16 <-- DQ[15:0], WEN, WIN from control
                +------------+
 ```
 
@@ -30,13 +30,13 @@ One block is one file under cells/, and cells/keirow.spice joins them. The array
 | block | file | contents |
 |---|---|---|
 | bitcell | cells/bitcell.spice | the 10T cell |
-| array | cells/array.spice, layout/array.py | 16 by 16 bitcells (netlist made by scripts/array_netlist.py), and their layout drawn with klayout.db |
+| array | cells/array.spice, layout/array.py | 16 by 16 bitcells with the replica row, a dummy row and the replica column (netlist made by scripts/array_netlist.py), and their layout drawn with klayout.db |
 | decoder | cells/decoder.spice | static NAND 4-to-16 read and write decoders with their wordline drivers |
 | readout | cells/readout.spice | read-bitline precharge, StrongARM latch sense amplifier, output latch and DOUT driver |
 | write_driver | cells/write_driver.spice | write-bitline drivers and the weak-write leg |
 | tap_string | cells/tap_string.spice | the TE-switched res_high_po string that sets the weak-write level |
-| replica | cells/replica.spice | replica wordline and bitline, detector, SAEC delay, sense-enable driver and output latch clock |
-| control | cells/control.spice | clock buffers, input latches and flip-flops, precharge and wordline enables, write pulse |
+| replica | cells/replica.spice | replica wordline driver, replica bitline precharge, detector, SAEC delay, sense-enable driver and output latch clock |
+| control | cells/control.spice | clock buffers, input latches and flip-flops, precharge and wordline enables, write pulse and write window |
 
 ## Results
 
@@ -65,7 +65,7 @@ The leakage run had hung in the CI run of 71c8b25. Its supply ramp stalled ngspi
 
 ### Read path before and after
 
-To make SAEC matter, each read stack's storage-gated device is now 0.42/2 um, which cuts the read current by about ten times, and LCLK is split off SE. The replica first had 32 stacks of the same sizes, all on. Its bitline then crossed within 90 ps of the far wordline, so the gates after it set the timing and the margin at 85 C fell to about half that at -20 C (doc/failures/read_margin_fs_hot.md). Now 20 of its 32 stacks are on, and the SAEC search judges each code at -20 and 85 C as well as at the corner's own temperature. It chooses code 0 at tt, ff and sf and code 2 at ss and fs, 85 C limits every corner, and code 0 misses the 120 mV target at ss and fs.
+To make SAEC matter, each read stack's storage-gated device is now 0.42/2 um, which cuts the read current by about ten times, and LCLK is split off SE. The replica first had 32 stacks of the same sizes, all on. Its bitline then crossed within 90 ps of the far wordline, so the gates after it set the timing and the margin at 85 C fell to about half that at -20 C (doc/failures/read_margin_fs_hot.md). Now 20 of its 32 stacks are on, and the SAEC search judges each code at -20 and 85 C as well as at the corner's own temperature. It chooses code 0 at tt, ff and sf and code 2 at ss and fs, 85 C limits every corner, and code 0 misses the 120 mV target at ss and fs. The replica has since been drawn with the array, and the codes have moved (Replica drawn with the array, below).
 
 | figure at tt | first cut | shortened replica path | slow read stack | replica with 20 stacks on | run |
 |---|---|---|---|---|---|
@@ -74,15 +74,37 @@ To make SAEC matter, each read stack's storage-gated device is now 0.42/2 um, wh
 
 The access runs of 9150e99 and 0701f85 make their two reads back to back, where the earlier runs left a cycle without a read between them.
 
+### Replica drawn with the array
+
+The replica row and a replica column are now drawn with the array from the bitcell. The replica wordline carries a real row's read gates and wire and then the column's strap and gates, and the replica bitline is the column's RBL track, with all 16 cells discharging it. The sense bench and the SAEC search take both wordlines, the read column and the replica's nets from the extraction. Drawn at first with a driver scaled to its load, the replica left code 0 meeting the SAEC target at every corner, so its driver is now 2.25 times a read row's and the detector's pfet is wider (doc/failures/saec_trim_dead_after_replica_drawn.md). `make trim-saec` then chose these codes. The times are from the nominal sense bench at each corner's own temperature and code, from the far wordline's crossing of half VDD to SE's. Before is the schematic replica of 7339955 with the 15 fF wordline estimate, and after is this design on the extracted array.
+
+| corner | SAEC before | SAEC after | wordline to SE before (ns) | wordline to SE after (ns) | replica wordline lead after (ps) |
+|---|---|---|---|---|---|
+| tt | 0 | 1 | 0.329 | 0.304 | 31 |
+| ss | 2 | 2 | 0.604 | 0.537 | 59 |
+| ff | 0 | 0 | 0.258 | 0.231 | 24 |
+| sf | 0 | 0 | 0.475 | 0.433 | 40 |
+| fs | 2 | 2 | 0.286 | 0.256 | 26 |
+
+Code 0 now falls short of the 120 mV target at tt, ss and fs, and no corner needs code 7.
+
+### Reads while writing
+
+A normal write now drives its bitlines only inside a write window, WIN, which control opens at the falling clock and closes after the write wordline has fallen. Both write bitlines of every column stand at VDD through the high phase, so a read no longer sees the write pair swing (doc/failures/write_pair_moves_during_read.md). The sense bench behind read_margin moves its column's write pair against the read at the read edge, through control and a write driver, and on the old circuit it gave -15.7 mV at tt and -16.4 mV at sf with 30 samples.
+
+`make readwrite-sweep` reads words of all ones and all zeros on the extracted array while another word is written with the same or the inverse data, and prints the differential at SE in all 16 columns (doc/records/readwrite_sweep.txt, with its table in doc/datasheet.md). A column's differential moves by at most 15.8 mV between equal and opposite data, at sf, and by 4.8 to 9.7 mV at the other corners, against the 20 mV that we allow. The least differential of any read is 117.7 mV, at sf. On the old circuit the same run at tt gave 49.0 mV with opposite data against 245.3 mV with equal data.
+
+The first read after power-up returns the stored word. The run powers up with CLK low, reads in its first cycle while writing the inverse data, and read all 16 bits right at every corner, where the old circuit read all 16 wrong at ss. WIN needs the falling clock and the end of the write pulse's chain, so it stays closed through the first high phase. The rule for a user is the one for every read, that the stored word must have been written, and cells that were never written power up at random.
+
 ### Array
 
-The bitcell is 6.14 by 2.14 um (13.14 um2), against about 12 um2 in the plan, because its read stacks lie along the row to hold the 2 um storage-gated device. The array with its tap rows and spines is 103.04 by 37.44 um, or 15.07 um2 a bit. The standard-cell bit that it replaces, a sky130_fd_sc_hd__dlxtp_1 latch with an ebufn_1 read driver, takes 25.0 um2 before routing. The extracted read bitlines carry 10.8 fF and the write bitlines 9.5 to 10.0 fF against the plan's estimate of 10 fF, and the wordlines 25.5 to 27.1 fF against 15 fF. doc/datasheet.md has the figures with their runs and the layout pictures.
+The bitcell is 6.14 by 2.14 um (13.14 um2), against about 12 um2 in the plan, because its read stacks lie along the row to hold the 2 um storage-gated device. The array with its tap rows, spines, replica row, dummy row and replica column is 109.98 by 41.72 um, or 17.92 um2 a bit. The standard-cell bit that it replaces, a sky130_fd_sc_hd__dlxtp_1 latch with an ebufn_1 read driver, takes 25.0 um2 before routing. The extracted read bitlines carry 10.5 fF and the write bitlines 9.2 to 9.7 fF against the plan's estimate of 10 fF, and the wordlines 25.5 to 27.1 fF against 15 fF. The replica wordline carries 39.7 fF and the replica bitline 9.5 fF. doc/datasheet.md has the figures with their runs and the layout pictures.
 
 signoff/array.toml checks the drawn array on its own: DRC in the kit's KLayout deck and in Magic's full rules, LVS against cells/array.spice, and the read bitline's fall on the extracted array at every corner. Its row read_bitline_fall was set for the first cut's read stack, and with the slow stack it is missed at every corner, so it stands in signoff/pending.
 
 ### Crossings
 
-`make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. Its last run was made after the replica change. Access stays at or under 2.216 ns, hold and read SNM hold, and every write margin is at least 3.3 ns. The nominal read margin is lowest at ff with 1.5 V and 85 C (133.8 mV). At fs with 85 C it is 124.2 mV, and a 30-sample run there gives 78.6 mV as mean less 3 sigma against the 30 mV limit. Before the replica change that run gave 14.1 mV. At sf with -20 C no weak-write code serves, because the weakest of 30 good samples holds only to code 0 and 18 of them flip at the sf code (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). That case stands in signoff/pending. At ss with 1.95 V, which failed the same way with the first cut's cell, every good sample now holds to code 7.
+`make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. Its last run was made after the change to 20 replica stacks, before the write window and the drawn replica, and it has not been rerun on this design. Access stays at or under 2.216 ns, hold and read SNM hold, and every write margin is at least 3.3 ns. The nominal read margin is lowest at ff with 1.5 V and 85 C (133.8 mV). At fs with 85 C it is 124.2 mV, and a 30-sample run there gives 78.6 mV as mean less 3 sigma against the 30 mV limit. Before the replica change that run gave 14.1 mV. At sf with -20 C no weak-write code serves, because the weakest of 30 good samples holds only to code 0 and 18 of them flip at the sf code (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). That case stands in signoff/pending. At ss with 1.95 V, which failed the same way with the first cut's cell, every good sample now holds to code 7.
 
 ### Convergence in time step
 
@@ -119,9 +141,10 @@ More targets run outside CI and record their results.
 | `make crossings` | each block's shortest bench at the crossings, recorded in doc/records/crossings.txt |
 | `make weakwrite-crossings` | the weak-write staircase with 30 samples at the two crossings where the first cut's cell flipped a good cell, recorded in doc/records/weakwrite_crossings.txt |
 | `make step-convergence` | access and supply current at tt against the time step, recorded in doc/records/step_convergence.txt |
+| `make readwrite-sweep` | the differential at SE in all 16 columns of the extracted array, with the written data equal and opposite to the data read, and the first read after power-up, at every corner, recorded in doc/records/readwrite_sweep.txt |
 | `make pictures` | the layout pictures in doc/ |
 
-`make trim` wrote the present trim/codes.csv, and `make trim-saec` rewrote its SAEC columns after the replica change in about 4 minutes. The commands of `make trim` were run in two shells at up to four runs at a time, which took 59 minutes and about 200 CPU-minutes. Run as the Makefile has it, with two runs at a time, the same runs add up to about 110 minutes.
+`make trim` wrote the WWC and hold columns of the present trim/codes.csv before the write window. On the drawn replica and the write window, `make trim-saec` rewrote its SAEC columns in about a minute, and the trim bench alone (`signoff sim signoff/keirow.toml trim --corner tt,ss,ff,sf,fs --samples 0 -j 3`) rewrote the SAEC, level and reach columns in 20.6 minutes and 82 CPU-minutes. The staircase that picks WWC was not rerun. The commands of `make trim` were run in two shells at up to four runs at a time, which took 59 minutes and about 200 CPU-minutes. Run as the Makefile has it, with two runs at a time, the same runs add up to about 110 minutes.
 
 The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of the CI run above, on the extracted array. `make pattern` draws it again from its own run.
 

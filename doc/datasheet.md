@@ -21,8 +21,9 @@ keirow is a 16-word by 16-bit register file with one read port and one write por
 All inputs are sampled at the rising edge of CLK, with 1.5 ns of setup and 0.3 ns of hold. The read uses the high phase and the write the low phase, so a read and a write of the same word in one cycle return the old data.
 
 - RA and RE pass through latches that are transparent while CLK is low.
-- At the rising edge the bitline precharge turns off and the read and replica wordlines rise. The replica row carries a real row's 32 read gates, and 20 of its stacks discharge the replica bitline, which fires sense enable through the SAEC delay. Sense enable latches the sense amplifiers and ends the wordlines. LCLK follows sense enable through two inverters and opens the output latches. DOUT updates within the high phase.
-- At the falling edge the bitlines and sense amplifiers precharge, and a self-timed WWL pulse writes the word captured at the rising edge.
+- At the rising edge the bitline precharge turns off and the read and replica wordlines rise. The replica wordline runs along a drawn replica row with a real row's 32 read gates and then down a drawn replica column, whose 16 cells discharge the replica bitline, which fires sense enable through the SAEC delay. Sense enable latches the sense amplifiers and ends the wordlines. LCLK follows sense enable through two inverters and opens the output latches. DOUT updates within the high phase.
+- At the falling edge the bitlines and sense amplifiers precharge. The write window WIN opens, the write drivers swing the write bitlines, and two stages later a self-timed WWL pulse writes the word captured at the rising edge. The window closes after the wordline has fallen, and both write bitlines of every column then stand at VDD through the next high phase, so a read does not depend on the data being written. In test mode the drivers keep the whole-cycle timing of WEN, because the weak level needs most of the high phase to settle.
+- The first read after power-up returns the stored word, since WIN stays closed until the first falling clock.
 - With RE low no read wordline fires and DOUT keeps its last value. With WE low no write wordline fires.
 
 ## Characteristics
@@ -39,6 +40,20 @@ From the CI run of commit 0701f85, at the codes of trim/codes.csv. Sampled figur
 | array standby leakage, VGND at 100 mV | 0.9357 uA | ff, 85 C | schematic |
 | write margin, wordline fall less the cell's flip | 2.948 ns | fs | schematic |
 
+## Reads while writing
+
+A read and a write are made in every cycle, and the write bitlines stay at VDD while a word is read. `make readwrite-sweep` reads words of all ones and all zeros on the extracted array, nominal, at each corner's SAEC code, while another word is written with the same or the inverse data, and it reads the differential at SE in all 16 columns (doc/records/readwrite_sweep.txt). The least differential over the columns, in mV, is this.
+
+| corner | SAEC | first read | ones, equal | ones, opposite | zeros, opposite | zeros, equal | largest change |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 161.6 | 163.0 | 153.3 | 147.4 | 146.7 | 9.7 |
+| ss | 2 | 179.7 | 175.9 | 174.3 | 153.6 | 160.9 | 7.2 |
+| ff | 0 | 138.6 | 137.7 | 134.6 | 122.5 | 127.3 | 4.8 |
+| sf | 0 | 143.2 | 139.4 | 141.2 | 117.7 | 133.5 | 15.8 |
+| fs | 2 | 166.3 | 162.4 | 163.0 | 149.5 | 156.9 | 7.4 |
+
+The largest change is the greatest difference of one column's differential between equal and opposite data. The reads run in the order of the table, starting with the first read after power-up, so the zeros read with opposite data is also the first read after the ones, and the run does not separate that history from the written data.
+
 ## Weak-write test mode
 
 With TE high, a write does not pull the low-going write bitline to VSS. Its weak leg, a resistive divider whose lower device is gated by WLEV, holds that bitline at a level set by WWC, and the other bitline stays at VDD. A good cell keeps its state because its pull-up current lifts its storage node above the level, while a cell with an open pull-up flips. The tap string and the legs draw current only while TE is high, about 28 uA for the string and 18 uA for each leg while WEN is high.
@@ -48,7 +63,7 @@ With TE high, a write does not pull the low-going write bitline to VSS. Its weak
 | TE rises before the rising edge of the first weak-write cycle | at least 20 ns (WLEV settles to a quarter step within 11.2 ns at every corner and code) | `tap_settle` of benches/weakwrite.py, run once at each corner outside signoff, schematic |
 | WWL pulse needed by a weak write | about 2.5 ns at ss, the slowest-flipping corner | `minimum_width` of benches/weakwrite.py, run once at each corner outside signoff, schematic |
 
-The WWL pulse of control serves normal and weak writes alike, and the sign-off run holds it to at least 2.5 ns in the project row weak_write_pulse. WWC 0 gives the highest level on the bitline, which is the weakest pull.
+A read made in test mode while a weak write changes the written data sees the write pair move at the rising edge. In one nominal tt sense run with TE high, the differential at SE fell from 173 to 127 mV for a 1 and from 151 to 105 mV for a 0, so a tester reads the background back in cycles that make no weak write. The WWL pulse of control serves normal and weak writes alike, and the sign-off run holds it to at least 2.5 ns in the project row weak_write_pulse. WWC 0 gives the highest level on the bitline, which is the weakest pull.
 
 ### Level and reach against code
 
@@ -57,15 +72,15 @@ The reach of the screen is the resistance in the drain of a cell's pull-up at wh
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | tt level (mV) | 648 | 631 | 616 | 606 | 596 | 589 | 582 | 577 |
-| tt reach (kohm) | 119.4 | 101.5 | 87.8 | 79.7 | 72.3 | 67.8 | 63.5 | 60.5 |
-| ss level (mV) | 975 | 555 | 530 | 517 | 503 | 495 | 487 | 482 |
-| ss reach (kohm) | | | | | 428.7 | 341.8 | 281.5 | 247.3 |
-| ff level (mV) | 708 | 696 | 684 | 675 | 665 | 659 | 653 | 648 |
-| ff reach (kohm) | 42.4 | 38.5 | 34.9 | 32.2 | 29.7 | 28.3 | 26.9 | 25.7 |
-| sf level (mV) | 590 | 571 | 559 | 550 | 540 | 534 | 528 | 523 |
-| sf reach (kohm) | 190.9 | 159.8 | 135.9 | 121.3 | 104.9 | 96.7 | 87.8 | 82.3 |
-| fs level (mV) | 672 | 652 | 636 | 625 | 614 | 607 | 600 | 595 |
-| fs reach (kohm) | 127.4 | 104.9 | 90.7 | 82.3 | 74.7 | 71.1 | 67.8 | 64.5 |
+| tt reach (kohm) | 121.3 | 103.2 | 89.2 | 81.0 | 72.3 | 67.8 | 63.5 | 61.5 |
+| ss level (mV) | 992 | 556 | 529 | 516 | 502 | 494 | 487 | 481 |
+| ss reach (kohm) | | | | | 480.2 | 376.7 | 305.2 | 263.8 |
+| ff level (mV) | 709 | 696 | 684 | 675 | 665 | 659 | 653 | 648 |
+| ff reach (kohm) | 42.4 | 37.8 | 34.3 | 32.2 | 29.2 | 27.8 | 26.5 | 25.2 |
+| sf level (mV) | 591 | 571 | 558 | 550 | 540 | 534 | 528 | 523 |
+| sf reach (kohm) | 194.0 | 162.4 | 135.9 | 121.3 | 104.9 | 96.7 | 87.8 | 82.3 |
+| fs level (mV) | 673 | 652 | 636 | 625 | 614 | 607 | 600 | 595 |
+| fs reach (kohm) | 129.4 | 104.9 | 90.7 | 82.3 | 75.9 | 71.1 | 67.8 | 64.5 |
 
 The search runs one weak cell at a time in a full column of 16 cells, with the row's other 15 cells good, and bisects each code's bracket to 3%. The reach falls with the code at every corner. The slow read stack puts about 6 fF more gate on each storage node, and with it the reach rose two to ten times against the first cut's cell, so the screen now passes cells with weaker pull-ups than before (doc/failures/weakwrite_reach_rises_with_read_stack.md).
 
@@ -79,46 +94,48 @@ At each corner the weakwrite bench's staircase (`wwc_hold`) makes weak writes at
 
 ## Trim codes
 
-The codes are chosen per corner by `make trim` and stored in trim/codes.csv, which the benches read. The SAEC columns were last written by `make trim-saec`, which reruns that part alone.
+The codes are chosen per corner by `make trim` and stored in trim/codes.csv, which the benches read. The SAEC, level and reach columns were last written by the trim bench on the drawn replica and the write window (`signoff sim signoff/keirow.toml trim` at the five corners), which is `make trim` without the staircase. The hold columns and WWC come from the staircase of the design before the write window, which was not rerun. The window moved the write pulse's start two stages later, which shortens a weak write and leaves a good cell no nearer to flipping, and the weakwrite bench's 30 samples at every corner in the sign-off run judge the weak_write row at that code.
 
 | corner | SAEC | worst read margin at the code (mV) | WWC | weakest good sample holds to | weak-write window (mV) |
 |---|---|---|---|---|---|
-| tt | 0 | 124.1 | 6 | 7 | 1393.7 or more |
-| ss | 2 | 126.7 | 6 | 7 | 453.3 or more |
-| ff | 0 | 137.0 | 6 | 7 | 1283.3 or more |
-| sf | 0 | 155.5 | 6 | 7 | 1126.3 or more |
-| fs | 2 | 124.2 | 6 | 7 | 709.6 or more |
+| tt | 1 | 126.9 | 6 | 7 | 1361.7 or more |
+| ss | 2 | 124.5 | 6 | 7 | 453.0 or more |
+| ff | 0 | 120.3 | 6 | 7 | 1311.1 or more |
+| sf | 0 | 134.6 | 6 | 7 | 934.5 or more |
+| fs | 2 | 123.1 | 6 | 7 | 1004.2 or more |
 
-A part is trimmed once and then runs across the whole temperature range, so the SAEC search takes each code at the corner's own temperature and at -20 and 85 C, and judges it by the worst of them. The read margin is the bitline differential at sense enable less the sense amplifier's trip, on the nominal cells. The search takes the shortest code whose margin reaches 120 mV with the latch outputs split by 80% of VDD within 0.5 ns of sense enable. The margin is lowest at 85 C at every corner. Code 0 falls short at ss and fs, and no corner needs code 7. The weak-write window is the span of bitline level over which a good cell holds while an open-pull-up cell flips. At every corner the good cell held even with the level forced to VDD, so each window is a lower bound.
+A part is trimmed once and then runs across the whole temperature range, so the SAEC search takes each code at the corner's own temperature and at -20 and 85 C, and judges it by the worst of them. The read margin is the bitline differential at sense enable less the sense amplifier's trip, on the nominal cells. The search takes the shortest code whose margin reaches 120 mV with the latch outputs split by 80% of VDD within 0.5 ns of sense enable. The margin is lowest at 85 C at every corner. Code 0 falls short at tt, ss and fs, and no corner needs code 7. The weak-write window is the span of bitline level over which a good cell holds while an open-pull-up cell flips. At every corner the good cell held even with the level forced to VDD, so each window is a lower bound.
 
-Access time against SAEC, from `make saec-sweep` with the extracted array and a 20 ps maximum step (doc/records/saec_sweep.txt), at the corner's own temperature. It was run after the replica change, with the access run's two reads back to back.
+Access time against SAEC, from `make saec-sweep` with the extracted array and a 20 ps maximum step (doc/records/saec_sweep.txt), at the corner's own temperature. It was run on the drawn replica row and column, with the access run's two reads back to back.
 
 | SAEC | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.5 V, -20 C (ns) | 2.196 | 2.208 | 2.216 | 2.227 | 2.236 | 2.245 | 2.254 | 2.261 |
-| ff, 1.95 V, 85 C (ns) | 0.994 | 1.001 | 1.006 | 1.016 | 1.021 | 1.026 | 1.034 | 1.039 |
+| ss, 1.5 V, -20 C (ns) | 2.192 | 2.197 | 2.207 | 2.213 | 2.220 | 2.228 | 2.234 | 2.239 |
+| ff, 1.95 V, 85 C (ns) | 0.996 | 1.001 | 1.004 | 1.009 | 1.016 | 1.020 | 1.023 | 1.027 |
 
-A step adds 5 to 12 ps to access, and the whole range 65 ps at ss and 45 ps at ff.
+A step adds 3 to 10 ps to access, and the whole range 47 ps at ss and 31 ps at ff.
 
 ## Array
 
-The array is drawn by layout/array.py with klayout.db and checked by signoff/array.toml, which passes DRC in the kit's KLayout deck and in Magic's full rules and matches cells/array.spice in LVS. Each read stack lies along the row, from its bitline contact through the 2 um storage-gated device and the read-wordline device to a VGND contact in the middle of the cell. Rows are mirrored, so each pair of rows shares one VGND rail and its read contacts, and each row shares its VSS rail and supply contacts with the next pair. The VGND rails are joined to metal-1 spines at both array edges. Wordlines run on metal 2 and bitlines on metal 1, with a VSS track between each write bitline and its read bitline. The well is split into one piece a pair of rows, with an n-tap in every cell and a substrate tap on every column edge every two rows.
+The array is drawn by layout/array.py with klayout.db and checked by signoff/array.toml, which passes DRC in the kit's KLayout deck and in Magic's full rules and matches cells/array.spice in LVS. Each read stack lies along the row, from its bitline contact through the 2 um storage-gated device and the read-wordline device to a VGND contact in the middle of the cell. Rows are mirrored, so each pair of rows shares one VGND rail and its read contacts, and each row shares its VSS rail and supply contacts with the next pair. The VGND rails are joined to metal-1 spines at both array edges. Above the last row lie the replica row, whose read wordline is the replica wordline and whose stacks are tied off, and a dummy row with its storage gates and read wordline tied low. A replica column stands 0.8 um past the last column, with its RBL track as the replica bitline and a metal-3 strap bringing the replica wordline down to its cells. Wordlines run on metal 2 and bitlines on metal 1, with a VSS track between each write bitline and its read bitline. The well is split into one piece a pair of rows, with an n-tap in every cell and a substrate tap on every column edge every two rows.
 
 | | size (um) | area (um2) | area a bit (um2) |
 |---|---|---|---|
 | bitcell | 6.14 by 2.14 | 13.14 | 13.14 |
-| array with tap rows, spines and port ends | 103.04 by 37.44 | 3858 | 15.07 |
+| array with tap rows, spines, port ends and the replica row, dummy row and replica column | 109.98 by 41.72 | 4588 | 17.92 |
 
-The standard-cell bit that it replaces, the kit's sky130_fd_sc_hd__dlxtp_1 latch (5.52 by 2.72 um) with an ebufn_1 read driver (3.68 by 2.72 um), takes 25.0 um2 before routing, so our bit takes 0.53 of that, or 0.60 of it with the array's edges. The plan asked for about 12 um2 a cell, and the long read device costs the difference. The sizes come from `python3 layout/array.py`, the array's area from `signoff run signoff/array.toml`, and the standard cells' from the kit's LEF.
+The standard-cell bit that it replaces, the kit's sky130_fd_sc_hd__dlxtp_1 latch (5.52 by 2.72 um) with an ebufn_1 read driver (3.68 by 2.72 um), takes 25.0 um2 before routing, so our bit takes 0.53 of that, or 0.72 of it with the array's edges and the replica. The plan asked for about 12 um2 a cell, and the long read device costs the difference. The sizes come from `python3 layout/array.py`, the array's area from `signoff run signoff/array.toml`, and the standard cells' from the kit's LEF.
 
-The extraction replaces the plan's estimated wire loads. The figures are each net's total capacitance with coupling, read by `python3 scripts/array_loads.py` from the extraction that `signoff run signoff/array.toml` made.
+The extraction replaces the plan's estimated wire loads. The figures are each net's total capacitance with coupling, read by `python3 scripts/array_loads.py` from the extraction that `make readwrite-sweep` made.
 
 | net | extracted (fF) | estimate it replaces (fF) |
 |---|---|---|
-| RBL, RBLB | 10.77 to 10.83 | 10 |
-| WBL, WBLB | 9.46 to 10.01 | 10 |
+| RBL, RBLB | 10.45 to 10.50 | 10 |
+| WBL, WBLB | 9.17 to 9.71 | 10 |
 | RWL | 27.11 | 15 |
-| WWL | 25.51 to 25.53 | 15 |
+| WWL | 25.51 to 25.54 | 15 |
+| RWLR, replica wordline | 39.66 | 15 |
+| RBLR, replica bitline | 9.48 | 10 |
 
 The array's own row read_bitline_fall holds the fall of RBL0, from half swing of RWL0 to half VDD, to at most 0.6 ns. With the slow read stack it takes 0.796 ns at fs to 1.440 ns at ss on the extracted array, so the row stands unmet in signoff/pending (doc/failures/read_bitline_fall_slow_stack.md).
 
