@@ -40,37 +40,37 @@ One block is one file under cells/, and cells/keirow.spice joins them. The array
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 0701f85 with an empty HOME, which exited 0 after 33.9 minutes. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended SIGNOFF OPEN with 11 of 17 rows met and the six unbuilt rows open, and its stretch row standby_leakage was met. The pattern and access runs take the array from its capacitance-only extraction, and the other benches simulate the schematic of the blocks that they list. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
+The figures below come from one run of `.ci/run` in a fresh clone of commit bb24231 with an empty HOME, which exited 0 after 37.2 minutes. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended SIGNOFF OPEN with 11 of 17 rows met and the six unbuilt rows open, and its stretch row standby_leakage was met. The pattern and access runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | row | limit | figure | corners |
 |---|---|---|---|
 | pattern_typical | 0 wrong bits | 0, extracted array | tt |
 | pattern | 0 wrong bits | 0 at every corner, extracted array | all five |
-| access | at most 5 ns | 2.216 ns worst (ss, -20 C), 0.915 ns best (ff, -20 C), extracted array | all five at -20 C and 85 C |
-| read_margin | at least 30 mV | 91.7 mV worst (ff), schematic | all five |
+| access | at most 5 ns | 2.207 ns worst (ss, -20 C), 0.912 ns best (ff, -20 C), extracted array | all five at -20 C and 85 C |
+| read_margin | at least 30 mV | 57.9 mV worst (ff), schematic with extracted loads, the write pair moving against the read | all five |
 | hold_snm | at least 150 mV | 502.8 mV worst (sf at 1.5 V), schematic | all five |
 | read_snm | at least 95% | 100% at every corner, schematic | all five |
 | weak_write | 0 cells | 0 in all 150 samples, schematic | all five |
-| supply_current | at most 300 uA | 255.08 uA, extracted array | tt |
-| standby_leakage (stretch) | at most 2 uA | 0.9357 uA, schematic | ff, 85 C, VGND at 100 mV |
+| supply_current | at most 300 uA | 294.42 uA, extracted array | tt |
+| standby_leakage (stretch) | at most 2 uA | 1.1172 uA, schematic with the replica rows and column | ff, 85 C, VGND at 100 mV |
 | dout_hold (project) | 0 wrong bits | 0 at every corner, extracted array | all five |
-| weak_write_pulse (project) | at least 2.5 ns | 3.076 ns worst (fs), schematic | all five |
-| write_margin (project) | at least 1 ns | 2.948 ns worst (fs), schematic | all five |
-| read_bitline_fall (signoff/array.toml) | at most 0.6 ns | 1.440 ns worst (ss), 0.796 ns best (fs), extracted array, unmet | all five |
+| weak_write_pulse (project) | at least 2.5 ns | 2.773 ns worst (fs), schematic | all five |
+| write_margin (project) | at least 1 ns | 2.534 ns worst (fs), schematic | all five |
+| read_bitline_fall (signoff/array.toml) | at most 0.6 ns | 1.424 ns worst (ss), 0.786 ns best (fs), extracted array, unmet | all five |
 | model_agreement | at most 15% | not built | |
 | bist_bench, bist_reset | 0 | not built | |
 | flow_setup_slack, flow_hold_slack, flow_drc | 0 | not built | |
 
-The leakage run had hung in the CI run of 71c8b25. Its supply ramp stalled ngspice with the 2 um read devices, and it now starts at full supply (doc/failures/leakage_ramp_stalls_with_long_read_device.md).
+The supply current rose from 255.08 uA in the CI run of 0701f85 to 294.42 uA, mostly because the write window toggles the write drivers' enable in every write cycle, so it now lies 2% under its limit (doc/failures/write_pair_moves_during_read.md). The read margin's worst corner fell from 91.7 to 57.9 mV because the sense bench now reads on the product's own cycle with the drawn loads, and the write window is what keeps it above the limit. The leakage run had hung in the CI run of 71c8b25. Its supply ramp stalled ngspice with the 2 um read devices, and it now starts at full supply (doc/failures/leakage_ramp_stalls_with_long_read_device.md).
 
 ### Read path before and after
 
 To make SAEC matter, each read stack's storage-gated device is now 0.42/2 um, which cuts the read current by about ten times, and LCLK is split off SE. The replica first had 32 stacks of the same sizes, all on. Its bitline then crossed within 90 ps of the far wordline, so the gates after it set the timing and the margin at 85 C fell to about half that at -20 C (doc/failures/read_margin_fs_hot.md). Now 20 of its 32 stacks are on, and the SAEC search judges each code at -20 and 85 C as well as at the corner's own temperature. It chooses code 0 at tt, ff and sf and code 2 at ss and fs, 85 C limits every corner, and code 0 misses the 120 mV target at ss and fs. The replica has since been drawn with the array, and the codes have moved (Replica drawn with the array, below).
 
-| figure at tt | first cut | shortened replica path | slow read stack | replica with 20 stacks on | run |
-|---|---|---|---|---|---|
-| access, -20 C | 1.410 ns | 1.090 ns | 1.183 ns | 1.202 ns | first cut: its sign-off run, schematic with estimated wire loads, 50 ps step. The others: the CI runs of d6ba625, 71c8b25 and 0701f85, extracted array, 20 ps step |
-| supply current | 270.6 uA | 267.96 uA | 257.46 uA | 251.55 uA | the same runs at a 0.2 ns step, the last from the CI run of 9150e99. The CI run of 0701f85, at 0.4 ns with bypass, gave 255.08 uA |
+| figure at tt | first cut | shortened replica path | slow read stack | replica with 20 stacks on | write window, drawn replica | run |
+|---|---|---|---|---|---|---|
+| access, -20 C | 1.410 ns | 1.090 ns | 1.183 ns | 1.202 ns | 1.204 ns | first cut: its sign-off run, schematic with estimated wire loads, 50 ps step. The others: the CI runs of d6ba625, 71c8b25, 0701f85 and bb24231, extracted array, 20 ps step |
+| supply current | 270.6 uA | 267.96 uA | 257.46 uA | 251.55 uA | 294.42 uA | the same runs at a 0.2 ns step, the fourth from the CI run of 9150e99. The CI runs of 0701f85 and bb24231 run at 0.4 ns with bypass, and 0701f85 gave 255.08 uA |
 
 The access runs of 9150e99 and 0701f85 make their two reads back to back, where the earlier runs left a cycle without a read between them.
 
@@ -152,19 +152,19 @@ The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of th
 
 ## CPU time
 
-From the run folders of the CI run of 0701f85 by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core, and the times are each run's wall time.
+From the run folders of the CI run of bb24231 by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core, and the times are each run's wall time.
 
 | bench | runs | each, mean (min) | longest (min) | total (CPU-min) |
 |---|---|---|---|---|
-| access | 10 | 4.66 | 5.17 | 46.6 |
-| leakage | 1 | 0.26 | 0.26 | 0.3 |
-| pattern | 5 | 8.33 | 8.78 | 41.6 |
-| sense | 150 | 0.15 | 0.20 | 21.8 |
-| snm | 155 | 0.03 | 0.04 | 4.1 |
-| weakwrite | 150 | 0.32 | 0.50 | 48.7 |
-| all | 471 | | | 163.1 |
+| access | 10 | 4.41 | 4.89 | 44.1 |
+| leakage | 1 | 0.33 | 0.33 | 0.3 |
+| pattern | 5 | 9.11 | 9.99 | 45.5 |
+| sense | 150 | 0.28 | 0.39 | 41.3 |
+| snm | 155 | 0.02 | 0.02 | 2.7 |
+| weakwrite | 150 | 0.30 | 0.47 | 45.5 |
+| all | 471 | | | 179.5 |
 
-The whole run took 33.9 minutes on eight cores, and 167.1 CPU-minutes of user and system time by `time`. That is inside our aim of 180 CPU-minutes but still over the 30 minutes that we aim at on eight cores, so the wall time stands in signoff/pending. The run of 71c8b25 had taken 78.5 minutes and 241 CPU-minutes, and that of 9150e99 37.4 minutes and 184.5 CPU-minutes. We did not run CI on a two-core machine. By estimate, at two runs at a time the 167.1 CPU-minutes take about 85 minutes there, inside CI's 120.
+The whole run took 37.2 minutes on eight cores, and 183.8 CPU-minutes of user and system time by `time`. Both are over our aims of 30 minutes and 180 CPU-minutes, so they stand in signoff/pending. The sense run now carries control, a write driver and the drawn loads, and takes 0.28 minutes a sample against 0.15 before, which added 19.5 CPU-minutes. The run of 0701f85 had taken 33.9 minutes and 167.1 CPU-minutes. The review of 7339955 ran CI on two cores under taskset in 77.6 minutes. We did not run this commit on two cores. By estimate, at two runs at a time the 183.8 CPU-minutes take about 95 minutes there, inside CI's 120.
 
 These changes made the difference.
 

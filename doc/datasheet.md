@@ -28,17 +28,17 @@ All inputs are sampled at the rising edge of CLK, with 1.5 ns of setup and 0.3 n
 
 ## Characteristics
 
-From the CI run of commit 0701f85, at the codes of trim/codes.csv. Sampled figures are the worst corner's mean less 3 sigma of 30 mismatch samples.
+From the CI run of commit bb24231, at the codes of trim/codes.csv. Sampled figures are the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | figure | value | where | run on |
 |---|---|---|---|
-| read access, CLK to the last DOUT bit | 2.216 ns worst, 0.915 ns best | ss at -20 C, ff at -20 C | extracted array |
-| supply current, a read and a write every cycle at 50 MHz | 255.08 uA | tt, 1.8 V | extracted array |
-| read margin at sense enable | 91.7 mV | ff | schematic |
+| read access, CLK to the last DOUT bit | 2.207 ns worst, 0.912 ns best | ss at -20 C, ff at -20 C | extracted array |
+| supply current, a read and a write every cycle at 50 MHz | 294.42 uA | tt, 1.8 V | extracted array |
+| read margin at sense enable, with the column's write pair moving against the read | 57.9 mV | ff | schematic with the drawn column's and replica's extracted loads |
 | hold SNM at 1.5 V | 502.8 mV | sf | schematic |
 | read SNM over hold SNM | 100% | every corner | schematic |
-| array standby leakage, VGND at 100 mV | 0.9357 uA | ff, 85 C | schematic |
-| write margin, wordline fall less the cell's flip | 2.948 ns | fs | schematic |
+| array standby leakage, VGND at 100 mV | 1.1172 uA | ff, 85 C | schematic |
+| write margin, wordline fall less the cell's flip | 2.534 ns | fs | schematic |
 
 ## Reads while writing
 

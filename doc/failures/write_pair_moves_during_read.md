@@ -60,3 +60,9 @@ The sense runs used the schematic cells with the extracted array's capacitances,
 After the change WBL less WBLB moved by at most 1.3 mV between the read edge and SE in these runs, against 3.6 V at tt and 3.0 V at sf before, when both sides swung rail to rail. A second draw of 30 samples at tt (`--seed 2`) gave 95.6 mV. After the change the other corners gave 114.3 mV at ss, 67.1 mV at ff and 127.1 mV at fs, each with 30 samples.
 
 The pattern at tt (`signoff sim signoff/keirow.toml pattern --corner tt -j 1`, extracted array) read every bit, and its supply current rose from 255.08 to 289.33 uA, inside the 300 uA limit.
+
+These runs were made before the replica was drawn, with the earlier SAEC codes.
+
+The new bench spreads the margin more than the old one. At tt its standard deviation over 30 samples is 18.8 to 20.1 mV against 15.2 mV, and that of the amplifier's trip 14.5 to 16.4 mV against 12.0 mV, with the mean unchanged. We have not found the cause. Starting the trip runs later moved the trip by under 1 mV on the two draws tried.
+
+The supply current rose because the window toggles the drivers' enable in every write cycle, where WEN had stayed high through a run of writes. By an estimate from the gate widths, not a run, the 16 enable nets and WIN switch about 0.3 pF a cycle, which accounts for most of the 34 uA rise.
