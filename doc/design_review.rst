@@ -158,6 +158,76 @@ The first cut was read again once it worked on the schematic at the five corners
      - The replica row and a replica column are drawn with the array from the bitcell, checked in the array's DRC and LVS, and taken from the extraction. The column's RBL track is the replica bitline, with a real bitline's 16 cells and wire, and a metal 3 strap brings the replica wordline to it from the row's far end (doc/failures/replica_bitline_overloaded.md, doc/failures/replica_wordline_strap_load.md). The drawn replica then left code 0 meeting the SAEC target at every corner, so its driver is 2.25 times a read row's and the detector's pfet 5.04 um (doc/failures/saec_trim_dead_after_replica_drawn.md).
      - DRC and LVS in signoff/array.toml. The sense bench and ``make trim-saec`` read both wordlines and both replica nets from the extraction, and the access and pattern rows simulate the whole extracted array with its replica. ``make saec-sweep`` (doc/records/saec_sweep.txt).
 
+Reading of the model, controller and flow plan
+----------------------------------------------
+
+The plan of the model, the controller and the flow was read against the specification, the architecture and the drawn array's results by a reader who had no part in it, before any of them was built. The reader worked concrete cases through it and reported only faults that it could show, and ran one small Icarus check in a scratch folder and no transistor or flow run. The plan was fixed for each finding. The tests that cover them come with the model, the controller and the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - TE reaches the write drivers and the tap string without a latch, while the controller's outputs reach the macro one edge after they are set. Dropping te in the cycle after the last weak write of word 15 lowers TE in the high phase before that write, which the macro then makes as a full write, so the read-back fails at word 15 on a good macro, while a model that samples TE passes.
+     - high
+     - The model takes TE's level during the write and stores X where TE moved within the write's cycle or less than 20 ns before it. The controller raises te in the second idle cycle and holds it through one more idle cycle after the last weak write. The datasheet now says that TE, WWC and SAEC are static levels and are not sampled.
+     - Planned: the bist bench's clean run on that model, which fails the old sequence at word 15.
+   * - M2
+     - A read set by the controller at edge k is sampled by the macro at k+1 and DOUT is valid 0.9 to 2.2 ns after k+1, so comparing at k+1 judges the previous read. A registered controller against a model with a 2.2 ns DOUT delay, run in Icarus in a scratch folder, gave one mismatch with a one-cycle compare and none with two. The plan's count of 200 cycles was also wrong.
+     - high
+     - Two pipeline stages carry the valid bit, the expected word and the address, and the cycle count is corrected to 198 with done at cycle 200.
+     - Planned: the bist bench's clean run, which also checks that done rises at that cycle.
+   * - M3
+     - Word 15 is touched only by the descending elements. A patched counter that stops at 14 but still loads 15 when counting down lets the stuck bit fail at word 15, the address that the bench expects, so the planted fault can pass.
+     - medium
+     - The model counts reads and writes of each word, and the bench requires 7 reads and 9 writes of every word.
+     - Planned: the fault's run of bist_bench.
+   * - M4
+     - The trim table has no open-pull-up flip level and no per-sample trip, its hold columns predate the write window, and a bench with no corners cannot read the model bench's results, so the weak cell of the bist bench would never flip.
+     - medium
+     - The model bench runs the weakwrite deck's nominal cell at its corner for the levels and the flip level. Good cells hold to code 7. The model carries tt defaults written by the model bench.
+     - Planned: the model bench at each corner and the bist bench's weak-cell cases.
+   * - M5
+     - The plan's CPU budget started from 167 CPU-minutes, where the CI run of bb24231 took 183.8. With the model bench's 65 CPU-minutes CI would take about 249 CPU-minutes and, by the README's scaling, about 129 minutes on two cores against 120.
+     - medium
+     - The model bench runs its block decks and access deck in one ngspice session a corner, and the savings are measured before it goes into CI.
+     - Planned: the CPU table of the next .ci/run.
+   * - M6
+     - The flow times only the controller's own registers. No SDC gives the macro's 1.5 ns setup and 0.3 ns hold or DOUT's 0.9 to 2.2 ns, and at ff -40 C the kit's dfxtp_1 clock-to-output is 0.166 to 0.215 ns, under the macro's hold unless the clock tree adds the rest.
+     - medium
+     - An SDC sets the port delays, read again after the clock tree with the port-budget settings of the sign-off tool's closing notes, and OpenSTA reads each corner's extracted parasitics.
+     - Planned: flow_setup_slack and flow_hold_slack over register and port paths.
+   * - M7
+     - At 1.40 V the kit's cells are slower cold than hot (dfxtp_1 clock-to-output 1.133 ns at -40 C against 0.838 ns at 100 C), so ss 100 C is not the slow bound.
+     - low
+     - The slow corner is ss -40 C 1.40 V.
+     - Planned: the flow bench at that corner.
+   * - M8
+     - The replica's capacitance in the model left out the detector and readout gates that cells/replica.spice hangs on the replica bitline, more than its 9.48 fF of wire, the stack current was biased at the wrong point, and the differential counted from the replica wordline, which leads the far wordline.
+     - medium
+     - C_replica includes those gates, the current is taken at the middle of the replica bitline's swing, and the differential counts from the far wordline, with the lead from the same access deck.
+     - Planned: the recorded comparison at all eight SAEC codes at tt against the transistor differential.
+   * - M9
+     - A compare-valid bit that survives a reset in the middle of a march makes the first compare after a restart judge stale DOUT, and the reset test checks only the outputs at the end of reset.
+     - low
+     - Reset clears the pipeline, and te is low during reset.
+     - Planned: a bist case that resets during W2 with TE high and restarts to a pass.
+   * - M10
+     - One flip level a cell flips a weak cell in both polarities, where an open pull-up flips only in the polarity that pulls its node down, so the model can fail in W2 where the transistors fail in W6.
+     - low
+     - Each cell has a flip level for each storage node.
+     - Planned: a bist case with a cell weak on one side only.
+   * - M11
+     - The detailed router's count misses errors that only the kit's full-rule DRC finds in sky130_fd_sc_hd layouts.
+     - low
+     - flow.drc_violations adds the full-rule DRC of the final GDS.
+     - Planned: the flow bench.
+
 Changes made during design
 --------------------------
 
