@@ -181,5 +181,6 @@ What is left is mostly fixed cost. A whole-macro run spends about 73 s reading a
 
 - doc/datasheet.md has the pins, the cycle, the weak-write timing, level and reach, the trim codes and the array.
 - doc/design_review.rst keeps the findings of the plan's review and what covers each.
+- doc/model_and_test_plan.md is the plan of the model, the controller and the flow, which are not built yet, fixed after its reading (findings M1 to M11 in doc/design_review.rst).
 - doc/failures/ has one short note for each design failure met on the way, with its cause and fix.
 - doc/records/ keeps the output of the recorded make targets.
