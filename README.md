@@ -152,19 +152,19 @@ The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of th
 
 ## CPU time
 
-From the run folders of the CI run of bb24231 by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core, and the times are each run's wall time.
+From the run folders of the CI run of 1864992 by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core, and the times are each run's wall time.
 
 | bench | runs | each, mean (min) | longest (min) | total (CPU-min) |
 |---|---|---|---|---|
-| access | 10 | 4.41 | 4.89 | 44.1 |
-| leakage | 1 | 0.33 | 0.33 | 0.3 |
-| pattern | 5 | 9.11 | 9.99 | 45.5 |
-| sense | 150 | 0.28 | 0.39 | 41.3 |
-| snm | 155 | 0.02 | 0.02 | 2.7 |
-| weakwrite | 150 | 0.30 | 0.47 | 45.5 |
-| all | 471 | | | 179.5 |
+| access | 10 | 5.57 | 6.66 | 55.7 |
+| leakage | 1 | 0.37 | 0.37 | 0.4 |
+| pattern | 5 | 11.04 | 12.08 | 55.2 |
+| sense | 150 | 0.36 | 0.54 | 53.4 |
+| snm | 155 | 0.02 | 0.03 | 3.5 |
+| weakwrite | 150 | 0.37 | 0.49 | 56.0 |
+| all | 471 | | | 224.2 |
 
-The whole run took 37.2 minutes on eight cores, and 183.8 CPU-minutes of user and system time by `time`. Both are over our aims of 30 minutes and 180 CPU-minutes, so they stand in signoff/pending. The sense run now carries control, a write driver and the drawn loads, and takes 0.28 minutes a sample against 0.15 before, which added 19.5 CPU-minutes. The run of 0701f85 had taken 33.9 minutes and 167.1 CPU-minutes. The review of 7339955 ran CI on two cores under taskset in 77.6 minutes. We did not run this commit on two cores. By estimate, at two runs at a time the 183.8 CPU-minutes take about 95 minutes there, inside CI's 120.
+That run took 46.4 minutes on eight cores and 229.6 CPU-minutes of user and system time by `time`. The run of bb24231 an hour earlier, on the same machine, with the same benches and the same printed figures (1864992 changes only documents), took 37.2 minutes and 183.8 CPU-minutes, and every bench took about a quarter less in it. We have not found why the same work took longer, and we quote the later run. Both runs are over our aims of 30 minutes and 180 CPU-minutes, so they stand in signoff/pending. The sense run now carries control, a write driver and the drawn loads, and in the run of bb24231 it took 0.28 minutes a sample against 0.15 in the run of 0701f85, which added 19.5 CPU-minutes. The review of 7339955 ran CI on two cores under taskset in 77.6 minutes. We did not run this design on two cores. By estimate, at two runs at a time the 229.6 CPU-minutes of the later run take about 115 minutes there, just inside CI's 120, and the 183.8 of the earlier run about 95.
 
 These changes made the difference.
 
