@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff trim trim-saec saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence readwrite-sweep netlists layout pictures clean
+.PHONY: all deps pattern test unit signoff trim trim-saec saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence readwrite-sweep timing netlists layout pictures clean
 
 all: pattern
 
@@ -122,6 +122,17 @@ readwrite-sweep: deps netlists layout
 		grep '^# ' build/readwrite_sweep/spec/readwrite/$$corner/command.log || echo "no columns at $$corner"; \
 	  done; \
 	} | tee doc/records/readwrite_sweep.txt
+
+# Setup and hold of each input group and the shortest clock period, on the extracted array at ss and ff
+timing: deps netlists layout
+	@mkdir -p doc/records
+	@{ echo "# Recorded by make timing: input setup and hold and the shortest period, extracted array, 0.2 ns step"; \
+	  $(SIGNOFF) sim signoff/keirow.toml timing --corner ss,ff --samples 0 -j 1 --out build/timing 2>&1; \
+	  for corner in ss ff; do \
+		echo "# $$corner, each search"; \
+		grep '^# ' build/timing/spec/timing/$$corner/command.log || echo "no searches at $$corner"; \
+	  done; \
+	} | tee doc/records/timing.txt
 
 # Each block's shortest bench once at the crossings beyond the sign-off corners
 CROSSINGS := ss_1v95 ff_1v5 sf_cold fs_hot ff_res_high ss_res_low

@@ -22,6 +22,10 @@ class Cycle:
     write: int | None = None
     data: int = 0
     expected: int | None = None
+    te: int | None = None
+    read_arrival: float = INPUT_DELAY
+    write_arrival: float = INPUT_DELAY
+    te_arrival: float = INPUT_DELAY
 
 
 @dataclass
@@ -31,9 +35,10 @@ class Stimulus:
     wwc: int = 0
     te: int = 0
     initial: dict = field(default_factory=dict)
+    period: float = PERIOD
 
     def edge(self, index):
-        return FIRST_EDGE + index * PERIOD
+        return FIRST_EDGE + index * self.period
 
     @property
     def stop(self):
@@ -59,22 +64,48 @@ def pwl(levels, vdd):
 
 
 def input_levels(stimulus):
-    """Logic level of every input pin against time, changed one input delay after each edge."""
+    """Logic level of every input pin against time. A cycle's values arrive an arrival time after the
+    edge before the one that samples them, one input delay unless the cycle moves its group."""
     pins = {"RE": [], "WE": []}
     pins.update({f"RA{bit}": [] for bit in range(4)})
     pins.update({f"WA{bit}": [] for bit in range(4)})
     pins.update({f"DIN{bit}": [] for bit in range(BITS)})
     for index, cycle in enumerate(stimulus.cycles):
-        time = 0.0 if index == 0 else stimulus.edge(index - 1) + INPUT_DELAY
+        before = stimulus.edge(index - 1)
+        read_time = 0.0 if index == 0 else before + cycle.read_arrival
+        write_time = 0.0 if index == 0 else before + cycle.write_arrival
         read = cycle.read if cycle.read is not None else 0
         write = cycle.write if cycle.write is not None else 0
-        pins["RE"].append((time, int(cycle.read is not None)))
-        pins["WE"].append((time, int(cycle.write is not None)))
+        pins["RE"].append((read_time, int(cycle.read is not None)))
+        pins["WE"].append((write_time, int(cycle.write is not None)))
         for bit in range(4):
-            pins[f"RA{bit}"].append((time, (read >> bit) & 1))
-            pins[f"WA{bit}"].append((time, (write >> bit) & 1))
+            pins[f"RA{bit}"].append((read_time, (read >> bit) & 1))
+            pins[f"WA{bit}"].append((write_time, (write >> bit) & 1))
         for bit in range(BITS):
-            pins[f"DIN{bit}"].append((time, (cycle.data >> bit) & 1))
+            pins[f"DIN{bit}"].append((write_time, (cycle.data >> bit) & 1))
+    return _in_order(pins)
+
+
+def te_levels(stimulus):
+    """TE against time where cycles set it, else None for the stimulus's static level."""
+    if all(cycle.te is None for cycle in stimulus.cycles):
+        return None
+    levels = [(0.0, stimulus.te)]
+    for index, cycle in enumerate(stimulus.cycles):
+        if cycle.te is None:
+            continue
+        if index == 0:
+            levels[0] = (0.0, cycle.te)
+        else:
+            levels.append((stimulus.edge(index - 1) + cycle.te_arrival, cycle.te))
+    return _in_order({"TE": levels})["TE"]
+
+
+def _in_order(pins):
+    for pin, levels in pins.items():
+        times = [time for time, _ in levels]
+        if any(later <= earlier + EDGE for earlier, later in zip(times, times[1:])):
+            raise SimulationError(f"{pin} changes again within one input edge")
     return pins
 
 
@@ -111,14 +142,18 @@ def deck(stimulus, vdd, max_step=0.2e-9, probes=(), netlist=None, bypass=False, 
              "",
              "* CLOCK",
              f"VCLK CLK_SOURCE 0 pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
-             f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+             f"{stimulus.period / 2 - EDGE:.4e} {stimulus.period:.4e})",
              "RCLK CLK_SOURCE CLK 200",
              "",
              "* INPUTS"]
     for pin, levels in input_levels(stimulus).items():
         lines.append(f"V{pin} {pin}_SOURCE 0 {pwl(levels, vdd)}")
         lines.append(f"R{pin} {pin}_SOURCE {pin} 1k")
-    static = {"TE": stimulus.te}
+    te = te_levels(stimulus)
+    if te is not None:
+        lines.append(f"VTE TE_SOURCE 0 {pwl(te, vdd)}")
+        lines.append("RTE TE_SOURCE TE 1k")
+    static = {} if te is not None else {"TE": stimulus.te}
     static.update({f"WWC{bit}": (stimulus.wwc >> bit) & 1 for bit in range(3)})
     static.update({f"SAEC{bit}": (stimulus.saec >> bit) & 1 for bit in range(3)})
     for pin, level in static.items():

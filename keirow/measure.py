@@ -249,7 +249,7 @@ def _positive(name, value):
 
 # WORDS
 
-def sampled_words(t, douts, vdd, times):
+def sampled_words(t, douts, vdd, times, unknown=False):
     t = _time_axis(t)
     vdd = _positive("vdd", vdd)
     if len(douts) != 16:
@@ -271,9 +271,29 @@ def sampled_words(t, douts, vdd, times):
             if level >= 0.8 * vdd:
                 word |= 1 << bit
             elif level > 0.2 * vdd:
+                # A timing search reads a bit caught between levels as a wrong word
+                if unknown:
+                    word = None
+                    break
                 raise MeasureError(f"DOUT{bit} is unknown at {moment:g} s ({level:.3f} V)")
         words.append(word)
     return words
+
+
+def least_passing(results):
+    """The least value of a timing search at which it and every larger value passed, from
+    {value: passed}, or None when the largest value failed. A larger value always means more slack."""
+    if not results:
+        raise MeasureError("no timing results")
+    bound = None
+    for value in sorted(results, reverse=True):
+        passed = results[value]
+        if not isinstance(passed, (bool, np.bool_)):
+            raise MeasureError(f"the result at {value:g} is not a pass or a fail: {passed!r}")
+        if not passed:
+            break
+        bound = value
+    return bound
 
 
 def wrong_bits(read, expected):

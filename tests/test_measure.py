@@ -6,7 +6,7 @@ import pytest
 from keirow.measure import (MeasureError, MonostableError, UnresolvedError, access_time, butterfly_snm,
                             chosen_code, crossing, holding_code, mean_current, read_table, resolve_time,
                             sampled_words, sense_margin, slower_resolution, weak_write_misses, write_margin,
-                            wrong_bits, bitline_timing)
+                            wrong_bits, bitline_timing, least_passing)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -246,6 +246,15 @@ def test_sampled_words_refuses_unknown_bit():
     douts[9] = np.full_like(T, 0.5 * VDD)
     with pytest.raises(MeasureError, match="DOUT9 is unknown"):
         sampled_words(T, douts, VDD, [4e-9])
+
+
+def test_sampled_words_reads_unknown_bit_as_no_word_in_a_search():
+    douts = word_waveforms(0xA5C3, 0x0001)
+    douts[9] = np.full_like(T, 0.5 * VDD)
+    douts[0] = np.full_like(T, VDD)
+    assert sampled_words(T, douts, VDD, [4e-9, 9e-9], unknown=True) == [None, None]
+    douts[9] = word_waveforms(0xA5C3, 0x0001)[9]
+    assert sampled_words(T, douts, VDD, [4e-9, 9e-9], unknown=True) == [0xA5C3, 0x0001]
 
 
 def test_sampled_words_refuses_bad_request():
@@ -507,3 +516,25 @@ def test_bitline_timing_refuses_a_bitline_that_falls_late_or_never():
         bitline_timing(t, wwl, wbl, wblb, VDD, [(10e-9, 1)])
     with pytest.raises(MeasureError, match="no writes"):
         bitline_timing(t, wwl, wbl, wblb, VDD, [])
+
+
+# TIMING SEARCHES
+
+def test_least_passing_stops_at_first_failure_from_the_loose_end():
+    assert least_passing({1.5: True, 0.5: True, 0.2: True, 0.1: False, 0.0: True}) == 0.2
+    assert least_passing({0.0: True, 0.1: False, 0.2: True, 0.5: True, 1.5: True}) == 0.2
+
+
+def test_least_passing_of_all_passing_is_the_tightest():
+    assert least_passing({-0.2: True, 0.3: True, -0.1: True}) == -0.2
+
+
+def test_least_passing_is_none_when_the_loosest_fails():
+    assert least_passing({20.0: False, 10.0: True}) is None
+
+
+def test_least_passing_refuses_garbled_results():
+    with pytest.raises(MeasureError, match="no timing"):
+        least_passing({})
+    with pytest.raises(MeasureError, match="not a pass or a fail"):
+        least_passing({1.0: "pass"})

@@ -1,6 +1,7 @@
 import pytest
 
-from keirow.macro import EDGE, FIRST_EDGE, INPUT_DELAY, PERIOD, Cycle, Stimulus, checkerboard, input_levels, pwl
+from keirow.macro import (EDGE, FIRST_EDGE, INPUT_DELAY, PERIOD, Cycle, Stimulus, checkerboard, input_levels, pwl,
+                          te_levels)
 from keirow.spice import (Corner, SimulationError, at_temperature, codes, load_bench, store_code,
                           temperature_ends, values)
 
@@ -48,6 +49,38 @@ def test_inputs_change_one_delay_after_the_previous_edge():
     assert [level for _, level in levels["RA0"]] == [0, 1]
     assert [level for _, level in levels["RA1"]] == [0, 0]
     assert [level for _, level in levels["WA1"]] == [1, 0]
+
+
+def test_each_group_arrives_at_its_own_time():
+    late, early = PERIOD - 0.3e-9, 0.2e-9
+    stimulus = Stimulus([Cycle(read=1), Cycle(read=2, read_arrival=late), Cycle(write=3, write_arrival=early)],
+                        saec=0)
+    levels = input_levels(stimulus)
+    assert [time for time, _ in levels["RA1"]] == pytest.approx([0.0, FIRST_EDGE + late,
+                                                                 FIRST_EDGE + PERIOD + INPUT_DELAY])
+    assert [time for time, _ in levels["WA0"]] == pytest.approx([0.0, FIRST_EDGE + INPUT_DELAY,
+                                                                 FIRST_EDGE + PERIOD + early])
+
+
+def test_inputs_follow_a_shorter_period():
+    stimulus = Stimulus([Cycle(read=1), Cycle(read=2)], saec=0, period=5e-9)
+    assert stimulus.edge(2) == pytest.approx(FIRST_EDGE + 10e-9)
+    assert input_levels(stimulus)["RE"][1][0] == pytest.approx(FIRST_EDGE + INPUT_DELAY)
+
+
+def test_inputs_refuse_values_out_of_order():
+    stimulus = Stimulus([Cycle(read=1), Cycle(read=2, read_arrival=PERIOD - 0.1e-9), Cycle(read=3, read_arrival=-0.2e-9)],
+                        saec=0)
+    with pytest.raises(SimulationError, match="within one input edge"):
+        input_levels(stimulus)
+
+
+def test_te_follows_the_cycles_that_set_it():
+    assert te_levels(Stimulus([Cycle(), Cycle()], saec=0, te=1)) is None
+    stimulus = Stimulus([Cycle(), Cycle(te=1, te_arrival=5e-9), Cycle(), Cycle(te=0, te_arrival=-2e-9)], saec=0)
+    levels = te_levels(stimulus)
+    assert [level for _, level in levels] == [0, 1, 0]
+    assert [time for time, _ in levels] == pytest.approx([0.0, FIRST_EDGE + 5e-9, FIRST_EDGE + 2 * PERIOD - 2e-9])
 
 
 def test_pwl_ramps_over_one_edge():
