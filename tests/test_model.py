@@ -1,0 +1,39 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SMOKE = Path(__file__).resolve().parent / "cases" / "model_smoke.sv"
+
+CHECKS = ["write_then_read", "same_word_returns_old", "same_word_then_new", "dout_holds",
+          "dout_still_holds", "dout_before_access", "dout_after_access", "weak_write_flips_weak_side",
+          "weak_write_counted", "te_late_stores_x", "te_in_cycle_stores_x", "stuck_bit_reads_value"]
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model_smoke")
+    program = folder / "model_smoke.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(program),
+                    str(ROOT / "model" / "keirow.sv"), str(SMOKE)], check=True)
+    output = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True,
+                            text=True).stdout
+    lines = output.splitlines()
+    assert "done" in lines
+    checks = {}
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["check"]:
+            assert len(words) == 3 and words[1] not in checks
+            checks[words[1]] = words[2]
+    return checks
+
+
+def test_every_check_ran(results):
+    assert sorted(results) == sorted(CHECKS)
+
+
+@pytest.mark.parametrize("name", CHECKS)
+def test_model_cycle(results, name):
+    assert results.get(name) == "pass"
