@@ -43,6 +43,25 @@ module model_smoke;
         #5;
     endtask
 
+    // Raises TE a given time after a write is set, 14 ns before the write's edge at 5 ns and in
+    // the write's low phase, after it has stored, at 35 ns, and reads the word back
+    task te_rises_after_write(input integer word, input realtime delay);
+        cycle(1'b0, 0, 1'b1, word, 16'h00ff);
+        idle();
+        cycle(1'b0, 0, 1'b1, word, 16'hffff);
+        fork
+            begin
+                #delay;
+                TE = 1'b1;
+            end
+            idle();
+        join
+        idle();
+        TE = 1'b0;
+        cycle(1'b1, word, 1'b0, 0, '0);
+        settle();
+    endtask
+
     initial begin
         repeat (2) idle();
 
@@ -92,31 +111,11 @@ module model_smoke;
         check("weak_write_flips_weak_side", DOUT === 16'h0004);
         check("weak_write_counted", dut.writes[5] === 2);
 
-        // TE TOO LATE
-        cycle(1'b0, 0, 1'b1, 6, 16'h1234);
-        idle();
-        cycle(1'b0, 0, 1'b1, 6, 16'hffff);
-        #5;
-        TE = 1'b1;
-        idle();
-        idle();
-        TE = 1'b0;
-        cycle(1'b1, 6, 1'b0, 0, '0);
-        settle();
+        // TE MOVING NEAR A WRITE
+        te_rises_after_write(6, 5);
         check("te_late_stores_x", DOUT === 16'hxxxx);
-
-        // TE DURING THE CYCLE, AFTER THE FALLING EDGE
         repeat (2) idle();
-        cycle(1'b0, 0, 1'b1, 7, 16'h00ff);
-        idle();
-        cycle(1'b0, 0, 1'b1, 7, 16'h0ff0);
-        #15;
-        TE = 1'b1;
-        idle();
-        idle();
-        TE = 1'b0;
-        cycle(1'b1, 7, 1'b0, 0, '0);
-        settle();
+        te_rises_after_write(7, 35);
         check("te_in_cycle_stores_x", DOUT === 16'hxxxx);
 
         // STUCK BIT
