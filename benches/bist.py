@@ -1,0 +1,66 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# signoff starts the bench as a script from the project root, so the package is not on the path
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from keirow.measure import MeasureError  # noqa: E402
+from keirow.spice import SimulationError, bench, codes  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CONTROLLER = ROOT / "rtl" / "keirow_bist.sv"
+MODEL = ROOT / "model" / "keirow.sv"
+
+# The benches carry no corner, so the model runs on its committed tt parameters and the tt codes
+CORNER = "tt"
+
+
+def figure(output, name):
+    """The count that a testbench printed once as bist.NAME = N."""
+    lines = [line.strip() for line in output.splitlines() if line.strip().startswith(f"bist.{name}")]
+    if len(lines) != 1:
+        raise MeasureError(f"bist.{name} printed {len(lines)} times, once expected")
+    match = re.fullmatch(rf"bist\.{name} = (\d+)", lines[0])
+    if match is None:
+        raise MeasureError(f"unparsed line {lines[0]!r}")
+    return int(match.group(1))
+
+
+def simulate(folder, name, sources, plusargs=()):
+    """Compile and run one testbench in the run folder, keeping its log, and return what it printed."""
+    program = folder / f"{name}.vvp"
+    log = folder / f"{name}.log"
+    steps = [["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(program), *map(str, sources)],
+             ["vvp", "-n", str(program), *plusargs]]
+    output = ""
+    for step in steps:
+        result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
+        output += result.stdout + result.stderr
+        log.write_text(output)
+        if result.returncode != 0:
+            raise SimulationError(f"{step[0]} failed on {name} with exit {result.returncode}, see {log}")
+    return output
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise SimulationError("not run by signoff: SIGNOFF_DIR unset")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+
+    plusargs = [f"+wwc={codes(CORNER, 'wwc')}", f"+saec={codes(CORNER, 'saec')}"]
+    sequence = simulate(folder, "keirow_bist_tb", [CONTROLLER, MODEL, ROOT / "tb" / "keirow_bist_tb.sv"], plusargs)
+    reset = simulate(folder, "keirow_bist_reset_tb", [CONTROLLER, ROOT / "tb" / "keirow_bist_reset_tb.sv"])
+
+    for line in sequence.splitlines():
+        if line.startswith("FAIL"):
+            print(line, file=sys.stderr)
+    print(f"failures = {figure(sequence, 'failures')}")
+    print(f"unknown_outputs = {figure(reset, 'unknown_outputs')}")
+
+
+if __name__ == "__main__":
+    bench("bist", main)
