@@ -55,10 +55,13 @@ def main():
     sequence = simulate(folder, "keirow_bist_tb", [CONTROLLER, MODEL, ROOT / "tb" / "keirow_bist_tb.sv"], plusargs)
     reset = simulate(folder, "keirow_bist_reset_tb", [CONTROLLER, ROOT / "tb" / "keirow_bist_reset_tb.sv"])
 
-    for line in sequence.splitlines():
-        if line.startswith("FAIL"):
-            print(line, file=sys.stderr)
-    print(f"failures = {figure(sequence, 'failures')}")
+    failures = figure(sequence, "failures")
+    reports = [line for line in sequence.splitlines() if line.startswith("FAIL")]
+    for line in reports:
+        print(line, file=sys.stderr)
+    if len(reports) != failures:
+        raise MeasureError(f"the bench counted {failures} failures but reported {len(reports)}")
+    print(f"failures = {failures}")
     print(f"unknown_outputs = {figure(reset, 'unknown_outputs')}")
 
 

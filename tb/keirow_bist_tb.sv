@@ -40,6 +40,7 @@ module keirow_bist_tb;
     localparam realtime PERIOD = 20.0;
     localparam int DONE_CYCLE = 200;
     localparam int CYCLE_LIMIT = 400;
+    localparam int EDGE_LIMIT = 2000;
     localparam int RUNS = 6;
     localparam int WORDS = 16;
     localparam int READS_EACH = 7;
@@ -119,6 +120,15 @@ module keirow_bist_tb;
         end
     end
 
+    // Every wait of the bench is bounded, and this ends the run should one of them not be
+    initial begin
+        wait (edges >= EDGE_LIMIT);
+        failures++;
+        $display("FAIL bench stopped at edge %0d", EDGE_LIMIT);
+        $display("bist.failures = %0d", failures);
+        $finish;
+    end
+
     task automatic reset(input int run);
         @(posedge clk);
         #5;
@@ -167,8 +177,9 @@ module keirow_bist_tb;
 
     initial begin
         if (!$value$plusargs("wwc=%d", wwc) || !$value$plusargs("saec=%d", saec)) begin
+            failures++;
             $display("FAIL the bench needs +wwc=N and +saec=N");
-            $display("bist.failures = %0d", RUNS);
+            $display("bist.failures = %0d", failures);
             $finish;
         end
 
