@@ -29,6 +29,15 @@ def figure(output, name):
     return int(match.group(1))
 
 
+def failures(output):
+    """The sequence bench's count of wrong checks, which must match the checks it reported."""
+    count = figure(output, "failures")
+    reported = sum(1 for line in output.splitlines() if line.startswith("FAIL"))
+    if reported != count:
+        raise MeasureError(f"the bench counted {count} failures but reported {reported}")
+    return count
+
+
 def simulate(folder, name, sources, plusargs=()):
     """Compile and run one testbench in the run folder, keeping its log, and return what it printed."""
     program = folder / f"{name}.vvp"
@@ -55,13 +64,10 @@ def main():
     sequence = simulate(folder, "keirow_bist_tb", [CONTROLLER, MODEL, ROOT / "tb" / "keirow_bist_tb.sv"], plusargs)
     reset = simulate(folder, "keirow_bist_reset_tb", [CONTROLLER, ROOT / "tb" / "keirow_bist_reset_tb.sv"])
 
-    failures = figure(sequence, "failures")
-    reports = [line for line in sequence.splitlines() if line.startswith("FAIL")]
-    for line in reports:
-        print(line, file=sys.stderr)
-    if len(reports) != failures:
-        raise MeasureError(f"the bench counted {failures} failures but reported {len(reports)}")
-    print(f"failures = {failures}")
+    for line in sequence.splitlines():
+        if line.startswith("FAIL"):
+            print(line, file=sys.stderr)
+    print(f"failures = {failures(sequence)}")
     print(f"unknown_outputs = {figure(reset, 'unknown_outputs')}")
 
 

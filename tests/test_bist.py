@@ -32,3 +32,13 @@ def test_garbled_figure_fails(line):
 def test_repeated_figure_fails():
     with pytest.raises(MeasureError, match="printed 2 times"):
         figure("bist.failures = 0\nbist.failures = 0\n", "failures")
+
+
+def test_failures_match_the_reported_checks():
+    output = "FAIL stuck pass: pass 1\nFAIL clean reads: word 15 read 2 times\nbist.failures = 2\n"
+    assert load_bench("bist").failures(output) == 2
+
+
+def test_failures_unlike_the_reported_checks_fail():
+    with pytest.raises(MeasureError, match="counted 0 failures but reported 1"):
+        load_bench("bist").failures("FAIL stuck pass: pass 1\nbist.failures = 0\n")

@@ -16,4 +16,4 @@ The controller now decodes each control from a one-hot copy of the step, ANDed w
 
 ## Run
 
-`iverilog -g2012 -o /tmp/logic_smoke/r rtl/keirow_bist.sv` on the first decode, and the bench under a scratch copy of the controller whose counter stops at 14, which printed `FAIL clean done_cycle: ` with nothing after it.
+`iverilog -g2012 rtl/keirow_bist.sv` on the first decode, and the bench under a scratch copy of the controller whose counter stops at 14, which printed `FAIL clean done_cycle: ` with nothing after it.
