@@ -54,18 +54,26 @@ module keirow_bist_tb;
     localparam int RESTART = 4;
     localparam int TWO_STUCK = 5;
 
-    // Faulty cells, and the cycle after start at which each fault's first mismatch is compared
+    // First cycles of the steps that catch the faults, counted from the edge that samples start
+    localparam int M2_FIRST = 33;
+    localparam int W3_FIRST = 132;
+    localparam int W7_FIRST = 183;
+    localparam int COMPARE_DELAY = 2;
+
+    // Faulty cells, and the cycle at which each fault's first mismatch is compared
     localparam int STUCK_WORD = 9;
     localparam int STUCK_BIT = 5;
-    localparam int STUCK_FALL = 33 + STUCK_WORD + 2;
+    localparam int STUCK_FALL = M2_FIRST + STUCK_WORD + COMPARE_DELAY;
     localparam int WEAK_ZERO_WORD = 12;
     localparam int WEAK_ZERO_BIT = 3;
-    localparam int WEAK_ZERO_FALL = 183 + WEAK_ZERO_WORD + 2;
+    localparam int WEAK_ZERO_FALL = W7_FIRST + WEAK_ZERO_WORD + COMPARE_DELAY;
     localparam int WEAK_ONE_WORD = 4;
     localparam int WEAK_ONE_BIT = 11;
-    localparam int WEAK_ONE_FALL = 132 + WEAK_ONE_WORD + 2;
+    localparam int WEAK_ONE_FALL = W3_FIRST + WEAK_ONE_WORD + COMPARE_DELAY;
     localparam int SECOND_STUCK_WORD = 2;
-    localparam int SECOND_STUCK_FALL = 33 + SECOND_STUCK_WORD + 2;
+    localparam int SECOND_STUCK_FALL = M2_FIRST + SECOND_STUCK_WORD + COMPARE_DELAY;
+
+    // The reset falls in W2, while te is high
     localparam int RESET_CYCLE = 120;
 
     logic clk = 1'b0;
