@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff trim trim-saec saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence readwrite-sweep netlists layout pictures clean
+.PHONY: all deps pattern test unit signoff flow trim trim-saec saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence readwrite-sweep netlists layout pictures clean
 
 all: pattern
 
@@ -31,6 +31,10 @@ layout: build/layout/array.gds
 
 build/layout/array.gds: layout/array.py scripts/array_netlist.py cells/bitcell.spice
 	$(PYTHON_EXE) layout/array.py $@
+
+# CONTROLLER FLOW
+flow:
+	flow/run.sh
 
 # Outside CI; redraws the two layout pictures in doc/ from the built array, and the weak-write
 # curves from the trim table
