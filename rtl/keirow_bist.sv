@@ -36,76 +36,32 @@ module keirow_bist (
     logic descending;
     logic [3:0] last_address;
 
-    always_comb begin
-        read = 1'b0;
-        write = 1'b0;
-        expected = 1'b0;
-        data = 1'b0;
-        test = 1'b0;
-        descending = 1'b0;
-        last_address = 4'd15;
+    localparam logic [15:0] READS = 1 << M1 | 1 << M2 | 1 << M3 | 1 << M4 | 1 << M5 | 1 << W3 | 1 << W7;
+    localparam logic [15:0] WRITES = 1 << M0 | 1 << M1 | 1 << M2 | 1 << M3 | 1 << M4 | 1 << W0 | 1 << W2
+                                     | 1 << W4 | 1 << W6;
+    localparam logic [15:0] EXPECT_ONES = 1 << M2 | 1 << M4 | 1 << W7;
+    localparam logic [15:0] WRITE_ONES = 1 << M1 | 1 << M3 | 1 << W2 | 1 << W4;
+    localparam logic [15:0] DOWNWARD = 1 << M3 | 1 << M4;
+    localparam logic [15:0] TEST = 1 << W2 | 1 << W2A | 1 << W6 | 1 << W6A;
+    localparam logic [15:0] TEST_SECOND = 1 << W1 | 1 << W5;
 
+    logic [15:0] current;
+
+    assign current = 16'd1 << step;
+    assign read = |(current & READS);
+    assign write = |(current & WRITES);
+    assign expected = |(current & EXPECT_ONES);
+    assign data = |(current & WRITE_ONES);
+    assign descending = |(current & DOWNWARD);
+
+    // TE rises in the second idle cycle before the weak writes and stays through one idle cycle after
+    assign test = |(current & TEST) || (|(current & TEST_SECOND) && address[0]);
+
+    always_comb begin
         case (step)
-            M0: write = 1'b1;
-            M1: begin
-                read = 1'b1;
-                write = 1'b1;
-                data = 1'b1;
-            end
-            M2: begin
-                read = 1'b1;
-                expected = 1'b1;
-                write = 1'b1;
-            end
-            M3: begin
-                descending = 1'b1;
-                read = 1'b1;
-                write = 1'b1;
-                data = 1'b1;
-            end
-            M4: begin
-                descending = 1'b1;
-                read = 1'b1;
-                expected = 1'b1;
-                write = 1'b1;
-            end
-            M5: read = 1'b1;
-            W0: write = 1'b1;
-            W1: begin
-                last_address = 4'd1;
-                test = address[0];
-            end
-            W2: begin
-                write = 1'b1;
-                data = 1'b1;
-                test = 1'b1;
-            end
-            W2A: begin
-                last_address = 4'd0;
-                test = 1'b1;
-            end
-            W3: read = 1'b1;
-            W4: begin
-                write = 1'b1;
-                data = 1'b1;
-            end
-            W5: begin
-                last_address = 4'd1;
-                test = address[0];
-            end
-            W6: begin
-                write = 1'b1;
-                test = 1'b1;
-            end
-            W6A: begin
-                last_address = 4'd0;
-                test = 1'b1;
-            end
-            W7: begin
-                read = 1'b1;
-                expected = 1'b1;
-            end
-            default: ;
+            W1, W5: last_address = 4'd1;
+            W2A, W6A: last_address = 4'd0;
+            default: last_address = 4'd15;
         endcase
     end
 
