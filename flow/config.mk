@@ -23,11 +23,11 @@ export ABC_AREA = 1
 
 # FLOOR PLAN
 export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
 
 # Pins on the die edge reach about 1.1 um in, and a met4 strap can end at the core edge with its via
 # pads, so the stock 1 um margin let met3 pins clash with VSS
 export CORE_MARGIN = 3
-export PLACE_DENSITY = 0.60
 
 # CLOCK TREE
 # Port budgets count from the built tree, so the SDC is read again before timing repair
