@@ -485,3 +485,53 @@ def largest_change(first, second):
     second = _trace("second", second)
     _same_length("first", first, "second", second)
     return float(np.max(np.abs(first - second)))
+
+
+# MODEL AGREEMENT
+
+def error_pct(model, transistor):
+    """Distance of the model's figure from the transistors' in percent of the latter."""
+    model = _scalar("model", model)
+    transistor = _positive("transistor", transistor)
+    return 100.0 * abs(model - transistor) / transistor
+
+
+def ramp_capacitance(t, v, current, high, low, after=0.0):
+    """Capacitance in farads of a node that a constant current pulls down, from its fall from high to low."""
+    t, v = _waveform(t, v, "node")
+    current = _positive("current", current)
+    high = _scalar("high", high)
+    low = _scalar("low", low)
+    if low >= high:
+        raise MeasureError(f"the window from {high:g} down to {low:g} V is empty")
+    start = crossing(t, v, high, "fall", after)
+    stop = crossing(t, v, low, "fall", start)
+    return current * (stop - start) / (high - low)
+
+
+def current_at(drain, current, level):
+    """A static current at one drain level, interpolated along a slow drain ramp."""
+    drain = _trace("drain", drain, 2)
+    current = _trace("current", current, 2)
+    _same_length("drain", drain, "current", current)
+    level = _scalar("level", level)
+    order = np.argsort(drain, kind="stable")
+    swept = drain[order]
+    if np.any(np.diff(swept) <= 0):
+        raise MeasureError("the drain ramp repeats a level, so it is not one slow sweep")
+    if not swept[0] <= level <= swept[-1]:
+        raise MeasureError(f"the level {level:g} V lies outside the ramp from {swept[0]:g} to {swept[-1]:g} V")
+    return float(np.interp(level, swept, current[order]))
+
+
+def later_readout(readouts):
+    """The (latch, DOUT) delays of the readout whose DOUT comes last, as the access time takes the last bit."""
+    readouts = list(readouts)
+    if not readouts:
+        raise MeasureError("no readout delays")
+    checked = []
+    for index, pair in enumerate(readouts):
+        if len(pair) != 2:
+            raise MeasureError(f"readout {index} gives {len(pair)} delays, not a latch and a DOUT delay")
+        checked.append((_positive(f"latch delay {index}", pair[0]), _positive(f"DOUT delay {index}", pair[1])))
+    return max(checked, key=lambda pair: pair[0] + pair[1])

@@ -1,0 +1,500 @@
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+# signoff starts the bench as a script from the project root, so the package is not on the path
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from keirow import measure  # noqa: E402
+from keirow.extraction import ExtractionError, net_loads, subcircuit  # noqa: E402
+from keirow.macro import EDGE, PERIOD, RAMP, Cycle, Stimulus, checkerboard, input_levels, pwl  # noqa: E402
+from keirow.model import PARAMETERS, model_access, params_text, printed, stimulus  # noqa: E402
+from keirow.spice import ROOT, Corner, SimulationError, bench, codes, load_bench, run  # noqa: E402
+from scripts.array_netlist import COLUMN_DISCHARGING_ROWS, COLUMNS, ROWS  # noqa: E402
+
+ACCESS = load_bench("access")
+SENSE = load_bench("sense")
+WEAKWRITE = load_bench("weakwrite")
+
+FIRST = ACCESS.FIRST
+SECOND = ACCESS.SECOND
+MAX_STEP = ACCESS.MAX_STEP
+CODES = range(8)
+
+# The two columns of the read path, whose second read takes DOUT up in one and down in the other
+READ_COLUMNS = (14, 15)
+
+# The small circuits wait until the supply has ramped and the precharge of their own bitlines has let go
+RELEASE = 3e-9
+START = 4e-9
+RAMP_STOP = 48e-9
+
+# A 2 uA pull moves the replica bitline by about 0.1 V/ns, slow against the detector's own delay
+PULL = 2e-6
+# Each capacitance is taken from 50 mV under VDD, past the step that the precharge leaves as it lets go.
+# The read bitline's runs to about its swing at sense enable.
+TOP = 0.05
+BITLINE_SWING = 0.25
+
+MODEL = ROOT / "model" / "keirow.sv"
+
+
+# NETLIST PIECES
+
+def joined(text):
+    return re.sub(r"\n\+", " ", text)
+
+
+def cell_text(netlist_text, name):
+    try:
+        return joined(subcircuit(netlist_text, name))
+    except ExtractionError as error:
+        raise SimulationError(str(error)) from None
+
+
+def gate_widths(text, gate):
+    """Gate width of each device kind on one net of a subcircuit, scaled to a 0.15 um length."""
+    widths = {"n": 0.0, "p": 0.0}
+    for line in text.splitlines():
+        words = line.split()
+        found = re.search(r"sky130_fd_pr__([np])fet_01v8\s.*\bw=([\d.]+)\s+l=([\d.]+)", line)
+        if found and len(words) > 2 and words[2].upper() == gate.upper():
+            widths[found.group(1)] += float(found.group(2)) * float(found.group(3)) / 0.15
+    if not any(widths.values()):
+        raise SimulationError(f"no gate on {gate}")
+    return widths
+
+
+def gate_load(name, node, widths, count, rail="0", supply="VDD"):
+    """Devices standing for the gates on one net of count more blocks."""
+    lines = []
+    for kind, width in widths.items():
+        if not width:
+            continue
+        total = width * count
+        body = supply if kind == "p" else "0"
+        source = supply if kind == "p" else rail
+        lines.append(f"X{name}{kind.upper()} {source} {node} {source} {body} sky130_fd_pr__{kind}fet_01v8 "
+                     f"w={total:.4g} l=0.15 ad={total * 0.27:.4g} as={total * 0.27:.4g} "
+                     f"pd={2 * total + 0.54:.4g} ps={2 * total + 0.54:.4g}")
+    return lines
+
+
+def read_stack(bitcell):
+    """One read stack of the bitcell as subcircuit model_stack BL GATE WL VGND, from the RBLB side's devices."""
+    names = {"RBLB": "BL", "Q": "GATE", "RWL": "WL", "VGND": "VGND", "VSS": "0"}
+    lines = []
+    for line in bitcell.splitlines():
+        words = line.split()
+        if words and words[0].upper() in ("XRS", "XRW"):
+            middle = {"XRS": 3, "XRW": 1}[words[0].upper()]
+            nodes = [names.get(word.upper(), "MID" if index == middle else word)
+                     for index, word in enumerate(words[1:5], 1)]
+            lines.append(" ".join([words[0], *nodes, *words[5:]]))
+    if len(lines) != 2:
+        raise SimulationError(f"found {len(lines)} of the bitcell's read devices XRS and XRW")
+    return [".subckt model_stack BL GATE WL VGND", *lines, ".ends model_stack"]
+
+
+def enable_widths(driver):
+    """Gate widths on a row driver's enable input, the third input of its NAND3."""
+    for line in driver.splitlines():
+        if "decoder_nand3" in line.split():
+            found = dict(re.findall(r"\b(wp|wn)=([\d.]+)", line))
+            if set(found) == {"wp", "wn"}:
+                return {"p": float(found["wp"]), "n": float(found["wn"])}
+    raise SimulationError("the decoder's row driver has no NAND3 with its sizes")
+
+
+def replica_subcircuit(wire):
+    """The replica with its drawn row's and column's stacks and extracted wire, as model_replica."""
+    lines = [".subckt model_replica RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK RWLR RBLR VDD VGND",
+             "XREPLICA RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK RWLR RBLR VDD 0 replica",
+             f"CRWLR RWLR 0 {wire['RWLR']:.4g}f",
+             f"CRBLR RBLR 0 {wire['RBLR']:.4g}f"]
+    for column in range(COLUMNS + 1):
+        for side in ("L", "R"):
+            lines.append(f"XROW{column}{side} VDD 0 RWLR VGND model_stack")
+    for row in range(ROWS):
+        gate = "VDD" if row in COLUMN_DISCHARGING_ROWS else "0"
+        lines += [f"XCOLUMN{row}L RBLR {gate} RWLR VGND model_stack",
+                  f"XCOLUMN{row}R VDD 0 RWLR VGND model_stack"]
+    return lines + [".ends model_replica"]
+
+
+def loads(netlist):
+    nets = ["RWLR", "RBLR", f"RWL{FIRST}", f"RWL{SECOND}"]
+    for column in READ_COLUMNS:
+        nets += [f"RBL{column}", f"RBLB{column}"]
+    try:
+        found = net_loads(netlist, nets)
+    except ExtractionError as error:
+        raise SimulationError(f"the extracted array gives no loads: {error}") from None
+    if min(found.values()) <= 0:
+        raise SimulationError(f"the extracted array gives a load of zero: {found}")
+    return found
+
+
+# BLOCK DECK
+
+def reads():
+    return Stimulus([Cycle(read=FIRST, expected=checkerboard(FIRST)),
+                     Cycle(read=SECOND, expected=checkerboard(SECOND))], saec=0)
+
+
+def selects(timing, vdd):
+    """The predecoded select of each read row, set with the address one input delay after an edge."""
+    levels = input_levels(timing)
+    lines = []
+    for row in (FIRST, SECOND):
+        steps = []
+        for index, (time, _) in enumerate(levels["RE"]):
+            address = sum(levels[f"RA{bit}"][index][1] << bit for bit in range(4))
+            steps.append((time, int(address == row)))
+        lines += [f"VSEL{row} SEL{row}_SOURCE 0 {pwl(steps, vdd)}", f"RSEL{row} SEL{row}_SOURCE SEL{row} 1k"]
+    return lines
+
+
+def read_path(corner, code, text, wire):
+    """Control, two row drivers, two full columns with their readouts, and the replica, for the
+    access run's two reads."""
+    vdd = corner.vdd
+    timing = reads()
+    readout = cell_text(text, "readout")
+    bitcell = cell_text(text, "bitcell")
+    others = COLUMNS - len(READ_COLUMNS)
+    connections = {"CLK": "CLK", "RE": "RE", "WE": "WE", "SE": "SE", "PCHB": "PCHB", "RWLEN": "RWLEN",
+                   "WWLEN": "WWLEN", "WEN": "WEN", "WIN": "WIN", "VDD": "VDD", "VSS": "0"}
+    lines = ["* READ PATH",
+             "VVGND VGND_SOURCE 0 0",
+             "RVGND VGND_SOURCE VGND 10",
+             f"VCLK CLK_SOURCE 0 pulse(0 {vdd} {timing.edge(0) - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
+             f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+             "RCLK CLK_SOURCE CLK 200",
+             f"VRE RE_SOURCE 0 {pwl(input_levels(timing)['RE'], vdd)}",
+             "RRE RE_SOURCE RE 1k",
+             "VWE WE 0 0",
+             *selects(timing, vdd)]
+    lines += [f"VSAEC{bit} SAEC{bit} 0 {((code >> bit) & 1) * vdd}" for bit in range(3)]
+    lines += SENSE.bench_control(text, connections)
+
+    lines += ["* Row drivers of the two rows read, and the enable inputs of the other 14",
+              *[f"XROW{row} SEL{row} VDD RWLEN RWL{row} VDD 0 decoder_driver" for row in (FIRST, SECOND)],
+              *gate_load("RWLEN", "RWLEN", enable_widths(cell_text(text, "decoder_driver")), ROWS - 2)]
+    for row in (FIRST, SECOND):
+        lines += [f"CRWL{row} RWL{row} 0 {wire[f'RWL{row}']:.4g}f",
+                  *gate_load(f"RWL{row}", f"RWL{row}", gate_widths(bitcell, "RWL"), others, rail="VGND")]
+
+    lines.append("* Columns read, the other rows on their wordlines held low")
+    for column in READ_COLUMNS:
+        for row in range(ROWS):
+            wordline = f"RWL{row}" if row in (FIRST, SECOND) else "0"
+            lines.append(f"XC{column}_{row} 0 {wordline} VDD VDD RBL{column} RBLB{column} VDD 0 VGND bitcell")
+        lines += [f"CRBL{column} RBL{column} 0 {wire[f'RBL{column}']:.4g}f",
+                  f"CRBLB{column} RBLB{column} 0 {wire[f'RBLB{column}']:.4g}f",
+                  f"XREAD{column} RBL{column} RBLB{column} PCHB SE LCLK DOUT{column} VDD 0 readout",
+                  f"CDOUT{column} DOUT{column} 0 20f"]
+    lines += ["* Precharge, SAE and LCLK gates of the other 14 readouts",
+              *gate_load("PCHB", "PCHB", gate_widths(readout, "PCHB"), others),
+              *gate_load("SAE", "SE", gate_widths(readout, "SAE"), others),
+              *gate_load("LCLK", "LCLK", gate_widths(readout, "LCLK"), others),
+              "XREP RWLEN PCHB SAEC0 SAEC1 SAEC2 SE LCLK RWLR RBLR VDD VGND model_replica"]
+    initial = [f".ic v(xc{column}_{row}.q)={bit * vdd} v(xc{column}_{row}.qb)={(1 - bit) * vdd}"
+               for column in READ_COLUMNS for row in range(ROWS)
+               for bit in [(checkerboard(row) >> column) & 1]]
+    return lines + initial
+
+
+def copy_replica(code, readout):
+    """A second replica at another SAEC code, on copies of RWLEN and PCHB so that it loads neither."""
+    return ["* REPLICA AT ANOTHER CODE",
+            "EB_RWLEN B_RWLEN 0 RWLEN 0 1",
+            "EB_PCHB B_PCHB 0 PCHB 0 1",
+            "VB_VGND B_VGND_SOURCE 0 0",
+            "RB_VGND B_VGND_SOURCE B_VGND 10",
+            *[f"VB_SAEC{bit} B_SAEC{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(3)],
+            "XCOPY B_RWLEN B_PCHB B_SAEC0 B_SAEC1 B_SAEC2 B_SE B_LCLK B_RWLR B_RBLR VDD B_VGND model_replica",
+            *gate_load("B_SAE", "B_SE", gate_widths(readout, "SAE"), COLUMNS),
+            *gate_load("B_LCLK", "B_LCLK", gate_widths(readout, "LCLK"), COLUMNS)]
+
+
+def pulled(prefix, node):
+    """A precharge that lets go, and the small current that then pulls the node down."""
+    return [f"V{prefix}_PCHB {prefix}_PCHB 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {{vdd}})",
+            f"I{prefix}_PULL {node} 0 pwl(0 0 {START:.4e} 0 {START + EDGE:.4e} {PULL:.4e})"]
+
+
+def detector(wire):
+    """The replica block on its bitline with the column's stacks off, pulled down by a small current."""
+    lines = ["* DETECTOR AND REPLICA BITLINE",
+             *pulled("C", "C_RBLR"),
+             "XDET 0 C_PCHB 0 0 0 C_SE C_LCLK C_RWLR C_RBLR VDD 0 replica",
+             f"CC_RBLR C_RBLR 0 {wire['RBLR']:.4g}f"]
+    for row in range(ROWS):
+        gate = "VDD" if row in COLUMN_DISCHARGING_ROWS else "0"
+        lines.append(f"XC_COLUMN{row} C_RBLR {gate} C_RWLR 0 model_stack")
+    return lines
+
+
+def bitline(wire, column=READ_COLUMNS[-1]):
+    """A readout's bitline with its 16 stacks off, pulled down by the same current."""
+    lines = ["* READ BITLINE",
+             *pulled("D", "D_RBL"),
+             "XD_READ D_RBL VDD D_PCHB 0 0 D_DOUT VDD 0 readout",
+             f"CD_RBL D_RBL 0 {wire[f'RBL{column}']:.4g}f"]
+    for row in range(ROWS):
+        lines.append(f"XD_STACK{row} D_RBL {'VDD' if row % 2 else '0'} 0 0 model_stack")
+    return lines
+
+
+def stacks():
+    """A selected stack on a slow drain ramp, and an unselected one with its storage gate high."""
+    return ["* READ STACKS",
+            f"VE1 E_D1 0 pwl(0 0 {RAMP:.4e} {{vdd}} {START:.4e} {{vdd}} {RAMP_STOP:.4e} 0)",
+            "XE_SELECTED E_D1 VDD VDD 0 model_stack",
+            f"VE2 E_D2 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
+            "XE_UNSELECTED E_D2 VDD 0 0 model_stack"]
+
+
+def saved():
+    names = ["v(clk)", "v(rwlen)", "v(rwlr)", f"v(rwl{SECOND})", "v(rblr)", "v(se)",
+             "v(b_rblr)", "v(b_se)", "v(c_rblr)", "v(xdet.det)", "v(d_rbl)", "v(e_d1)",
+             "ve1#branch", "ve2#branch"]
+    for column in READ_COLUMNS:
+        names += [f"v(xread{column}.qb)", f"v(dout{column})", f"v(rbl{column})", f"v(rblb{column})"]
+    return names
+
+
+def block_deck(corner, code, other):
+    text = corner.netlist.read_text()
+    wire = loads(corner.netlist)
+    readout = cell_text(text, "readout")
+    stop = reads().stop
+    lines = [f"VVDD VDD 0 pwl(0 0 {RAMP:.3e} {corner.vdd})",
+             *read_stack(cell_text(text, "bitcell")),
+             *replica_subcircuit(wire),
+             *read_path(corner, code, text, wire),
+             *copy_replica(other, readout),
+             *detector(wire),
+             *bitline(wire),
+             *stacks(),
+             "* ANALYSIS",
+             ".options klu",
+             f".tran 20p {stop:.4e} 0 {MAX_STEP:.3e}",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "save " + " ".join(saved()),
+             "run",
+             "wrdata blocks.data " + " ".join(saved()),
+             ".endc"]
+    return "\n".join(lines)
+
+
+# PARAMETERS
+
+def other_code(code):
+    return 7 if code < 4 else 0
+
+
+def block_figures(corner, code, other):
+    """The model's read parameters, in their units, from the block deck's waveforms."""
+    table = {name.lower(): values for name, values in
+             measure.read_table(corner.folder / "blocks.data").items()}
+    time = table["time"]
+    vdd = corner.vdd
+    half = vdd / 2
+    timing = reads()
+
+    def cross(name, level, edge, after):
+        return measure.crossing(time, table[name], level, edge, after)
+
+    # DETECTOR AND CAPACITANCES
+    trip = cross("v(xdet.det)", half, "rise", START)
+    v_detector = float(numpy.interp(trip, time, table["v(c_rblr)"]))
+    if not 0 < v_detector < vdd:
+        raise SimulationError(f"the detector trips at {v_detector:.3f} V")
+    c_replica = measure.ramp_capacitance(time, table["v(c_rblr)"], PULL, vdd - TOP, v_detector, RELEASE)
+    c_bitline = measure.ramp_capacitance(time, table["v(d_rbl)"], PULL, vdd - TOP, vdd - BITLINE_SWING, RELEASE)
+
+    # STACK CURRENTS
+    ramp = (time > START) & (time < RAMP_STOP)
+    i_replica = measure.current_at(table["v(e_d1)"][ramp], -table["ve1#branch"][ramp], (vdd + v_detector) / 2)
+    i_stack = measure.mean_current(time, -table["ve1#branch"], RELEASE, START)
+    i_leak = measure.mean_current(time, -table["ve2#branch"], RELEASE, RAMP_STOP)
+    if min(i_replica, i_stack) <= 0 or i_leak < 0:
+        raise SimulationError(f"stack currents of the wrong sign: {i_replica:g}, {i_stack:g}, {i_leak:g} A")
+
+    # READ PATH, SECOND READ
+    clock = cross("v(clk)", half, "rise", timing.edge(1) - 1e-9)
+    enable = cross("v(rwlen)", half, "rise", clock)
+    replica_wordline = cross("v(rwlr)", half, "rise", clock)
+    wordline = cross(f"v(rwl{SECOND})", half, "rise", clock)
+    sense = cross("v(se)", half, "rise", clock)
+    detected = cross("v(rblr)", v_detector, "fall", clock)
+    copy_sense = cross("v(b_se)", half, "rise", clock)
+    copy_detected = cross("v(b_rblr)", v_detector, "fall", clock)
+    t_code = sense - detected
+    t_other = copy_sense - copy_detected
+    step = (t_other - t_code) / (other - code)
+
+    readouts, douts, differentials = [], [], []
+    for column in READ_COLUMNS:
+        bit = (checkerboard(SECOND) >> column) & 1
+        flip = cross(f"v(xread{column}.qb)", half, "fall" if bit else "rise", sense)
+        dout = cross(f"v(dout{column})", half, "rise" if bit else "fall", flip)
+        readouts.append((flip - sense, dout - flip))
+        douts.append(dout)
+        pair = table[f"v(rbl{column})"] - table[f"v(rblb{column})"]
+        differentials.append(float(numpy.interp(sense, time, pair if bit else -pair)))
+    latch, dout = measure.later_readout(readouts)
+
+    # Each read's bit, just before the next edge
+    for column in READ_COLUMNS:
+        for index, word in enumerate((FIRST, SECOND)):
+            level = float(numpy.interp(timing.edge(index + 1) - 0.2e-9, time, table[f"v(dout{column})"]))
+            if (level > half) != bool((checkerboard(word) >> column) & 1):
+                raise SimulationError(f"DOUT{column} reads {level:.3f} V for word {word}")
+
+    params = {"P_VDD_V": vdd,
+              "P_T_ENABLE_NS": (enable - clock) * 1e9,
+              "P_T_WORDLINE_NS": (replica_wordline - enable) * 1e9,
+              "P_T_LEAD_NS": (wordline - replica_wordline) * 1e9,
+              "P_C_REPLICA_FF": c_replica * 1e15,
+              "P_V_DETECTOR_V": v_detector,
+              "P_I_REPLICA_UA": i_replica * 1e6,
+              "P_N_REPLICA_ON": float(len(COLUMN_DISCHARGING_ROWS)),
+              "P_T_SAEC0_NS": (t_code - code * step) * 1e9,
+              "P_T_STEP_NS": step * 1e9,
+              "P_T_LATCH_NS": latch * 1e9,
+              "P_T_DOUT_NS": dout * 1e9,
+              "P_I_STACK_UA": i_stack * 1e6,
+              "P_I_LEAK_UA": i_leak * 1e6,
+              "P_N_ROWS": float(ROWS),
+              "P_C_BITLINE_FF": c_bitline * 1e15}
+    checks = {"block_access_ns": (max(douts) - clock) * 1e9,
+              "replica_measured_ns": (detected - replica_wordline) * 1e9,
+              "block_differential_mv": min(differentials) * 1e3}
+    return params, checks
+
+
+def weak_figures(corner):
+    """Levels and both flip levels from the weakwrite bench's runs of the nominal cells.
+
+    The open-pull-up cell's is its trip in the staircase. The good cell holds at every level that the
+    leg reaches, so its flip level is given as the level with WLEV forced to VDD, an upper bound.
+    """
+    run = WEAKWRITE.staircase(corner, "staircase")
+    if not run["open_flipped"]:
+        raise SimulationError("the open-pull-up cell does not flip at code 0, so it gives no trip")
+    strongest = WEAKWRITE.single(corner, 0, "strongest", level=corner.vdd)
+    if strongest["good_flipped"]:
+        raise SimulationError(f"the good cell flips with WLEV at VDD, at a level of {strongest['level'] * 1e3:.1f} mV")
+    params = {f"P_LEVEL{code}_MV": run["levels"][code] * 1e3 for code in CODES}
+    params["P_FLIP_OPEN_MV"] = run["open_trip"] * 1e3
+    params["P_FLIP_GOOD_MV"] = strongest["level"] * 1e3
+    return params, run
+
+
+def parameters(corner, code):
+    """Every parameter of the model at the corner, with the block deck's own figures and the staircase run."""
+    other = other_code(code)
+    blocks = corner.in_folder("blocks")
+    run(blocks, "blocks", block_deck(blocks, code, other))
+    params, checks = block_figures(blocks, code, other)
+    weak, staircase = weak_figures(corner.in_folder("weakwrite"))
+    params.update(weak)
+    return params, checks, staircase
+
+
+# MODEL IN ICARUS
+
+def simulate_model(corner, params, saec, name="model"):
+    """The model's access in ns from its DOUT edges, and the figures its functions print."""
+    include = corner.folder / "keirow_params.svh"
+    include.write_text(params_text(params, f"Generated by benches/model.py at {corner.name}; do not edit."))
+    source = corner.folder / f"{name}_bench.sv"
+    source.write_text(stimulus(saec))
+    binary = corner.folder / f"{name}.vvp"
+    if not MODEL.is_file():
+        raise SimulationError(f"{MODEL} is missing")
+    for command in (["iverilog", "-g2012", "-I", str(corner.folder), "-I", str(MODEL.parent),
+                     "-o", str(binary), str(MODEL), str(source)],
+                    ["vvp", "-n", str(binary)]):
+        result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (corner.folder / f"{name}_{Path(command[0]).name}.log").write_text(log)
+        if result.returncode != 0 or re.search(r"\berror\b", log, re.I):
+            raise SimulationError(f"{command[0]} failed: " + " ".join(log.strip().splitlines()[-3:]))
+    access = model_access(log)
+    return {"access_ns": access,
+            "differential_mv": printed(log, "differential_mv"),
+            "levels_mv": [printed(log, f"weak_level_mv_{code}") for code in CODES]}
+
+
+# TRANSISTORS
+
+def transistor_access(corner, saec, name):
+    return ACCESS.access(corner.in_folder(name), saec, name)[0]
+
+
+# MAIN
+
+def report(params, checks, model, transistor):
+    print(f"access_error_pct = {measure.error_pct(model['access_ns'], transistor):.3f}")
+    print(f"access_ns = {model['access_ns']:.4f}")
+    print(f"transistor_access_ns = {transistor:.4f}")
+    print(f"differential_mv = {model['differential_mv']:.2f}")
+    for name, value in checks.items():
+        print(f"{name} = {value:.4f}")
+    for name in PARAMETERS:
+        print(f"{name.lower()} = {params[name]:.6g}")
+
+
+def main(arguments):
+    corner = Corner()
+    code = codes(corner.name, "saec")
+
+    # CODE SWEEP
+    # Every SAEC code against its own transistor run, and the weak write at every WWC code
+    if arguments == ["--codes"]:
+        with ThreadPoolExecutor(2) as pool:
+            found = pool.submit(parameters, corner, code)
+            runs = {saec: pool.submit(transistor_access, corner, saec, f"access_saec{saec}") for saec in CODES}
+            params, checks, staircase = found.result()
+            for saec in CODES:
+                model = simulate_model(corner, params, saec, f"model_saec{saec}")
+                transistor = runs[saec].result()
+                print(f"access_ns_saec{saec} = {model['access_ns']:.4f}")
+                print(f"transistor_access_ns_saec{saec} = {transistor:.4f}")
+                print(f"access_error_pct_saec{saec} = {measure.error_pct(model['access_ns'], transistor):.3f}")
+        disagreements = 0
+        for wwc in CODES:
+            level = model["levels_mv"][wwc]
+            outcomes = {"good": (level < params["P_FLIP_GOOD_MV"], staircase["good_flips"][wwc]),
+                        "open": (level < params["P_FLIP_OPEN_MV"], staircase["open_flips"][wwc])}
+            print(f"level{wwc}_mv = {level:.1f}")
+            for cell, (predicted, seen) in outcomes.items():
+                print(f"{cell}_flips_wwc{wwc} = {int(seen)}")
+                disagreements += predicted != seen
+        print(f"weak_write_disagreements = {disagreements}")
+        print(f"flip_open_mv = {params['P_FLIP_OPEN_MV']:.1f}")
+        print(f"flip_good_mv = {params['P_FLIP_GOOD_MV']:.1f}")
+        return
+    if arguments:
+        raise SimulationError(f"unknown arguments {' '.join(arguments)}")
+
+    with ThreadPoolExecutor(1) as pool:
+        access = pool.submit(transistor_access, corner, code, "access")
+        params, checks, _ = parameters(corner, code)
+        model = simulate_model(corner, params, code)
+        transistor = access.result()
+    report(params, checks, model, transistor)
+
+
+if __name__ == "__main__":
+    bench("model", lambda: main(sys.argv[1:]))
