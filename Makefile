@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff trim trim-saec saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence readwrite-sweep netlists layout pictures clean
+.PHONY: all deps pattern test unit signoff trim trim-saec saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence readwrite-sweep model-codes netlists layout pictures clean
 
 all: pattern
 
@@ -122,6 +122,13 @@ readwrite-sweep: deps netlists layout
 		grep '^# ' build/readwrite_sweep/spec/readwrite/$$corner/command.log || echo "no columns at $$corner"; \
 	  done; \
 	} | tee doc/records/readwrite_sweep.txt
+
+# The model against transistors at every SAEC code, and its weak-write levels against the staircase at every WWC code
+model-codes: deps netlists layout
+	@mkdir -p doc/records
+	@{ echo "# Recorded by make model-codes: model and extracted-array access at every SAEC code, weak-write levels and flips at every WWC code, tt"; \
+	  $(SIGNOFF) sim signoff/keirow.toml model_codes --corner tt --samples 0 --out build/model_codes 2>&1; \
+	} | tee doc/records/model_codes.txt
 
 # Each block's shortest bench once at the crossings beyond the sign-off corners
 CROSSINGS := ss_1v95 ff_1v5 sf_cold fs_hot ff_res_high ss_res_low
