@@ -382,6 +382,19 @@ def block_figures(corner, code, other):
     return params, checks
 
 
+def open_trip(corner, name):
+    """Q of the open-pull-up cell where it crosses QB in the first weak write of the staircase that flips it.
+
+    The weakwrite bench gives the trip of the first weak write alone, and at ss code 0 leaves the cell holding.
+    """
+    waves = {key.lower(): value for key, value in measure.read_table(corner.folder / f"{name}.data").items()}
+    time = waves["time"]
+    first = WEAKWRITE.Timeline(writes=(1,), codes=CODES).weak_edge()
+    rise = measure.crossing(time, waves["v(wwl)"], corner.vdd / 2, "rise", first)
+    flip = measure.crossing(time, waves["v(xopen.q)"] - waves["v(xopen.qb)"], 0.0, "fall", rise)
+    return float(numpy.interp(flip, time, waves["v(xopen.q)"]))
+
+
 def weak_figures(corner):
     """Levels and both flip levels from the weakwrite bench's runs of the nominal cells.
 
@@ -389,13 +402,13 @@ def weak_figures(corner):
     leg reaches, so its flip level is given as the level with WLEV forced to VDD, an upper bound.
     """
     run = WEAKWRITE.staircase(corner, "staircase")
-    if not run["open_flipped"]:
-        raise SimulationError("the open-pull-up cell does not flip at code 0, so it gives no trip")
+    if not any(run["open_flips"]):
+        raise SimulationError("the open-pull-up cell flips at no code, so it gives no trip")
     strongest = WEAKWRITE.single(corner, 0, "strongest", level=corner.vdd)
     if strongest["good_flipped"]:
         raise SimulationError(f"the good cell flips with WLEV at VDD, at a level of {strongest['level'] * 1e3:.1f} mV")
     params = {f"P_LEVEL{code}_MV": run["levels"][code] * 1e3 for code in CODES}
-    params["P_FLIP_OPEN_MV"] = run["open_trip"] * 1e3
+    params["P_FLIP_OPEN_MV"] = open_trip(corner, "staircase") * 1e3
     params["P_FLIP_GOOD_MV"] = strongest["level"] * 1e3
     return params, run
 
