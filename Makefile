@@ -128,6 +128,8 @@ model-codes: deps netlists layout
 	@mkdir -p doc/records
 	@{ echo "# Recorded by make model-codes: model and extracted-array access at every SAEC code, weak-write levels and flips at every WWC code, tt"; \
 	  $(SIGNOFF) sim signoff/keirow.toml model_codes --corner tt --samples 0 --out build/model_codes 2>&1; \
+	  echo "# Every figure of the run, the weak-write levels from the model and the flips from the staircase"; \
+	  grep ' = ' build/model_codes/spec/model_codes/tt/command.log || echo "no figures in the run's log"; \
 	} | tee doc/records/model_codes.txt
 
 # Each block's shortest bench once at the crossings beyond the sign-off corners
