@@ -398,18 +398,18 @@ def open_trip(corner, name):
 def weak_figures(corner):
     """Levels and both flip levels from the weakwrite bench's runs of the nominal cells.
 
-    The open-pull-up cell's is its trip in the staircase. The good cell holds at every level that the
-    leg reaches, so its flip level is given as the level with WLEV forced to VDD, an upper bound.
+    The open-pull-up cell's is its trip in the staircase. The good cell's lies between the levels that
+    flip it and those that it holds at, in the staircase and with WLEV forced to VDD. Where it holds
+    even there, as at tt, the lowest level is an upper bound.
     """
     run = WEAKWRITE.staircase(corner, "staircase")
     if not any(run["open_flips"]):
         raise SimulationError("the open-pull-up cell flips at no code, so it gives no trip")
     strongest = WEAKWRITE.single(corner, 0, "strongest", level=corner.vdd)
-    if strongest["good_flipped"]:
-        raise SimulationError(f"the good cell flips with WLEV at VDD, at a level of {strongest['level'] * 1e3:.1f} mV")
     params = {f"P_LEVEL{code}_MV": run["levels"][code] * 1e3 for code in CODES}
     params["P_FLIP_OPEN_MV"] = open_trip(corner, "staircase") * 1e3
-    params["P_FLIP_GOOD_MV"] = strongest["level"] * 1e3
+    params["P_FLIP_GOOD_MV"] = measure.flip_level([*run["levels"], strongest["level"]],
+                                                  [*run["good_flips"], strongest["good_flipped"]]) * 1e3
     return params, run
 
 

@@ -524,6 +524,26 @@ def current_at(drain, current, level):
     return float(np.interp(level, swept, current[order]))
 
 
+def flip_level(levels, flipped):
+    """Bitline level below which a cell flips, halfway from the highest level that flipped it to the lowest
+    that it held at. Where it held at every level, the lowest of them, an upper bound."""
+    levels = _trace("levels", levels, 1)
+    if len(flipped) != levels.size:
+        raise MeasureError(f"{levels.size} levels for {len(flipped)} outcomes")
+    for index, value in enumerate(flipped):
+        if not isinstance(value, (bool, np.bool_)):
+            raise MeasureError(f"outcome {index} must be a bool, got {value!r}")
+    held = [float(level) for level, value in zip(levels, flipped) if not value]
+    flips = [float(level) for level, value in zip(levels, flipped) if value]
+    if not held:
+        raise MeasureError(f"the cell flips at every level, up to {max(flips):g} V")
+    if not flips:
+        return min(held)
+    if max(flips) > min(held):
+        raise MeasureError(f"the cell holds at {min(held):g} V but flips at {max(flips):g} V")
+    return (max(flips) + min(held)) / 2
+
+
 def later_readout(readouts):
     """The (latch, DOUT) delays of the readout whose DOUT comes last, as the access time takes the last bit."""
     readouts = list(readouts)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from keirow.measure import MeasureError, current_at, error_pct, later_readout, ramp_capacitance
+from keirow.measure import MeasureError, current_at, error_pct, flip_level, later_readout, ramp_capacitance
 from keirow.model import PARAMETERS, model_access, params_text, printed, read_params, stimulus
 
 CASES = Path(__file__).parent / "cases"
@@ -128,6 +128,24 @@ def test_current_outside_the_ramp_fails():
 
 
 # WORST OF SEVERAL
+
+def test_flip_level_in_either_order():
+    levels = [0.577, 0.43, 0.62]
+    flipped = [False, True, False]
+    assert flip_level(levels, flipped) == pytest.approx(0.5035)
+    assert flip_level(levels[::-1], flipped[::-1]) == pytest.approx(0.5035)
+
+
+def test_flip_level_of_a_cell_that_always_holds_is_its_lowest_level():
+    assert flip_level([0.58, 0.49, 0.65], [False, False, False]) == pytest.approx(0.49)
+
+
+@pytest.mark.parametrize("levels, flipped", [([0.4, 0.5], [True, True]), ([0.4, 0.5, 0.6], [False, True, False]),
+                                             ([0.4], []), ([0.4], [1])])
+def test_flip_level_refuses_unclear_outcomes(levels, flipped):
+    with pytest.raises(MeasureError):
+        flip_level(levels, flipped)
+
 
 def test_later_readout_in_either_order():
     early, late = (0.30, 0.08), (0.28, 0.12)
