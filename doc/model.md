@@ -14,7 +14,7 @@ The block deck holds these circuits side by side in one transient.
 - A readout on a read bitline with its 16 stacks off, pulled down the same way over 250 mV, for the bitline capacitance.
 - Two read stacks from the bitcell's devices, a selected one on a slow drain ramp and an unselected one with its storage gate high, for the stack, replica and leakage currents.
 
-The open-pull-up cell's flip level is its Q where Q crosses QB, in the first weak write of the staircase that flips it. A good cell holds at every level that the weak-write leg reaches, so its flip level is given as the level with WLEV forced to VDD, an upper bound.
+The open-pull-up cell's flip level is its Q where Q crosses QB, in the first weak write of the staircase that flips it. The good cell's lies halfway between the highest level that flips it and the lowest that it holds at, over the staircase and one more weak write with WLEV forced to VDD. At tt, ss and ff it holds even there, so its flip level is the level of that run, an upper bound. At sf it flips there at 430.5 mV and holds at code 7's 523.1 mV, which gives 476.8 mV.
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
@@ -38,7 +38,7 @@ The open-pull-up cell's flip level is its Q where Q crosses QB, in the first wea
 | P_FLIP_OPEN_MV | 778.1 | 647.9 | 849.7 |
 | P_FLIP_GOOD_MV | 494.4 | 396.8 | 558.9 |
 
-The figures come from `signoff sim signoff/keirow.toml model --corner tt`, then ss and ff, with the extracted array's loads. The tt run wrote the committed include file. At ss code 0 pulls the bitline only to 992 mV and the open-pull-up cell first flips at code 1.
+The figures come from `signoff sim signoff/keirow.toml model --corner tt`, then ss and ff, with the extracted array's loads. The bench was run at sf and fs as well, for the access table below. The tt run wrote the committed include file. At ss code 0 pulls the bitline only to 992 mV and the open-pull-up cell first flips at code 1.
 
 ## Access against transistors
 
@@ -49,9 +49,11 @@ Each corner reads at its own SAEC code from the trim table. The transistor acces
 | tt | 1 | 1.149 | 1.243 | 7.58% | 1.250 |
 | ss | 2 | 2.054 | 2.207 | 6.94% | 2.220 |
 | ff | 0 | 0.914 | 0.996 | 8.21% | 1.002 |
+| sf | 0 | 1.683 | 1.763 | 4.51% | 1.776 |
+| fs | 2 | 0.945 | 1.055 | 10.39% | 1.061 |
 
 `make model-codes` runs the model against the transistors at all eight SAEC codes at tt. The error stays between 7.18% and 7.61%, and the model's step of 5.6 ps a code is close to the transistors' 5.3 ps (1.2364 ns at code 0 to 1.2738 ns at code 7). At every WWC code the model's weak write agrees with the staircase for the good and the open-pull-up cell, with the good cell holding and the open cell flipping at all eight.
 
-The model is short at every corner by about the replica stage's error. Its equation gives half the replica time that the block deck shows, because the stacks reach their full current only once the replica wordline is near VDD (Model's replica stage short by half, in the failure notes). The model's bitline differential at SE has the same cause and reads about twice the block deck's, 322 against 148 mV at tt, so it serves for trends and not as a margin.
+The model is short at every corner by about the replica stage's error, most at fs, where the detector trips at 1.10 V and the equation gives 45 ps against 161 ps in the block deck. Its equation gives half the replica time that the block deck shows, because the stacks reach their full current only once the replica wordline is near VDD (Model's replica stage short by half, in the failure notes). The model's bitline differential at SE has the same cause and reads about twice the block deck's, 322 against 148 mV at tt, so it serves for trends and not as a margin.
 
 With the output latches clocked from the falling edge of CLK, the planted fault of the model bench, the transistor access at tt moved to 10.297 ns, past the falling edge. The block deck does not include the top level, so the model stayed at 1.149 ns and the error was 88.84%. That run was `signoff sim signoff/keirow.toml model --corner tt` in a copy of the tree with the fault's patch applied.

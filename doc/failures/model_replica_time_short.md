@@ -10,8 +10,8 @@ The equation lets the 16 replica stacks draw their full current from the moment 
 
 ## Fix
 
-Not made. The model's equations and the meaning of each parameter are fixed by its interface, and the bench measures every parameter as defined there, so the model keeps the shortfall. It stays within the 15% of model_agreement at all three corners run. A term for the wordline's rise from half VDD to the stacks' full current, taken from the block deck as the replica time less the equation's, would close it, and it needs a new parameter in the interface.
+Not made. The model's equations and the meaning of each parameter are fixed by its interface, and the bench measures every parameter as defined there, so the model keeps the shortfall. It stays within the 15% of model_agreement at every corner, with the least room at fs, 10.4% short, where the equation gives 45 ps against 161 ps in the block deck. A term for the wordline's rise from half VDD to the stacks' full current, taken from the block deck as the replica time less the equation's, would close it, and it needs a new parameter in the interface.
 
 ## Run
 
-`signoff sim signoff/keirow.toml model --corner tt`, then ss and ff, with the block deck blocks.sp in each run folder.
+`signoff sim signoff/keirow.toml model --corner tt`, then ss, ff, sf and fs, with the block deck blocks.sp in each run folder.
