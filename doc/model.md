@@ -54,6 +54,6 @@ Each corner reads at its own SAEC code from the trim table. The transistor acces
 
 `make model-codes` runs the model against the transistors at all eight SAEC codes at tt. The error stays between 7.18% and 7.61%, and the model's step of 5.6 ps a code is close to the transistors' 5.3 ps (1.2364 ns at code 0 to 1.2738 ns at code 7). At every WWC code the model's weak write agrees with the staircase for the good and the open-pull-up cell, with the good cell holding and the open cell flipping at all eight.
 
-The model is short at every corner by about the replica stage's error, most at fs, where the detector trips at 1.10 V and the equation gives 45 ps against 161 ps in the block deck. Its equation gives half the replica time that the block deck shows, because the stacks reach their full current only once the replica wordline is near VDD (Model's replica stage short by half, in the failure notes). The model's bitline differential at SE has the same cause and reads about twice the block deck's, 322 against 148 mV at tt, so it serves for trends and not as a margin.
+The model is short at every corner by about the replica stage's error, most at fs, where the detector trips at 1.10 V and the equation gives 45 ps against 161 ps in the block deck. Its equation gives half the replica time that the block deck shows, or less, because the stacks reach their full current only once the replica wordline is near VDD (Model's replica stage short by half or more, in the failure notes). The model's bitline differential at SE has the same cause and reads about twice the block deck's, 322 against 148 mV at tt, so it serves for trends and not as a margin.
 
 With the output latches clocked from the falling edge of CLK, the planted fault of the model bench, the transistor access at tt moved to 10.297 ns, past the falling edge. The block deck does not include the top level, so the model stayed at 1.149 ns and the error was 88.84%. That run was `signoff sim signoff/keirow.toml model --corner tt` in a copy of the tree with the fault's patch applied.

@@ -1,4 +1,4 @@
-# Model's replica stage short by half
+# Model's replica stage short by half or more
 
 ## What was seen
 
