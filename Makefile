@@ -36,11 +36,12 @@ build/layout/array.gds: layout/array.py scripts/array_netlist.py cells/bitcell.s
 flow:
 	flow/run.sh
 
-# Outside CI; redraws the two layout pictures in doc/ from the built array, and the weak-write
-# curves from the trim table
+# Outside CI; redraws the two layout pictures in doc/ from the built array, the weak-write
+# curves from the trim table and the model's record, and access against SAEC from the records
 pictures: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/array.gds
 	$(PYTHON) scripts/plot_trim.py doc/weakwrite_code.png
+	$(PYTHON) scripts/plot_access.py doc/access_saec.png
 
 # MAIN JOB
 pattern: deps netlists layout

@@ -9,7 +9,9 @@ import matplotlib.pyplot as plt
 # Run as a script, so the package is not on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from keirow.spice import CODES, trim_rows  # noqa: E402
+from keirow.spice import CODES, ROOT, trim_rows, values  # noqa: E402
+
+MODEL_CODES = ROOT / "doc" / "records" / "model_codes.txt"
 
 
 def column(row, name):
@@ -23,6 +25,16 @@ def main(output):
         levels.plot(range(8), column(row, "level"), marker="o", markersize=3, label=row["corner"])
         reaches.plot(range(8), column(row, "reach"), marker="o", markersize=3, label=row["corner"])
 
+    # FLIP LEVELS
+    # The model bench's tt flip levels, so the level curves read against the cells that they must split
+    flips = values(MODEL_CODES.read_text(), "flip_open_mv", "flip_good_mv")
+    levels.axhline(flips["flip_open_mv"], color="grey", linestyle="--", linewidth=0.8)
+    levels.axhline(flips["flip_good_mv"], color="grey", linestyle=":", linewidth=0.8)
+    levels.annotate("open pull-up flips below, tt", (0, flips["flip_open_mv"]), xytext=(0, 4),
+                    textcoords="offset points", fontsize=7)
+    levels.annotate("good cell still held at this level, tt", (0, flips["flip_good_mv"]), xytext=(0, 4),
+                    textcoords="offset points", fontsize=7)
+
     levels.set_xlabel("WWC")
     levels.set_ylabel("weak-write level (mV)")
     reaches.set_xlabel("WWC")
@@ -32,7 +44,7 @@ def main(output):
         axis.grid(True, linewidth=0.4)
         axis.set_xticks(range(8))
     levels.legend(fontsize=8)
-    figure.suptitle("Weak-write level and reach against code, nominal cell, schematic (trim/codes.csv)", fontsize=10)
+    figure.suptitle("Weak-write level and reach against code, nominal cell, schematic (trim/codes.csv, make model-codes)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 
