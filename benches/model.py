@@ -334,6 +334,8 @@ def block_figures(corner, code, other):
     enable = cross("v(rwlen)", half, "rise", clock)
     replica_wordline = cross("v(rwlr)", half, "rise", clock)
     wordline = cross(f"v(rwl{SECOND})", half, "rise", clock)
+    rise = measure.rise_time(time, table["v(rwlr)"], vdd, clock)
+    row_rise = measure.rise_time(time, table[f"v(rwl{SECOND})"], vdd, clock)
     sense = cross("v(se)", half, "rise", clock)
     detected = cross("v(rblr)", v_detector, "fall", clock)
     copy_sense = cross("v(b_se)", half, "rise", clock)
@@ -364,6 +366,8 @@ def block_figures(corner, code, other):
               "P_T_ENABLE_NS": (enable - clock) * 1e9,
               "P_T_WORDLINE_NS": (replica_wordline - enable) * 1e9,
               "P_T_LEAD_NS": (wordline - replica_wordline) * 1e9,
+              "P_T_RISE_NS": rise * 1e9,
+              "P_T_ROW_RISE_NS": row_rise * 1e9,
               "P_C_REPLICA_FF": c_replica * 1e15,
               "P_V_DETECTOR_V": v_detector,
               "P_I_REPLICA_UA": i_replica * 1e6,
@@ -446,6 +450,7 @@ def simulate_model(corner, params, saec, name="model"):
     access = model_access(log)
     return {"access_ns": access,
             "differential_mv": printed(log, "differential_mv"),
+            "replica_ns": printed(log, "replica_ns"),
             "levels_mv": [printed(log, f"weak_level_mv_{code}") for code in CODES]}
 
 
@@ -462,6 +467,7 @@ def report(params, checks, model, transistor):
     print(f"access_ns = {model['access_ns']:.4f}")
     print(f"transistor_access_ns = {transistor:.4f}")
     print(f"differential_mv = {model['differential_mv']:.2f}")
+    print(f"replica_ns = {model['replica_ns']:.4f}")
     for name, value in checks.items():
         print(f"{name} = {value:.4f}")
     for name in PARAMETERS:

@@ -516,6 +516,13 @@ def error_pct(model, transistor):
     return 100.0 * abs(model - transistor) / transistor
 
 
+def rise_time(t, v, vdd, after=0.0):
+    """Time of a rising edge from half the supply to 90% of it, from the first half crossing after a moment."""
+    vdd = _positive("vdd", vdd)
+    start = crossing(t, v, vdd / 2, "rise", after)
+    return crossing(t, v, 0.9 * vdd, "rise", start) - start
+
+
 def ramp_capacitance(t, v, current, high, low, after=0.0):
     """Capacitance in farads of a node that a constant current pulls down, from its fall from high to low."""
     t, v = _waveform(t, v, "node")

@@ -22,8 +22,13 @@ module keirow (
 
     // READ PATH
 
+    // A stack's current grows linearly from zero at its wordline's half crossing to its full value at the
+    // 90% crossing, so a finished ramp has moved the charge of half its time at full current
     function real t_replica();
-        return P_C_REPLICA_FF * (P_VDD_V - P_V_DETECTOR_V) / (P_N_REPLICA_ON * P_I_REPLICA_UA);
+        real full;
+        full = P_C_REPLICA_FF * (P_VDD_V - P_V_DETECTOR_V) / (P_N_REPLICA_ON * P_I_REPLICA_UA);
+        if (full >= P_T_RISE_NS / 2.0) return full + P_T_RISE_NS / 2.0;
+        return $sqrt(2.0 * P_T_RISE_NS * full);
     endfunction
 
     function real t_saec(input integer saec);
@@ -36,8 +41,12 @@ module keirow (
 
     function real differential_mv(input integer saec);
         real t_sense;
+        real t_full;
         t_sense = t_replica() + t_saec(saec) - P_T_LEAD_NS;
-        return 1000.0 * (P_I_STACK_UA - (P_N_ROWS - 1.0) * P_I_LEAK_UA) * t_sense / P_C_BITLINE_FF;
+        if (t_sense >= P_T_ROW_RISE_NS) t_full = t_sense - P_T_ROW_RISE_NS / 2.0;
+        else if (t_sense > 0.0) t_full = t_sense * t_sense / (2.0 * P_T_ROW_RISE_NS);
+        else t_full = 0.0;
+        return 1000.0 * (P_I_STACK_UA - (P_N_ROWS - 1.0) * P_I_LEAK_UA) * t_full / P_C_BITLINE_FF;
     endfunction
 
     // WEAK-WRITE LEVEL

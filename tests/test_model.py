@@ -1,12 +1,15 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from keirow.measure import MeasureError, current_at, error_pct, flip_level, later_readout, ramp_capacitance
+from keirow.measure import (MeasureError, current_at, error_pct, flip_level, later_readout, ramp_capacitance,
+                            rise_time)
 from keirow.model import PARAMETERS, model_access, params_text, printed, read_params, stimulus
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
 
@@ -125,6 +128,70 @@ def test_current_outside_the_ramp_fails():
         current_at(drain, drain, 0.5)
     with pytest.raises(MeasureError):
         current_at([1.8, 1.8, 0.9], [1.0, 1.0, 0.5], 1.2)
+
+
+# WORDLINE RISE
+
+def test_rise_of_a_linear_edge():
+    t = np.linspace(0, 2e-9, 2001)
+    v = np.clip(1.8e9 * (t - 0.5e-9), 0.0, 1.8)
+    # Half of 1.8 V at 1.0 ns, 90% at 1.4 ns
+    assert rise_time(t, v, 1.8) == pytest.approx(0.4e-9)
+
+
+def test_rise_takes_the_edge_after_the_moment_given():
+    t = np.linspace(0, 5e-9, 5001)
+    v = np.where(t < 2e-9, np.clip(1.8e9 * (t - 0.5e-9), 0.0, 1.8), np.clip(0.9e9 * (t - 2.5e-9), 0.0, 1.8))
+    assert rise_time(t, v, 1.8, after=2e-9) == pytest.approx(0.8e-9)
+
+
+def test_rise_that_stops_short_of_ninety_percent_fails():
+    t = np.linspace(0, 2e-9, 201)
+    v = np.clip(1.8e9 * (t - 0.5e-9), 0.0, 1.5)
+    with pytest.raises(MeasureError, match="1.62"):
+        rise_time(t, v, 1.8)
+
+
+def test_rise_without_a_half_crossing_fails():
+    t = np.linspace(0, 2e-9, 201)
+    with pytest.raises(MeasureError, match="0.9"):
+        rise_time(t, np.full(201, 0.5), 1.8)
+
+
+# MODEL EQUATIONS
+
+def model_figures(tmp_path, changes):
+    params = values()
+    params.update({"P_VDD_V": 1.8, "P_V_DETECTOR_V": 1.0, "P_C_REPLICA_FF": 40.0, "P_I_REPLICA_UA": 25.0,
+                   "P_N_REPLICA_ON": 16.0, "P_T_SAEC0_NS": 0.1, "P_T_STEP_NS": 0.01, "P_T_LEAD_NS": 0.03,
+                   "P_I_STACK_UA": 25.0, "P_I_LEAK_UA": 0.0, "P_N_ROWS": 16.0, "P_C_BITLINE_FF": 15.0})
+    params.update(changes)
+    (tmp_path / "keirow_params.svh").write_text(params_text(params, "test"))
+    top = tmp_path / "top.sv"
+    top.write_text("module top;\n  keirow dut ();\n  initial begin\n"
+                   "    $display(\"replica_ns = %.9f\", dut.t_replica());\n"
+                   "    $display(\"differential_mv = %.9f\", dut.differential_mv(2));\n"
+                   "  end\nendmodule\n")
+    program = tmp_path / "top.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-I", str(ROOT / "model"), "-o", str(program),
+                    str(ROOT / "model" / "keirow.sv"), str(top)], check=True)
+    log = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout
+    return printed(log, "replica_ns"), printed(log, "differential_mv")
+
+
+def test_model_adds_half_a_finished_ramp(tmp_path):
+    # The equation alone gives 40 fF * 0.8 V / 400 uA = 0.08 ns
+    replica, differential = model_figures(tmp_path, {"P_T_RISE_NS": 0.1, "P_T_ROW_RISE_NS": 0.2})
+    assert replica == pytest.approx(0.13)
+    assert differential == pytest.approx(25.0 * (0.13 + 0.12 - 0.03 - 0.1) / 15.0 * 1000)
+
+
+def test_model_trips_within_the_ramp(tmp_path):
+    replica, differential = model_figures(tmp_path, {"P_T_RISE_NS": 0.4, "P_T_ROW_RISE_NS": 0.6})
+    replica_expected = math.sqrt(2 * 0.4 * 0.08)
+    assert replica == pytest.approx(replica_expected)
+    sense = replica_expected + 0.12 - 0.03
+    assert differential == pytest.approx(25.0 * sense**2 / (2 * 0.6) / 15.0 * 1000)
 
 
 # WORST OF SEVERAL
