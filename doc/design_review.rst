@@ -46,7 +46,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - Taking sense enable before the SAEC delay moves the model's error by only 3 to 5%, under the 15% bar.
      - medium
      - The model-moving fault is the output latch clocked from the falling edge of CLK instead of sense enable.
-     - Not yet covered, because the model is not built (listed in signoff/pending).
+     - The planted fault output_latch_on_falling_clock, which sign-off runs on model_agreement at every corner. Run by hand on a patched copy at tt, the transistor access moved to 10.297 ns and the error to 88.8% while the model stayed at 1.149 ns.
    * - C1
      - A whole-macro pattern run can pass the 30-minute run limit.
      - high
@@ -176,57 +176,112 @@ The plan of the model, the controller and the flow was read against the specific
      - TE reaches the write drivers and the tap string without a latch, while the controller's outputs reach the macro one edge after they are set. Dropping te in the cycle after the last weak write of word 15 lowers TE in the high phase before that write, which the macro then makes as a full write, so the read-back fails at word 15 on a good macro, while a model that samples TE passes.
      - high
      - The model takes TE's level during the write and stores X where TE moved within the write's cycle or less than 20 ns before it. The controller raises te in the second idle cycle and holds it through one more idle cycle after the last weak write. The datasheet now says that TE, WWC and SAEC are static levels and are not sampled.
-     - Planned: the bist bench's clean run on that model, which fails the old sequence at word 15.
+     - The model stores X where TE moved within 20 ns of a write (its smoke test in tests/test_model_cycle.py), and the bist bench's clean run passes on it. The old sequence was not run against this model.
    * - M2
      - A read set by the controller at edge k is sampled by the macro at k+1 and DOUT is valid 0.9 to 2.2 ns after k+1, so comparing at k+1 judges the previous read. A registered controller against a model with a 2.2 ns DOUT delay, run in Icarus in a scratch folder, gave one mismatch with a one-cycle compare and none with two. The plan's count of 200 cycles was also wrong.
      - high
      - Two pipeline stages carry the valid bit, the expected word and the address, and the cycle count is corrected to 198 with done at cycle 200.
-     - Planned: the bist bench's clean run, which also checks that done rises at that cycle.
+     - The bist bench checks done at cycle 200 in all six runs, and the clean run passes (bist_bench).
    * - M3
      - Word 15 is touched only by the descending elements. A patched counter that stops at 14 but still loads 15 when counting down lets the stuck bit fail at word 15, the address that the bench expects, so the planted fault can pass.
      - medium
      - The model counts reads and writes of each word, and the bench requires 7 reads and 9 writes of every word.
-     - Planned: the fault's run of bist_bench.
+     - The planted fault march_skips_last_word, which sign-off runs on bist_bench. Run by hand on a patched copy, it gave 16 failures, with word 15 read and written twice.
    * - M4
      - The trim table has no open-pull-up flip level and no per-sample trip, its hold columns predate the write window, and a bench with no corners cannot read the model bench's results, so the weak cell of the bist bench would never flip.
      - medium
      - The model bench runs the weakwrite deck's nominal cell at its corner for the levels and the flip level. Good cells hold to code 7. The model carries tt defaults written by the model bench.
-     - Planned: the model bench at each corner and the bist bench's weak-cell cases.
+     - The model bench prints the levels and both flip levels at every corner, and the bist bench's runs weak_zero and weak_one fail at W7 and W3 with the weak cell's address.
    * - M5
      - The plan's CPU budget started from 167 CPU-minutes, where the CI run of bb24231 took 183.8. With the model bench's 65 CPU-minutes CI would take about 249 CPU-minutes and, by the README's scaling, about 129 minutes on two cores against 120.
      - medium
      - The model bench runs its block decks and access deck in one ngspice session a corner, and the savings are measured before it goes into CI.
-     - Planned: the CPU table of the next .ci/run.
+     - The model bench runs the read path's block circuits side by side in one transient, about 70 s of CPU beside its access run. The CPU table in the README gives the whole run.
    * - M6
      - The flow times only the controller's own registers. No SDC gives the macro's 1.5 ns setup and 0.3 ns hold or DOUT's 0.9 to 2.2 ns, and at ff -40 C the kit's dfxtp_1 clock-to-output is 0.166 to 0.215 ns, under the macro's hold unless the clock tree adds the rest.
      - medium
      - An SDC sets the port delays, read again after the clock tree with the port-budget settings of the sign-off tool's closing notes, and OpenSTA reads each corner's extracted parasitics.
-     - Planned: flow_setup_slack and flow_hold_slack over register and port paths.
+     - flow_setup_slack and flow_hold_slack, over register and port paths and the reset's recovery and removal, with each corner's extracted parasitics.
    * - M7
      - At 1.40 V the kit's cells are slower cold than hot (dfxtp_1 clock-to-output 1.133 ns at -40 C against 0.838 ns at 100 C), so ss 100 C is not the slow bound.
      - low
      - The slow corner is ss -40 C 1.40 V.
-     - Planned: the flow bench at that corner.
+     - The flow bench repairs and times the slow corner at ss -40 C 1.40 V.
    * - M8
      - The replica's capacitance in the model left out the detector and readout gates that cells/replica.spice hangs on the replica bitline, more than its 9.48 fF of wire, the stack current was biased at the wrong point, and the differential counted from the replica wordline, which leads the far wordline.
      - medium
      - C_replica includes those gates, the current is taken at the middle of the replica bitline's swing, and the differential counts from the far wordline, with the lead from the same access deck.
-     - Planned: the recorded comparison at all eight SAEC codes at tt against the transistor differential.
+     - The model bench compares the model's access with the transistors' at every corner, and ``make model-codes`` at all eight SAEC codes at tt. The differential does not agree (F3).
    * - M9
      - A compare-valid bit that survives a reset in the middle of a march makes the first compare after a restart judge stale DOUT, and the reset test checks only the outputs at the end of reset.
      - low
      - Reset clears the pipeline, and te is low during reset.
-     - Planned: a bist case that resets during W2 with TE high and restarts to a pass.
+     - The bist bench's restart run, reset in W2 with te high, passes after the restart, and the reset test counts no unknown output (bist_reset).
    * - M10
      - One flip level a cell flips a weak cell in both polarities, where an open pull-up flips only in the polarity that pulls its node down, so the model can fail in W2 where the transistors fail in W6.
      - low
      - Each cell has a flip level for each storage node.
-     - Planned: a bist case with a cell weak on one side only.
+     - The bist bench's runs weak_zero and weak_one, each weak on one side only.
    * - M11
      - The detailed router's count misses errors that only the kit's full-rule DRC finds in sky130_fd_sc_hd layouts.
      - low
      - flow.drc_violations adds the full-rule DRC of the final GDS.
-     - Planned: the flow bench.
+     - flow_drc, the router's count plus the markers of the kit's KLayout deck on the final GDS.
+
+Found while building the model, the controller and the flow
+-----------------------------------------------------------
+
+The model, the controller and the flow were built to the fixed plan. These cases came up on the way, and each has its run. Two are the planted faults of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The readouts' output latches clocked from an inverted CLK, in place of LCLK, move DOUT past the falling edge while every block deck of the model stays as it was.
+     - planted
+     - None. It is the circuit fault that must move the model's figure (B4).
+     - model_agreement, under the planted fault output_latch_on_falling_clock.
+   * - F2
+     - A March address counter that stops at 14 leaves word 15 to the descending elements only.
+     - planted
+     - None. It is the logic fault (M3).
+     - bist_bench, under the planted fault march_skips_last_word.
+   * - F3
+     - The model's replica equation lets the replica stacks draw full current from the replica wordline's half crossing, so its replica time is about half the block deck's and its differential at sense enable about twice (doc/failures/model_replica_time_short.md).
+     - medium
+     - Two measured parameters, the rises of the replica wordline and of the far read wordline from half VDD to 90%, and a stack current that ramps over that rise. The access error fell from 4.5 to 10.4% to 0.6 to 6.6%. The differential still reads about twice the block deck's, 298.4 against 148.4 mV at tt, and the block deck points to charge that the rising wordlines couple onto the bitlines, for which the model has no term. It stands in signoff/pending.
+     - model_agreement at every corner, and ``make model-codes`` at all eight SAEC codes at tt.
+   * - F4
+     - At 1.40 V and -40 C the kit's dfrtp_1 asks for about 4 ns of removal from rst_n, which a tester releasing reset on the clock does not give.
+     - low
+     - The SDC budgets rst_n as a clocked input, and the flow puts a delay cell of about 4.3 ns on it.
+     - flow_setup_slack and flow_hold_slack, whose worst setup-type slack is that recovery at the slow corner (doc/flow.md).
+   * - F5
+     - At one core width a met4 strap of the stock grid lay on the core's right edge, and its met3 pads could not be spaced from the edge pins, so the router stalled at 8 violations (doc/failures/flow_pin_clash_with_edge_strap.md).
+     - low
+     - A core margin of 3 um keeps every edge pin clear of the outermost strap.
+     - flow_drc.
+   * - F6
+     - At ss and 8 ns the word written in one cycle reads back old in the next, because the self-timed write wordline ends after the next rising edge.
+     - low
+     - None needed. The specification's clock is 20 ns and the shortest passing period is 10 ns at ss and 8 ns at ff.
+     - ``make timing`` (doc/records/timing.txt).
+   * - F7
+     - The model bench's run with WLEV forced to VDD flips the nominal good cell at sf, at a bitline level of 430.5 mV, where the trim search's run of the same kind at sf held it and recorded the weak-write window as a lower bound.
+     - medium
+     - Not made. The two runs have not been set side by side. The string's range against the good cells' edge is an open point of the weak-write path (Changes made during design).
+     - The model bench prints the good cell's flip level at every corner (476.8 mV at sf). The crossing that no code serves stays in signoff/pending.
+   * - F8
+     - In the model bench's block deck at tt the rising replica wordline lifts the floating replica bitline to 2.57 V, 0.77 V over VDD, 78 ps after its half crossing, before the 16 stacks pull it down to the detector's trip.
+     - medium
+     - Not made. The replica's timing, the SAEC trim and every access figure are taken on transistors with the lift in place, and nothing fails from it, but it forward-biases the drain junction of the replica bitline's precharge pfet for a few tens of picoseconds every read.
+     - The access and sense benches at every corner. The lift itself is printed by no bench.
 
 Changes made during design
 --------------------------

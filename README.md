@@ -38,6 +38,14 @@ One block is one file under cells/, and cells/keirow.spice joins them. The array
 | replica | cells/replica.spice | replica wordline driver, replica bitline precharge, detector, SAEC delay, sense-enable driver and output latch clock |
 | control | cells/control.spice | clock buffers, input latches and flip-flops, precharge and wordline enables, write pulse and write window |
 
+Three more parts sit beside the circuits.
+
+| part | files | contents |
+|---|---|---|
+| model | model/keirow.sv, model/keirow_params.svh | the real-number SystemVerilog model of the macro, with its parameters at tt written by the model bench |
+| controller | rtl/keirow_bist.sv, tb/ | the March C- and weak-write self-test controller and its Icarus benches |
+| flow | flow/ | the controller's configuration, SDC and script for the stock OpenROAD flow |
+
 ## Results
 
 The figures below come from one run of `.ci/run` in a fresh clone of commit bb24231 with an empty HOME, which exited 0 after 37.2 minutes. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended SIGNOFF OPEN with 11 of 17 rows met and the six unbuilt rows open, and its stretch row standby_leakage was met. The pattern and access runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
@@ -102,6 +110,17 @@ The bitcell is 6.14 by 2.14 um (13.14 um2), against about 12 um2 in the plan, be
 
 signoff/array.toml checks the drawn array on its own: DRC in the kit's KLayout deck and in Magic's full rules, LVS against cells/array.spice, and the read bitline's fall on the extracted array at every corner. Its row read_bitline_fall was set for the first cut's read stack, and with the slow stack it is missed at every corner, so it stands in signoff/pending.
 
+### Self-test controller
+
+keirow_bist routes through the kit's stock OpenROAD flow for sky130_fd_sc_hd at 50 MHz with no violation (`signoff sim signoff/keirow.toml flow --corner tt`, doc/flow.md). It takes 2317 um2 of standard cells, taps and fill excluded, in a core of 4474 um2. Timed on the routed layout with its OpenRCX parasitics and a 5% derate, its worst slacks are these.
+
+| corner | worst setup slack | worst hold slack |
+|---|---|---|
+| slow, ss -40 C 1.40 V | 9.381 ns | 0.275 ns |
+| fast, ff -40 C 1.95 V | 13.943 ns | 0.101 ns |
+
+The worst setup-type slack is the recovery from rst_n behind the delay cell that the flow adds for its removal check, and the worst hold slack is on we at the fast corner. Both corners share the platform's single nominal RC rule set, so only the derate covers RC spread.
+
 ### Crossings
 
 `make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. Its last run was made after the change to 20 replica stacks, before the write window and the drawn replica, and it has not been rerun on this design. Access stays at or under 2.216 ns, hold and read SNM hold, and every write margin is at least 3.3 ns. The nominal read margin is lowest at ff with 1.5 V and 85 C (133.8 mV). At fs with 85 C it is 124.2 mV, and a 30-sample run there gives 78.6 mV as mean less 3 sigma against the 30 mV limit. Before the replica change that run gave 14.1 mV. At sf with -20 C no weak-write code serves, because the weakest of 30 good samples holds only to code 0 and 18 of them flip at the sf code (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). That case stands in signoff/pending. At ss with 1.95 V, which failed the same way with the first cut's cell, every good sample now holds to code 7.
@@ -119,7 +138,16 @@ The project needs `signoff`, the sign-off tool installed on the design machines.
 | signoff/keirow.toml | models | the locked rows of the specification on the whole macro and its blocks, and the project rows dout_hold, weak_write_pulse and write_margin |
 | signoff/array.toml | analog | DRC, LVS and extraction of the drawn array, and its row read_bitline_fall |
 
-Two planted faults are run by the sign-off. The read-wordline device of one read stack with its drain on Q must fail read_snm, and a layout script that skips one VGND strap must fail the array's LVS.
+Four planted faults are run by the sign-off, each a patch on a copy of the project.
+
+| fault | slip | must fail |
+|---|---|---|
+| read_device_on_storage_node | the read-wordline device of one read stack has its drain on Q | read_snm |
+| vgnd_strap_missing | the layout script skips one VGND strap | the array's LVS |
+| output_latch_on_falling_clock | the readouts' output latches take an inverted CLK in place of LCLK | model_agreement |
+| march_skips_last_word | the controller's March address counter stops at 14 | bist_bench |
+
+The model, the controller and the flow are judged in signoff/keirow.toml by three command benches. The model bench measures the model's parameters on transistors at each corner, runs the model in Icarus and compares its access with a transistor access run at the same corner and SAEC code (doc/model.md). The bist bench runs the controller against the model in Icarus with no corners. The flow bench runs flow/run.sh and times the routed controller at the kit's slow and fast corners (doc/flow.md).
 
 ## Running
 
@@ -142,7 +170,10 @@ More targets run outside CI and record their results.
 | `make weakwrite-crossings` | the weak-write staircase with 30 samples at the two crossings where the first cut's cell flipped a good cell, recorded in doc/records/weakwrite_crossings.txt |
 | `make step-convergence` | access and supply current at tt against the time step, recorded in doc/records/step_convergence.txt |
 | `make readwrite-sweep` | the differential at SE in all 16 columns of the extracted array, with the written data equal and opposite to the data read, and the first read after power-up, at every corner, recorded in doc/records/readwrite_sweep.txt |
-| `make pictures` | the layout pictures in doc/ |
+| `make timing` | setup and hold of each input group, TE against a weak write and the shortest clock period, at ss and ff on the extracted array, recorded in doc/records/timing.txt |
+| `make model-codes` | the model against transistors at all eight SAEC codes, and its weak write against the staircase at all eight WWC codes, at tt, recorded in doc/records/model_codes.txt |
+| `make flow` | the controller through the stock OpenROAD flow, into build/flow |
+| `make pictures` | the layout pictures and the datasheet's curves in doc/ |
 
 `make trim` wrote the WWC and hold columns of the present trim/codes.csv before the write window. On the drawn replica and the write window, `make trim-saec` rewrote its SAEC columns in about a minute, and the trim bench alone (`signoff sim signoff/keirow.toml trim --corner tt,ss,ff,sf,fs --samples 0 -j 3`) rewrote the SAEC, level and reach columns in 20.6 minutes and 82 CPU-minutes. The staircase that picks WWC was not rerun. The commands of `make trim` were run in two shells at up to four runs at a time, which took 59 minutes and about 200 CPU-minutes. Run as the Makefile has it, with two runs at a time, the same runs add up to about 110 minutes.
 
@@ -177,10 +208,24 @@ Bypass in the sense run was tried and not kept, since it saved about a tenth of 
 
 What is left is mostly fixed cost. A whole-macro run spends about 73 s reading and expanding the kit's device models before its transient starts (27.6 s parsing and 44.9 s of subcircuit and parameter expansion in a tt access run), since every kit device carries its own model copy. That also makes each run hold about 3.6 GB, so `make test` caps the parallel runs at five by memory (doc/failures/parallel_runs_out_of_memory.md), and the eight-core wall time is about a fifth of the CPU time.
 
+## General checks with nothing to act on
+
+The specification asks every design for some checks that have no subject in keirow. We list them here with the nearest case that we do show.
+
+| check | why it has nothing to act on | nearest case shown |
+|---|---|---|
+| stability of each feedback amplifier | the macro holds no amplifier in a feedback loop. The sense amplifier is a clocked StrongARM latch that regenerates once a cycle, and the detector, drivers and latches are logic gates | the latch's resolution time at every corner, in the sense bench (read_margin) |
+| start-up of each self-biased block | no block biases itself. The tap string is a res_high_po divider across VDD, switched on by TE, and WLEV follows it | WLEV settling after TE rises, within 11.2 ns at every corner and code (`tap_settle` of benches/weakwrite.py, outside signoff, schematic) |
+| noise from .noise | the specification sets no noise figure, and a read is decided by the differential at SE against the latch's offset, which the mismatch run gives | read_margin, 30 mismatch samples at each corner |
+| long records on the model | the only sweeps too long for CI are the SAEC and WWC codes and the input timing, which run on transistors as recorded make targets | `make model-codes` compares model and transistors at all eight SAEC codes at tt |
+
 ## Documents
 
 - doc/datasheet.md has the pins, the cycle, the weak-write timing, level and reach, the trim codes and the array.
 - doc/design_review.rst keeps the findings of the plan's review and what covers each.
-- doc/model_and_test_plan.md is the plan of the model, the controller and the flow, which are not built yet, fixed after its reading (findings M1 to M11 in doc/design_review.rst).
+- doc/model_and_test_plan.md is the plan of the model, the controller and the flow, fixed after its reading (findings M1 to M11 in doc/design_review.rst).
+- doc/model.md has the model's equations, its parameters at every corner and its agreement with transistors.
+- doc/controller.md has the self-test controller's pins, sequence, compare pipeline and bench.
+- doc/flow.md has the flow's settings and port budgets and the routed controller's slack, area and DRC.
 - doc/failures/ has one short note for each design failure met on the way, with its cause and fix.
 - doc/records/ keeps the output of the recorded make targets.

@@ -18,13 +18,32 @@ keirow is a 16-word by 16-bit register file with one read port and one write por
 
 ## Cycle
 
-RE, RA, WE, WA and DIN are sampled at the rising edge of CLK, with 1.5 ns of setup and 0.3 ns of hold. TE, WWC and SAEC are not sampled. They reach the write drivers, the tap string and the replica directly, so they are static levels that change only in cycles without a write, and TE rises at least 20 ns before the first weak write and falls only after the last weak write's cycle has ended. The read uses the high phase and the write the low phase, so a read and a write of the same word in one cycle return the old data.
+RE, RA, WE, WA and DIN are sampled at the rising edge of CLK, with 1.5 ns of setup and 0.3 ns of hold (Timing, below). TE, WWC and SAEC are not sampled. They reach the write drivers, the tap string and the replica directly, so they are static levels that change only in cycles without a write, and TE rises at least 20 ns before the first weak write and falls only after the last weak write's cycle has ended. The read uses the high phase and the write the low phase, so a read and a write of the same word in one cycle return the old data.
 
 - RA and RE pass through latches that are transparent while CLK is low.
 - At the rising edge the bitline precharge turns off and the read and replica wordlines rise. The replica wordline runs along a drawn replica row with a real row's 32 read gates and then down a drawn replica column, whose 16 cells discharge the replica bitline, which fires sense enable through the SAEC delay. Sense enable latches the sense amplifiers and ends the wordlines. LCLK follows sense enable through two inverters and opens the output latches. DOUT updates within the high phase.
 - At the falling edge the bitlines and sense amplifiers precharge. The write window WIN opens, the write drivers swing the write bitlines, and two stages later a self-timed WWL pulse writes the word captured at the rising edge. The window closes after the wordline has fallen, and both write bitlines of every column then stand at VDD through the next high phase, so a read does not depend on the data being written. In test mode the drivers keep the whole-cycle timing of WEN, because the weak level needs most of the high phase to settle.
 - The first read after power-up returns the stored word, since WIN stays closed until the first falling clock.
 - With RE low no read wordline fires and DOUT keeps its last value. With WE low no write wordline fires.
+
+### Timing
+
+The stated values are the ones a user designs to. Each is checked by `make timing` (doc/records/timing.txt), which runs the whole macro on the extracted array at ss (1.5 V, -20 C) and ff (1.95 V, 85 C) at the corner's trim codes and a 0.2 ns maximum step. Each search moves one group's edges against the sampling edge, one step a test, and reads back a word that shows a wrong capture. The measured value is the tightest step at which that test and every looser one read right, so the true figure lies between it and the next step tried, 0.1 ns away for the input groups.
+
+| parameter | stated | measured at ss | measured at ff |
+|---|---|---|---|
+| clock period | 20 ns | 10 ns passes, 8 ns fails | 8 ns passes, 6.5 ns fails |
+| RE and RA setup before CLK rises | 1.5 ns | 0.1 ns | 0.1 ns |
+| RE and RA hold after CLK rises | 0.3 ns | 0.2 ns | 0.1 ns |
+| WE, WA and DIN setup before CLK rises | 1.5 ns | 0.1 ns | 0.1 ns |
+| WE, WA and DIN hold after CLK rises | 0.3 ns | 0.2 ns | 0.1 ns |
+| TE rise before the rising edge of the first weak write's cycle | 20 ns | see below | see below |
+| TE fall after the end of the last weak write's cycle | 0 ns | -2 ns | -6 ns |
+| CLK to the last DOUT bit, at the corner's SAEC | 5 ns at most | 2.207 ns at -20 C | 0.912 ns at -20 C |
+
+At ss and 8 ns the word written in one cycle reads back old in the next. The write's self-timed wordline then ends after the next rising edge, which the specification's 20 ns leaves far behind. A negative TE fall means that TE may fall that long before the weak write's cycle ends and the write still stays weak. Access is from the CI run named under Characteristics and is not part of `make timing`.
+
+Every cell of the extracted array is good, so a weak write leaves a word unchanged however late TE rises, and the search passed at both values it tried, 20 and 0.5 ns. What sets TE's rule is the weak level. WLEV settles to a quarter step within 11.2 ns of TE rising at every corner and code (`tap_settle` of benches/weakwrite.py, schematic), and 20 ns covers it. WWC moves WLEV only while TE is high, so a code set while TE is low is settled by the same rule. SAEC only shifts sense enable within a read, and no search moved it against the clock. The datasheet keeps both codes as static levels.
 
 ## Characteristics
 
@@ -39,6 +58,47 @@ From the CI run of commit bb24231, at the codes of trim/codes.csv. Sampled figur
 | read SNM over hold SNM | 100% | every corner | schematic |
 | array standby leakage, VGND at 100 mV | 1.1172 uA | ff, 85 C | schematic |
 | write margin, wordline fall less the cell's flip | 2.534 ns | fs | schematic |
+
+## Model
+
+model/keirow.sv is a real-number SystemVerilog model of the macro with its logic pins. It stores and returns words on the cycle above, and its read access is the sum of its stages.
+
+access = t_enable + t_wordline + t_replica + t_saec + t_latch + t_dout
+
+The replica stage is the time that the replica stacks take to pull the replica bitline from VDD to the detector's trip, C_replica (VDD - V_detector) / (N_on I_replica), with half the replica wordline's rise added because a stack's current follows its wordline. t_saec is t_saec0 plus the code times one step. The model also gives the read bitline's differential at sense enable against SAEC, and for a weak write it compares each code's bitline level with the flip level of the side being pulled down. The model bench measures every parameter on transistors at the corner, in one block deck with the extracted array's loads, and doc/model.md gives them all with their equations.
+
+### Access from the model and from transistors
+
+The model bench runs the model in Icarus and the whole macro's access deck on the extracted array at the same corner and SAEC code, with the same two reads, loads and definition of access. The model reads short at every corner.
+
+| corner | SAEC | model (ns) | transistors, extracted array (ns) | error |
+|---|---|---|---|---|
+| tt | 1 | 1.197 | 1.243 | 3.72% |
+| ss | 2 | 2.132 | 2.207 | 3.40% |
+| ff | 0 | 0.956 | 0.996 | 4.00% |
+| sf | 0 | 1.752 | 1.763 | 0.60% |
+| fs | 2 | 0.985 | 1.055 | 6.60% |
+
+These come from `signoff sim signoff/keirow.toml model` at each corner, the runs named in doc/model.md, and the sign-off run of model_agreement repeats them (Characteristics).
+
+At tt `make model-codes` runs the same comparison at all eight SAEC codes (doc/records/model_codes.txt). The model's step is 5.7 ps a code against the transistors' 5.3 ps.
+
+| SAEC | model (ns) | transistors, extracted array (ns) | error |
+|---|---|---|---|
+| 0 | 1.191 | 1.2364 | 3.67% |
+| 1 | 1.197 | 1.2432 | 3.72% |
+| 2 | 1.202 | 1.2470 | 3.61% |
+| 3 | 1.208 | 1.2521 | 3.52% |
+| 4 | 1.214 | 1.2609 | 3.72% |
+| 5 | 1.219 | 1.2646 | 3.61% |
+| 6 | 1.225 | 1.2680 | 3.40% |
+| 7 | 1.231 | 1.2738 | 3.36% |
+
+![Access against SAEC](access_saec.png)
+
+The picture is drawn by `make pictures` from the records of `make model-codes` and `make saec-sweep`.
+
+The model's differential at sense enable reads about twice that of the block deck at every corner, 298.4 against 148.4 mV at tt, so it serves for trends and not as a margin (signoff/pending). The read margin of the datasheet comes from transistors.
 
 ## Reads while writing
 
@@ -64,6 +124,19 @@ With TE high, a write does not pull the low-going write bitline to VSS. Its weak
 | WWL pulse needed by a weak write | about 2.5 ns at ss, the slowest-flipping corner | `minimum_width` of benches/weakwrite.py, run once at each corner outside signoff, schematic |
 
 A read made in test mode while a weak write changes the written data sees the write pair move at the rising edge. In one nominal tt sense run with TE high, the differential at SE fell from 173 to 127 mV for a 1 and from 151 to 105 mV for a 0, so a tester reads the background back in cycles that make no weak write. The WWL pulse of control serves normal and weak writes alike, and the sign-off run holds it to at least 2.5 ns in the project row weak_write_pulse. WWC 0 gives the highest level on the bitline, which is the weakest pull.
+
+### Flip level
+
+A weak write flips a cell where the bitline level at the code lies below the cell's flip level on the side being pulled down. The model bench takes the flip levels of the nominal cells from the weakwrite bench's staircase at each corner, on the schematic. The open-pull-up cell's is its Q where Q crosses QB in the first weak write that flips it. The good cell held at every code at tt, ss and ff, and even with WLEV forced to VDD, so its figure there is the level of that last run and the true flip level lies lower.
+
+| corner | open pull-up flips below (mV) | good cell flips below (mV) | level at the corner's WWC (mV) |
+|---|---|---|---|
+| tt | 778.1 | under 494.4 | 582.3 |
+| ss | 647.9 | under 396.8 | 486.9 |
+| ff | 849.7 | under 558.9 | 652.7 |
+| sf | 672.2 | 476.8 | 527.8 |
+
+At sf the good cell held at code 7's 523.1 mV and flipped at 430.5 mV with WLEV forced to VDD, and the table gives the midpoint. The figures come from the model bench's runs named in doc/model.md. Its run at fs is left out here, since its printed good-cell figure does not say whether the cell flipped with WLEV forced to VDD. At all eight WWC codes at tt the model's weak write agrees with the staircase on transistors, the good cell holding and the open-pull-up cell flipping at every code (`make model-codes`).
 
 ### Level and reach against code
 
@@ -104,7 +177,7 @@ The codes are chosen per corner by `make trim` and stored in trim/codes.csv, whi
 | sf | 0 | 134.6 | 6 | 7 | 934.5 or more |
 | fs | 2 | 123.1 | 6 | 7 | 1004.2 or more |
 
-A part is trimmed once and then runs across the whole temperature range, so the SAEC search takes each code at the corner's own temperature and at -20 and 85 C, and judges it by the worst of them. The read margin is the bitline differential at sense enable less the sense amplifier's trip, on the nominal cells. The search takes the shortest code whose margin reaches 120 mV with the latch outputs split by 80% of VDD within 0.5 ns of sense enable. The margin is lowest at 85 C at every corner. Code 0 falls short at tt, ss and fs, and no corner needs code 7. The weak-write window is the span of bitline level over which a good cell holds while an open-pull-up cell flips. At every corner the good cell held even with the level forced to VDD, so each window is a lower bound.
+A part is trimmed once and then runs across the whole temperature range, so the SAEC search takes each code at the corner's own temperature and at -20 and 85 C, and judges it by the worst of them. The read margin is the bitline differential at sense enable less the sense amplifier's trip, on the nominal cells. The search takes the shortest code whose margin reaches 120 mV with the latch outputs split by 80% of VDD within 0.5 ns of sense enable. The margin is lowest at 85 C at every corner. Code 0 falls short at tt, ss and fs, and no corner needs code 7. The weak-write window is the span of bitline level over which a good cell holds while an open-pull-up cell flips. In the trim search the good cell held at every corner even with the level forced to VDD, so each window is a lower bound. The model bench's run of the same kind flipped it at sf (Flip level, above), and the two runs have not been set side by side.
 
 Access time against SAEC, from `make saec-sweep` with the extracted array and a 20 ps maximum step (doc/records/saec_sweep.txt), at the corner's own temperature. It was run on the drawn replica row and column, with the access run's two reads back to back.
 
@@ -114,6 +187,51 @@ Access time against SAEC, from `make saec-sweep` with the extracted array and a 
 | ff, 1.95 V, 85 C (ns) | 0.996 | 1.001 | 1.004 | 1.009 | 1.016 | 1.020 | 1.023 | 1.027 |
 
 A step adds 3 to 10 ps to access, and the whole range 47 ps at ss and 31 ps at ff.
+
+## Self-test controller
+
+keirow_bist (rtl/keirow_bist.sv) runs March C- over the 16 words and then the weak-write pass in both polarities, and reports pass and the first failing address. It drives RE, RA, WE, WA, DIN and TE from registers, one edge before the macro samples them, and compares DOUT two edges after it sets a read. The tester gives the macro WWC and SAEC at the corner's codes on their own pins. doc/controller.md has the compare pipeline and the bench.
+
+| pin | direction | meaning |
+|---|---|---|
+| clk | input | the macro's clock |
+| rst_n | input | asynchronous reset, active low, released on the clock |
+| start | input | starts a test at the next rising edge, ignored while one runs |
+| dout[15:0] | input | the macro's DOUT |
+| re, ra[3:0], we, wa[3:0], din[15:0], te | output | to RE, RA, WE, WA, DIN and TE |
+| done | output | the test has finished, held until the next start or reset |
+| pass | output | no mismatch so far |
+| fail_addr[3:0] | output | the address of the first mismatch, 0 while pass is high |
+
+| step | addresses | each cycle | cycles |
+|---|---|---|---|
+| M0 | 0 to 15 | write 0 | 16 |
+| M1, M2 | 0 to 15 | read and expect 0, write 1, then read and expect 1, write 0 | 32 |
+| M3, M4 | 15 to 0 | the same as M1 and M2, descending | 32 |
+| M5 | 0 to 15 | read, expect 0 | 16 |
+| W0 | 0 to 15 | write background 0 | 16 |
+| W1 | none | idle, te rises in the second cycle | 2 |
+| W2 | 0 to 15 | weak write of 1, te high | 16 |
+| W2a | none | idle, te held high | 1 |
+| W3 | 0 to 15 | te low, read, expect 0 | 16 |
+| W4 to W7 | | W0 to W3 with background 1 and a weak write of 0 | 51 |
+
+done rises at cycle 200 after start, when the last read has been compared. Each word is read 7 times and written 9 times.
+
+The controller's bench runs it against the real-number model in Icarus with the committed tt parameters, clean, with stuck bits and with a cell weak on either side, and once with a reset in W2 while te is high followed by a restart. It found every fault at its address and the right cycle, and no output stays unknown after reset (bist_bench and bist_reset under Characteristics).
+
+The controller is hardened by flow/run.sh through the kit's stock OpenROAD flow for sky130_fd_sc_hd at 50 MHz, repaired and timed at ss -40 C 1.40 V and ff -40 C 1.95 V with the macro's setup, hold and DOUT delay as port budgets (doc/flow.md). From `signoff sim signoff/keirow.toml flow --corner tt` on the routed layout with extracted parasitics and a 5% derate:
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack | 9.381 ns | 13.943 ns |
+| worst hold slack | 0.275 ns | 0.101 ns |
+
+| figure | value |
+|---|---|
+| standard-cell area, taps and fill excluded | 2317 um2 |
+| core area | 4474 um2 |
+| detailed router's violations, and markers of the kit's KLayout DRC | 0 and 0 |
 
 ## Array
 
@@ -144,3 +262,14 @@ The array's own row read_bitline_fall holds the fall of RBL0, from half swing of
 ![Corner of the array](array_corner.png)
 
 The two pictures are drawn by `make pictures` from the built GDS.
+
+## Open items
+
+These stand in signoff/pending as this datasheet is written. CI prints the list at the end of every run.
+
+| item | what is open |
+|---|---|
+| read_bitline_fall of the drawn array | RBL0 falls in 0.786 to 1.424 ns on the extracted array against at most 0.6 ns, because the 2 um storage-gated read device that keeps SAEC live draws about a tenth of the first cut's read current |
+| the weak-write screen at sf, 1.5 V and -20 C | no WWC code serves there, since the weakest of 30 good samples holds only to code 0. The record predates the write window |
+| the model's differential at sense enable | about twice the transistors' at every corner, so it serves for trends and not as a margin |
+| CI time | over the project's aim of 30 minutes on eight cores and 180 CPU-minutes (CPU time in the README) |

@@ -58,7 +58,7 @@ Each corner reads at its own SAEC code from the trim table. The transistor acces
 
 The access figures come from the runs that gave the parameters, on the model with the wordline-rise term.
 
-Before that term, `make model-codes` ran the model against the transistors at all eight SAEC codes at tt. The error stayed between 7.18% and 7.61%, and the model's step of 5.6 ps a code was close to the transistors' 5.3 ps (1.2364 ns at code 0 to 1.2738 ns at code 7). The rise term adds the same time at every code, so the model's step is unchanged, and the sweep has not been run again since. At every WWC code the model's weak write agrees with the staircase for the good and the open-pull-up cell, with the good cell holding and the open cell flipping at all eight.
+`make model-codes` runs the model against the transistors at all eight SAEC codes at tt (doc/records/model_codes.txt), on the model with the wordline-rise term. The error stays between 3.36% and 3.72%, and the model's step of 5.7 ps a code is close to the transistors' 5.3 ps (1.2364 ns at code 0 to 1.2738 ns at code 7). Before the term the same run gave 7.18% to 7.61%. At every WWC code the model's weak write agrees with the staircase for the good and the open-pull-up cell, with the good cell holding and the open cell flipping at all eight.
 
 The model is still short at every corner, most at fs, 6.60%, where the block deck's replica time is 0.161 ns and the model's 0.085 ns. The wordline-rise term lengthens the replica stage, but the model's replica time stays under the block deck's, 0.139 against 0.192 ns at tt. The block deck shows the rising wordline coupling charge onto the bitlines through the stacks that are on, and the model has no term for it (Model's replica stage short by half or more, in the failure notes). The model's bitline differential at SE has the same fault and reads about twice the block deck's, so it serves for trends and not as a margin.
 

@@ -10,7 +10,7 @@ The equation lets the 16 replica stacks draw their full current from the moment 
 
 ## Fix
 
-The lead added two parameters to the model's interface, P_T_RISE_NS and P_T_ROW_RISE_NS. They are the rises of the replica wordline RWLR and of the far read wordline from half VDD to 90% of VDD, measured on the block deck's second read. The model now takes a stack's current as a ramp from zero at the half crossing to its full value at the 90% crossing. The replica time gains half of RWLR's rise, and the time that the differential grows at full current loses half of the far wordline's. Where the trip or SE comes within the ramp, the model solves the ramp instead.
+The model's interface gained two parameters, P_T_RISE_NS and P_T_ROW_RISE_NS. They are the rises of the replica wordline RWLR and of the far read wordline from half VDD to 90% of VDD, measured on the block deck's second read. The model now takes a stack's current as a ramp from zero at the half crossing to its full value at the 90% crossing. The replica time gains half of RWLR's rise, and the time that the differential grows at full current loses half of the far wordline's. Where the trip or SE comes within the ramp, the model solves the ramp instead.
 
 | corner | SAEC | P_T_RISE_NS | replica, equation before (ns) | replica, model after (ns) | replica, block deck (ns) |
 |---|---|---|---|---|---|
