@@ -1,6 +1,6 @@
 # keirow datasheet
 
-keirow is a 16-word by 16-bit register file with one read port and one write port, for the line buffer of an image-sensor readout chip. A read and a write of any two words can be made in every cycle of a 50 MHz clock. Every figure below comes from ngspice and names the run that made it. The pattern and access runs take the array from its capacitance-only extraction, and the block benches simulate the schematic.
+keirow is a 16-word by 16-bit register file with one read port and one write port, for the line buffer of an image-sensor readout chip. A read and a write of any two words can be made in every cycle of a 50 MHz clock. Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. The circuit figures come from ngspice. The pattern, access and timing runs take the array from its capacitance-only extraction, and the block benches simulate the schematic. The model runs in Icarus, and the self-test controller goes through OpenROAD.
 
 ## Pins
 
