@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff flow trim trim-saec saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence readwrite-sweep timing model-codes netlists layout pictures clean
+.PHONY: all deps pattern test unit signoff flow trim trim-saec saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence readwrite-sweep timing model-codes weakwrite-marginal netlists layout pictures clean
 
 all: pattern
 
@@ -147,6 +147,14 @@ model-codes: deps netlists layout
 	  echo "# Every figure of the run, the weak-write levels from the model and the flips from the staircase"; \
 	  grep ' = ' build/model_codes/spec/model_codes/tt/command.log || echo "no figures in the run's log"; \
 	} | tee doc/records/model_codes.txt
+
+# A weak write at tt's code on cells 2% either side of the reach, with the picture of how each is decided
+weakwrite-marginal: deps netlists
+	@mkdir -p doc/records
+	@{ echo "# Recorded by make weakwrite-marginal: one weak write on a cell 2% weaker and one 2% stronger than the reach, tt, schematic"; \
+	  $(SIGNOFF) sim signoff/keirow.toml weakwrite_marginal --corner tt --samples 0 --out build/weakwrite_marginal 2>&1; \
+	  $(PYTHON) scripts/plot_marginal.py build/weakwrite_marginal/spec/weakwrite_marginal/tt doc/weakwrite_marginal.png 2>&1; \
+	} | tee doc/records/weakwrite_marginal.txt
 
 # Each block's shortest bench once at the crossings beyond the sign-off corners
 CROSSINGS := ss_1v95 ff_1v5 sf_cold fs_hot ff_res_high ss_res_low

@@ -222,8 +222,8 @@ def deck(corner, cell_text, name, timeline, level=None, width=None, weak=None):
         lines += [f"XW{column} DQ{column} WEN WIN TE WLEV WBL{column} WBLB{column} VDD VSS write_driver",
                   f"CWBL{column} WBL{column} 0 10f", f"CWBLB{column} WBLB{column} 0 10f"]
 
-    saved = ["v(wwl)", "v(wlev)", "v(wbl0)", "v(wblb0)", "v(wbl1)", "v(xgood.q)", "v(xgood.qb)", "v(xopen.q)",
-             "v(xopen.qb)"]
+    saved = ["v(wwl)", "v(wlev)", "v(wbl0)", "v(wblb0)", "v(wbl1)", "v(wblb1)", "v(xgood.q)", "v(xgood.qb)",
+             "v(xopen.q)", "v(xopen.qb)"]
     # Bypass skips the evaluation of devices whose voltages have not moved, mostly the idle cells of
     # the two columns and the row. It took a third off each run at tt and moved no figure by more
     # than a few ps or mV.
@@ -547,6 +547,30 @@ def level_edges(corner, runs, working, steps=6):
             bisect("open_flipped", runs[working[0]]["wlev"], 0.0, "open"))
 
 
+# MARGINAL CELL
+
+# Pull-up drain resistances 2% either side of the trim table's reach, so that one cell flips
+# and the other holds at the corner's code
+MARGIN = 0.02
+
+
+def marginal(corner):
+    """One weak write at the corner's code on a cell just weaker and one just stronger than the reach,
+    with their waveforms kept in the run folder for the picture of how the cell is decided."""
+    code = spice.codes(corner.name, "wwc")
+    rows = {row["corner"]: row for row in spice.trim_rows()}
+    name = corner.name if corner.name in rows else corner.name.split("_")[0]
+    try:
+        reach_ohms = float(rows[name][f"reach{code}_kohm"]) * 1e3
+    except (KeyError, ValueError):
+        raise BenchError(f"the trim table gives no reach at code {code} for {corner.name}") from None
+    print(f"reach_kohm = {reach_ohms / 1e3:.1f}")
+    for tag, factor in (("weaker", 1 + MARGIN), ("stronger", 1 - MARGIN)):
+        run = simulate(corner, f"marginal_{tag}", Timeline(codes=[code]), weak=reach_ohms * factor)
+        print(f"{tag}_kohm = {reach_ohms * factor / 1e3:.1f}")
+        print(f"{tag}_flipped = {int(run['open_flipped'])}")
+
+
 # MAIN
 
 # Normal writes ahead of the weak write, so both polarities give a write margin
@@ -564,6 +588,9 @@ def main(arguments):
             print(f"level{code}_mv = {run['levels'][code] * 1e3:.1f}")
         if run["open_flipped"]:
             print(f"open_trip_mv = {run['open_trip'] * 1e3:.1f}")
+        return
+    if arguments == ["--marginal"]:
+        marginal(corner)
         return
     if arguments:
         raise BenchError(f"unknown arguments {' '.join(arguments)}")

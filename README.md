@@ -48,7 +48,7 @@ Three more parts sit beside the circuits.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit bb24231 with an empty HOME, which exited 0 after 37.2 minutes. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended SIGNOFF OPEN with 11 of 17 rows met and the six unbuilt rows open, and its stretch row standby_leakage was met. The pattern and access runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
+The figures below come from one run of `.ci/run` in a fresh clone of commit 08042ee with an empty HOME, CI_RESULT signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended CI_KEIROW with all 17 rows met, and its stretch row standby_leakage was met. The pattern, access and model runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | row | limit | figure | corners |
 |---|---|---|---|
@@ -65,9 +65,12 @@ The figures below come from one run of `.ci/run` in a fresh clone of commit bb24
 | weak_write_pulse (project) | at least 2.5 ns | 2.773 ns worst (fs), schematic | all five |
 | write_margin (project) | at least 1 ns | 2.534 ns worst (fs), schematic | all five |
 | read_bitline_fall (signoff/array.toml) | at most 0.6 ns | 1.424 ns worst (ss), 0.786 ns best (fs), extracted array, unmet | all five |
-| model_agreement | at most 15% | not built | |
-| bist_bench, bist_reset | 0 | not built | |
-| flow_setup_slack, flow_hold_slack, flow_drc | 0 | not built | |
+| model_agreement | at most 15% | 6.60% worst (fs), model against the extracted array | all five |
+| bist_bench | 0 wrong checks | 0, controller on the model | tt, run once |
+| bist_reset | 0 unknown outputs | 0, controller | tt, run once |
+| flow_setup_slack | at least 0 | 9.381 ns, worst of ss -40 C 1.40 V and ff -40 C 1.95 V with 5% derate, routed layout | tt, run once |
+| flow_hold_slack | at least 0 | 0.101 ns, same | tt, run once |
+| flow_drc | 0 violations | 0, router and the kit's KLayout deck on the routed layout | tt, run once |
 
 The supply current rose from 255.08 uA in the CI run of 0701f85 to 294.42 uA, mostly because the write window toggles the write drivers' enable in every write cycle, so it now lies 2% under its limit (doc/failures/write_pair_moves_during_read.md). The read margin's worst corner fell from 91.7 to 57.9 mV because the sense bench now reads on the product's own cycle with the drawn loads, and the write window is what keeps it above the limit. The leakage run had hung in the CI run of 71c8b25. Its supply ramp stalled ngspice with the 2 um read devices, and it now starts at full supply (doc/failures/leakage_ramp_stalls_with_long_read_device.md).
 
@@ -131,7 +134,7 @@ The worst setup-type slack is the recovery from rst_n behind the delay cell that
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the design machines. It runs every bench of each configuration in signoff/ at the corners and mismatch samples of its limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until every row is met and every part is built, the verdict of signoff/keirow.toml is SIGNOFF OPEN, with each open item listed in signoff/pending.
+The project needs `signoff`, the sign-off tool installed on the design machines. It runs every bench of each configuration in signoff/ at the corners and mismatch samples of its limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. A configuration whose failures all stand in signoff/pending ends SIGNOFF OPEN. signoff/keirow.toml now meets every row, while signoff/array.toml stays open on read_bitline_fall.
 
 | configuration | kind | what it holds |
 |---|---|---|
@@ -148,6 +151,17 @@ Four planted faults are run by the sign-off, each a patch on a copy of the proje
 | march_skips_last_word | the controller's March address counter stops at 14 | bist_bench |
 
 The model, the controller and the flow are judged in signoff/keirow.toml by three command benches. The model bench measures the model's parameters on transistors at each corner, runs the model in Icarus and compares its access with a transistor access run at the same corner and SAEC code (doc/model.md). The bist bench runs the controller against the model in Icarus with no corners. The flow bench runs flow/run.sh and times the routed controller at the kit's slow and fast corners (doc/flow.md).
+
+### Release run
+
+`signoff run --release` holds every row to its bar with nothing allowed open. We ran it once on each configuration, in a fresh clone of commit 5a56d70 with three runs at a time. That commit has every part of this release but the model's wordline-rise term and the documents after it, so its model_agreement figure is the older 10.39% at fs.
+
+| configuration | verdict | what it still lists |
+|---|---|---|
+| signoff/array.toml | SIGNOFF FAIL | read_bitline_fall, 1.424 ns at ss against at most 0.6 ns, unmet at every corner |
+| signoff/keirow.toml | SIGNOFF PASS | nothing. All 17 rows were met and the three planted faults of this configuration were caught |
+
+The keirow configuration's rows took 4355 s and its faults 1265 s of that run. The project's own open items, the weak-write crossing at sf, the model's differential and the CI time, are no rows of the sign-off, so the release run does not list them. They stay in signoff/pending.
 
 ## Running
 
@@ -173,6 +187,7 @@ More targets run outside CI and record their results.
 | `make timing` | setup and hold of each input group, TE against a weak write and the shortest clock period, at ss and ff on the extracted array, recorded in doc/records/timing.txt |
 | `make model-codes` | the model against transistors at all eight SAEC codes, and its weak write against the staircase at all eight WWC codes, at tt, recorded in doc/records/model_codes.txt |
 | `make flow` | the controller through the stock OpenROAD flow, into build/flow |
+| `make weakwrite-marginal` | one weak write at tt's code on a cell 2% weaker and one 2% stronger than the reach, with the picture of how each is decided, recorded in doc/records/weakwrite_marginal.txt |
 | `make pictures` | the layout pictures and the datasheet's curves in doc/ |
 
 `make trim` wrote the WWC and hold columns of the present trim/codes.csv before the write window. On the drawn replica and the write window, `make trim-saec` rewrote its SAEC columns in about a minute, and the trim bench alone (`signoff sim signoff/keirow.toml trim --corner tt,ss,ff,sf,fs --samples 0 -j 3`) rewrote the SAEC, level and reach columns in 20.6 minutes and 82 CPU-minutes. The staircase that picks WWC was not rerun. The commands of `make trim` were run in two shells at up to four runs at a time, which took 59 minutes and about 200 CPU-minutes. Run as the Makefile has it, with two runs at a time, the same runs add up to about 110 minutes.

@@ -47,7 +47,7 @@ Every cell of the extracted array is good, so a weak write leaves a word unchang
 
 ## Characteristics
 
-From the CI run of commit bb24231, at the codes of trim/codes.csv. Sampled figures are the worst corner's mean less 3 sigma of 30 mismatch samples.
+From the CI run of commit 08042ee, at the codes of trim/codes.csv. Sampled figures are the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | figure | value | where | run on |
 |---|---|---|---|
@@ -58,6 +58,10 @@ From the CI run of commit bb24231, at the codes of trim/codes.csv. Sampled figur
 | read SNM over hold SNM | 100% | every corner | schematic |
 | array standby leakage, VGND at 100 mV | 1.1172 uA | ff, 85 C | schematic |
 | write margin, wordline fall less the cell's flip | 2.534 ns | fs | schematic |
+| model's access against transistors | 6.60% at most | fs | model in Icarus against the extracted array |
+| controller bench and reset test | 0 wrong checks, 0 unknown outputs | tt, once | controller on the model in Icarus |
+| controller's worst setup and hold slack, 5% derate | 9.381 ns and 0.101 ns | ss -40 C 1.40 V and ff -40 C 1.95 V | routed layout in OpenROAD |
+| controller's DRC violations | 0 | router and the kit's KLayout deck | routed layout |
 
 ## Model
 
@@ -137,6 +141,12 @@ A weak write flips a cell where the bitline level at the code lies below the cel
 | sf | 672.2 | 476.8 | 527.8 |
 
 At sf the good cell held at code 7's 523.1 mV and flipped at 430.5 mV with WLEV forced to VDD, and the table gives the midpoint. The figures come from the model bench's runs named in doc/model.md. Its run at fs is left out here, since its printed good-cell figure does not say whether the cell flipped with WLEV forced to VDD. At all eight WWC codes at tt the model's weak write agrees with the staircase on transistors, the good cell holding and the open-pull-up cell flipping at every code (`make model-codes`).
+
+### A marginal cell
+
+`make weakwrite-marginal` makes one weak write at tt and code 6 on a cell 2% weaker and one on a cell 2% stronger than the 63.5 kohm reach, on the schematic (doc/records/weakwrite_marginal.txt). Both settle at once to Q near 1.1 V and QB near 0.6 V, and their pull lifts the low-going bitline from its unloaded 0.58 V to about 0.83 V through the resistive leg. The weaker cell drifts over within the wordline's high time, and the stronger one recovers as the wordline closes.
+
+![Marginal cell in a weak write](weakwrite_marginal.png)
 
 ### Level and reach against code
 

@@ -20,7 +20,7 @@ The added capacitance on the storage nodes. In the tt search at code 0, the cell
 
 We ran the same reach search at tt on two copies of the netlist. With the storage-gated devices at 0.42/0.15 um, the reach came back to 6.2 kohm at code 6 (31.2 at code 0). With 6 fF added from Q and from QB to VSS in that copy, it rose again to 62.5 kohm at code 6 (119.4 at code 0), against 63.5 kohm with the 2 um devices. The gate area, not the device's current, sets the reach.
 
-The time within the pulse does not. With control's pulse replaced by a stand-in of 4 ns or of 8 ns, the tt reach at code 6 lay between 63.4 and 64.1 kohm for both. We take it that the cell is decided as the wordline closes, where the charge that the access devices couple onto Q and QB moves them less when those nodes carry more capacitance. We have not shown that step.
+The time within the pulse does not. With control's pulse replaced by a stand-in of 4 ns or of 8 ns, the tt reach at code 6 lay between 63.4 and 64.1 kohm for both. We took it that the cell is decided as the wordline closes. `make weakwrite-marginal` shows otherwise at tt and code 6 (doc/records/weakwrite_marginal.txt, doc/weakwrite_marginal.png). It makes one weak write on a cell 2% weaker and one on a cell 2% stronger than the 63.5 kohm reach, saving Q, QB, both bitlines and the wordline. Both cells settle within about 0.3 ns of the wordline's rise to Q near 1.1 V and QB near 0.6 V, while their fight lifts the low-going bitline from its unloaded 0.58 V to about 0.83 V through the resistive leg. The weaker cell then drifts, crosses about 2.4 ns after the rise and has flipped by about 3 ns, before the wordline starts to fall at about 3.4 ns. The stronger cell keeps Q about 0.6 V over QB until the wordline falls and recovers as it closes. So at this code a marginal cell is decided while its wordline is high, by a slow drift from a state that both cells share, and the step at the wordline's fall only releases the one that held.
 
 ## Fix
 
@@ -28,4 +28,4 @@ None yet. A longer weak-write pulse would not help, as the stand-in runs show. T
 
 ## Run
 
-`make trim` on the current design, and the trim search at sf on a copy of the design from before the read stacks were slowed, on the schematic. The earlier reaches at tt, ss, ff and fs are those of the previous trim table, from the same search. The two copies were searched by a probe that calls the reach search of benches/weakwrite.py on an edited copy of signoff's netlist, and the stand-in pulses by a probe that bisects the resistance at code 6 through the bench's own stand-in pulse, both at tt and outside the repository.
+`make weakwrite-marginal` at tt on the present design, schematic. `make trim` on the current design, and the trim search at sf on a copy of the design from before the read stacks were slowed, on the schematic. The earlier reaches at tt, ss, ff and fs are those of the previous trim table, from the same search. The two copies were searched by a probe that calls the reach search of benches/weakwrite.py on an edited copy of signoff's netlist, and the stand-in pulses by a probe that bisects the resistance at code 6 through the bench's own stand-in pulse, both at tt and outside the repository.
