@@ -48,7 +48,7 @@ Three more parts sit beside the circuits.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 08042ee with an empty HOME, CI_RESULT signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended CI_KEIROW with all 17 rows met, and its stretch row standby_leakage was met. The pattern, access and model runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
+The figures below come from one run of `.ci/run` in a fresh clone of commit 08042ee with an empty HOME, which exited 0 after 74.8 minutes. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended SIGNOFF PASS with all 17 rows met, and its stretch row standby_leakage was met. The pattern, access and model runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | row | limit | figure | corners |
 |---|---|---|---|
@@ -198,19 +198,22 @@ The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of th
 
 ## CPU time
 
-From the run folders of the CI run of 1864992 by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core, and the times are each run's wall time.
+From the run folders of the CI run of 08042ee by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core, and the times are each run's wall time. The planted faults' runs are not in the table.
 
 | bench | runs | each, mean (min) | longest (min) | total (CPU-min) |
 |---|---|---|---|---|
-| access | 10 | 5.57 | 6.66 | 55.7 |
-| leakage | 1 | 0.37 | 0.37 | 0.4 |
-| pattern | 5 | 11.04 | 12.08 | 55.2 |
-| sense | 150 | 0.36 | 0.54 | 53.4 |
-| snm | 155 | 0.02 | 0.03 | 3.5 |
-| weakwrite | 150 | 0.37 | 0.49 | 56.0 |
-| all | 471 | | | 224.2 |
+| access | 10 | 4.24 | 4.50 | 42.4 |
+| bist | 1 | 0.01 | 0.01 | 0.0 |
+| flow | 1 | 1.85 | 1.85 | 1.8 |
+| leakage | 1 | 0.33 | 0.33 | 0.3 |
+| model | 5 | 4.30 | 4.60 | 21.5 |
+| pattern | 5 | 9.20 | 10.20 | 46.0 |
+| sense | 150 | 0.29 | 0.45 | 43.0 |
+| snm | 155 | 0.02 | 0.03 | 3.0 |
+| weakwrite | 150 | 0.28 | 0.37 | 42.2 |
+| all | 478 | | | 200.2 |
 
-That run took 46.4 minutes on eight cores and 229.6 CPU-minutes of user and system time by `time`. The run of bb24231 an hour earlier, on the same machine, with the same benches and the same printed figures (1864992 changes only documents), took 37.2 minutes and 183.8 CPU-minutes, and every bench took about a quarter less in it. We have not found why the same work took longer, and we quote the later run. Both runs are over our aims of 30 minutes and 180 CPU-minutes, so they stand in signoff/pending. The sense run now carries control, a write driver and the drawn loads, and in the run of bb24231 it took 0.28 minutes a sample against 0.15 in the run of 0701f85, which added 19.5 CPU-minutes. The review of 7339955 ran CI on two cores under taskset in 77.6 minutes. We did not run this design on two cores. By estimate, at two runs at a time the 229.6 CPU-minutes of the later run take about 115 minutes there, just inside CI's 120, and the 183.8 of the earlier run about 95.
+That run took 74.8 minutes on eight cores and 235.0 CPU-minutes of user and system time by `time`, with four runs at a time, since the release run still held memory when CI computed its limit. signoff/keirow.toml's rows took 52.6 minutes of it and its faults 20.6 minutes. The model bench adds 21.5 CPU-minutes over five corners. Under its planted fault signoff runs it again at each corner, and in the release run those five runs took 37.6 CPU-minutes in 21 minutes of wall time at the end of the run, where nothing else ran beside them. The flow takes 1.9 minutes and the bist bench a second. Every other bench took about a fifth less than in the CI run of 1864992, with the same printed figures. The run is over our aims of 30 minutes and 180 CPU-minutes, so ci_time stands in signoff/pending. We did not run it on two cores. By estimate, at two runs at a time, the 235.0 CPU-minutes take about 120 minutes there, at CI's limit.
 
 These changes made the difference.
 
