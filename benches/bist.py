@@ -8,9 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow.measure import MeasureError  # noqa: E402
-from keirow.spice import SimulationError, bench, codes  # noqa: E402
+from keirow.spice import ROOT, SimulationError, bench, codes  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 CONTROLLER = ROOT / "rtl" / "keirow_bist.sv"
 MODEL = ROOT / "model" / "keirow.sv"
 
