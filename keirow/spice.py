@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from keirow import memory
+
 ROOT = Path(__file__).resolve().parent.parent
 CODES = ROOT / "trim" / "codes.csv"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -77,9 +79,10 @@ def run(corner, name, body, netlist=None):
     log = corner.folder / f"{name}.log"
     cells = netlist if netlist is not None else corner.netlist
     deck.write_text(f"keirow {name}\n.include {corner.header}\n.include {cells}\n{body}\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
-                            cwd=corner.folder, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with memory.reserved(memory.footprint_mb(deck)):
+        result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
+                                cwd=corner.folder, stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = log.read_text(errors="replace") if log.exists() else result.stdout
     bad = [line for line in text.splitlines()
            if re.search(r"\berror\b|failed|singular|timestep too small", line, re.I)

@@ -15,3 +15,9 @@ The Makefile caps the parallel runs of `signoff run` by the available memory at 
 ## Run
 
 The same `signoff sim` with `-j 5` then completed every run.
+
+## Second occurrence, in CI
+
+The model bench arrived after the fix above, and CI's signoff run then lost its access run at tt with exit -9, so model_agreement had no value at tt and the planted model fault could not be judged. The model bench runs its block deck beside its access run, and the pair peaked at 5.29 GB at tt (`signoff sim signoff/keirow.toml model --corner tt`), over the 4.4 GB a parallel run was given. How many runs CI's machine started at once was not printed, so which runs shared its memory is not known.
+
+The cap on parallel runs only guessed at what each run holds. Every ngspice run now reserves its own share first. keirow/memory.py counts the kit devices in the deck once its subcircuits are expanded, allows 0.9 MB for each and 200 MB more, and holds that many 256 MB units of the machine's memory, less 2 GB, through file locks in the temporary folder, while ngspice runs. A run that finds too few units free waits for them. The planted faults' copies draw on the same units. The pattern deck (5007 devices) reserves 4.7 GB against the 4.11 GB it was measured to hold, and the weak-write deck (1430 devices) 1.5 GB against 1.19 GB.
