@@ -224,7 +224,7 @@ These changes made the difference.
 
 Bypass in the sense run was tried and not kept, since it saved about a tenth of the run and moved the bitline differential by 2 mV.
 
-What is left is mostly fixed cost. A whole-macro run spends about 73 s reading and expanding the kit's device models before its transient starts (27.6 s parsing and 44.9 s of subcircuit and parameter expansion in a tt access run), since every kit device carries its own model copy. That also makes each run hold about 3.6 GB, so `make test` caps the parallel runs at five by memory (doc/failures/parallel_runs_out_of_memory.md), and the eight-core wall time is about a fifth of the CPU time.
+What is left is mostly fixed cost. A whole-macro run spends about 73 s reading and expanding the kit's device models before its transient starts (27.6 s parsing and 44.9 s of subcircuit and parameter expansion in a tt access run), since every kit device carries its own model copy. That also makes each run hold about 4.1 GB, so `make test` caps the parallel runs at five by memory, and every ngspice run reserves its share of the machine's memory before it starts, from the kit devices in its deck (doc/failures/parallel_runs_out_of_memory.md). The eight-core wall time is about a fifth of the CPU time.
 
 ## General checks with nothing to act on
 
