@@ -1,12 +1,12 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 # signoff starts the bench as a script from the project root, so the package is not on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from keirow.icarus import simulate  # noqa: E402
 from keirow.measure import MeasureError  # noqa: E402
 from keirow.spice import ROOT, SimulationError, bench, codes  # noqa: E402
 
@@ -37,22 +37,6 @@ def failures(output):
     return count
 
 
-def simulate(folder, name, sources, plusargs=()):
-    """Compile and run one testbench in the run folder, keeping its log, and return what it printed."""
-    program = folder / f"{name}.vvp"
-    log = folder / f"{name}.log"
-    steps = [["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(program), *map(str, sources)],
-             ["vvp", "-n", str(program), *plusargs]]
-    output = ""
-    for step in steps:
-        result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
-        output += result.stdout + result.stderr
-        log.write_text(output)
-        if result.returncode != 0:
-            raise SimulationError(f"{step[0]} failed on {name} with exit {result.returncode}, see {log}")
-    return output
-
-
 def main():
     if not os.environ.get("SIGNOFF_DIR"):
         raise SimulationError("not run by signoff: SIGNOFF_DIR unset")
@@ -60,8 +44,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     plusargs = [f"+wwc={codes(CORNER, 'wwc')}", f"+saec={codes(CORNER, 'saec')}"]
-    sequence = simulate(folder, "keirow_bist_tb", [CONTROLLER, MODEL, ROOT / "tb" / "keirow_bist_tb.sv"], plusargs)
-    reset = simulate(folder, "keirow_bist_reset_tb", [CONTROLLER, ROOT / "tb" / "keirow_bist_reset_tb.sv"])
+    sequence = simulate(folder, "keirow_bist_tb", [CONTROLLER, MODEL, ROOT / "tb" / "keirow_bist_tb.sv"],
+                        [MODEL.parent], plusargs)
+    reset = simulate(folder, "keirow_bist_reset_tb", [CONTROLLER, ROOT / "tb" / "keirow_bist_reset_tb.sv"],
+                     [MODEL.parent])
 
     for line in sequence.splitlines():
         if line.startswith("FAIL"):

@@ -1,0 +1,1 @@
+localparam integer WIDTH = 4;

@@ -1,0 +1,4 @@
+module icarus_unfinished;
+    initial begin
+        $display("never compiled");
+endmodule
