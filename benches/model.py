@@ -9,7 +9,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import measure  # noqa: E402
-from keirow.extraction import ExtractionError, net_loads, subcircuit  # noqa: E402
+from keirow.extraction import ExtractionError, joined, net_loads, subcircuit  # noqa: E402
 from keirow.icarus import simulate  # noqa: E402
 from keirow.macro import EDGE, PERIOD, RAMP, Cycle, Stimulus, checkerboard, input_levels, pwl  # noqa: E402
 from keirow.model import PARAMETERS, model_access, params_text, printed, stimulus  # noqa: E402
@@ -44,10 +44,6 @@ MODEL = ROOT / "model" / "keirow.sv"
 
 
 # NETLIST PIECES
-
-def joined(text):
-    return re.sub(r"\n\+", " ", text)
-
 
 def cell_text(netlist_text, name):
     try:

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import measure  # noqa: E402
-from keirow.extraction import ExtractionError, net_loads  # noqa: E402
+from keirow.extraction import ExtractionError, joined, net_loads, subcircuit  # noqa: E402
 from keirow.macro import PERIOD  # noqa: E402
 from keirow.spice import (Corner, SimulationError, at_temperature, bench, codes, run,  # noqa: E402
                           temperature_ends, values)
@@ -143,19 +143,19 @@ def bench_control(netlist_text, connections):
     Their clock gates stay on CLKI and CLKBI as lumped devices of the pass gates' width. Each 400 kit
     devices add about 7 s to the netlist expansion of a sample, and these are most of control's.
     """
-    match = re.search(r"^\.subckt\s+control\s.*?^\.ends\b[^\n]*", netlist_text, re.M | re.S | re.I)
-    passes = re.search(r"^\.subckt\s+control_pass\s.*?^\.ends\b", netlist_text, re.M | re.S | re.I)
-    if not match or not passes:
-        raise SimulationError("the netlist has no control or control_pass subcircuit")
+    try:
+        lines = joined(subcircuit(netlist_text, "control")).splitlines()
+        passes = joined(subcircuit(netlist_text, "control_pass"))
+    except ExtractionError as error:
+        raise SimulationError(str(error)) from None
     widths = {}
-    for line in passes.group(0).splitlines():
+    for line in passes.splitlines():
         found = re.search(r"sky130_fd_pr__([np])fet_01v8\s.*\bw=([\d.]+)", line)
         if found:
             widths[found.group(1)] = float(found.group(2))
     if set(widths) != {"n", "p"}:
         raise SimulationError("control_pass lacks an nfet or a pfet with a width")
 
-    lines = re.sub(r"\n\+", " ", match.group(0)).splitlines()
     ports = lines[0].split()[2:]
     kept, flops, latches = [], 0, 0
     for line in lines[1:-1]:

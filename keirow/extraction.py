@@ -55,9 +55,14 @@ def read_loads(path, prefixes):
     return group_loads(net_capacitance(path.read_text()), prefixes)
 
 
+def joined(text):
+    """The netlist with each continuation line, one that starts with +, put back on the line it continues."""
+    return re.sub(r"\n\+", " ", text)
+
+
 def subcircuit(text, name):
-    """The body of one subcircuit of a netlist, from its .subckt line to its .ends."""
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    """One subcircuit of a netlist, from its .subckt line to the end of its .ends line."""
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
     if not match:
         raise ExtractionError(f"the netlist has no subcircuit {name}")
     return match.group(0)

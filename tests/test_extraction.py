@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import pytest
 
-from keirow.extraction import (ExtractionError, capacitor_value, coupling, group_loads, net_capacitance, net_loads,
-                               read_loads)
+from keirow.extraction import (ExtractionError, capacitor_value, coupling, group_loads, joined, net_capacitance,
+                               net_loads, read_loads, subcircuit)
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 NETLIST = """* array, extracted by Magic
 .subckt array RBL0 RBL1 RWL0 VSS
@@ -118,3 +122,32 @@ def test_net_loads_without_array_fails(tmp_path):
 def test_net_loads_missing_file_fails(tmp_path):
     with pytest.raises(ExtractionError):
         net_loads(tmp_path / "cells.spice", ["RBL15"])
+
+
+# ONE SUBCIRCUIT
+
+def test_continuation_lines_join_the_line_they_continue():
+    assert joined("XA 1 2\n+ w=1\n+ l=2\nXB 3 4\n").splitlines() == ["XA 1 2  w=1  l=2", "XB 3 4"]
+
+
+def test_subcircuit_runs_to_the_end_of_its_ends_line():
+    cell = subcircuit((CASES / "bitcell_continued.spice").read_text(), "bitcell")
+    assert cell.splitlines()[0].startswith(".subckt bitcell WWL")
+    assert cell.splitlines()[-1] == ".ends bitcell"
+    assert "other" not in cell
+
+
+def test_joined_subcircuit_puts_each_device_on_one_line():
+    lines = joined(subcircuit((CASES / "bitcell_continued.spice").read_text(), "bitcell")).splitlines()
+    assert [line.split()[0] for line in lines] == [".subckt", "XPUQ", "XPUQB", "XPDQ", "XPDQB", ".ends"]
+    assert lines[1].split()[6:] == ["w=0.42", "l=0.15", "ad=0.113", "as=0.113", "pd=1.38", "ps=1.38"]
+
+
+def test_subcircuit_name_is_matched_whole():
+    text = ".subckt control_pass A B\nR1 A B 1k\n.ends control_pass\n.subckt control A\nR2 A 0 1k\n.ends control\n"
+    assert subcircuit(text, "control").splitlines() == [".subckt control A", "R2 A 0 1k", ".ends control"]
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(ExtractionError, match="no subcircuit readout"):
+        subcircuit((CASES / "bitcell_continued.spice").read_text(), "readout")
