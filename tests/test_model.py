@@ -1,10 +1,10 @@
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from keirow import icarus
 from keirow.measure import (MeasureError, current_at, error_pct, flip_level, later_readout, ramp_capacitance,
                             rise_time)
 from keirow.model import PARAMETERS, model_access, params_text, printed, read_params, stimulus
@@ -172,10 +172,8 @@ def model_figures(tmp_path, changes):
                    "    $display(\"replica_ns = %.9f\", dut.t_replica());\n"
                    "    $display(\"differential_mv = %.9f\", dut.differential_mv(2));\n"
                    "  end\nendmodule\n")
-    program = tmp_path / "top.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-I", str(ROOT / "model"), "-o", str(program),
-                    str(ROOT / "model" / "keirow.sv"), str(top)], check=True)
-    log = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout
+    log = icarus.simulate(tmp_path, "top", [ROOT / "model" / "keirow.sv", top],
+                          includes=[tmp_path, ROOT / "model"])
     return printed(log, "replica_ns"), printed(log, "differential_mv")
 
 

@@ -1,7 +1,8 @@
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from keirow import icarus
 
 ROOT = Path(__file__).resolve().parent.parent
 SMOKE = Path(__file__).resolve().parent / "cases" / "model_smoke.sv"
@@ -14,11 +15,8 @@ CHECKS = ["write_then_read", "same_word_returns_old", "same_word_then_new", "dou
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model_smoke")
-    program = folder / "model_smoke.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(program),
-                    str(ROOT / "model" / "keirow.sv"), str(SMOKE)], check=True)
-    output = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True,
-                            text=True).stdout
+    output = icarus.simulate(folder, "model_smoke", [ROOT / "model" / "keirow.sv", SMOKE],
+                             includes=[ROOT / "model"])
     lines = output.splitlines()
     assert "done" in lines
     checks = {}
