@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff flow trim trim-saec saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence readwrite-sweep timing model-codes weakwrite-marginal netlists layout pictures clean
+.PHONY: all deps pattern test unit signoff flow trim trim-saec saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence readwrite-sweep timing model-codes weakwrite-marginal energy netlists layout pictures clean
 
 all: pattern
 
@@ -155,6 +155,15 @@ weakwrite-marginal: deps netlists
 	  $(SIGNOFF) sim signoff/keirow.toml weakwrite_marginal --corner tt --samples 0 --out build/weakwrite_marginal 2>&1; \
 	  $(PYTHON) scripts/plot_marginal.py build/weakwrite_marginal/spec/weakwrite_marginal/tt doc/weakwrite_marginal.png 2>&1; \
 	} | tee doc/records/weakwrite_marginal.txt
+
+# Energy of a cycle with a read, a write, both and the clock alone, and each block's share of the pattern
+energy: deps netlists layout
+	@mkdir -p doc/records
+	@{ echo "# Recorded by make energy: energy per cycle by operation and by block, and each block's share of the pattern, extracted array, tt, 0.4 ns step with bypass"; \
+	  $(SIGNOFF) sim signoff/keirow.toml energy --corner tt --samples 0 --out build/energy 2>&1; \
+	  echo "# Every figure of the run, with the energy of each counted cycle"; \
+	  grep -e ' = ' -e '^# ' build/energy/spec/energy/tt/command.log || echo "no figures in the run's log"; \
+	} | tee doc/records/energy.txt
 
 # Each block's shortest bench once at the crossings beyond the sign-off corners
 CROSSINGS := ss_1v95 ff_1v5 sf_cold fs_hot ff_res_high ss_res_low

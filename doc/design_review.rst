@@ -71,7 +71,7 @@ The plan was read against the specification by reviewers who had no part in it, 
 Review of the first cut
 -----------------------
 
-The first cut was read again once it worked on the schematic at the five corners: every netlist, bench and measurement, the failure notes and the open items, with one whole sign-off run and one probed access run at tt and ss. Its findings are R1 to R6. The drawing of the array added L1 to L5, the slower read stack of R1 added R7, and the crossings of R3 added R8. The review of the drawn array, with whole-macro reads on its extraction at every corner, added D1 and D2.
+The first cut was read again once it worked on the schematic at the five corners: every netlist, bench and measurement, the failure notes and the open items, with one whole sign-off run and one probed access run at tt and ss. Its findings are R1 to R6. The drawing of the array added L1 to L5, the slower read stack of R1 added R7, and the crossings of R3 added R8. The review of the drawn array, with whole-macro reads on its extraction at every corner, added D1 and D2. A user's question about what each operation costs added D4.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,11 @@ The first cut was read again once it worked on the schematic at the five corners
      - medium
      - The replica row and a replica column are drawn with the array from the bitcell, checked in the array's DRC and LVS, and taken from the extraction. The column's RBL track is the replica bitline, with a real bitline's 16 cells and wire, and a metal 3 strap brings the replica wordline to it from the row's far end (doc/failures/replica_bitline_overloaded.md, doc/failures/replica_wordline_strap_load.md). The drawn replica then left code 0 meeting the SAEC target at every corner, so its driver is 2.25 times a read row's and the detector's pfet 5.04 um (doc/failures/saec_trim_dead_after_replica_drawn.md).
      - DRC and LVS in signoff/array.toml. The sense bench and ``make trim-saec`` read both wordlines and both replica nets from the extraction, and the access and pattern rows simulate the whole extracted array with its replica. ``make saec-sweep`` (doc/records/saec_sweep.txt).
+   * - D4
+     - The datasheet gave one supply current, 294.42 uA at tt with a read and a write in every cycle, the row with the least margin against its limit of 300 uA. It told a user of the line buffer neither what a read, a write or an idle clock costs nor which block draws the most.
+     - low
+     - ``make energy`` runs the whole macro on the extracted array at tt with each block's VDD pin on a supply of its own, and measures the energy of a cycle with a read, with a write, with both and with the clock alone, and each block's share of the pattern. The datasheet gives them under Energy per operation, with where the largest share goes.
+     - ``make energy`` (doc/records/energy.txt), outside CI. It checks that the blocks' charges add up to the whole supply's within 0.5%, that every read returns its word and that every write is stored.
 
 Reading of the model, controller and flow plan
 ----------------------------------------------

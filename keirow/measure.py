@@ -335,6 +335,35 @@ def mean_current(t, i, start, stop):
     return area / (stop - start)
 
 
+# ENERGY
+
+def integral(t, y, start, stop):
+    """The integral of a waveform over a window, a charge from a current or an energy from a power."""
+    return mean_current(t, y, start, stop) * (_scalar("stop", stop) - _scalar("start", start))
+
+
+def window_integrals(t, y, edges):
+    """The integral of a waveform between each pair of neighbouring edges, one a cycle."""
+    edges = _trace("edges", edges, 2)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges do not rise")
+    return [integral(t, y, start, stop) for start, stop in zip(edges, edges[1:])]
+
+
+def shares_pct(parts, whole, tolerance_pct):
+    """Each part's share of the whole in percent, and how far the parts' sum lies from the whole in percent.
+    Parts that do not add up to the whole within the tolerance mean a supply path left out."""
+    if not parts:
+        raise MeasureError("no parts")
+    values = {name: _scalar(f"part {name}", value) for name, value in parts.items()}
+    whole = _positive("whole", whole)
+    tolerance_pct = _positive("tolerance_pct", tolerance_pct)
+    error = 100.0 * (sum(values.values()) - whole) / whole
+    if abs(error) > tolerance_pct:
+        raise MeasureError(f"the parts add up to {error:+.2f}% of the whole, beyond {tolerance_pct:g}%")
+    return {name: 100.0 * value / whole for name, value in values.items()}, error
+
+
 # READ MARGIN
 
 def sense_margin(diff_one, diff_zero, trip):

@@ -6,7 +6,7 @@ import pytest
 from keirow.measure import (MeasureError, MonostableError, UnresolvedError, access_time, butterfly_snm,
                             chosen_code, crossing, holding_code, mean_current, read_table, resolve_time,
                             sampled_words, sense_margin, slower_resolution, weak_write_misses, write_margin,
-                            wrong_bits, bitline_timing, least_passing)
+                            wrong_bits, bitline_timing, least_passing, integral, window_integrals, shares_pct)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -538,3 +538,51 @@ def test_least_passing_refuses_garbled_results():
         least_passing({})
     with pytest.raises(MeasureError, match="not a pass or a fail"):
         least_passing({1.0: "pass"})
+
+
+# ENERGY
+
+def test_integral_of_split_supplies():
+    table = read_table(CASES / "energy_split.txt")
+    assert integral(table["time"], table["first"], 0.0, 4e-9) == pytest.approx(4e-12)
+    assert integral(table["time"], table["second"], 0.0, 4e-9) == pytest.approx(4e-12)
+    assert integral(table["time"], table["whole"], 0.5e-9, 1.5e-9) == pytest.approx(1.5e-12)
+
+
+def test_integral_per_cycle():
+    table = read_table(CASES / "energy_split.txt")
+    cycles = window_integrals(table["time"], table["second"], [0.0, 2e-9, 4e-9])
+    assert cycles == pytest.approx([1e-12, 3e-12])
+
+
+def test_integral_refuses_window_outside_waveform():
+    table = read_table(CASES / "energy_split.txt")
+    with pytest.raises(MeasureError, match="outside"):
+        integral(table["time"], table["whole"], 0.0, 5e-9)
+    with pytest.raises(MeasureError, match="do not rise"):
+        window_integrals(table["time"], table["whole"], [0.0, 2e-9, 2e-9])
+
+
+def test_shares_of_split_supplies():
+    table = read_table(CASES / "energy_split.txt")
+    parts = {name: integral(table["time"], table[name], 0.0, 4e-9) for name in ("first", "second")}
+    whole = integral(table["time"], table["whole"], 0.0, 4e-9)
+    shares, error = shares_pct(parts, whole, 0.5)
+    assert shares == pytest.approx({"first": 50.0, "second": 50.0})
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+def test_shares_refuse_a_missing_supply_path():
+    table = read_table(CASES / "energy_split_leak.txt")
+    parts = {name: integral(table["time"], table[name], 0.0, 4e-9) for name in ("first", "second")}
+    whole = integral(table["time"], table["whole"], 0.0, 4e-9)
+    with pytest.raises(MeasureError, match="-1.96% of the whole"):
+        shares_pct(parts, whole, 0.5)
+    assert shares_pct(parts, whole, 2.5)[1] == pytest.approx(-1.96, abs=0.01)
+
+
+def test_shares_refuse_no_whole():
+    with pytest.raises(MeasureError, match="whole must be positive"):
+        shares_pct({"first": 1e-12}, 0.0, 0.5)
+    with pytest.raises(MeasureError, match="no parts"):
+        shares_pct({}, 1e-12, 0.5)

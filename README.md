@@ -188,6 +188,7 @@ More targets run outside CI and record their results.
 | `make model-codes` | the model against transistors at all eight SAEC codes, and its weak write against the staircase at all eight WWC codes, at tt, recorded in doc/records/model_codes.txt |
 | `make flow` | the controller through the stock OpenROAD flow, into build/flow |
 | `make weakwrite-marginal` | one weak write at tt's code on a cell 2% weaker and one 2% stronger than the reach, with the picture of how each is decided, recorded in doc/records/weakwrite_marginal.txt |
+| `make energy` | the energy of a cycle with a read, a write, both and the clock alone, by block, and each block's share of the pattern, at tt on the extracted array, in about 21 CPU-minutes, recorded in doc/records/energy.txt |
 | `make pictures` | the layout pictures and the datasheet's curves in doc/ |
 
 `make trim` wrote the WWC and hold columns of the present trim/codes.csv before the write window. On the drawn replica and the write window, `make trim-saec` rewrote its SAEC columns in about a minute, and the trim bench alone (`signoff sim signoff/keirow.toml trim --corner tt,ss,ff,sf,fs --samples 0 -j 3`) rewrote the SAEC, level and reach columns in 20.6 minutes and 82 CPU-minutes. The staircase that picks WWC was not rerun. The commands of `make trim` were run in two shells at up to four runs at a time, which took 59 minutes and about 200 CPU-minutes. Run as the Makefile has it, with two runs at a time, the same runs add up to about 110 minutes.

@@ -1,6 +1,6 @@
 # keirow datasheet
 
-keirow is a 16-word by 16-bit register file with one read port and one write port, for the line buffer of an image-sensor readout chip. A read and a write of any two words can be made in every cycle of a 50 MHz clock. Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. The circuit figures come from ngspice. The pattern, access and timing runs take the array from its capacitance-only extraction, and the block benches simulate the schematic. The model runs in Icarus, and the self-test controller goes through OpenROAD.
+keirow is a 16-word by 16-bit register file with one read port and one write port, for the line buffer of an image-sensor readout chip. A read and a write of any two words can be made in every cycle of a 50 MHz clock. Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. The circuit figures come from ngspice. The pattern, access, timing and energy runs take the array from its capacitance-only extraction, and the block benches simulate the schematic. The model runs in Icarus, and the self-test controller goes through OpenROAD.
 
 ## Pins
 
@@ -62,6 +62,46 @@ From the CI run of commit 08042ee, at the codes of trim/codes.csv. Sampled figur
 | controller bench and reset test | 0 wrong checks, 0 unknown outputs | tt, once | controller on the model in Icarus |
 | controller's worst setup and hold slack, 5% derate | 9.381 ns and 0.101 ns | ss -40 C 1.40 V and ff -40 C 1.95 V | routed layout in OpenROAD |
 | controller's DRC violations | 0 | router and the kit's KLayout deck | routed layout |
+
+## Energy per operation
+
+The supply current under Characteristics is that of a read and a write in every cycle. `make energy` splits it by operation and by block, on the extracted array at tt, 1.8 V and 27 C, at tt's SAEC code and the pattern run's 0.4 ns maximum step with bypass (doc/records/energy.txt).
+
+Each operation runs for four cycles. The first settles the state, and the energy of a cycle is VDD times the charge drawn from VDD from one rising clock edge to the next, averaged over the other three. Reads alternate between words 6 and 7, which are bitwise inverses, so every DOUT changes at every read and drives its 20 fF load. Every write stores into word 3 the inverse of what it holds, so all 16 cells flip. The read and write run makes both in each cycle, on different words. With the clock alone RE and WE stay low and no other input moves.
+
+| operation | energy per cycle (pJ) | mean VDD current at 50 MHz (uA) |
+|---|---|---|
+| read | 6.329 | 175.79 |
+| read of the word read last, DOUT standing | 5.190 | 144.17 |
+| write | 5.379 | 149.41 |
+| read and write | 10.407 | 289.07 |
+| clock alone | 1.080 | 30.00 |
+
+The mean current is the energy of a cycle times 50 MHz over 1.8 V. The three measured cycles of each operation lie within 0.3 pJ of one another. A cycle with a read and a write costs about what a read cycle and a write cycle cost apart, less the clock that they share.
+
+### Energy by block
+
+Each block's energy is the charge through its own VDD pin times VDD, so the charge that lands on a bitline or a wordline of the array counts with the block that drives it.
+
+| block | instances | read | write | read and write | clock alone | pattern | share of the pattern |
+|---|---|---|---|---|---|---|---|
+| clock and control | XCONTROL | 1.303 | 1.955 | 2.186 | 1.071 | 2.290 | 21.70% |
+| decoder | XDECODER | 0.249 | 0.213 | 0.460 | 0.001 | 0.596 | 5.65% |
+| readout | XREAD0 to XREAD15 | 3.376 | 0.019 | 3.331 | 0.020 | 3.255 | 30.85% |
+| replica | XREPLICA | 1.411 | 0.001 | 1.403 | 0.001 | 1.406 | 13.32% |
+| write drivers and tap string | XWRITE0 to XWRITE15, XTAPS | 0.002 | 2.829 | 2.676 | 0.001 | 2.714 | 25.72% |
+| array | XARRAY | -0.012 | 0.362 | 0.351 | -0.014 | 0.292 | 2.76% |
+| whole macro | | 6.329 | 5.379 | 10.407 | 1.080 | 10.552 | 100% |
+
+Energies are in pJ a cycle. The pattern column is the pattern bench's own stimulus, a read and a write in every cycle, over the window of its supply current, cycles 1 to 31. Its mean current there is 293.12 uA, against 294.42 uA in the CI run's pattern, within the 1% that the 0.4 ns step with bypass holds (Convergence in time step in the README).
+
+- We count the tap string with the write drivers, whose weak legs it feeds. It draws current only while TE is high.
+- The array's VDD feeds the cells' pull-ups and wells, the replica column's storage gates, which are tied to VDD, and the extracted coupling of the VDD net to the array's lines. In a read the array takes about 0.25 pC from VDD at the rising clock edge and gives about as much back at the falling edge, so its net figures are small and can fall below zero.
+- VGND is a return like VSS, held at 0 V through 10 ohm, and its source gives no energy. The charge that the read stacks return through it was drawn from VDD by the precharge in the readout and the replica, where it is counted.
+- The input sources lie outside the macro and feed no current into VDD, so their energy is in none of the figures. What they give the input gates on a rising edge they take back on the falling one.
+- In every run the blocks' charges add up to the whole supply's within 0.001%, and the bench stops where they differ by more than 0.5%.
+
+The readout takes the largest share. It spends 2.285 pJ on a read that leaves DOUT standing and 3.376 pJ on one that changes every DOUT, so about a third of it goes with DOUT changing, in the output latches and the drivers of the 20 fF loads, and grows with the user's load. The rest is spent on every read whatever the data, by 16 sense amplifiers and output latches whose nodes swing fully at each read and by the bitline precharge. Column 0's falling read bitline goes down by 828 to 1028 mV in the three runs with reads before it is precharged. At the extracted 10.5 fF, 1 V on all 16 columns would take about 0.3 pJ to restore, so a shorter bitline swing alone would save little. Cutting the readout's share would take a sense amplifier and output latch that switch less charge at each read, and, on the user's side, a lighter DOUT load.
 
 ## Model
 
