@@ -71,7 +71,7 @@ The plan was read against the specification by reviewers who had no part in it, 
 Review of the first cut
 -----------------------
 
-The first cut was read again once it worked on the schematic at the five corners: every netlist, bench and measurement, the failure notes and the open items, with one whole sign-off run and one probed access run at tt and ss. Its findings are R1 to R6. The drawing of the array added L1 to L5, the slower read stack of R1 added R7, and the crossings of R3 added R8. The review of the drawn array, with whole-macro reads on its extraction at every corner, added D1 and D2. A user's question about what each operation costs added D4.
+The first cut was read again once it worked on the schematic at the five corners: every netlist, bench and measurement, the failure notes and the open items, with one whole sign-off run and one probed access run at tt and ss. Its findings are R1 to R6. The drawing of the array added L1 to L5, the slower read stack of R1 added R7, and the crossings of R3 added R8. The review of the drawn array, with whole-macro reads on its extraction at every corner, added D1, D2 and D4.
 
 .. list-table::
    :header-rows: 1
