@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff flow trim trim-saec saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence readwrite-sweep timing model-codes weakwrite-marginal netlists layout pictures clean
+.PHONY: all deps pattern test unit signoff flow trim trim-saec trim-wwc saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence readwrite-sweep timing model-codes weakwrite-marginal netlists layout pictures clean
 
 all: pattern
 
@@ -65,13 +65,20 @@ signoff:
 
 # TRIM SEARCH
 # Outside CI; the benches read the table that it writes
-# The weak-write code then follows from each corner's 30 staircase samples
-trim: deps netlists
-	$(SIGNOFF) sim signoff/keirow.toml trim --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/trim
+trim: trim-saec trim-wwc
+
+# The weak-write columns alone, leaving SAEC as it stands. Each corner's code then follows from
+# 30 staircase samples at the corner and at every crossing of its range in WEAK_CROSSINGS.
+trim-wwc: deps netlists
+	$(SIGNOFF) sim signoff/keirow.toml trim_wwc --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/trim_wwc
 	@for corner in $(CORNERS); do \
-		$(SIGNOFF) sim signoff/keirow.toml wwc_hold --corner $$corner --samples 30 -j 2 \
-			--out build/wwc_hold/$$corner || exit 1; \
-		$(PYTHON) scripts/hold_codes.py --store build/wwc_hold/$$corner/spec/wwc_hold || exit 1; \
+		range="$$corner $$(printf '%s\n' $(WEAK_CROSSINGS) | grep "^$${corner}_")"; \
+		for run in $$range; do \
+			$(SIGNOFF) sim crossings/keirow_crossings.toml wwc_hold --corner $$run --samples 30 -j 2 \
+				--out build/wwc_hold/$$run || exit 1; \
+		done; \
+		$(PYTHON) scripts/hold_codes.py --store $$(for run in $$range; do echo build/wwc_hold/$$run/spec/wwc_hold; done) \
+			|| exit 1; \
 	done
 
 # The SAEC columns alone, when only the read path has changed
@@ -96,8 +103,9 @@ weakwrite-sweep: deps netlists
 	  $(PYTHON) scripts/hold_codes.py build/weakwrite_sweep/ff_1v5/spec/wwc_hold 2>&1; \
 	} | tee doc/records/weakwrite_sweep.txt
 
-# The staircase at the crossings where the sign-off corner's weak-write code flips a good cell
-WEAK_CROSSINGS := ss_1v95 sf_cold
+# Every process at the other temperature end and at the other supply, the range over which one code serves
+WEAK_CROSSINGS := tt_cold_1v5 tt_cold_1v95 tt_hot_1v5 tt_hot_1v95 ss_1v95 ss_hot ss_hot_1v95 \
+	ff_1v5 ff_cold ff_cold_1v5 sf_cold sf_1v95 sf_cold_1v95 fs_hot fs_1v5 fs_hot_1v5
 
 weakwrite-crossings: deps netlists
 	@mkdir -p doc/records

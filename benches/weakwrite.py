@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from keirow import spice  # noqa: E402
 from keirow.macro import EDGE, PERIOD, RAMP  # noqa: E402
 from keirow.measure import (MeasureError, bitline_timing, crossing, holding_code, read_table,  # noqa: E402
-                            weak_write_misses, write_margin)
+                            weak_write_misses, widest_reach, write_margin)
 
 FIRST_EDGE = 5e-9
 # Delay of control from the falling clock to WWLEN, which the stand-in pulse reproduces
@@ -491,12 +491,22 @@ def reach(corner, pool):
 
 
 def search_wwc(corner):
-    """Nominal figures behind the code rule: reach, level and window at every code."""
-    # The levels and the working codes come from the open-pull-up cell's staircase, which
-    # takes a place beside the first reach runs
+    """Nominal figures behind the code rule: reach, level and window at every code.
+
+    The reach of each code is the widest of those at the corner's own temperature and at both
+    ends of the range, since a part trimmed once is screened at any temperature in it.
+    """
+    temps = sorted({corner.temp, *spice.temperature_ends()})
+    runs = {temp: corner if temp == corner.temp else spice.at_temperature(corner, temp) for temp in temps}
+
+    # The levels and the working codes come from the open-pull-up cell's staircase at the
+    # corner's own temperature, which takes a place beside the first reach runs
     with ThreadPoolExecutor(PARALLEL) as pool:
         levels = pool.submit(staircase, corner, "levels")
-        ohms = reach(corner, pool)
+        by_temp = {}
+        for temp, own in runs.items():
+            print(f"reach at {temp:g} C", file=sys.stderr)
+            by_temp[temp] = reach(own, pool)
         first = levels.result()
     working = [code for code in range(CODES)
                if not first["good_flips"][code] and first["open_flips"][code]]
@@ -510,7 +520,10 @@ def search_wwc(corner):
     runs = [{"good_flipped": first["good_flips"][code], "open_flipped": first["open_flips"][code],
              "level": first["levels"][code], "wlev": first["wlevs"][code]} for code in range(CODES)]
     good_edge, open_edge = level_edges(corner, runs, working)
+    ohms = widest_reach(by_temp.values())
     return {"reach_kohm": [None if value is None else value / 1e3 for value in ohms],
+            "reach_by_temp_kohm": {temp: [None if value is None else value / 1e3 for value in found]
+                                   for temp, found in by_temp.items()},
             "levels_mv": [level * 1e3 for level in first["levels"]],
             "window_mv": (open_edge - good_edge) * 1e3,
             "good_edge_mv": good_edge * 1e3,

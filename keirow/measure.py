@@ -468,6 +468,26 @@ def chosen_code(reach, hold_codes, open_first_codes):
     return min(allowed, key=lambda code: (float(reach[code]), -code))
 
 
+def widest_reach(reaches):
+    """The reach at each code that holds at every temperature, the largest of those given.
+
+    Each entry is one temperature's reach by code, None where even a nearly open pull-up holds,
+    and None at one temperature leaves the code without a reach.
+    """
+    reaches = [list(reach) for reach in reaches]
+    if not reaches:
+        raise MeasureError("no reach given")
+    if len({len(reach) for reach in reaches}) != 1:
+        raise MeasureError(f"reaches of {sorted({len(reach) for reach in reaches})} codes")
+    widest = []
+    for code, values in enumerate(zip(*reaches)):
+        for value in values:
+            if value is not None and _scalar(f"reach at code {code}", value) <= 0:
+                raise MeasureError(f"reach at code {code} is not positive")
+        widest.append(None if None in values else max(float(value) for value in values))
+    return widest
+
+
 def _codes(name, codes, low, high):
     codes = list(codes)
     if not codes:

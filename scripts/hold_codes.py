@@ -45,29 +45,60 @@ def reach_of(corner, path=CODES):
     raise SimulationError(f"{path} has no reach for corner {corner}: run the trim search first")
 
 
+def trim_corner(name):
+    """The sign-off corner whose code a corner or crossing uses, as the benches look it up."""
+    return name.split("_")[0]
+
+
+def over_range(folders):
+    """The sign-off corner and every sample's figures over the wwc_hold folders of its range.
+
+    The folders are the corner's own and those of its crossings, so a code is judged at both
+    temperature ends and both supplies of the part it trims.
+    """
+    found = {}
+    for folder in folders:
+        name, runs = samples(folder)
+        if name in found:
+            raise SimulationError(f"{folder}: corner {name} given twice")
+        found[name] = runs
+    corners = {trim_corner(name) for name in found}
+    if len(corners) != 1:
+        raise SimulationError(f"the folders hold the ranges of more than one corner: {sorted(corners)}")
+    return corners.pop(), found
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("folder", help="the wwc_hold bench's folder of one signoff sim")
+    parser.add_argument("folders", nargs="+",
+                        help="the wwc_hold bench's folders of one corner and of its crossings")
     parser.add_argument("--store", action="store_true", help="choose the corner's code and store it")
     arguments = parser.parse_args()
 
-    corner, runs = samples(arguments.folder)
-    print(f"{'sample':>6} {'hold':>5} {'open':>5} {'open trip mV':>12}  " +
-          " ".join(f"{f'level{code}':>7}" for code in range(8)))
-    for run in runs:
-        trip = f"{run['open_trip_mv']:12.1f}" if "open_trip_mv" in run else f"{'none':>12}"
-        print(f"{run['sample']:6d} {int(run['hold_code']):5d} {int(run['open_first_code']):5d} {trip}  " +
-              " ".join(f"{run[f'level{code}_mv']:7.1f}" for code in range(8)))
+    corner, found = over_range(arguments.folders)
+    holds, opens = [], []
+    for name, runs in found.items():
+        print(f"{'sample':>6} {'hold':>5} {'open':>5} {'open trip mV':>12}  " +
+              " ".join(f"{f'level{code}':>7}" for code in range(8)))
+        for run in runs:
+            trip = f"{run['open_trip_mv']:12.1f}" if "open_trip_mv" in run else f"{'none':>12}"
+            print(f"{run['sample']:6d} {int(run['hold_code']):5d} {int(run['open_first_code']):5d} {trip}  " +
+                  " ".join(f"{run[f'level{code}_mv']:7.1f}" for code in range(8)))
+        own_holds = [int(run["hold_code"]) for run in runs]
+        own_opens = [int(run["open_first_code"]) for run in runs]
+        print(f"{name}: {len(runs)} samples, weakest good sample holds up to code {min(own_holds)}, "
+              f"every open-pull-up sample flips from code {max(own_opens)}")
+        holds += own_holds
+        opens += own_opens
 
-    holds = [int(run["hold_code"]) for run in runs]
-    opens = [int(run["open_first_code"]) for run in runs]
-    print(f"{corner}: {len(runs)} samples, weakest good sample holds up to code {min(holds)}, "
-          f"every open-pull-up sample flips from code {max(opens)}")
+    if len(found) > 1:
+        print(f"{corner} over {', '.join(found)}: weakest good sample holds up to code {min(holds)}, "
+              f"every open-pull-up sample flips from code {max(opens)}")
     if arguments.store:
         reach = reach_of(corner)
         code = chosen_code(reach, holds, opens)
         store_code(corner, "wwc", code, hold_min=min(holds), open_first_max=max(opens),
-                   hold_samples=len(runs))
+                   hold_samples=len(holds))
         print(f"{corner}: wwc = {code}, reach {reach[code]:.1f} kohm")
 
 

@@ -81,3 +81,28 @@ def test_reach_keeps_each_corner_apart(tmp_path):
     assert script().reach_of("ff", table)[0] == pytest.approx(42.4)
     with pytest.raises(SimulationError, match="no reach for corner sf"):
         script().reach_of("sf", table)
+
+
+# RANGE OF ONE CORNER
+
+def test_a_corner_is_judged_over_its_crossings(tmp_path):
+    for name, holds in (("sf", (7, 6)), ("sf_cold", (2, 0)), ("sf_1v95", (7, 7))):
+        folder = tmp_path / name
+        folder.mkdir()
+        for number, hold in enumerate(holds, 1):
+            sample(folder, name, number, hold)
+    corner, found = script().over_range([tmp_path / "sf", tmp_path / "sf_cold", tmp_path / "sf_1v95"])
+    assert corner == "sf"
+    assert list(found) == ["sf", "sf_cold", "sf_1v95"]
+    assert min(int(run["hold_code"]) for runs in found.values() for run in runs) == 0
+
+
+def test_a_range_refuses_two_corners_or_one_given_twice(tmp_path):
+    for name in ("ss", "ss_1v95", "sf_cold"):
+        (tmp_path / name).mkdir()
+        sample(tmp_path / name, name, 1, 7)
+    with pytest.raises(SimulationError, match="more than one corner"):
+        script().over_range([tmp_path / "ss", tmp_path / "sf_cold"])
+    with pytest.raises(SimulationError, match="given twice"):
+        script().over_range([tmp_path / "ss_1v95", tmp_path / "ss_1v95"])
+    assert script().over_range([tmp_path / "ss", tmp_path / "ss_1v95"])[0] == "ss"

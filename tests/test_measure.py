@@ -6,7 +6,7 @@ import pytest
 from keirow.measure import (MeasureError, MonostableError, UnresolvedError, access_time, butterfly_snm,
                             chosen_code, crossing, holding_code, mean_current, read_table, resolve_time,
                             sampled_words, sense_margin, slower_resolution, weak_write_misses, write_margin,
-                            wrong_bits, bitline_timing, least_passing)
+                            wrong_bits, bitline_timing, least_passing, widest_reach)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -448,6 +448,24 @@ def test_chosen_code_keeps_every_open_cell_flipping():
 def test_chosen_code_follows_the_reach_rather_than_the_code():
     reach = [20.0, 25.0, 30.0, 35.0, 40.0, 45.0, 50.0, 55.0]
     assert chosen_code(reach, [7, 6], [0, 0]) == 0
+
+
+def test_widest_reach_takes_the_weaker_screen_at_each_code():
+    cold = [120.0, 100.0, 80.0, 60.0, 50.0, 40.0, 30.0, 20.0]
+    hot = [None, 140.0, 70.0, 65.0, 45.0, 42.0, 31.0, 19.5]
+    assert widest_reach([cold, hot]) == [None, 140.0, 80.0, 65.0, 50.0, 42.0, 31.0, 20.0]
+    assert widest_reach([cold]) == cold
+
+
+def test_widest_reach_refuses_bad_input():
+    with pytest.raises(MeasureError, match="no reach"):
+        widest_reach([])
+    with pytest.raises(MeasureError, match="codes"):
+        widest_reach([[1.0] * 8, [1.0] * 7])
+    with pytest.raises(MeasureError, match="not positive"):
+        widest_reach([[1.0] * 8, [1.0] * 7 + [0.0]])
+    with pytest.raises(MeasureError, match="not a number"):
+        widest_reach([[1.0] * 7 + ["x"]])
 
 
 def test_chosen_code_refuses_bad_input():

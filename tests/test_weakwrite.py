@@ -96,6 +96,13 @@ def test_timeline_refuses_an_empty_run():
 class Corner:
     name = "tt"
     vdd = 1.8
+    temp = 27.0
+
+
+def at_temperature(corner, temp):
+    own = Corner()
+    own.temp = float(temp)
+    return own
 
 
 def test_brackets_take_the_nearest_holding_and_flipping_cells():
@@ -190,16 +197,31 @@ def test_search_reports_reach_levels_and_window(monkeypatch):
     monkeypatch.setattr(weakwrite, "reach", lambda corner, pool: ohms)
     monkeypatch.setattr(weakwrite, "staircase", lambda corner, name: first)
     monkeypatch.setattr(weakwrite, "level_edges", lambda corner, runs, working: (0.517, 1.057))
+    monkeypatch.setattr(weakwrite.spice, "at_temperature", at_temperature)
     result = weakwrite.search_wwc(Corner())
     assert result["reach_kohm"] == pytest.approx([62, 54, 44, 40, 35, 33, 30, 28])
+    assert sorted(result["reach_by_temp_kohm"]) == [-20, 27, 85]
     assert result["levels_mv"][0] == pytest.approx(650.0)
     assert result["levels_mv"][7] == pytest.approx(580.0)
     assert result["window_mv"] == pytest.approx(540.0)
     assert result["working"] == list(range(8))
 
 
+def test_search_takes_the_widest_reach_over_temperature(monkeypatch):
+    weakwrite = bench()
+    by_temp = {27.0: [62e3] * 8, -20.0: [70e3] + [50e3] * 7, 85.0: [None] + [55e3] * 7}
+    monkeypatch.setattr(weakwrite, "reach", lambda corner, pool: by_temp[corner.temp])
+    monkeypatch.setattr(weakwrite, "staircase", lambda corner, name: staircase_run([False] * 8, [True] * 8))
+    monkeypatch.setattr(weakwrite, "level_edges", lambda corner, runs, working: (0.517, 1.057))
+    monkeypatch.setattr(weakwrite.spice, "at_temperature", at_temperature)
+    result = weakwrite.search_wwc(Corner())
+    assert result["reach_kohm"] == [None] + [pytest.approx(62)] * 7
+    assert result["reach_by_temp_kohm"][-20.0][0] == pytest.approx(70)
+
+
 def test_search_fails_when_no_code_works(monkeypatch):
     weakwrite = bench()
+    monkeypatch.setattr(weakwrite.spice, "at_temperature", at_temperature)
     monkeypatch.setattr(weakwrite, "reach", lambda corner, pool: [1e3] * 8)
     monkeypatch.setattr(weakwrite, "staircase", lambda corner, name: staircase_run([True] * 8, [True] * 8))
     with pytest.raises(weakwrite.BenchError, match="no weak-write code works"):
@@ -209,6 +231,7 @@ def test_search_fails_when_no_code_works(monkeypatch):
 def test_search_fails_on_a_gap_in_the_working_codes(monkeypatch):
     weakwrite = bench()
     good = [code == 3 for code in range(8)]
+    monkeypatch.setattr(weakwrite.spice, "at_temperature", at_temperature)
     monkeypatch.setattr(weakwrite, "reach", lambda corner, pool: [1e3] * 8)
     monkeypatch.setattr(weakwrite, "staircase", lambda corner, name: staircase_run(good, [True] * 8))
     with pytest.raises(weakwrite.BenchError, match="not contiguous"):
