@@ -71,7 +71,7 @@ The plan was read against the specification by reviewers who had no part in it, 
 Review of the first cut
 -----------------------
 
-The first cut was read again once it worked on the schematic at the five corners: every netlist, bench and measurement, the failure notes and the open items, with one whole sign-off run and one probed access run at tt and ss. Its findings are R1 to R6. The drawing of the array added L1 to L5, the slower read stack of R1 added R7, and the crossings of R3 added R8. The review of the drawn array, with whole-macro reads on its extraction at every corner, added D1 and D2.
+The first cut was read again once it worked on the schematic at the five corners: every netlist, bench and measurement, the failure notes and the open items, with one whole sign-off run and one probed access run at tt and ss. Its findings are R1 to R6. The drawing of the array added L1 to L5, the slower read stack of R1 added R7, and the crossings of R3 added R8. The review of the drawn array, with whole-macro reads on its extraction at every corner, added D1 and D2, and a later reading of the weak-write screen added D3.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,11 @@ The first cut was read again once it worked on the schematic at the five corners
      - medium
      - The replica row and a replica column are drawn with the array from the bitcell, checked in the array's DRC and LVS, and taken from the extraction. The column's RBL track is the replica bitline, with a real bitline's 16 cells and wire, and a metal 3 strap brings the replica wordline to it from the row's far end (doc/failures/replica_bitline_overloaded.md, doc/failures/replica_wordline_strap_load.md). The drawn replica then left code 0 meeting the SAEC target at every corner, so its driver is 2.25 times a read row's and the detector's pfet 5.04 um (doc/failures/saec_trim_dead_after_replica_drawn.md).
      - DRC and LVS in signoff/array.toml. The sense bench and ``make trim-saec`` read both wordlines and both replica nets from the extraction, and the access and pattern rows simulate the whole extracted array with its replica. ``make saec-sweep`` (doc/records/saec_sweep.txt).
+   * - D3
+     - The weak-write code had little to do with the cells. At all five corners the weakest of 30 good samples held to code 7, so the rule chose code 6 everywhere, with a reach of 63.5 kohm at tt against 10.5 kohm before the slow read stack. At sf with 1.5 V and -20 C the weakest good sample held only to code 0 and no code served. The code was also judged at the corner's own temperature and supply only, although a part is trimmed once and screened anywhere in the range.
+     - high
+     - The code rule now covers the whole range. The trim search takes each code's reach at the corner's own temperature and at -20 and 85 C and keeps the widest, and the code must leave every good sample holding one code higher at the corner and at its crossings at the other temperature end and the other supply, 16 crossings in all. The level itself is not yet reworked. The string falls by 41 to 69 mV from 85 to -20 C, since its level-setting device follows the nfet's mobility, while the good cells' edge rises by 60 to 80 mV in the cold and sits 100 to 150 mV higher at sf than elsewhere. A wider string broke the 30 mV step of B2, a fixed share of VDD cannot span the edge's 0.20 to 0.33 VDD, and a replica of the pull-up side alone misses the far side that decides the flip (failure note "String level moves against the good cells' edge"). The nominal staircase over the range adds sf with 1.95 V and -20 C, where the good cell holds only to code 2. At fs with 1.5 V the open-pull-up cell never holds a 1, so the bench cannot judge those crossings (failure note "Open-pull-up cell holds no 1 at fs and 1.5 V").
+     - ``make trim-wwc`` (trim/codes.csv) and ``make weakwrite-crossings`` over WEAK_CROSSINGS, neither yet run at the full range. The nominal staircase over the 21 corners of the range and 30 samples at sf with -20 C at both supplies, on the schematic.
 
 Reading of the model, controller and flow plan
 ----------------------------------------------
