@@ -37,6 +37,7 @@ The leg's level-setting nfet sits in triode with its gate on WLEV, and WLEV is t
 - A level set as a fixed share of VDD, for instance a servo of the leg onto a resistor tap. It removes the string's own drift, but the edge itself spans about 0.20 VDD (tt and ss at 1.5 V and 85 C) to 0.33 VDD (sf at 1.5 V and -20 C). Eight codes with at most 30 mV a step at 1.95 V span at most 0.108 VDD, so no fixed share reaches both ends with a code to spare.
 - A half-cell replica, judged at DC as a servo of infinite gain would see it. A pull-up of the cell's size with its gate at VSS and a resistor in its source fed an access device of the cell's size into a copy of the leg, and we looked for the WLEV at which its storage node fell to the trip of the cell's inverter. With up to 20 kohm in the source the node stayed above the trip even with WLEV at VDD at every condition, and 40 kohm reached it only at sf with 1.5 V and -20 C, while the whole cell flips at 355 to 410 mV at tt with 1.5 V and -20 C. The far side decides the flip. The bitline held at VDD lifts QB through its access device (to about 0.6 V at tt in the marginal run), which takes gate drive from the pull-up, so a replica of one side does not find the edge.
 
+- WLEV as a share of VDD with a 0.42/1 um nfet, its gate on TE, in the lower arm, so that a stronger or colder nfet lowers WLEV. On the leg with the 8 um lower resistor, the weak codes then rose in the cold as the edge does (code 0 at tt with 1.5 V went from 688 mV at 85 C to 1006 mV at -20 C), but the strong codes still fell (code 7 from 380 to 322 mV), and the steps reached 186 to 512 mV, because WLEV came within about 0.3 V of the threshold at code 0. The leg's own device falls in resistance in the cold whenever it runs well above threshold.
 - The whole cell in its write state at DC. With the cell's wordline at VDD, its far bitline held at VDD by a write driver and WLEV swept upward from the held state, the nominal cell at tt with 1.5 V and -20 C flipped only at 285 mV, against 355 to 410 mV in the weak write, and at tt, ss and fs with 85 C it held at every WLEV up to VDD. The weak write is decided while the cell's storage node shares its charge with a bitline sitting at the level when the wordline opens, which no DC replica sees.
 
 ## Fix
