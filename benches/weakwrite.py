@@ -10,6 +10,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keirow import spice  # noqa: E402
+from keirow.extraction import ExtractionError, joined, subcircuit  # noqa: E402
 from keirow.macro import EDGE, PERIOD, RAMP  # noqa: E402
 from keirow.measure import (MeasureError, bitline_timing, crossing, holding_code, read_table,  # noqa: E402
                             weak_write_misses, widest_reach, write_margin)
@@ -40,10 +41,10 @@ class BenchError(RuntimeError):
 # BENCH CELLS
 
 def _bitcell(netlist_text):
-    match = re.search(r"^\.subckt\s+bitcell\s.*?^\.ends\b[^\n]*", netlist_text, re.M | re.S | re.I)
-    if not match:
-        raise BenchError("the netlist has no bitcell subcircuit")
-    lines = re.sub(r"\n\+", " ", match.group(0)).splitlines()
+    try:
+        lines = joined(subcircuit(netlist_text, "bitcell")).splitlines()
+    except ExtractionError:
+        raise BenchError("the netlist has no bitcell subcircuit") from None
     pull_ups = [index for index, line in enumerate(lines)
                 if re.match(r"^\s*x", line, re.I) and "pfet" in line.lower()
                 and line.split()[1].lower() == "q"]

@@ -213,7 +213,11 @@ The picture is drawn by `make pictures` from trim/codes.csv.
 
 ### Code rule
 
-At each corner the weakwrite bench's staircase (`wwc_hold`) makes weak writes at codes 0 to 7 in rising order on 30 mismatch samples and reports each sample's highest holding code. The chosen code is the one with the lowest reach among the codes where every good sample still holds one code higher and every open-pull-up cell flips (scripts/hold_codes.py). The string ends above the good cells' edge, so every good sample holds to code 7 at all five corners and the rule picks code 6. At 30 samples each for fs and for the ff, 1.5 V, 85 C crossing, every sample held to code 7 and flipped its open-pull-up cell from code 0 (`make weakwrite-sweep`, doc/records/weakwrite_sweep.txt). At ss with 1.95 V and -20 C every good sample also holds to code 7. At sf with 1.5 V and -20 C no code screens, because the weakest of 30 good samples holds only to code 0 and 18 of them flip at code 6 (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). The test mode must not be used there until the string is revised.
+At each corner the weakwrite bench's staircase (`wwc_hold`) makes weak writes at codes 0 to 7 in rising order on 30 mismatch samples and reports each sample's highest holding code. A part is trimmed once and then screened anywhere in the range, so the rule judges each code over the corner's whole range. The chosen code is the one with the lowest reach among the codes where every good sample still holds one code higher, at the corner and at its crossings at the other temperature end and the other supply, and every open-pull-up cell flips. Each code's reach is the widest of those at the corner's own temperature and at -20 and 85 C (`make trim-wwc`, scripts/hold_codes.py).
+
+`make trim-wwc` has not been run, so WWC is still the code 6 that the staircase chose at each corner alone. The string ends above the good cells' edge, so every good sample holds to code 7 at all five corners and that rule picked code 6. At 30 samples each for fs and for the ff, 1.5 V, 85 C crossing, every sample held to code 7 and flipped its open-pull-up cell from code 0 (`make weakwrite-sweep`, doc/records/weakwrite_sweep.txt). At ss with 1.95 V and -20 C every good sample also holds to code 7 (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt).
+
+At sf and -20 C no code screens at either supply. At 1.5 V the weakest of 30 good samples holds only to code 0 and 22 of them flip at code 6, and at 1.95 V four flip even at code 0 and 22 at code 6 (`signoff sim crossings/keirow_crossings.toml wwc_hold --corner sf_cold,sf_cold_1v95 --samples 30`, schematic). The string's levels fall in the cold while the good cells' edge rises, and no level tried so far follows the edge (doc/failures/weakwrite_level_against_the_cells_edge.md). At fs with 1.5 V the open-pull-up cell never holds a 1 after a normal write, so it is caught by a normal write and read, and the weak write has nothing to screen there (doc/failures/weakwrite_open_cell_at_fs_1v5.md). The test mode must not be used at sf and -20 C until the level is revised, and it was not run between -20 C and the sf corner's 85 C.
 
 ## Trim codes
 
@@ -320,6 +324,8 @@ These stand in signoff/pending as this datasheet is written. CI prints the list 
 | item | what is open |
 |---|---|
 | read_bitline_fall of the drawn array | RBL0 falls in 0.786 to 1.424 ns on the extracted array against at most 0.6 ns, because the 2 um storage-gated read device that keeps SAEC live draws about a tenth of the first cut's read current |
-| the weak-write screen at sf, 1.5 V and -20 C | no WWC code serves there, since the weakest of 30 good samples holds only to code 0. The record predates the write window |
+| the weak-write screen at sf and -20 C | no WWC code serves at 1.5 V or at 1.95 V, since the weakest of 30 good samples holds only to code 0 at 1.5 V and four flip at code 0 at 1.95 V |
+| the weak-write screen at fs and 1.5 V | the open-pull-up cell holds no 1 there, so the bench cannot judge the good cells' hold code |
+| the weak-write reach | 63.5 kohm at tt at code 6 against 10.5 kohm before the slow read stack, and WWC sits one below the end of the string at every corner until the level follows the cells' edge |
 | the model's differential at sense enable | about twice the transistors' at every corner, so it serves for trends and not as a margin |
 | CI time | over the project's aim of 30 minutes on eight cores and 180 CPU-minutes (CPU time in the README) |
