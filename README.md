@@ -48,7 +48,7 @@ Three more parts sit beside the circuits.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 08042ee with an empty HOME, which exited 0 after 74.8 minutes. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended SIGNOFF PASS with all 17 rows met, and its stretch row standby_leakage was met. The pattern, access and model runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
+The figures below come from one run of `.ci/run` in a fresh clone of commit 68ea14a with an empty HOME, held to two cores by `taskset -c 0,1` as on CI's machine, which exited 0 after 123.0 minutes. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended SIGNOFF PASS with all 17 rows met, and its stretch row standby_leakage was met. The pattern, access and model runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | row | limit | figure | corners |
 |---|---|---|---|
@@ -199,22 +199,28 @@ The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of th
 
 ## CPU time
 
-From the run folders of the CI run of 08042ee by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core, and the times are each run's wall time. The planted faults' runs are not in the table.
+From the run folders of the CI run of 68ea14a on two cores by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core, and the times are each run's wall time. The planted faults' runs are not in the table.
 
 | bench | runs | each, mean (min) | longest (min) | total (CPU-min) |
 |---|---|---|---|---|
-| access | 10 | 4.24 | 4.50 | 42.4 |
-| bist | 1 | 0.01 | 0.01 | 0.0 |
-| flow | 1 | 1.85 | 1.85 | 1.8 |
-| leakage | 1 | 0.33 | 0.33 | 0.3 |
-| model | 5 | 4.30 | 4.60 | 21.5 |
-| pattern | 5 | 9.20 | 10.20 | 46.0 |
-| sense | 150 | 0.29 | 0.45 | 43.0 |
-| snm | 155 | 0.02 | 0.03 | 3.0 |
-| weakwrite | 150 | 0.28 | 0.37 | 42.2 |
-| all | 478 | | | 200.2 |
+| access | 10 | 3.97 | 4.65 | 39.7 |
+| bist | 1 | 0.00 | 0.00 | 0.0 |
+| flow | 1 | 1.72 | 1.72 | 1.7 |
+| leakage | 1 | 0.70 | 0.70 | 0.7 |
+| model | 5 | 5.59 | 6.21 | 28.0 |
+| pattern | 5 | 9.26 | 10.06 | 46.3 |
+| sense | 150 | 0.27 | 0.36 | 40.5 |
+| snm | 155 | 0.02 | 0.03 | 2.5 |
+| weakwrite | 150 | 0.27 | 0.39 | 39.9 |
+| all | 478 | | | 199.3 |
 
-That run took 74.8 minutes on eight cores and 235.0 CPU-minutes of user and system time by `time`, with four runs at a time, since the release run still held memory when CI computed its limit. signoff/keirow.toml's rows took 52.6 minutes of it and its faults 20.6 minutes. The model bench adds 21.5 CPU-minutes over five corners. Under its planted fault signoff runs it again at each corner, and in the release run those five runs took 37.6 CPU-minutes in 21 minutes of wall time at the end of the run, where nothing else ran beside them. The flow takes 1.9 minutes and the bist bench a second. Every other bench took about a fifth less than in the CI run of 1864992, with the same printed figures. The run is over our aims of 30 minutes and 180 CPU-minutes, so ci_time stands in signoff/pending. We did not run it on two cores. By estimate, at two runs at a time, the 235.0 CPU-minutes take about 120 minutes there, at CI's limit.
+| run | cores | wall time (min) | CPU time (min) |
+|---|---|---|---|
+| 68ea14a on this machine, two runs at a time | 2 | 123.0 | 227.3 |
+| 08042ee on this machine, four runs at a time | 8 | 74.8 | 235.0 |
+| 65219f3 on CI's machine | 2 | 66.1, failed | not printed |
+
+On two cores signoff/keirow.toml's rows took 101.1 minutes and its faults 19.6 minutes, mostly the model fault's five runs one after the other. The eight-core figure is from the run of 08042ee, since the final run was made on two cores only. Every figure that a row judges came out the same in both runs. CI's own machine finished 65219f3 in 66.1 minutes and failed, because its model run at tt was killed for lack of memory (doc/failures/parallel_runs_out_of_memory.md). That run did nearly the same work as the run of 68ea14a, short of one model run, in 66.1 minutes against 123.0 here, so by estimate the run of 68ea14a takes about 70 minutes on CI's machine. On this machine two cores take 123.0 minutes, over CI's 120, and both the wall time on eight cores and the 227.3 CPU-minutes are over our aims of 30 minutes and 180 CPU-minutes, so ci_time stands in signoff/pending.
 
 These changes made the difference.
 

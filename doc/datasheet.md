@@ -47,7 +47,7 @@ Every cell of the extracted array is good, so a weak write leaves a word unchang
 
 ## Characteristics
 
-From the CI run of commit 08042ee, at the codes of trim/codes.csv. Sampled figures are the worst corner's mean less 3 sigma of 30 mismatch samples.
+From the CI run of commit 68ea14a, at the codes of trim/codes.csv. Sampled figures are the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | figure | value | where | run on |
 |---|---|---|---|
@@ -328,4 +328,4 @@ These stand in signoff/pending as this datasheet is written. CI prints the list 
 | the weak-write screen at fs and 1.5 V | the open-pull-up cell holds no 1 there, so the bench cannot judge the good cells' hold code |
 | the weak-write reach | 63.5 kohm at tt at code 6 against 10.5 kohm before the slow read stack, and WWC sits one below the end of the string at every corner until the level follows the cells' edge |
 | the model's differential at sense enable | about twice the transistors' at every corner, so it serves for trends and not as a margin |
-| CI time | over the project's aim of 30 minutes on eight cores and 180 CPU-minutes (CPU time in the README) |
+| CI time | 123.0 minutes on two cores of the development machine, over CI's 120, and 227.3 CPU-minutes against the aim of 180 (CPU time in the README) |
