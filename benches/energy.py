@@ -24,10 +24,6 @@ BLOCKS = {"control": ["XCONTROL"],
 TOLERANCE_PCT = 0.5
 BITLINES = ("v(xkeirow.rbl0)", "v(xkeirow.rblb0)")
 
-# The pattern bench's window for its supply current
-FIRST = 1
-LAST = 32
-
 # Words 6 and 7 are bitwise inverses, so every DOUT toggles between reads of them, and every write
 # of word 3 stores the inverse of what it holds. Cycle 0 settles the state and is not counted.
 # Reads of one word, which leave DOUT standing, separate the outputs' share of a read.
@@ -172,9 +168,10 @@ def pattern(corner):
     # The pattern bench checks its own writes by reading them back
     check("pattern", stimulus, table, corner.vdd, None)
 
-    blocks, whole = energies(table, corner.vdd, [stimulus.edge(FIRST), stimulus.edge(LAST)])
+    window = [stimulus.edge(PATTERN.CURRENT_FIRST), stimulus.edge(PATTERN.CURRENT_LAST)]
+    blocks, whole = energies(table, corner.vdd, window)
     shares = block_shares("pattern", blocks, whole)
-    cycles = LAST - FIRST
+    cycles = PATTERN.CURRENT_LAST - PATTERN.CURRENT_FIRST
     print(f"idd_ua = {whole[0] / (corner.vdd * cycles * stimulus.period) * 1e6:.2f}")
     print(f"energy_pattern_pj = {whole[0] / cycles * 1e12:.3f}")
     for block, values in blocks.items():

@@ -16,6 +16,10 @@ INVERSE = 0xFFFF
 MAX_STEP = 0.4e-9
 BYPASS = True
 
+# Cycles over which the supply current is averaged
+CURRENT_FIRST = 1
+CURRENT_LAST = 32
+
 
 def cycles():
     """Checkerboard into every word, then its inverse word by word, each cycle reading the last write,
@@ -54,7 +58,7 @@ def pattern(corner, max_step=MAX_STEP, bypass=BYPASS):
 
     # SUPPLY CURRENT
     current = -table["vvdd#branch"]
-    idd = measure.mean_current(time, current, stimulus.edge(1), stimulus.edge(32))
+    idd = measure.mean_current(time, current, stimulus.edge(CURRENT_FIRST), stimulus.edge(CURRENT_LAST))
 
     # WORDLINES IN THE LOW PHASE
     # Cycles 0 and 1 must leave every read wordline low while the bitlines precharge

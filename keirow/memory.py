@@ -6,6 +6,8 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
+from keirow.extraction import joined
+
 # ngspice holds a copy of the binned model in every kit device instance. Slope and base sit a
 # little above the whole-macro pattern deck (5007 devices, 4.11 GB) and the weak-write deck
 # (1430 devices, 1.19 GB) as measured at tt.
@@ -29,10 +31,7 @@ def _lines(path, seen):
         return []
     seen.add(path)
     lines = []
-    for raw in path.read_text(errors="replace").splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-            continue
+    for raw in joined(path.read_text(errors="replace")).splitlines():
         match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", raw, re.I)
         if match:
             lines.extend(_lines(path.parent / match.group(1), seen))
