@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff flow trim trim-saec trim-wwc saec-sweep weakwrite-sweep weakwrite-crossings crossings step-convergence readwrite-sweep timing model-codes weakwrite-marginal energy netlists layout pictures clean
+.PHONY: all deps pattern test unit signoff flow trim trim-saec trim-wwc saec-sweep weakwrite-sweep wwc-range weakwrite-crossings crossings step-convergence readwrite-sweep timing model-codes weakwrite-marginal energy netlists layout pictures clean
 
 all: pattern
 
@@ -69,16 +69,12 @@ trim: trim-saec trim-wwc
 
 # The weak-write columns alone, leaving SAEC as it stands. Each corner's code then follows from
 # 30 staircase samples at the corner and at every crossing of its range in WEAK_CROSSINGS.
-trim-wwc: deps netlists
-	$(SIGNOFF) sim signoff/keirow.toml trim_wwc --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/trim_wwc
+trim-wwc: deps netlists wwc-range
+	$(SIGNOFF) sim signoff/keirow.toml trim_wwc --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 2 --out build/trim_wwc
 	@for corner in $(CORNERS); do \
-		range="$$corner $$(printf '%s\n' $(WEAK_CROSSINGS) | grep "^$${corner}_")"; \
-		for run in $$range; do \
-			$(SIGNOFF) sim crossings/keirow_crossings.toml wwc_hold --corner $$run --samples 30 -j 2 \
-				--out build/wwc_hold/$$run || exit 1; \
-		done; \
-		$(PYTHON) scripts/hold_codes.py --store $$(for run in $$range; do echo build/wwc_hold/$$run/spec/wwc_hold; done) \
-			|| exit 1; \
+		$(PYTHON) scripts/hold_codes.py --store --corner $$corner \
+			$$(printf -- '--corner %s\n' $$(printf '%s\n' $(WEAK_CROSSINGS) | grep "^$${corner}_")) \
+			build/wwc_hold/spec/wwc_hold || exit 1; \
 	done
 
 # The SAEC columns alone, when only the read path has changed
@@ -107,13 +103,17 @@ weakwrite-sweep: deps netlists
 WEAK_CROSSINGS := tt_cold_1v5 tt_cold_1v95 tt_hot_1v5 tt_hot_1v95 ss_1v95 ss_hot ss_hot_1v95 \
 	ff_1v5 ff_cold ff_cold_1v5 sf_cold sf_1v95 sf_cold_1v95 fs_hot fs_1v5 fs_hot_1v5
 
-weakwrite-crossings: deps netlists
+# The staircase at every corner and crossing of the range, 30 samples each, run once for trim-wwc
+# and weakwrite-crossings
+wwc-range: deps netlists
+	$(SIGNOFF) sim crossings/keirow_crossings.toml wwc_hold \
+		--corner $(subst $(space),$(comma),$(CORNERS) $(WEAK_CROSSINGS)) --samples 30 -j $(JOBS) --out build/wwc_hold
+
+weakwrite-crossings: wwc-range
 	@mkdir -p doc/records
 	@{ echo "# Recorded by make weakwrite-crossings: weak writes at all eight codes in rising order, 30 samples, schematic"; \
-	  for corner in $(WEAK_CROSSINGS); do \
-		$(SIGNOFF) sim crossings/keirow_crossings.toml wwc_hold --corner $$corner --samples 30 -j $(JOBS) \
-			--out build/weakwrite_crossings/$$corner 2>&1; \
-		$(PYTHON) scripts/hold_codes.py build/weakwrite_crossings/$$corner/spec/wwc_hold 2>&1; \
+	  for corner in $(CORNERS) $(WEAK_CROSSINGS); do \
+		$(PYTHON) scripts/hold_codes.py --corner $$corner build/wwc_hold/spec/wwc_hold 2>&1; \
 	  done; \
 	} | tee doc/records/weakwrite_crossings.txt
 

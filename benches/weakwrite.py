@@ -260,8 +260,12 @@ def _flipped(at, cell, moment, value=1):
     return high != bool(value)
 
 
-def figures(corner, name, timeline):
-    """One run's outcome from its waveforms, in SI units, with a list per weak-write cycle."""
+def figures(corner, name, timeline, open_may_be_lost=False):
+    """One run's outcome from its waveforms, in SI units, with a list per weak-write cycle.
+
+    With open_may_be_lost, an open-pull-up cell that lost its data before the weak write is
+    reported as open_lost rather than refused, and its flips are then left out.
+    """
     waves = {key.lower(): value for key, value in
              read_table(corner.folder / f"{name}.data").items()}
     time = waves["time"]
@@ -285,7 +289,8 @@ def figures(corner, name, timeline):
     last = timeline.writes[-1]
     if _flipped(at, "xgood", first, last):
         raise BenchError("the good cell does not hold its data when the weak write starts")
-    if _flipped(at, "xopen", first, last):
+    open_lost = _flipped(at, "xopen", first, last)
+    if open_lost and not open_may_be_lost:
         raise BenchError("the open-pull-up cell lost its data before the weak write")
 
     cells = ["xgood", "xopen"]
@@ -310,6 +315,7 @@ def figures(corner, name, timeline):
 
     result["good_flips"] = flips["xgood"]
     result["open_flips"] = flips["xopen"]
+    result["open_lost"] = open_lost
 
     # First weak write, which is the whole run in CI
     result["good_flipped"] = result["good_flips"][0]
@@ -318,7 +324,7 @@ def figures(corner, name, timeline):
     result["level"] = result["levels"][0]
     result["wlev"] = result["wlevs"][0]
     result["wwl_width"] = result["widths"][0]
-    if result["open_flipped"]:
+    if result["open_flipped"] and not open_lost:
         difference = waves["v(xopen.q)"] - waves["v(xopen.qb)"]
         flip = crossing(time, difference, 0.0, "fall", first)
         result["open_flip_time"] = flip - first
@@ -331,9 +337,9 @@ def cells(corner):
     return "\n".join([open_pullup_cell(text), weak_pullup_cell(text), GATES])
 
 
-def simulate(corner, name, timeline, level=None, width=None, weak=None):
+def simulate(corner, name, timeline, level=None, width=None, weak=None, open_may_be_lost=False):
     spice.run(corner, name, deck(corner, cells(corner), name, timeline, level, width, weak))
-    return figures(corner, name, timeline)
+    return figures(corner, name, timeline, open_may_be_lost)
 
 
 def single(corner, code, name, level=None, width=None):
@@ -594,13 +600,17 @@ WRITES = (1, 0, 1)
 def main(arguments):
     corner = spice.Corner()
     if arguments == ["--staircase"]:
-        run = staircase(corner, "staircase")
+        # A cell that cannot hold a 1 at all fails the normal write and read of the march, so
+        # the staircase still judges the good cell where the open one lost its data first
+        run = simulate(corner, "staircase", Timeline(writes=(1,), codes=range(CODES)), open_may_be_lost=True)
         print(f"hold_code = {holding_code(list(range(CODES)), run['good_flips'])}")
-        opened = [code for code in range(CODES) if run["open_flips"][code]]
-        print(f"open_first_code = {opened[0] if opened else CODES}")
+        print(f"open_lost = {int(run['open_lost'])}")
+        if not run["open_lost"]:
+            opened = [code for code in range(CODES) if run["open_flips"][code]]
+            print(f"open_first_code = {opened[0] if opened else CODES}")
         for code in range(CODES):
             print(f"level{code}_mv = {run['levels'][code] * 1e3:.1f}")
-        if run["open_flipped"]:
+        if "open_trip" in run:
             print(f"open_trip_mv = {run['open_trip'] * 1e3:.1f}")
         return
     if arguments == ["--marginal"]:

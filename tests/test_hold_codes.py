@@ -15,10 +15,10 @@ def script():
     return module
 
 
-def sample(folder, corner, number, hold, opened=0, trip=True):
+def sample(folder, corner, number, hold, opened=0, trip=True, lost=False):
     path = folder / f"{corner}_sample_{number}"
     path.mkdir()
-    lines = [f"hold_code = {hold}", f"open_first_code = {opened}"]
+    lines = [f"hold_code = {hold}", f"open_lost = {int(lost)}"] + ([] if lost else [f"open_first_code = {opened}"])
     lines += [f"level{code}_mv = {650 - 10 * code}" for code in range(8)]
     if trip:
         lines.append("open_trip_mv = 780.5")
@@ -43,6 +43,39 @@ def test_samples_refuse_a_missing_or_garbled_log(tmp_path):
     (tmp_path / "tt_sample_2" / "command.log").write_text("hold_code = seven\n")
     with pytest.raises(SimulationError, match="hold_code was not printed"):
         script().samples(tmp_path)
+
+
+def test_a_lost_open_cell_leaves_out_its_first_code(tmp_path):
+    sample(tmp_path, "fs", 1, 6, opened=2)
+    sample(tmp_path, "fs", 2, 5, trip=False, lost=True)
+    _, runs = script().samples(tmp_path)
+    assert runs[0]["open_first_code"] == 2
+    assert runs[1]["open_lost"] == 1
+    assert "open_first_code" not in runs[1]
+
+
+def test_samples_refuse_an_open_cell_neither_lost_nor_held(tmp_path):
+    sample(tmp_path, "fs", 1, 6)
+    log = tmp_path / "fs_sample_1" / "command.log"
+    log.write_text(log.read_text().replace("open_lost = 0", "open_lost = 2"))
+    with pytest.raises(SimulationError, match="not 0 or 1"):
+        script().samples(tmp_path)
+    log.write_text(log.read_text().replace("open_lost = 2\n", ""))
+    with pytest.raises(SimulationError, match="open_lost was not printed"):
+        script().samples(tmp_path)
+
+
+def test_named_corners_are_read_from_one_folder(tmp_path):
+    sample(tmp_path, "sf", 1, 5)
+    sample(tmp_path, "sf_cold", 1, 3)
+    sample(tmp_path, "sf_cold_1v95", 2, 4)
+    corner, found = script().over_range([tmp_path], ["sf", "sf_cold"])
+    assert corner == "sf"
+    assert {name: [run["hold_code"] for run in runs] for name, runs in found.items()} == {"sf": [5], "sf_cold": [3]}
+    with pytest.raises(SimulationError, match="no sample runs of sf_hot"):
+        script().over_range([tmp_path], ["sf_hot"])
+    with pytest.raises(SimulationError, match="need one folder"):
+        script().over_range([tmp_path, tmp_path], ["sf"])
 
 
 def test_samples_refuse_an_empty_folder_or_mixed_corners(tmp_path):

@@ -176,12 +176,13 @@ More targets run outside CI and record their results.
 
 | command | what it does |
 |---|---|
-| `make trim` | searches SAEC and the weak-write reach on transistors at every corner, then picks WWC from 30 staircase samples a corner, and writes trim/codes.csv |
+| `make trim` | searches SAEC and the weak-write reach on transistors at every corner, then picks WWC from 30 staircase samples at each corner and at its crossings in WEAK_CROSSINGS, and writes trim/codes.csv |
 | `make trim-saec` | the SAEC part of `make trim` alone |
 | `make saec-sweep` | access time at all eight SAEC codes at ss and ff, recorded in doc/records/saec_sweep.txt |
 | `make weakwrite-sweep` | 30 samples at all eight weak-write codes at fs and at the ff, 1.5 V, 85 C crossing, recorded in doc/records/weakwrite_sweep.txt |
 | `make crossings` | each block's shortest bench at the crossings, recorded in doc/records/crossings.txt |
-| `make weakwrite-crossings` | the weak-write staircase with 30 samples at the two crossings where the first cut's cell flipped a good cell, recorded in doc/records/weakwrite_crossings.txt |
+| `make wwc-range` | the weak-write staircase with 30 samples at every corner and at the 16 crossings of WEAK_CROSSINGS, the range over which one code serves, in one run folder that `make trim-wwc` and `make weakwrite-crossings` read |
+| `make weakwrite-crossings` | the hold codes of `make wwc-range` at every corner and crossing, recorded in doc/records/weakwrite_crossings.txt |
 | `make step-convergence` | access and supply current at tt against the time step, recorded in doc/records/step_convergence.txt |
 | `make readwrite-sweep` | the differential at SE in all 16 columns of the extracted array, with the written data equal and opposite to the data read, and the first read after power-up, at every corner, recorded in doc/records/readwrite_sweep.txt |
 | `make timing` | setup and hold of each input group, TE against a weak write and the shortest clock period, at ss and ff on the extracted array, recorded in doc/records/timing.txt |

@@ -167,6 +167,8 @@ With TE high, a write does not pull the low-going write bitline to VSS. Its weak
 | TE rises before the rising edge of the first weak-write cycle | at least 20 ns (WLEV settles to a quarter step within 11.2 ns at every corner and code) | `tap_settle` of benches/weakwrite.py, run once at each corner outside signoff, schematic |
 | WWL pulse needed by a weak write | about 2.5 ns at ss, the slowest-flipping corner | `minimum_width` of benches/weakwrite.py, run once at each corner outside signoff, schematic |
 
+The first weak write after normal writes starts with its bitline at VDD, and at 1.5 V the leg's switches have not brought it to the code's level when the wordline opens, 54 mV above it at ss at code 6, so the screen there reaches less far than the trim table gives (doc/failures/weakwrite_first_level_unsettled.md).
+
 A read made in test mode while a weak write changes the written data sees the write pair move at the rising edge. In one nominal tt sense run with TE high, the differential at SE fell from 173 to 127 mV for a 1 and from 151 to 105 mV for a 0, so a tester reads the background back in cycles that make no weak write. The WWL pulse of control serves normal and weak writes alike, and the sign-off run holds it to at least 2.5 ns in the project row weak_write_pulse. WWC 0 gives the highest level on the bitline, which is the weakest pull.
 
 ### Flip level
@@ -217,7 +219,7 @@ At each corner the weakwrite bench's staircase (`wwc_hold`) makes weak writes at
 
 `make trim-wwc` has not been run, so WWC is still the code 6 that the staircase chose at each corner alone. The string ends above the good cells' edge, so every good sample holds to code 7 at all five corners and that rule picked code 6. At 30 samples each for fs and for the ff, 1.5 V, 85 C crossing, every sample held to code 7 and flipped its open-pull-up cell from code 0 (`make weakwrite-sweep`, doc/records/weakwrite_sweep.txt). At ss with 1.95 V and -20 C every good sample also holds to code 7 (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt).
 
-At sf and -20 C no code screens at either supply. At 1.5 V the weakest of 30 good samples holds only to code 0 and 22 of them flip at code 6, and at 1.95 V four flip even at code 0 and 22 at code 6 (`signoff sim crossings/keirow_crossings.toml wwc_hold --corner sf_cold,sf_cold_1v95 --samples 30`, schematic). The string's levels fall in the cold while the good cells' edge rises, and no level tried so far follows the edge (doc/failures/weakwrite_level_against_the_cells_edge.md). At fs with 1.5 V the open-pull-up cell never holds a 1 after a normal write, so it is caught by a normal write and read, and the weak write has nothing to screen there (doc/failures/weakwrite_open_cell_at_fs_1v5.md). The test mode must not be used at sf and -20 C until the level is revised, and it was not run between -20 C and the sf corner's 85 C.
+At sf and -20 C no code screens at either supply. At 1.5 V the weakest of 30 good samples holds only to code 0 and 22 of them flip at code 6, and at 1.95 V four flip even at code 0 and 22 at code 6 (`signoff sim crossings/keirow_crossings.toml wwc_hold --corner sf_cold,sf_cold_1v95 --samples 30`, schematic). The string's levels fall in the cold while the good cells' edge rises. A fixed share of VDD from a res_high_po divider on each bitline served every crossing of the range with a code to spare, sf at code 2, but raised the supply current at tt past its limit, so it was not taken (doc/failures/weakwrite_level_against_the_cells_edge.md). At fs with 1.5 V the open-pull-up cell mostly cannot hold a 1 after a normal write, so it is caught by a normal write and read, and the staircase then judges the good cells alone (doc/failures/weakwrite_open_cell_at_fs_1v5.md). Over fs's range of 30 samples each, at the corner, at 85 C and at 1.5 V at both temperature ends, the weakest good sample holds to code 7, 29 and 23 of the open-pull-up samples lose their 1 at 1.5 V with -20 and 85 C, and the rest flip from code 1, so WWC 6 serves fs with a code to spare (`signoff sim crossings/keirow_crossings.toml wwc_hold --corner fs,fs_hot,fs_1v5,fs_hot_1v5 --samples 30`, schematic). The test mode must not be used at sf and -20 C until the level is revised, and it was not run between -20 C and the sf corner's 85 C.
 
 ## Trim codes
 

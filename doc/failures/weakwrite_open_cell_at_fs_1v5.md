@@ -10,7 +10,7 @@ Without its pull-up, Q is charged only through the access nfet, which stops near
 
 ## Fix
 
-None made. The bench is right to refuse a run whose open cell never held its data, so these two crossings give no hold codes for the good cells either. Judging fs at 1.5 V needs the bench to report the good cells' hold code on its own when the open cell fails before the weak write, which is a change to what the bench counts and is left to the lead.
+The open-pull-up cell is caught there by the march's normal write and read, so the staircase no longer stops. Where the open cell lost its 1 before the weak write, it prints open_lost = 1 and leaves out the open cell's first flipping code, and scripts/hold_codes.py counts that sample as caught at every code while it still judges the good cell's hold code. The weakwrite bench of the sign-off run still refuses such a run, since there the open cell must flip in the weak write itself.
 
 ## Run
 
