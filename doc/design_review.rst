@@ -160,7 +160,7 @@ The first cut was read again once it worked on the schematic at the five corners
    * - D3
      - The weak-write code had little to do with the cells. At all five corners the weakest of 30 good samples held to code 7, so the rule chose code 6 everywhere, with a reach of 63.5 kohm at tt against 10.5 kohm before the slow read stack. At sf with 1.5 V and -20 C the weakest good sample held only to code 0 and no code served. The code was also judged at the corner's own temperature and supply only, although a part is trimmed once and screened anywhere in the range.
      - high
-     - The code rule now covers the whole range. The trim search takes each code's reach at the corner's own temperature and at -20 and 85 C and keeps the widest, and the code must leave every good sample holding one code higher at the corner and at its crossings at the other temperature end and the other supply, 16 crossings in all. The level itself is not yet reworked. The string falls by 41 to 69 mV from 85 to -20 C, since its level-setting device follows the nfet's mobility, while the good cells' edge rises by 60 to 80 mV in the cold and sits 100 to 150 mV higher at sf than elsewhere. A wider string broke the 30 mV step of B2, and a replica of the pull-up side alone misses the far side that decides the flip. A res_high_po divider on each bitline, which holds a fixed share of VDD, served every crossing with 30 samples and would take code 2 at sf, but it raised the pattern bench's supply current at tt to 301.66 uA against 300 uA for a cause not yet found, so it was not taken (failure note "String level moves against the good cells' edge"). The nominal staircase over the range adds sf with 1.95 V and -20 C, where the good cell holds only to code 2. At fs with 1.5 V the open-pull-up cell never holds a 1 and is caught by the march's normal write and read, so the staircase now judges the good cells there and counts that open cell as caught at every code (failure note "Open-pull-up cell holds no 1 at fs and 1.5 V").
+     - The code rule now covers the whole range. The trim search takes each code's reach at the corner's own temperature and at -20 and 85 C and keeps the widest, and the code must leave every good sample holding one code higher at the corner and at its crossings at the other temperature end and the other supply, 16 crossings in all. The level itself is not yet reworked. The string falls by 41 to 69 mV from 85 to -20 C, since its level-setting device follows the nfet's mobility, while the good cells' edge rises by 60 to 80 mV in the cold and sits 100 to 150 mV higher at sf than elsewhere. A wider string broke the 30 mV step of B2, and a replica of the pull-up side alone misses the far side that decides the flip. A res_high_po divider on each bitline, which holds a fixed share of VDD, served every crossing with 30 samples and would take code 2 at sf, but its pass gate raised the pattern bench's supply current at tt to 301.66 uA against 300 uA, by a path not yet found, so it was not taken (failure note "String level moves against the good cells' edge"). The nominal staircase over the range adds sf with 1.95 V and -20 C, where the good cell holds only to code 2. At fs with 1.5 V the open-pull-up cell never holds a 1 and is caught by the march's normal write and read, so the staircase now judges the good cells there and counts that open cell as caught at every code (failure note "Open-pull-up cell holds no 1 at fs and 1.5 V").
      - ``make trim-wwc`` (trim/codes.csv) and ``make weakwrite-crossings`` over WEAK_CROSSINGS, neither yet run at the full range. The nominal staircase over the 21 corners of the range, 30 samples at sf with -20 C at both supplies and over fs's range, on the schematic. The hold-code script's tests cover a lost open cell and a folder that holds several corners.
    * - D4
      - The datasheet gave one supply current, 294.42 uA at tt with a read and a write in every cycle, the row with the least margin against its limit of 300 uA. It told a user of the line buffer neither what a read, a write or an idle clock costs nor which block draws the most.

@@ -48,7 +48,7 @@ Three more parts sit beside the circuits.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 68ea14a with an empty HOME, held to two cores by `taskset -c 0,1` as on CI's machine, which exited 0 after 123.0 minutes. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended SIGNOFF PASS with all 17 rows met, and its stretch row standby_leakage was met. The pattern, access and model runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
+The figures below come from one run of `.ci/run` in a fresh clone of commit 7b86a93 with an empty HOME on eight cores of this machine, which exited 0 after 91.9 minutes. The run of 68ea14a, held to two cores by `taskset -c 0,1` as on CI's machine, gave the same figures. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended SIGNOFF PASS with all 17 rows met, and its stretch row standby_leakage was met. The pattern, access and model runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | row | limit | figure | corners |
 |---|---|---|---|
@@ -200,28 +200,30 @@ The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of th
 
 ## CPU time
 
-From the run folders of the CI run of 68ea14a on two cores by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded on its own core, and the times are each run's wall time. The planted faults' runs are not in the table.
+From the run folders of the CI run of 7b86a93 on eight cores by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded, and the times are each run's wall time. The planted faults' runs are not in the table.
 
 | bench | runs | each, mean (min) | longest (min) | total (CPU-min) |
 |---|---|---|---|---|
-| access | 10 | 3.97 | 4.65 | 39.7 |
-| bist | 1 | 0.00 | 0.00 | 0.0 |
-| flow | 1 | 1.72 | 1.72 | 1.7 |
-| leakage | 1 | 0.70 | 0.70 | 0.7 |
-| model | 5 | 5.59 | 6.21 | 28.0 |
-| pattern | 5 | 9.26 | 10.06 | 46.3 |
-| sense | 150 | 0.27 | 0.36 | 40.5 |
-| snm | 155 | 0.02 | 0.03 | 2.5 |
-| weakwrite | 150 | 0.27 | 0.39 | 39.9 |
-| all | 478 | | | 199.3 |
+| access | 10 | 4.28 | 4.63 | 42.8 |
+| bist | 1 | 0.01 | 0.01 | 0.0 |
+| flow | 1 | 2.12 | 2.12 | 2.1 |
+| leakage | 1 | 0.28 | 0.28 | 0.3 |
+| model | 5 | 4.79 | 5.26 | 23.9 |
+| pattern | 5 | 9.56 | 10.68 | 47.8 |
+| sense | 150 | 0.28 | 0.36 | 42.4 |
+| snm | 155 | 0.02 | 0.03 | 2.8 |
+| weakwrite | 150 | 0.25 | 0.34 | 37.8 |
+| all | 478 | | | 200.0 |
 
 | run | cores | wall time (min) | CPU time (min) |
 |---|---|---|---|
 | 68ea14a on this machine, two runs at a time | 2 | 123.0 | 227.3 |
 | 08042ee on this machine, four runs at a time | 8 | 74.8 | 235.0 |
 | 65219f3 on CI's machine | 2 | 66.1, failed | not printed |
+| f16f0f5 on CI's machine | 2 | 66.6 | not printed |
+| 7b86a93 on this machine, four runs at a time | 8 | 91.9 | 237.0 |
 
-On two cores signoff/keirow.toml's rows took 101.1 minutes and its faults 19.6 minutes, mostly the model fault's five runs one after the other. The eight-core figure is from the run of 08042ee, since the final run was made on two cores only. Every figure that a row judges came out the same in both runs. CI's own machine finished 65219f3 in 66.1 minutes and failed, because its model run at tt was killed for lack of memory (doc/failures/parallel_runs_out_of_memory.md). That run did nearly the same work as the run of 68ea14a, short of one model run, in 66.1 minutes against 123.0 here, so by estimate the run of 68ea14a takes about 70 minutes on CI's machine. On this machine two cores take 123.0 minutes, over CI's 120, and both the wall time on eight cores and the 227.3 CPU-minutes are over our aims of 30 minutes and 180 CPU-minutes, so ci_time stands in signoff/pending.
+In the final run, of 7b86a93 on eight cores, signoff/keirow.toml's rows took 67.9 minutes and its faults 22.4 minutes, mostly the model fault's five runs one after the other. For its first minutes two scratch pattern runs of another design shared the machine, so its wall time is longer than the 74.8 minutes of 08042ee. The two-core figure is from the run of 68ea14a, where the rows took 101.1 minutes and the faults 19.6 minutes. Every figure that a row judges came out the same in all three runs. CI's own two-core machine finished f16f0f5 in 66.6 minutes, within CI's 120, where 65219f3 had failed after 66.1 minutes because its model run at tt was killed for lack of memory (doc/failures/parallel_runs_out_of_memory.md). On this machine two cores take 123.0 minutes, and both the wall time on eight cores and the 237.0 CPU-minutes are over our aims of 30 minutes and 180 CPU-minutes, so ci_time stands in signoff/pending.
 
 These changes made the difference.
 

@@ -47,7 +47,7 @@ Every cell of the extracted array is good, so a weak write leaves a word unchang
 
 ## Characteristics
 
-From the CI run of commit 68ea14a, at the codes of trim/codes.csv. Sampled figures are the worst corner's mean less 3 sigma of 30 mismatch samples.
+From the CI run of commit 7b86a93, which gave the same figures as that of 68ea14a, at the codes of trim/codes.csv. Sampled figures are the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | figure | value | where | run on |
 |---|---|---|---|

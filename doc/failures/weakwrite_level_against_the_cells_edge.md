@@ -40,7 +40,7 @@ The leg's level-setting nfet sits in triode with its gate on WLEV, and WLEV is t
 - WLEV as a share of VDD with a 0.42/1 um nfet, its gate on TE, in the lower arm, so that a stronger or colder nfet lowers WLEV. On the leg with the 8 um lower resistor, the weak codes then rose in the cold as the edge does (code 0 at tt with 1.5 V went from 688 mV at 85 C to 1006 mV at -20 C), but the strong codes still fell (code 7 from 380 to 322 mV), and the steps reached 186 to 512 mV, because WLEV came within about 0.3 V of the threshold at code 0. The leg's own device falls in resistance in the cold whenever it runs well above threshold.
 - The whole cell in its write state at DC. With the cell's wordline at VDD, its far bitline held at VDD by a write driver and WLEV swept upward from the held state, the nominal cell at tt with 1.5 V and -20 C flipped only at 285 mV, against 355 to 410 mV in the weak write, and at tt, ss and fs with 85 C it held at every WLEV up to VDD. The weak write is decided while the cell's storage node shares its charge with a bitline sitting at the level when the wordline opens, which no DC replica sees.
 
-- A fixed share of VDD set by resistors alone, built and run over the whole range. Each bitline got its own res_high_po divider across VDD, 56 kohm above a 3 um pfet switch and 31 kohm below, then seven equal 1.1 um units in binary segments that 4 um nfets near VSS short by code, and a 4 um nfet at the bottom. A pass gate, a 2 um low-threshold nfet and a 1/0.35 um low-threshold pfet, joined the bitline to the divider's middle in test mode only. The nominal staircase over the 21 corners of the range put code 0 at 0.442 to 0.445 VDD and code 7 at 0.355 to 0.359 VDD, with at most 27.6 mV a step (ff, 1.95 V, -20 C). With 30 samples at every corner and crossing, the weakest good sample held to code 7 over the tt, ss and ff ranges and to code 3 over the sf range (code 3 at sf with 1.5 V and -20 C, code 5 at 1.95 V and -20 C), so every crossing had a code to spare and sf would take code 2. The share did not need to span the whole edge, as the attempt above assumed, since only each process's cold end binds its code. Every open-pull-up sample flipped from code 0, at ss from code 1. It missed the supply current. The pattern bench at tt read 301.66 uA against at most 300 uA, where the present design reads 294.42 uA in the same run on this machine, and with the legs emptied 295.91 uA. The extra charge falls in the half nanosecond after the write window closes, 118 fC a cycle, and neither a one-leg transient (3.1 fC a rising bitline edge against 3.6 fC for the present leg's switch) nor the weakwrite bench's deck with control and all 16 drivers (1916 fC a normal-write cycle at tt against 1949 fC) shows it, so its cause was not found. Its reach also rose, since the levels sit higher than the string's. The trim search, stopped part way, bracketed the reach at code 6 between 48.6 and 81.6 kohm at tt and between 34.6 and 41.4 kohm at ff, at the first temperature it had searched there, and at ss with -20 C no pull-up up to 500 kohm flipped at code 6. Two earlier cuts of it failed as well. Pass switches with VDD on their gates left the bitline up to 520 mV above code 0's share when the wordline opened at ss, and still 80 mV above it as low-threshold devices. A divider with the bitline as its middle node put its own 30 fF on every bitline and read 328.21 uA at tt.
+- A fixed share of VDD set by resistors alone, built and run over the whole range. Each bitline got its own res_high_po divider across VDD, 56 kohm above a 3 um pfet switch and 31 kohm below, then seven equal 1.1 um units in binary segments that 4 um nfets near VSS short by code, and a 4 um nfet at the bottom. A pass gate, a 2 um low-threshold nfet and a 1/0.35 um low-threshold pfet, joined the bitline to the divider's middle in test mode only. The nominal staircase over the 21 corners of the range put code 0 at 0.442 to 0.445 VDD and code 7 at 0.355 to 0.359 VDD, with at most 27.6 mV a step (ff, 1.95 V, -20 C). With 30 samples at every corner and crossing, the weakest good sample held to code 7 over the tt, ss and ff ranges and to code 3 over the sf range (code 3 at sf with 1.5 V and -20 C, code 5 at 1.95 V and -20 C), so every crossing had a code to spare and sf would take code 2. The share did not need to span the whole edge, as the attempt above assumed, since only each process's cold end binds its code. Every open-pull-up sample flipped from code 0, at ss from code 1. It missed the supply current. The pattern bench at tt read 301.66 uA against at most 300 uA, where the present design reads 294.42 uA in the same run on this machine, and with the legs emptied 295.91 uA. The extra charge falls in the half nanosecond after the write window closes, 118 fC a cycle, and neither a one-leg transient (3.1 fC a rising bitline edge against 3.6 fC for the present leg's switch) nor the weakwrite bench's deck with control and all 16 drivers (1916 fC a normal-write cycle at tt against 1949 fC) shows it, so its cause was not found. The pass gate carries it. With the gates that drive it but no divider the pattern bench read 300.92 uA, and with the divider and those gates but no pass gate 295.37 uA. Its reach also rose, since the levels sit higher than the string's. The trim search, stopped part way, bracketed the reach at code 6 between 48.6 and 81.6 kohm at tt and between 34.6 and 41.4 kohm at ff, at the first temperature it had searched there, and at ss with -20 C no pull-up up to 500 kohm flipped at code 6. Two earlier cuts of it failed as well. Pass switches with VDD on their gates left the bitline up to 520 mV above code 0's share when the wordline opened at ss, and still 80 mV above it as low-threshold devices. A divider with the bitline as its middle node put its own 30 fF on every bitline and read 328.21 uA at tt.
 
 The present string has the pass-switch fault too, worst at fs and ss with 1.5 V (failure note "First weak write runs above its level").
 
@@ -50,4 +50,4 @@ None yet. A fixed share of VDD serves every crossing, but the divider that sets 
 
 ## Run
 
-The nominal staircase is `signoff sim crossings/keirow_crossings.toml wwc_hold --samples 0` over the 21 corners of the range, and the 30 samples are the same bench with `--corner sf_cold_1v95` and `--corner sf_cold` and `--samples 30 -j 2`, read by scripts/hold_codes.py. The edges come from a probe of the weakwrite bench's staircase with WLEV forced in place of the string, and the string's levels, the cell's trip and the two replicas from DC runs, all at each process's own res_high_po corner, on the schematic and outside the repository. The fixed-share divider was run on a copy of the design outside the repository: the nominal staircase and 30 samples over the range with `signoff sim crossings/keirow_crossings.toml wwc_hold`, the trim search `signoff sim signoff/keirow.toml trim_wwc` stopped after its first corners, and `signoff sim signoff/keirow.toml pattern --corner tt` on it, on the present design and on it with the legs emptied, and a copy of the weakwrite bench's tt deck on both designs with the supply current saved.
+The nominal staircase is `signoff sim crossings/keirow_crossings.toml wwc_hold --samples 0` over the 21 corners of the range, and the 30 samples are the same bench with `--corner sf_cold_1v95` and `--corner sf_cold` and `--samples 30 -j 2`, read by scripts/hold_codes.py. The edges come from a probe of the weakwrite bench's staircase with WLEV forced in place of the string, and the string's levels, the cell's trip and the two replicas from DC runs, all at each process's own res_high_po corner, on the schematic and outside the repository. The fixed-share divider was run on a copy of the design outside the repository: the nominal staircase and 30 samples over the range with `signoff sim crossings/keirow_crossings.toml wwc_hold`, the trim search `signoff sim signoff/keirow.toml trim_wwc` stopped after its first corners, and `signoff sim signoff/keirow.toml pattern --corner tt` on it, on the present design and on copies of its deck with the legs emptied, without the divider and without the pass gate, and a copy of the weakwrite bench's tt deck on both designs with the supply current saved.
