@@ -436,9 +436,10 @@ REACH_STEPS = math.ceil(math.log2(math.log(REACH_HIGH / REACH_LOW) / (REACH_FIRS
 REACH_RUNS = REACH_FIRST + CODES * REACH_STEPS
 
 
-def staircase(corner, name, weak=None):
+def staircase(corner, name, weak=None, open_may_be_lost=False):
     """Weak writes at every code in rising order after one normal write of a 1."""
-    return simulate(corner, name, Timeline(writes=(1,), codes=range(CODES)), weak=weak)
+    return simulate(corner, name, Timeline(writes=(1,), codes=range(CODES)), weak=weak,
+                    open_may_be_lost=open_may_be_lost)
 
 
 def brackets(resistances, flips):
@@ -602,7 +603,7 @@ def main(arguments):
     if arguments == ["--staircase"]:
         # A cell that cannot hold a 1 at all fails the normal write and read of the march, so
         # the staircase still judges the good cell where the open one lost its data first
-        run = simulate(corner, "staircase", Timeline(writes=(1,), codes=range(CODES)), open_may_be_lost=True)
+        run = staircase(corner, "staircase", open_may_be_lost=True)
         print(f"hold_code = {holding_code(list(range(CODES)), run['good_flips'])}")
         print(f"open_lost = {int(run['open_lost'])}")
         if not run["open_lost"]:
