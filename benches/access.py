@@ -15,12 +15,15 @@ CODES = range(8)
 # Within 1% of a 5 ps run at tt, where 50 ps read 4% slow (make step-convergence)
 MAX_STEP = 20e-12
 
-REPLICA_PROBES = ("v(xkeirow.rwlr)", "v(xkeirow.rblr)")
+# The far column's read pair beside the replica bitline, for their rise above VDD as the wordlines come up
+FAR_COLUMN = 15
+REPLICA_PROBES = ("v(xkeirow.rwlr)", "v(xkeirow.rblr)", f"v(xkeirow.rbl{FAR_COLUMN})", f"v(xkeirow.rblb{FAR_COLUMN})")
 
 
 def access(corner, saec, name, max_step=MAX_STEP):
     """Read access in ns at one SAEC code, after checking every word that was read, with the peak of
-    VGND in mV and the half-VDD crossings of the read and replica wordlines and the replica bitline."""
+    VGND in mV, the half-VDD crossings of the read and replica wordlines and the replica bitline, and
+    the highest rise above VDD of the replica bitline and of the far read pair over both reads."""
     # Word 7 is the bitwise inverse of word 6, so every DOUT toggles on the second read. The reads
     # are back to back, and the pattern run checks that DOUT holds through a cycle without a read.
     cycles = [Cycle(read=FIRST, expected=checkerboard(FIRST)),
@@ -44,6 +47,14 @@ def access(corner, saec, name, max_step=MAX_STEP):
                  for name, vector, direction in (("wordline_ns", f"v(xkeirow.rwl{SECOND})", "rise"),
                                                  ("replica_wordline_ns", "v(xkeirow.rwlr)", "rise"),
                                                  ("replica_ns", "v(xkeirow.rblr)", "fall"))}
+
+    # Both reads, from the first rising edge to the end of the run
+    start = stimulus.edge(0) - 1e-9
+    crossings["replica_peak_mv"] = measure.peak_above(time, table["v(xkeirow.rblr)"], corner.vdd,
+                                                      start, stimulus.stop) * 1e3
+    crossings["read_pair_peak_mv"] = max(
+        measure.peak_above(time, table[f"v(xkeirow.{line}{FAR_COLUMN})"], corner.vdd, start, stimulus.stop)
+        for line in ("rbl", "rblb")) * 1e3
     return (measure.access_time(time, table["v(clk)"], douts, corner.vdd, after) * 1e9,
             float(table["v(vgnd)"].max()) * 1e3, crossings)
 

@@ -620,6 +620,18 @@ def flip_level(levels, flipped):
     return (max(flips) + min(held)) / 2
 
 
+def peak_above(t, v, level, start, stop):
+    """Highest excursion of a node above a level inside a window, in volts, negative where it stays below."""
+    t, v = _waveform(t, v, "node")
+    level = _scalar("level", level)
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    inside = (t >= start) & (t <= stop)
+    if not inside.any():
+        raise MeasureError(f"no point of the waveform lies from {start:g} to {stop:g} s")
+    return float(v[inside].max()) - level
+
+
 def later_readout(readouts):
     """The (latch, DOUT) delays of the readout whose DOUT comes last, as the access time takes the last bit."""
     readouts = list(readouts)

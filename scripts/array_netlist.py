@@ -7,12 +7,12 @@ ROWS = 16
 COLUMNS = 16
 REPLICA_ROW = ROWS
 DUMMY_ROW = ROWS + 1
-# The replica column's cells in these rows discharge the replica bitline from their RBL side, all 16
-# as on a real bitline. Joining their RBLB side too moved SE only 12 ps earlier at tt (0.577 against
-# 0.589 ns from RWLEN), since the replica wordline with the column's strap and gates set most of the lag.
-# With the replica's wordline driver scaled to that load, SE comes at 0.515 ns, against 0.494 ns on the
-# schematic replica and 0.559 ns on the replica row alone.
-COLUMN_DISCHARGING_ROWS = tuple(range(ROWS))
+# Three cells of the replica column, at its far end from the replica row, discharge the replica bitline
+# from their RBL side. Each storage-gated device of 2 um sheds channel charge onto the bitline as its
+# read-wordline device pulls the stack node down, about 70 mV a stack at ff on the replica bitline's load.
+# All 16 on lifted it 0.9 V above VDD at every read; three keep it within about 0.25 V at every corner,
+# and the other 13 cells stay as the column's load with both stacks tied off.
+COLUMN_DISCHARGING_ROWS = (0, 1, 2)
 
 
 class BitcellError(ValueError):

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from keirow.measure import (MeasureError, MonostableError, UnresolvedError, access_time, butterfly_snm,
+from keirow.measure import (MeasureError, MonostableError, UnresolvedError, access_time, butterfly_snm, peak_above,
                             chosen_code, crossing, holding_code, mean_current, read_table, resolve_time,
                             sampled_words, sense_margin, slower_resolution, weak_write_misses, write_margin,
                             wrong_bits, bitline_timing, least_passing, integral, window_integrals, shares_pct,
@@ -605,3 +605,26 @@ def test_shares_refuse_no_whole():
         shares_pct({"first": 1e-12}, 0.0, 0.5)
     with pytest.raises(MeasureError, match="no parts"):
         shares_pct({}, 1e-12, 0.5)
+
+
+# PEAK ABOVE A LEVEL
+
+def test_peak_above_takes_the_window_only():
+    t = np.linspace(0.0, 4e-9, 401)
+    v = 1.8 + 0.25 * np.exp(-((t - 2e-9) / 0.1e-9) ** 2)
+    v[t < 0.5e-9] = 2.6
+    assert peak_above(t, v, 1.8, 1e-9, 4e-9) == pytest.approx(0.25, abs=1e-3)
+    assert peak_above(t, v, 1.8, 0.0, 4e-9) == pytest.approx(0.8, abs=1e-3)
+
+
+def test_peak_above_is_negative_below_the_level():
+    t = np.linspace(0.0, 1e-9, 11)
+    assert peak_above(t, np.full(11, 1.7), 1.8, 0.0, 1e-9) == pytest.approx(-0.1)
+
+
+def test_peak_above_refuses_an_empty_window_and_a_garbled_trace():
+    t = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(MeasureError, match="no point"):
+        peak_above(t, np.full(11, 1.8), 1.8, 2e-9, 3e-9)
+    with pytest.raises(MeasureError, match="non-finite"):
+        peak_above(t, np.r_[np.full(10, 1.8), np.nan], 1.8, 0.0, 1e-9)
