@@ -37,11 +37,14 @@ flow:
 	flow/run.sh
 
 # Outside CI; redraws the two layout pictures in doc/ from the built array, the weak-write
-# curves from the trim table and the model's record, and access against SAEC from the records
+# curves from the trim table and the model's record, access against SAEC from the records, and
+# the read path at tt from an access run
 pictures: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/array.gds
 	$(PYTHON) scripts/plot_trim.py doc/weakwrite_code.png
 	$(PYTHON) scripts/plot_access.py doc/access_saec.png
+	$(SIGNOFF) sim signoff/keirow.toml access --corner tt --out build/read_path
+	$(PYTHON) scripts/plot_read_path.py build/read_path/spec/access/tt_temp_-20 doc/read_path_tt.png
 
 # MAIN JOB
 pattern: deps netlists layout

@@ -15,9 +15,11 @@ CODES = range(8)
 # Within 1% of a 5 ps run at tt, where 50 ps read 4% slow (make step-convergence)
 MAX_STEP = 20e-12
 
-# The far column's read pair beside the replica bitline, for their rise above VDD as the wordlines come up
+# The far column's read pair beside the replica bitline, for their rise above VDD as the wordlines come
+# up, and SE for the datasheet's picture of the read path
 FAR_COLUMN = 15
-REPLICA_PROBES = ("v(xkeirow.rwlr)", "v(xkeirow.rblr)", f"v(xkeirow.rbl{FAR_COLUMN})", f"v(xkeirow.rblb{FAR_COLUMN})")
+REPLICA_PROBES = ("v(xkeirow.rwlr)", "v(xkeirow.rblr)", f"v(xkeirow.rbl{FAR_COLUMN})",
+                  f"v(xkeirow.rblb{FAR_COLUMN})", "v(xkeirow.se)")
 
 
 def access(corner, saec, name, max_step=MAX_STEP):
@@ -43,20 +45,20 @@ def access(corner, saec, name, max_step=MAX_STEP):
 
     after = stimulus.edge(1) - 1e-9
     edge = measure.crossing(time, table["v(clk)"], corner.vdd / 2, "rise", after)
-    crossings = {name: (measure.crossing(time, table[vector], corner.vdd / 2, direction, edge) - edge) * 1e9
+    figures = {name: (measure.crossing(time, table[vector], corner.vdd / 2, direction, edge) - edge) * 1e9
                  for name, vector, direction in (("wordline_ns", f"v(xkeirow.rwl{SECOND})", "rise"),
                                                  ("replica_wordline_ns", "v(xkeirow.rwlr)", "rise"),
                                                  ("replica_ns", "v(xkeirow.rblr)", "fall"))}
 
     # Both reads, from the first rising edge to the end of the run
     start = stimulus.edge(0) - 1e-9
-    crossings["replica_peak_mv"] = measure.peak_above(time, table["v(xkeirow.rblr)"], corner.vdd,
+    figures["replica_peak_mv"] = measure.peak_above(time, table["v(xkeirow.rblr)"], corner.vdd,
                                                       start, stimulus.stop) * 1e3
-    crossings["read_pair_peak_mv"] = max(
+    figures["read_pair_peak_mv"] = max(
         measure.peak_above(time, table[f"v(xkeirow.{line}{FAR_COLUMN})"], corner.vdd, start, stimulus.stop)
         for line in ("rbl", "rblb")) * 1e3
     return (measure.access_time(time, table["v(clk)"], douts, corner.vdd, after) * 1e9,
-            float(table["v(vgnd)"].max()) * 1e3, crossings)
+            float(table["v(vgnd)"].max()) * 1e3, figures)
 
 
 def main():
@@ -70,10 +72,10 @@ def main():
             print(f"access_ns_saec{code} = {nanoseconds:.3f}")
         return
 
-    nanoseconds, vgnd, crossings = access(corner, codes(corner.name, "saec"), "access")
+    nanoseconds, vgnd, figures = access(corner, codes(corner.name, "saec"), "access")
     print(f"access_ns = {nanoseconds:.3f}")
     print(f"vgnd_peak_mv = {vgnd:.1f}")
-    for name, value in crossings.items():
+    for name, value in figures.items():
         print(f"{name} = {value:.3f}")
 
 

@@ -16,9 +16,27 @@ XNNC WM2 RWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=2.835 l=0.15 ad=0.7655 as=0.765
 XWP RWLR WLN VDD VDD sky130_fd_pr__pfet_01v8 w=6.75 l=0.15 ad=1.823 as=1.823 pd=14.04 ps=14.04
 XWN RWLR WLN VSS VSS sky130_fd_pr__nfet_01v8 w=3.375 l=0.15 ad=0.9113 as=0.9113 pd=7.29 ps=7.29
 
+* BITLINE PRECHARGE
+* The replica's precharge is released by its own wordline, not by PCHB. As the replica wordline rises,
+* each stack's 2 um storage-gated device sheds channel charge onto the bitline while its stack node
+* falls, which lifted the bitline 0.9 V above VDD with the precharge already off. Held on until the
+* wordline has passed the release gate, the precharge returns that charge to VDD. SE then keeps it
+* off for the rest of the high phase, because a bitline restored after the wordline falls would drop
+* SE and fire the wordlines a second time. In a cycle without a read it holds the bitline all cycle.
+XRLPA RELEASEB PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XRLPB RELEASEB RWLR RLP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XRLPC RLP SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XRLNA RELEASEB PCHB RLN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XRLNB RLN RWLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XRLNC RLN SE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XRLIP RELEASE RELEASEB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
+XRLIN RELEASE RELEASEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+* 5 um holds the bitline within about 0.25 V of VDD at ff while 12 stacks shed their charge.
+* At 2.5 um it rose 0.43 V at tt.
+XPC RBLR RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.361 as=1.361 pd=10.62 ps=10.62
+
 * BITLINE LOAD
-* The replica column and its stacks are drawn with the array; here is one readout's precharge and input gate
-XPC RBLR PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+* The replica column and its stacks are drawn with the array; here is one readout's equalizer and input gate
 XEQ RBLR VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XSA VSS RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.54 as=0.54 pd=4.54 ps=4.54
 

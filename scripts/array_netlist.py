@@ -7,12 +7,13 @@ ROWS = 16
 COLUMNS = 16
 REPLICA_ROW = ROWS
 DUMMY_ROW = ROWS + 1
-# Three cells of the replica column, at its far end from the replica row, discharge the replica bitline
-# from their RBL side. Each storage-gated device of 2 um sheds channel charge onto the bitline as its
-# read-wordline device pulls the stack node down, about 70 mV a stack at ff on the replica bitline's load.
-# All 16 on lifted it 0.9 V above VDD at every read; three keep it within about 0.25 V at every corner,
-# and the other 13 cells stay as the column's load with both stacks tied off.
-COLUMN_DISCHARGING_ROWS = (0, 1, 2)
+# Twelve cells of the replica column, from its far end, discharge the replica bitline from their RBL
+# side, and the four next to the replica row keep both stacks tied off as load. Each 2 um storage-gated
+# device sheds about 1 fC onto the bitline as its stack node falls, which the replica's precharge
+# returns to VDD before it lets go. Twelve stacks leave the bitline within about 0.25 V of VDD at ff
+# with SE as early as 16 gave at every corner. Three stacks alone, with no precharge held, kept it within
+# 0.25 V but put SE 0.3 ns later at tt and the differential at SE near 490 mV.
+COLUMN_DISCHARGING_ROWS = tuple(range(12))
 
 
 class BitcellError(ValueError):
