@@ -293,6 +293,26 @@ The model, the controller and the flow were built to the fixed plan. These cases
      - Not made. The replica's timing, the SAEC trim and every access figure are taken on transistors with the lift in place, and nothing fails from it, but it forward-biases the drain junction of the replica bitline's precharge pfet for a few tens of picoseconds every read.
      - The access and sense benches at every corner. The lift itself is printed by no bench.
 
+Review of the model-and-logic landings
+--------------------------------------
+
+The whole macro as built, with every row met, was read again with one CI run on a clean clone and probes on the extracted array at the corners' own codes. The review's findings and what covers each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Every cell of the replica column discharges the replica bitline, so the rising replica wordline lets 16 storage-gated devices shed channel charge onto it. The access bench at tt on the extracted array put it 712 mV above VDD at -20 C and 802 mV at 85 C, and the review's probe 862 mV at ff, which forward-biases the precharge pfet's drain junction and puts up to 2.8 V on the detector's gates at every read. F8 had seen the same lift in the model's block deck.
+     - high
+     - The replica's precharge is released by its own gate, PCHB and (RWLR or SE), so it returns the shed charge to VDD while the replica wordline rises, and it is 5.04 um wide. Twelve cells of the column discharge the replica bitline (doc/failures/replica_bitline_kicked_above_vdd.md). SAEC was retrimmed.
+     - The project rows replica_bitline_peak and read_bitline_peak, at most 300 mV above VDD from the access bench at every corner and both temperature ends. At tt the replica bitline rose 162 and 171 mV and the far read pair 98 and 113 mV at -20 and 85 C.
+
 Changes made during design
 --------------------------
 
@@ -304,7 +324,7 @@ Two parts of the weak-write path differ from the plan. Both were forced by simul
 The read path differs from the plan in three places, from R1 and D2, and each is covered by the sense bench and the access and pattern rows.
 
 - The storage-gated read device is 0.42/2 um, so that the bitline moves slowly enough against the replica path for SAEC to set the swing at sense enable.
-- The replica row and column are drawn with the array from the bitcell (D2). The replica wordline carries a real row's read gates and then the column's, and the replica bitline is a real column's read bitline with all 16 cells discharging it.
+- The replica row and column are drawn with the array from the bitcell (D2). The replica wordline carries a real row's read gates and then the column's, and the replica bitline is a real column's read bitline with twelve of its cells discharging it. The replica's precharge is released by the replica wordline, not by PCHB (V1).
 - The output latches are clocked by LCLK, two inversions after sense enable, so that the sense-enable driver carries only the amplifiers.
 
 The write port differs from the plan in its timing (D1). A normal write drives its bitlines only inside a window that opens at the falling clock, and the write wordline pulse starts two stages later.

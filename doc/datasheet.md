@@ -21,7 +21,7 @@ keirow is a 16-word by 16-bit register file with one read port and one write por
 RE, RA, WE, WA and DIN are sampled at the rising edge of CLK, with 1.5 ns of setup and 0.3 ns of hold (Timing, below). TE, WWC and SAEC are not sampled. They reach the write drivers, the tap string and the replica directly, so they are static levels that change only in cycles without a write, and TE rises at least 20 ns before the first weak write and falls only after the last weak write's cycle has ended. The read uses the high phase and the write the low phase, so a read and a write of the same word in one cycle return the old data.
 
 - RA and RE pass through latches that are transparent while CLK is low.
-- At the rising edge the bitline precharge turns off and the read and replica wordlines rise. The replica wordline runs along a drawn replica row with a real row's 32 read gates and then down a drawn replica column, whose 16 cells discharge the replica bitline, which fires sense enable through the SAEC delay. Sense enable latches the sense amplifiers and ends the wordlines. LCLK follows sense enable through two inverters and opens the output latches. DOUT updates within the high phase.
+- At the rising edge the bitline precharge turns off and the read and replica wordlines rise. The replica wordline runs along a drawn replica row with a real row's 32 read gates and then down a drawn replica column, where twelve cells discharge the replica bitline, which fires sense enable through the SAEC delay. The replica bitline's own precharge lets go only once the replica wordline is up, so the charge that the stacks shed as they turn on goes to VDD and the bitline stays within 0.3 V of it. Sense enable latches the sense amplifiers and ends the wordlines. LCLK follows sense enable through two inverters and opens the output latches. DOUT updates within the high phase.
 - At the falling edge the bitlines and sense amplifiers precharge. The write window WIN opens, the write drivers swing the write bitlines, and two stages later a self-timed WWL pulse writes the word captured at the rising edge. The window closes after the wordline has fallen, and both write bitlines of every column then stand at VDD through the next high phase, so a read does not depend on the data being written. In test mode the drivers keep the whole-cycle timing of WEN, because the weak level needs most of the high phase to settle.
 - The first read after power-up returns the stored word, since WIN stays closed until the first falling clock.
 - With RE low no read wordline fires and DOUT keeps its last value. With WE low no write wordline fires.
