@@ -110,15 +110,24 @@ module keirow (
     logic [3:0] write_address;
     logic [15:0] write_data;
     logic write_open = 1'b0;
+    logic weak_pair_held = 1'b0;
     realtime edge_time = -1.0e9;
     realtime te_changed = -1.0e9;
 
+    // A weak write's drivers hold their pair until the next edge, where the low-going write bitline
+    // returns to VDD through the coupling to its read bitline while the next read's bitlines float.
+    // The datasheet forbids a read in that cycle, so the model reads it as unknown and says so.
     always @(posedge CLK) begin
         edge_time = $realtime;
 
         if (RE === 1'b1 && !$isunknown(RA) && !$isunknown(SAEC)) begin
             reads[RA] = reads[RA] + 1;
-            DOUT <= #(access_ns(SAEC)) held(RA, words[RA]);
+            if (weak_pair_held) begin
+                $error("keirow: read of word %0d at %.3f ns in the cycle after a weak write", RA, $realtime);
+                DOUT <= #(access_ns(SAEC)) 'x;
+            end else begin
+                DOUT <= #(access_ns(SAEC)) held(RA, words[RA]);
+            end
         end else if (RE !== 1'b0) begin
             DOUT <= #(access_ns(0)) 'x;
         end
@@ -127,6 +136,7 @@ module keirow (
         write_address = WA;
         write_data = DIN;
         write_open = WE !== 1'b0;
+        weak_pair_held = WE !== 1'b0 && TE !== 1'b0;
     end
 
     always @(negedge CLK) begin

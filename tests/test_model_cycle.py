@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from keirow import icarus
+from keirow.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 SMOKE = Path(__file__).resolve().parent / "cases" / "model_smoke.sv"
@@ -35,3 +36,17 @@ def test_every_check_ran(results):
 @pytest.mark.parametrize("name", CHECKS)
 def test_model_cycle(results, name):
     assert results.get(name) == "pass"
+
+
+# READ AFTER A WEAK WRITE
+
+def test_read_after_weak_write_reads_unknown(tmp_path):
+    case = SMOKE.parent / "model_read_after_weak_write.sv"
+    with pytest.raises(SimulationError, match="vvp failed"):
+        icarus.simulate(tmp_path, "weak_read", [ROOT / "model" / "keirow.sv", case], includes=[ROOT / "model"])
+    lines = (tmp_path / "weak_read_vvp.log").read_text().splitlines()
+    assert "done" in lines
+    assert "check read_after_weak_write_unknown pass" in lines
+    assert "check read_after_idle_cycle pass" in lines
+    flagged = [line for line in lines if "in the cycle after a weak write" in line]
+    assert len(flagged) == 1 and "word 2" in flagged[0]
