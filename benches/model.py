@@ -35,10 +35,6 @@ RAMP_STOP = 48e-9
 
 # A 2 uA pull moves the replica bitline by about 0.1 V/ns, slow against the detector's own delay
 PULL = 2e-6
-# Each capacitance is taken from 50 mV under VDD, past the step that the precharge leaves as it lets go.
-# The read bitline's runs to about its swing at sense enable.
-TOP = 0.05
-BITLINE_SWING = 0.25
 
 MODEL = ROOT / "model" / "keirow.sv"
 
@@ -143,14 +139,16 @@ def reads():
 
 
 def selects(timing, vdd):
-    """The predecoded select of each read row, set with the address one input delay after an edge."""
+    """The predecoded select of each read row, which follows the address once control's read address
+    latches open at the falling clock."""
     levels = input_levels(timing)
     lines = []
     for row in (FIRST, SECOND):
         steps = []
         for index, (time, _) in enumerate(levels["RE"]):
             address = sum(levels[f"RA{bit}"][index][1] << bit for bit in range(4))
-            steps.append((time, int(address == row)))
+            opens = time if index == 0 else max(time, timing.edge(index - 1) + PERIOD / 2)
+            steps.append((opens, int(address == row)))
         lines += [f"VSEL{row} SEL{row}_SOURCE 0 {pwl(steps, vdd)}", f"RSEL{row} SEL{row}_SOURCE SEL{row} 1k"]
     return lines
 
@@ -189,7 +187,12 @@ def read_path(corner, code, text, wire):
     for column in READ_COLUMNS:
         for row in range(ROWS):
             wordline = f"RWL{row}" if row in (FIRST, SECOND) else "0"
-            lines.append(f"XC{column}_{row} 0 {wordline} VDD VDD RBL{column} RBLB{column} VDD 0 VGND bitcell")
+            pair = f"RBL{column} RBLB{column}"
+            if row == SECOND:
+                pair = f"RBL{column}_CELL RBLB{column}_CELL"
+                lines += [f"VPROBE_RBL{column} RBL{column} RBL{column}_CELL 0",
+                          f"VPROBE_RBLB{column} RBLB{column} RBLB{column}_CELL 0"]
+            lines.append(f"XC{column}_{row} 0 {wordline} VDD VDD {pair} VDD 0 VGND bitcell")
         lines += [f"CRBL{column} RBL{column} 0 {wire[f'RBL{column}']:.4g}f",
                   f"CRBLB{column} RBLB{column} 0 {wire[f'RBLB{column}']:.4g}f",
                   f"XREAD{column} RBL{column} RBLB{column} PCHB SE LCLK DOUT{column} VDD 0 readout",
@@ -218,6 +221,15 @@ def copy_replica(code, readout):
             *gate_load("B_LCLK", "B_LCLK", gate_widths(readout, "LCLK"), COLUMNS)]
 
 
+def replica_stack():
+    """One replica stack on copies of the replica wordline and bitline, through a probe for its current."""
+    return ["* REPLICA STACK",
+            "EF_RWLR F_RWLR 0 RWLR 0 1",
+            "EF_RBLR F_RBLR 0 RBLR 0 1",
+            "VPROBE_RBLR F_RBLR F_STACK 0",
+            "XF_STACK F_STACK VDD F_RWLR VGND model_stack"]
+
+
 def pulled(prefix, node):
     """A precharge that lets go, and the small current that then pulls the node down."""
     return [f"V{prefix}_PCHB {prefix}_PCHB 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {{vdd}})",
@@ -236,17 +248,6 @@ def detector(wire):
     return lines
 
 
-def bitline(wire, column=READ_COLUMNS[-1]):
-    """A readout's bitline with its 16 stacks off, pulled down by the same current."""
-    lines = ["* READ BITLINE",
-             *pulled("D", "D_RBL"),
-             "XD_READ D_RBL VDD D_PCHB 0 0 D_DOUT VDD 0 readout",
-             f"CD_RBL D_RBL 0 {wire[f'RBL{column}']:.4g}f"]
-    for row in range(ROWS):
-        lines.append(f"XD_STACK{row} D_RBL {'VDD' if row % 2 else '0'} 0 0 model_stack")
-    return lines
-
-
 def stacks():
     """A selected stack on a slow drain ramp, and an unselected one with its storage gate high."""
     return ["* READ STACKS",
@@ -258,10 +259,11 @@ def stacks():
 
 def saved():
     names = ["v(clk)", "v(rwlen)", "v(rwlr)", f"v(rwl{SECOND})", "v(rblr)", "v(se)",
-             "v(b_rblr)", "v(b_se)", "v(c_rblr)", "v(xdet.det)", "v(d_rbl)", "v(e_d1)",
-             "ve1#branch", "ve2#branch"]
+             "v(b_rblr)", "v(b_se)", "v(c_rblr)", "v(xdet.det)", "v(e_d1)",
+             "ve1#branch", "ve2#branch", "vprobe_rblr#branch"]
     for column in READ_COLUMNS:
-        names += [f"v(xread{column}.qb)", f"v(dout{column})", f"v(rbl{column})", f"v(rblb{column})"]
+        names += [f"v(xread{column}.qb)", f"v(dout{column})", f"v(rbl{column})", f"v(rblb{column})",
+                  f"vprobe_rbl{column}#branch", f"vprobe_rblb{column}#branch"]
     return names
 
 
@@ -275,8 +277,8 @@ def block_deck(corner, code, other):
              *replica_subcircuit(wire),
              *read_path(corner, code, text, wire),
              *copy_replica(other, readout),
+             *replica_stack(),
              *detector(wire),
-             *bitline(wire),
              *stacks(),
              "* ANALYSIS",
              ".options klu",
@@ -309,13 +311,11 @@ def block_figures(corner, code, other):
     def cross(name, level, edge, after):
         return measure.crossing(time, table[name], level, edge, after)
 
-    # DETECTOR AND CAPACITANCES
+    # DETECTOR
     trip = cross("v(xdet.det)", half, "rise", START)
     v_detector = float(numpy.interp(trip, time, table["v(c_rblr)"]))
     if not 0 < v_detector < vdd:
         raise SimulationError(f"the detector trips at {v_detector:.3f} V")
-    c_replica = measure.ramp_capacitance(time, table["v(c_rblr)"], PULL, vdd - TOP, v_detector, RELEASE)
-    c_bitline = measure.ramp_capacitance(time, table["v(d_rbl)"], PULL, vdd - TOP, vdd - BITLINE_SWING, RELEASE)
 
     # STACK CURRENTS
     ramp = (time > START) & (time < RAMP_STOP)
@@ -340,7 +340,7 @@ def block_figures(corner, code, other):
     t_other = copy_sense - copy_detected
     step = (t_other - t_code) / (other - code)
 
-    readouts, douts, differentials = [], [], []
+    readouts, douts, differentials, charges = [], [], [], []
     for column in READ_COLUMNS:
         bit = (checkerboard(SECOND) >> column) & 1
         flip = cross(f"v(xread{column}.qb)", half, "fall" if bit else "rise", sense)
@@ -349,7 +349,28 @@ def block_figures(corner, code, other):
         douts.append(dout)
         pair = table[f"v(rbl{column})"] - table[f"v(rblb{column})"]
         differentials.append(float(numpy.interp(sense, time, pair if bit else -pair)))
+        charges.append(read_charge(table, column, bit, (clock, wordline, row_rise, sense),
+                                   i_stack - (ROWS - 1) * i_leak))
     latch, dout = measure.later_readout(readouts)
+
+    # WORDLINE CHARGE
+    # What a stack has not drawn by the trip or SE, against the model's ramp, is mostly charge that its
+    # rising wordline pushes back onto the bitline through the stack. The read's comes from the column
+    # with the least differential.
+    replica_stack = table["vprobe_rblr#branch"]
+    replica_drawn = measure.integral(time, replica_stack, clock, detected)
+    q_replica = measure.ramp_charge(i_replica, detected - replica_wordline, rise) - replica_drawn
+
+    # The replica's stacks that are on hold their stack nodes low through a read, so its capacitance is
+    # taken from the charge that they draw from the 90% crossing of RWLR to the trip, not from a slow pull
+    # past the level of their floating stack nodes
+    replica_settled = replica_wordline + rise
+    if detected <= replica_settled:
+        raise SimulationError(f"the replica trips {(detected - replica_wordline) * 1e12:.0f} ps after RWLR, "
+                              "inside its rise")
+    c_replica = len(COLUMN_DISCHARGING_ROWS) * measure.charge_capacitance(time, replica_stack, table["v(rblr)"],
+                                                                          replica_settled, detected)
+    q_row, c_bitline = charges[int(numpy.argmin(differentials))]
 
     # Each read's bit, just before the next edge
     for column in READ_COLUMNS:
@@ -375,11 +396,29 @@ def block_figures(corner, code, other):
               "P_I_STACK_UA": i_stack * 1e6,
               "P_I_LEAK_UA": i_leak * 1e6,
               "P_N_ROWS": float(ROWS),
-              "P_C_BITLINE_FF": c_bitline * 1e15}
+              "P_C_BITLINE_FF": c_bitline * 1e15,
+              "P_Q_RISE_FC": q_replica * 1e15,
+              "P_Q_ROW_RISE_FC": q_row * 1e15}
     checks = {"block_access_ns": (max(douts) - clock) * 1e9,
               "replica_measured_ns": (detected - replica_wordline) * 1e9,
               "block_differential_mv": min(differentials) * 1e3}
     return params, checks
+
+
+def read_charge(table, column, bit, moments, current):
+    """The charge that the selected cell of a column has not drawn by SE against the model's ramp at the
+    current given, and the capacitance of its pair from the 90% crossing of its wordline to SE."""
+    clock, wordline, rise, sense = moments
+    time = table["time"]
+    selected, other = ("rblb", "rbl") if bit else ("rbl", "rblb")
+    net = table[f"vprobe_{selected}{column}#branch"] - table[f"vprobe_{other}{column}#branch"]
+    pair = table[f"v({selected}{column})"] - table[f"v({other}{column})"]
+    settled = wordline + rise
+    if sense <= settled:
+        raise SimulationError(f"SE comes {(sense - wordline) * 1e12:.0f} ps after the wordline, inside its rise")
+    drawn = measure.integral(time, net, clock, sense)
+    shortfall = measure.ramp_charge(current, sense - wordline, rise) - drawn
+    return shortfall, measure.charge_capacitance(time, net, pair, settled, sense)
 
 
 def open_trip(corner, name):
@@ -453,6 +492,8 @@ def report(params, checks, model, transistor):
     print(f"access_ns = {model['access_ns']:.4f}")
     print(f"transistor_access_ns = {transistor:.4f}")
     print(f"differential_mv = {model['differential_mv']:.2f}")
+    print(f"differential_error_pct = "
+          f"{measure.error_pct(model['differential_mv'], checks['block_differential_mv']):.3f}")
     print(f"replica_ns = {model['replica_ns']:.4f}")
     for name, value in checks.items():
         print(f"{name} = {value:.4f}")

@@ -585,6 +585,31 @@ def ramp_capacitance(t, v, current, high, low, after=0.0):
     return current * (stop - start) / (high - low)
 
 
+def ramp_charge(current, elapsed, rise):
+    """Charge that the model's stack draws by a time after its wordline's half crossing, its current growing
+    linearly from zero there to its full value after the rise."""
+    current = _positive("current", current)
+    elapsed = _scalar("elapsed", elapsed)
+    rise = _positive("rise", rise)
+    if elapsed <= 0:
+        raise MeasureError(f"the moment lies {elapsed:g} s after the wordline's half crossing")
+    if elapsed >= rise:
+        return current * (elapsed - rise / 2)
+    return current * elapsed**2 / (2 * rise)
+
+
+def charge_capacitance(t, i, v, start, stop):
+    """Capacitance of a node from the charge that a probe's current takes off it over a window, against the
+    node's fall over the same window."""
+    t, i = _waveform(t, i, "current")
+    _, v = _waveform(t, v, "node")
+    fall = float(np.interp(_scalar("start", start), t, v) - np.interp(_scalar("stop", stop), t, v))
+    charge = integral(t, i, start, stop)
+    if fall <= 0 or charge <= 0:
+        raise MeasureError(f"a charge of {charge:g} C against a fall of {fall:g} V gives no capacitance")
+    return charge / fall
+
+
 def current_at(drain, current, level):
     """A static current at one drain level, interpolated along a slow drain ramp."""
     drain = _trace("drain", drain, 2)

@@ -23,10 +23,12 @@ module keirow (
     // READ PATH
 
     // A stack's current grows linearly from zero at its wordline's half crossing to its full value at the
-    // 90% crossing, so a finished ramp has moved the charge of half its time at full current
+    // 90% crossing, so a finished ramp has moved the charge of half its time at full current. Each stack
+    // must also take back the charge that its rising wordline pushed onto the bitline through it.
     function real t_replica();
         real full;
-        full = P_C_REPLICA_FF * (P_VDD_V - P_V_DETECTOR_V) / (P_N_REPLICA_ON * P_I_REPLICA_UA);
+        full = (P_C_REPLICA_FF * (P_VDD_V - P_V_DETECTOR_V) + P_N_REPLICA_ON * P_Q_RISE_FC)
+               / (P_N_REPLICA_ON * P_I_REPLICA_UA);
         if (full >= P_T_RISE_NS / 2.0) return full + P_T_RISE_NS / 2.0;
         return $sqrt(2.0 * P_T_RISE_NS * full);
     endfunction
@@ -46,7 +48,8 @@ module keirow (
         if (t_sense >= P_T_ROW_RISE_NS) t_full = t_sense - P_T_ROW_RISE_NS / 2.0;
         else if (t_sense > 0.0) t_full = t_sense * t_sense / (2.0 * P_T_ROW_RISE_NS);
         else t_full = 0.0;
-        return 1000.0 * (P_I_STACK_UA - (P_N_ROWS - 1.0) * P_I_LEAK_UA) * t_full / P_C_BITLINE_FF;
+        return 1000.0 * ((P_I_STACK_UA - (P_N_ROWS - 1.0) * P_I_LEAK_UA) * t_full - P_Q_ROW_RISE_FC)
+               / P_C_BITLINE_FF;
     endfunction
 
     // WEAK-WRITE LEVEL

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from keirow import icarus
-from keirow.measure import (MeasureError, current_at, error_pct, flip_level, later_readout, ramp_capacitance,
-                            rise_time)
+from keirow.measure import (MeasureError, charge_capacitance, current_at, error_pct, flip_level, later_readout,
+                            ramp_capacitance, ramp_charge, rise_time)
 from keirow.model import PARAMETERS, model_access, params_text, printed, read_params, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -164,7 +164,8 @@ def model_figures(tmp_path, changes):
     params = values()
     params.update({"P_VDD_V": 1.8, "P_V_DETECTOR_V": 1.0, "P_C_REPLICA_FF": 40.0, "P_I_REPLICA_UA": 25.0,
                    "P_N_REPLICA_ON": 16.0, "P_T_SAEC0_NS": 0.1, "P_T_STEP_NS": 0.01, "P_T_LEAD_NS": 0.03,
-                   "P_I_STACK_UA": 25.0, "P_I_LEAK_UA": 0.0, "P_N_ROWS": 16.0, "P_C_BITLINE_FF": 15.0})
+                   "P_I_STACK_UA": 25.0, "P_I_LEAK_UA": 0.0, "P_N_ROWS": 16.0, "P_C_BITLINE_FF": 15.0,
+                   "P_Q_RISE_FC": 0.0, "P_Q_ROW_RISE_FC": 0.0})
     params.update(changes)
     (tmp_path / "keirow_params.svh").write_text(params_text(params, "test"))
     top = tmp_path / "top.sv"
@@ -190,6 +191,46 @@ def test_model_trips_within_the_ramp(tmp_path):
     assert replica == pytest.approx(replica_expected)
     sense = replica_expected + 0.12 - 0.03
     assert differential == pytest.approx(25.0 * sense**2 / (2 * 0.6) / 15.0 * 1000)
+
+
+def test_model_takes_back_the_wordline_charge(tmp_path):
+    # Each of 16 stacks takes back 0.5 fC, 8 fC more on the 32 fC to the trip, so 0.1 ns at full current
+    replica, differential = model_figures(tmp_path, {"P_T_RISE_NS": 0.1, "P_T_ROW_RISE_NS": 0.2,
+                                                     "P_Q_RISE_FC": 0.5, "P_Q_ROW_RISE_FC": 1.5})
+    assert replica == pytest.approx(0.15)
+    assert differential == pytest.approx((25.0 * (0.15 + 0.12 - 0.03 - 0.1) - 1.5) / 15.0 * 1000)
+
+
+# WORDLINE CHARGE
+
+def test_ramp_charge_after_and_within_the_rise():
+    # 20 uA for 0.5 ns less half of a 0.2 ns rise, then a quarter of the way into a 0.4 ns rise
+    assert ramp_charge(20e-6, 0.5e-9, 0.2e-9) == pytest.approx(8e-15)
+    assert ramp_charge(20e-6, 0.1e-9, 0.4e-9) == pytest.approx(20e-6 * 0.1e-9 ** 2 / 0.8e-9)
+
+
+@pytest.mark.parametrize("current, elapsed, rise", [(-20e-6, 0.5e-9, 0.2e-9), (20e-6, -0.1e-9, 0.2e-9),
+                                                    (20e-6, 0.5e-9, 0.0), (math.nan, 0.5e-9, 0.2e-9)])
+def test_ramp_charge_refuses_bad_figures(current, elapsed, rise):
+    with pytest.raises(MeasureError):
+        ramp_charge(current, elapsed, rise)
+
+
+def test_capacitance_from_the_charge_drawn():
+    t = np.linspace(0, 1e-9, 1001)
+    # 20 uA taking 1.2 V/ns off a node is 16.7 fF
+    assert charge_capacitance(t, np.full(1001, 20e-6), 1.8 - 1.2e9 * t, 0.2e-9, 0.7e-9) == pytest.approx(
+        20e-6 / 1.2e9)
+
+
+def test_capacitance_needs_charge_against_a_fall():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(MeasureError):
+        charge_capacitance(t, np.full(1001, 20e-6), 1.0 + 1.2e9 * t, 0.2e-9, 0.7e-9)
+    with pytest.raises(MeasureError):
+        charge_capacitance(t, np.full(1001, -20e-6), 1.8 - 1.2e9 * t, 0.2e-9, 0.7e-9)
+    with pytest.raises(MeasureError):
+        charge_capacitance(t, np.full(1001, 20e-6), 1.8 - 1.2e9 * t, 0.2e-9, 2e-9)
 
 
 # WORST OF SEVERAL
