@@ -354,9 +354,9 @@ def block_figures(corner, code, other):
     latch, dout = measure.later_readout(readouts)
 
     # WORDLINE CHARGE
-    # What a stack has not drawn by the trip or SE, against the model's ramp, is mostly charge that its
-    # rising wordline pushes back onto the bitline through the stack. The read's comes from the column
-    # with the least differential.
+    # A stack first pushes charge back onto its bitline as its wordline rises, and a read cell's stack then
+    # waits for its storage node to recover, so each falls short of the model's ramp by the trip or SE.
+    # The read's shortfall comes from the column with the least differential.
     replica_stack = table["vprobe_rblr#branch"]
     replica_drawn = measure.integral(time, replica_stack, clock, detected)
     q_replica = measure.ramp_charge(i_replica, detected - replica_wordline, rise) - replica_drawn
