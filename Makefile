@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps pattern test unit signoff flow trim trim-saec trim-wwc saec-sweep weakwrite-sweep wwc-range weakwrite-crossings crossings step-convergence readwrite-sweep timing model-codes weakwrite-marginal energy netlists layout pictures clean
+.PHONY: all deps pattern test unit signoff flow trim trim-saec trim-wwc saec-sweep weakwrite-sweep wwc-range weakwrite-crossings crossings step-convergence readwrite-sweep timing timing-low-phase weak-then-read clock-stop model-codes weakwrite-marginal energy netlists layout pictures clean
 
 all: pattern
 
@@ -146,6 +146,34 @@ timing: deps netlists layout
 		grep '^# ' build/timing/spec/timing/$$corner/command.log || echo "no searches at $$corner"; \
 	  done; \
 	} | tee doc/records/timing.txt
+
+# The shortest low phase at the 20 ns period alone, the step of make timing that cuts the write pulse and window
+timing-low-phase: deps netlists layout
+	@mkdir -p doc/records
+	@{ echo "# Recorded by make timing-low-phase: a read and a write in every cycle at 20 ns with the low phase shortened, extracted array, 0.2 ns step"; \
+	  $(SIGNOFF) sim signoff/keirow.toml timing_low_phase --corner ss,ff --samples 0 -j 2 --out build/timing_low_phase 2>&1; \
+	  for corner in ss ff; do \
+		echo "# $$corner, each low phase"; \
+		grep '^# ' build/timing_low_phase/spec/timing_low_phase/$$corner/command.log || echo "no steps at $$corner"; \
+	  done; \
+	} | tee doc/records/timing_low_phase.txt
+
+# A read in the cycle after a weak write at tt's code, beside the same read after an idle cycle
+weak-then-read: deps netlists layout
+	@mkdir -p doc/records
+	@{ echo "# Recorded by make weak-then-read: reads after a weak write and after an idle cycle, TE high, extracted array, tt, 50 ps step"; \
+	  $(SIGNOFF) sim signoff/keirow.toml weak_then_read --corner tt --samples 0 --out build/weak_then_read 2>&1; \
+	  echo "# tt, differential at SE by column"; \
+	  grep '^# ' build/weak_then_read/spec/weak_then_read/tt/command.log || echo "no columns at tt"; \
+	} | tee doc/records/weak_then_read.txt
+
+# A read, CLK held low for 10 us, and a read after the stop, at ff
+clock-stop: deps netlists layout
+	@mkdir -p doc/records
+	@{ echo "# Recorded by make clock-stop: DOUT and the replica bitline through a 10 us stop with CLK low, extracted array, ff"; \
+	  $(SIGNOFF) sim signoff/keirow.toml clock_stop --corner ff --samples 0 --out build/clock_stop 2>&1; \
+	  grep '^# ' build/clock_stop/spec/clock_stop/ff/command.log || echo "no words at ff"; \
+	} | tee doc/records/clock_stop.txt
 
 # The model against transistors at every SAEC code, and its weak-write levels against the staircase at every WWC code
 model-codes: deps netlists layout

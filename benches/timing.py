@@ -27,6 +27,13 @@ TE_HOLDS = (1.0, -2.0, -4.0, -6.0, -8.0, -9.0)
 
 PERIODS = (10.0, 8.0, 6.5, 5.0, 4.0, 3.3)
 
+# The write pulse and the write window end at the next rising edge at the latest, so a short low
+# phase at the 20 ns period cuts them. The search halves the bracket between half the period and
+# the shortest low phase on a grid of its resolution, one run at a time.
+LOW_PHASE_LONGEST = 10.0
+LOW_PHASE_SHORTEST = 2.0
+LOW_PHASE_RESOLUTION = 0.5
+
 
 def stored(word):
     """Each word holds its own value, so a read of the wrong word shows."""
@@ -120,13 +127,41 @@ def te_cycles(values, setup):
 
 # SHORTEST PERIOD
 
-def period_cycles():
+def period_cycles(last=9):
     """A read and a write in every cycle, each reading the word written in the cycle before."""
     cycles = [Cycle(write=1, data=stored(1) ^ ONES)]
-    for word in range(2, 10):
+    for word in range(2, last + 1):
         cycles.append(Cycle(write=word, data=stored(word) ^ ONES, read=word - 1, expected=stored(word - 1) ^ ONES))
-    cycles.append(Cycle(read=9, expected=stored(9) ^ ONES))
+    cycles.append(Cycle(read=last, expected=stored(last) ^ ONES))
     return cycles
+
+
+# SHORTEST LOW PHASE
+
+def low_phase(corner, saec, wwc, value):
+    """Pass or fail at one low phase, with four cycles that read and write."""
+    name = f"low_phase_{value:g}".replace(".", "p")
+    stimulus = Stimulus(period_cycles(last=5), saec=saec, wwc=wwc, initial=initial(), high=PERIOD - value * 1e-9)
+    return checked(corner.in_folder(name), name, stimulus, [value] * len(stimulus.cycles))[value]
+
+
+def low_phase_search(corner, saec, wwc):
+    """{low phase in ns: passed} of a bisection, which takes a failing low phase to fail at every shorter one.
+    The shortest value is taken to fail until it is run."""
+    steps = int(round((LOW_PHASE_LONGEST - LOW_PHASE_SHORTEST) / LOW_PHASE_RESOLUTION))
+    grid = [LOW_PHASE_SHORTEST + index * LOW_PHASE_RESOLUTION for index in range(steps + 1)]
+    results = {grid[-1]: low_phase(corner, saec, wwc, grid[-1])}
+    if not results[grid[-1]]:
+        return results
+    failing, passing = -1, len(grid) - 1
+    while passing - failing > 1:
+        middle = (failing + passing) // 2
+        results[grid[middle]] = low_phase(corner, saec, wwc, grid[middle])
+        if results[grid[middle]]:
+            passing = middle
+        else:
+            failing = middle
+    return results
 
 
 # RUNS
@@ -161,6 +196,8 @@ def search(corner, name):
         setup = name == "write_setup"
         cycles, words = write_cycles(WRITE_SETUPS if setup else WRITE_HOLDS, setup, PERIOD)
         tests = write_tests(cycles, words)
+    elif name == "low_phase":
+        return low_phase_search(corner, saec, wwc)
     elif name in ("te_setup", "te_hold"):
         setup = name == "te_setup"
         cycles, tests = te_cycles(TE_SETUPS if setup else TE_HOLDS, setup)
@@ -176,6 +213,7 @@ def main():
     corner = Corner()
     names = ["read_setup", "read_hold", "write_setup", "write_hold", "te_setup", "te_hold"]
     names += [f"period_{period:g}".replace(".", "p") for period in PERIODS]
+    names.append("low_phase")
 
     # A name or two on the command line runs those searches alone, while working on one
     if sys.argv[1:]:
@@ -190,9 +228,13 @@ def main():
     for name in names:
         if name.startswith("period_"):
             periods.update(results[name])
-    found = {name: measure.least_passing(results[name]) for name in names if not name.startswith("period_")}
+    found = {name: measure.least_passing(results[name]) for name in names
+             if not name.startswith("period_") and name != "low_phase"}
     if periods:
         found["shortest_period"] = measure.least_passing(periods)
+    if "low_phase" in results:
+        found["shortest_low_phase"] = measure.least_passing(results["low_phase"])
+        results["shortest_low_phase"] = results["low_phase"]
     for name, bound in found.items():
         tried = results.get(name, periods)
         print(f"# {name}: " + " ".join(f"{value:g} {'pass' if passed else 'fail'}"

@@ -36,9 +36,21 @@ class Stimulus:
     te: int = 0
     initial: dict = field(default_factory=dict)
     period: float = PERIOD
+    high: float | None = None
+    stop_after: int | None = None
+    stop_time: float = 0.0
+
+    @property
+    def high_phase(self):
+        return self.period / 2 if self.high is None else self.high
 
     def edge(self, index):
-        return FIRST_EDGE + index * self.period
+        """The rising clock edge that starts a cycle. Edges after the stopped cycle come the stop's time later."""
+        stopped = self.stop_after is not None and index > self.stop_after
+        return FIRST_EDGE + index * self.period + (self.stop_time if stopped else 0.0)
+
+    def fall(self, index):
+        return self.edge(index) + self.high_phase
 
     @property
     def stop(self):
@@ -60,7 +72,24 @@ def pwl(levels, vdd):
             continue
         points.append((time, points[-1][1]))
         points.append((time + EDGE, level))
-    return "pwl(" + " ".join(f"{time:.4e} {level * vdd:.4g}" for time, level in points) + ")"
+    return "pwl(" + " ".join(f"{time:.9e} {level * vdd:.4g}" for time, level in points) + ")"
+
+
+def clock_source(stimulus, vdd):
+    """A pulse, or where the clock stops, one rise and fall a cycle with the stop in the low phase."""
+    high = stimulus.high_phase
+    if not EDGE < high < stimulus.period - EDGE:
+        raise SimulationError(f"a high phase of {high:g} s leaves no room for the clock's edges")
+    if stimulus.stop_after is None:
+        return (f"pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
+                f"{high - EDGE:.4e} {stimulus.period:.4e})")
+    if not 0 <= stimulus.stop_after < len(stimulus.cycles) or stimulus.stop_time <= 0:
+        raise SimulationError("the clock stops after a cycle outside the stimulus or for no time")
+    points = [(0.0, 0)]
+    for index in range(len(stimulus.cycles) + 1):
+        points += [(stimulus.edge(index) - EDGE / 2, 0), (stimulus.edge(index) + EDGE / 2, 1),
+                   (stimulus.fall(index) - EDGE / 2, 1), (stimulus.fall(index) + EDGE / 2, 0)]
+    return "pwl(" + " ".join(f"{time:.9e} {level * vdd:.4g}" for time, level in points) + ")"
 
 
 def input_levels(stimulus):
@@ -129,9 +158,9 @@ def stored_node(word, bit, node, flat):
     return f"{cell}_{node}" if flat else f"{cell}.{node}"
 
 
-def deck(stimulus, vdd, max_step=0.2e-9, probes=(), netlist=None, bypass=False, monitors=True):
+def deck(stimulus, vdd, max_step=0.2e-9, probes=(), netlist=None, bypass=False, monitors=True, extra=()):
     """The whole-macro transient of a stimulus, saving DOUT, CLK and the probes, and with monitors VGND,
-    the supply current and RWL."""
+    the supply current and RWL. Extra lines of the bench go in before the analysis."""
     lines = [f".include {ROOT / 'cells' / 'keirow.spice'}",
              "",
              "* SUPPLIES",
@@ -141,8 +170,7 @@ def deck(stimulus, vdd, max_step=0.2e-9, probes=(), netlist=None, bypass=False, 
              "RVGND VGND_SOURCE VGND 10",
              "",
              "* CLOCK",
-             f"VCLK CLK_SOURCE 0 pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
-             f"{stimulus.period / 2 - EDGE:.4e} {stimulus.period:.4e})",
+             f"VCLK CLK_SOURCE 0 {clock_source(stimulus, vdd)}",
              "RCLK CLK_SOURCE CLK 200",
              "",
              "* INPUTS"]
@@ -179,6 +207,7 @@ def deck(stimulus, vdd, max_step=0.2e-9, probes=(), netlist=None, bypass=False, 
     if monitors:
         saved += ["v(vgnd)", "vvdd#branch"] + [f"v(xkeirow.rwl{word})" for word in range(WORDS)]
     saved += list(probes)
+    lines += list(extra)
     lines += ["", "* ANALYSIS",
               ".options klu bypass=1" if bypass else ".options klu",
               f".tran 20p {stimulus.stop:.4e} 0 {max_step:.3e}",

@@ -548,6 +548,14 @@ def least_differential(differentials):
     return float(np.min(_trace("differentials", differentials)))
 
 
+def largest_loss(reference, case):
+    """The largest fall of one column's differential from a reference to a case, negative where every column gains."""
+    reference = _trace("reference", reference)
+    case = _trace("case", case)
+    _same_length("reference", reference, "case", case)
+    return float(np.max(reference - case))
+
+
 def largest_change(first, second):
     """The largest change of one column's differential between two cases."""
     first = _trace("first", first)
@@ -630,6 +638,30 @@ def peak_above(t, v, level, start, stop):
     if not inside.any():
         raise MeasureError(f"no point of the waveform lies from {start:g} to {stop:g} s")
     return float(v[inside].max()) - level
+
+
+def lowest_level(t, v, start, stop):
+    """Lowest level of a node inside a window, in volts."""
+    t, v = _waveform(t, v, "node")
+    return float(v[_window(t, start, stop)].min())
+
+
+def largest_excursion(t, v, level, start, stop):
+    """Largest distance of a node from a level it should hold inside a window, in volts, either way."""
+    t, v = _waveform(t, v, "node")
+    level = _scalar("level", level)
+    return float(np.abs(v[_window(t, start, stop)] - level).max())
+
+
+def _window(t, start, stop):
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if stop <= start:
+        raise MeasureError(f"window [{start:g}, {stop:g}] is empty")
+    inside = (t >= start) & (t <= stop)
+    if not inside.any():
+        raise MeasureError(f"no point of the waveform lies from {start:g} to {stop:g} s")
+    return inside
 
 
 def later_readout(readouts):

@@ -7,7 +7,7 @@ from keirow.measure import (MeasureError, MonostableError, UnresolvedError, acce
                             chosen_code, crossing, holding_code, mean_current, read_table, resolve_time,
                             sampled_words, sense_margin, slower_resolution, weak_write_misses, write_margin,
                             wrong_bits, bitline_timing, least_passing, integral, window_integrals, shares_pct,
-                            widest_reach)
+                            widest_reach, lowest_level, largest_excursion)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -628,3 +628,32 @@ def test_peak_above_refuses_an_empty_window_and_a_garbled_trace():
         peak_above(t, np.full(11, 1.8), 1.8, 2e-9, 3e-9)
     with pytest.raises(MeasureError, match="non-finite"):
         peak_above(t, np.r_[np.full(10, 1.8), np.nan], 1.8, 0.0, 1e-9)
+
+
+# HELD LEVELS
+
+def test_lowest_level_takes_the_window_only():
+    t = np.linspace(0.0, 4e-9, 401)
+    v = 1.95 - 0.3 * np.exp(-((t - 2e-9) / 0.1e-9) ** 2)
+    v[t < 0.5e-9] = 0.0
+    assert lowest_level(t, v, 1e-9, 4e-9) == pytest.approx(1.65, abs=1e-3)
+    assert lowest_level(t, v, 0.0, 4e-9) == pytest.approx(0.0)
+
+
+def test_largest_excursion_counts_either_way():
+    t = np.linspace(0.0, 4e-9, 401)
+    dip = 1.95 - 0.12 * np.exp(-((t - 1e-9) / 0.1e-9) ** 2)
+    bump = 0.05 * np.exp(-((t - 3e-9) / 0.1e-9) ** 2)
+    assert largest_excursion(t, dip, 1.95, 0.0, 4e-9) == pytest.approx(0.12, abs=1e-3)
+    assert largest_excursion(t, bump, 0.0, 0.0, 4e-9) == pytest.approx(0.05, abs=1e-3)
+    assert largest_excursion(t, dip, 1.95, 2e-9, 4e-9) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_held_levels_refuse_an_empty_window_and_a_garbled_trace():
+    t = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(MeasureError, match="no point"):
+        lowest_level(t, np.full(11, 1.8), 2e-9, 3e-9)
+    with pytest.raises(MeasureError, match="empty"):
+        largest_excursion(t, np.full(11, 1.8), 1.8, 1e-9, 0.5e-9)
+    with pytest.raises(MeasureError, match="non-finite"):
+        largest_excursion(t, np.r_[np.full(10, 1.8), np.nan], 1.8, 0.0, 1e-9)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from keirow.measure import MeasureError, differential_at_rise, largest_change, least_differential
+from keirow.measure import MeasureError, differential_at_rise, largest_change, largest_loss, least_differential
 from keirow.spice import load_bench
 
 VDD = 1.8
@@ -162,3 +162,19 @@ def test_whole_run_refuses_a_missing_vector(drop):
     table, stimulus = synthetic_run(bench, drop)
     with pytest.raises(bench.SimulationError, match="lacks"):
         bench.measured(table, stimulus, VDD)
+
+
+# LOSS AFTER A WEAK WRITE
+
+def test_largest_loss_is_the_largest_fall_from_the_reference():
+    assert largest_loss([0.15, 0.16, 0.14], [0.10, 0.15, 0.16]) == pytest.approx(0.05)
+
+
+def test_largest_loss_is_negative_where_every_column_gains():
+    assert largest_loss([0.10, 0.12], [0.13, 0.14]) == pytest.approx(-0.02)
+
+
+@pytest.mark.parametrize("reference, case", [([0.1, 0.2], [0.1]), ([0.1, float("nan")], [0.1, 0.2]), ([], [])])
+def test_largest_loss_refuses_bad_columns(reference, case):
+    with pytest.raises(MeasureError):
+        largest_loss(reference, case)

@@ -1,7 +1,8 @@
+import numpy as np
 import pytest
 
-from keirow.macro import (EDGE, FIRST_EDGE, INPUT_DELAY, PERIOD, Cycle, Stimulus, checkerboard, input_levels, pwl,
-                          te_levels)
+from keirow.macro import (EDGE, FIRST_EDGE, INPUT_DELAY, PERIOD, Cycle, Stimulus, checkerboard, clock_source,
+                          input_levels, pwl, te_levels)
 from keirow.spice import (Corner, SimulationError, at_temperature, codes, load_bench, store_code,
                           temperature_ends, values)
 
@@ -165,3 +166,40 @@ def test_temperature_ends_come_from_the_access_row(tmp_path):
     limits.write_text('[[spec]]\nname = "access"\n')
     with pytest.raises(SimulationError, match="no temperatures"):
         temperature_ends(limits)
+
+
+# CLOCK
+
+def clock_points(text):
+    numbers = [float(value) for value in text[4:-1].split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def test_high_phase_sets_the_pulse_width():
+    stimulus = Stimulus([Cycle(), Cycle()], saec=0, high=16e-9)
+    assert stimulus.fall(1) == pytest.approx(FIRST_EDGE + PERIOD + 16e-9)
+    words = clock_source(stimulus, 1.8)[6:-1].split()
+    assert float(words[5]) == pytest.approx(16e-9 - EDGE)
+
+
+def test_half_period_pulse_is_the_default():
+    words = clock_source(Stimulus([Cycle()], saec=0), 1.8)[6:-1].split()
+    assert float(words[5]) == pytest.approx(PERIOD / 2 - EDGE)
+
+
+def test_stopped_clock_stays_low_through_the_stop():
+    stimulus = Stimulus([Cycle(read=1), Cycle(read=2), Cycle()], saec=0, stop_after=0, stop_time=10e-6)
+    assert stimulus.edge(1) == pytest.approx(FIRST_EDGE + PERIOD + 10e-6)
+    assert stimulus.stop == pytest.approx(FIRST_EDGE + 3 * PERIOD + 10e-6)
+    times, levels = zip(*clock_points(clock_source(stimulus, 1.8)))
+    stop = [stimulus.fall(0) + EDGE, 1e-6, 5e-6, stimulus.edge(1) - EDGE]
+    assert list(np.interp(stop, times, levels)) == [0.0] * 4
+    high = [stimulus.edge(0) + 1e-9, stimulus.edge(1) + 1e-9, stimulus.edge(2) + 1e-9]
+    assert list(np.interp(high, times, levels)) == pytest.approx([1.8] * 3)
+
+
+def test_clock_refuses_a_phase_without_room_and_a_stop_outside_the_cycles():
+    with pytest.raises(SimulationError, match="high phase"):
+        clock_source(Stimulus([Cycle()], saec=0, high=PERIOD - 0.1e-9), 1.8)
+    with pytest.raises(SimulationError, match="stops"):
+        clock_source(Stimulus([Cycle()], saec=0, stop_after=3, stop_time=1e-6), 1.8)
