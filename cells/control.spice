@@ -84,9 +84,9 @@ XRWN REL CLKI SEB RWN VDD VSS control_nand3
 XRWD RWN RWLEN VDD VSS control_inv wp=2.52 wn=1.26
 
 * Precharge driver
-* PCHB loads 48 precharge gates plus the replica bitline precharge
+* PCHB loads 48 least-width precharge gates plus the replica bitline precharge, about 21 um
 XPC1 CLKI PCN VDD VSS control_inv wp=1.68 wn=0.84
-XPC2 PCN PCHB VDD VSS control_inv wp=6.72 wn=3.36
+XPC2 PCN PCHB VDD VSS control_inv wp=4.2 wn=2.1
 
 * Write flip-flops
 XFWE WE WEN CLKI CLKBI VDD VSS control_flop
@@ -131,7 +131,7 @@ XWPD WPN WWLEN VDD VSS control_inv wp=2.52 wn=1.26
 * write pulse, once the wordline has fallen through the decoder.
 XWC1 WDN WC1 VDD VSS control_inv l=0.3
 XWC2 WC1 WCN VDD VSS control_inv l=0.3
-* WIN loads 16 write drivers with about 40 um of gate
-XWWN CLKBI WCN WEN WWN VDD VSS control_nand3 wp=1.68 wn=2.52
-XWWD WWN WIN VDD VSS control_inv wp=6.72 wn=3.36
+* WIN loads 16 write drivers with about 20 um of gate
+XWWN CLKBI WCN WEN WWN VDD VSS control_nand3
+XWWD WWN WIN VDD VSS control_inv wp=3.36 wn=1.68
 .ends control

@@ -7,17 +7,17 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 p
 * Y is low while A is high, or B and C both are
 * Its pfets are in series like the nor2's and get the same width
 .subckt write_driver_aoi21 A B C Y VDD VSS
-XPA Y A PM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
-XPB PM B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
-XPC PM C VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
-XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
-XNB Y B NM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
-XNC NM C VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XPA Y A PM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XPB PM B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XPC PM C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XNB Y B NM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XNC NM C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 .ends write_driver_aoi21
 
 .subckt write_driver_nor2 A B Y VDD VSS
-XPA MID A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
-XPB Y B MID VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
+XPA MID A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XPB Y B MID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 .ends write_driver_nor2
@@ -29,29 +29,35 @@ XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 
 * The window WIN enables a normal write. In test mode WEN enables the whole cycle, as the weak
 * level needs most of the high phase to settle before the write wordline opens.
 * LOW is high while WBL is the low-going side, LOWB while WBLB is
+* ENB and one of LOW and LOWB switch in every write cycle, so these gates are kept to 0.84 um
+* pfets in series and least nfets
 XENB WIN TE WEN ENB VDD VSS write_driver_aoi21
 XTEB TE TEB VDD VSS write_driver_inv
+XWENB WEN WENB VDD VSS write_driver_inv
 XDB D DB VDD VSS write_driver_inv
 XLOW ENB D LOW VDD VSS write_driver_nor2
 XLOWB ENB DB LOWB VDD VSS write_driver_nor2
 
 * Bitline drivers
-* Sized for 16 access junctions and 10 fF of wire, about 20 fF, to swing in about 0.1 ns
+* About 20 fF, 16 access junctions and 10 fF of wire, swings in about 0.1 ns at 1 um. At 2 um the
+* drivers doubled the LOW load that switches in every write, for an edge that the write wordline
+* waits for anyway.
 * The pull-down stacks open only while TE is low
-XPU WBL LOW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XPUB WBLB LOWB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XPD WBL LOW PDM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XPDB WBLB LOWB PDM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XPU WBL LOW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.270 as=0.270 pd=2.54 ps=2.54
+XPUB WBLB LOWB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.270 as=0.270 pd=2.54 ps=2.54
+XPD WBL LOW PDM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.270 as=0.270 pd=2.54 ps=2.54
+XPDB WBLB LOWB PDM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.270 as=0.270 pd=2.54 ps=2.54
 XPDT PDM TEB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
 
 * WEAK LEG
 * The leg is a resistive divider, so the bitline settles at a fixed share of VDD before the
 * wordline opens and a good cell lifts it by its pull-up current times the leg resistance.
-* It draws current only while TE and WEN are both high.
+* It draws current only while TE and WEN are both high. WENB gates it rather than ENB, which
+* is the same in test mode, so the leg's pfet is no load on ENB in a normal write.
 XSW WBL LOW SWM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XSWB WBLB LOWB SWM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XSWT SWM TE LEG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XLEGW LEGM ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XLEGW LEGM WENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XLEGT LEGTOP TEB LEGM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 * About 52 and 17 kohm, so the level sits between 0.32 and 0.45 VDD at every corner and code
 XRUP LEGTOP LEG VSS sky130_fd_pr__res_high_po w=0.35 l=55
