@@ -31,7 +31,7 @@ The sense amplifier, the pulse chains, the weak leg's switches and resistors and
 
 The pattern at tt on the extracted array (`signoff sim signoff/keirow.toml pattern --corner tt`) read every bit and held DOUT, and its supply current fell from 295.78 to 280.08 uA. That is 15.7 uA, or 0.57 pJ a cycle, where the split runs above had promised about 1.2 pJ, so the aim of 265 uA is still missed by 15 uA. The energy bench has not been run on this design, so we do not yet know which block gave less than the split runs.
 
-With 30 samples at fs (`signoff sim signoff/keirow.toml weakwrite --corner fs --samples 30 -j 1`, schematic) the weak-write bench gave no miss, a WWL width of at least 2.614 ns and a write margin of at least 2.505 ns. The nominal runs moved as follows.
+With 30 samples at fs (`signoff sim signoff/keirow.toml weakwrite --corner fs --samples 30 -j 1`, schematic) the weak-write bench gave no miss, a WWL width of at least 2.614 ns and a write margin of at least 2.505 ns, against 2.773 and 2.534 ns for the old drivers in the same run. The lower least width comes from the bench's bypass, not from the circuit. Without bypass, sample 12 gives 2.770 ns for every pulse in both designs (failure note "Weak-write bench's bypass moves the pulse width at fs"). The nominal runs moved as follows.
 
 | corner | WWL width (ns) | write margin (ns) | lead (ns) | release (ns) |
 |---|---|---|---|---|
