@@ -238,13 +238,16 @@ def pulled(prefix, node):
 
 def detector(wire):
     """The replica block on its bitline with the column's stacks off, pulled down by a small current."""
+    # The replica's precharge lets go only once its own wordline is up, so RWLEN rises with the release
+    # here. The column's stacks take their wordline from a node held low, so only the current pulls.
     lines = ["* DETECTOR AND REPLICA BITLINE",
              *pulled("C", "C_RBLR"),
-             "XDET 0 C_PCHB 0 0 0 C_SE C_LCLK C_RWLR C_RBLR VDD 0 replica",
-             f"CC_RBLR C_RBLR 0 {wire['RBLR']:.4g}f"]
+             "XDET C_PCHB C_PCHB 0 0 0 C_SE C_LCLK C_RWLR C_RBLR VDD 0 replica",
+             f"CC_RBLR C_RBLR 0 {wire['RBLR']:.4g}f",
+             f"CC_RWLR C_RWLR 0 {wire['RWLR']:.4g}f"]
     for row in range(ROWS):
         gate = "VDD" if row in COLUMN_DISCHARGING_ROWS else "0"
-        lines.append(f"XC_COLUMN{row} C_RBLR {gate} C_RWLR 0 model_stack")
+        lines.append(f"XC_COLUMN{row} C_RBLR {gate} 0 0 model_stack")
     return lines
 
 
