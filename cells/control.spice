@@ -49,12 +49,13 @@ XSHOLD SF S CLKB CLK VDD VSS control_pass
 .ends control_flop
 
 * Slow inverter for the write pulse delay
-* Long channels set the delay, and the two gate capacitors give it a load that tracks the devices
+* Long channels set the delay, with the next stage's gates as the load. The stages had 1 um channels
+* and a 1 by 1 um gate capacitor on each side, which switched 0.26 pJ a cycle at tt. At 1.6 um and no
+* capacitors the chain's falling output comes within 1% of the old one at tt, ss and ff, 1.5% earlier
+* at fs and 4% later at sf, for 0.16 pJ.
 .subckt control_slow A Y VDD VSS
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.227 as=0.227 pd=2.22 ps=2.22
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XCP VDD Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XCN VSS Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.6 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.113 as=0.113 pd=1.38 ps=1.38
 .ends control_slow
 
 * CONTROL
@@ -79,9 +80,11 @@ XLRA3 RA3 RAL3 CLKI CLKBI VDD VSS control_latch
 
 * Read wordline enable
 * Ended by sense enable, or by the falling clock when sense enable never fires
-XSEB SE SEB VDD VSS control_inv
-XRWN REL CLKI SEB RWN VDD VSS control_nand3
-XRWD RWN RWLEN VDD VSS control_inv wp=2.52 wn=1.26
+* The edges that end a read are the strong ones here, SEB falling, RWN rising and RWLEN falling, since
+* the read bitline keeps falling until the wordline is off and its precharge is most of a read's energy.
+XSEB SE SEB VDD VSS control_inv wp=0.84 wn=0.84
+XRWN REL CLKI SEB RWN VDD VSS control_nand3 wp=2.52 wn=1.26
+XRWD RWN RWLEN VDD VSS control_inv wp=2.52 wn=3.36
 
 * Precharge driver
 * PCHB loads 48 least-width precharge gates plus the replica bitline precharge, about 21 um

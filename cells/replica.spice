@@ -83,10 +83,11 @@ CSE SE VSS 20f
 * OUTPUT LATCH CLOCK
 * LCLK follows SE through two inverters, so the SE driver carries only the amplifiers
 * and the output latches open once the amplifiers have split
-XLBP LCLKB SE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
-XLBN LCLKB SE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
-XLCP LCLK LCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.62 as=1.62 pd=12.54 ps=12.54
-XLCN LCLK LCLKB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+* Sized for 16 output latches of 1.68 um of clock gate each and the 20 fF wire
+XLBP LCLKB SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XLBN LCLKB SE VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.173 as=0.173 pd=1.82 ps=1.82
+XLCP LCLK LCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XLCN LCLK LCLKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 CLCLK LCLK VSS 20f
 
 .ends replica
