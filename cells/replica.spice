@@ -23,12 +23,15 @@ XWN RWLR WLN VSS VSS sky130_fd_pr__nfet_01v8 w=3.375 l=0.15 ad=0.9113 as=0.9113 
 * wordline has passed the release gate, the precharge returns that charge to VDD. SE then keeps it
 * off for the rest of the high phase, because a bitline restored after the wordline falls would drop
 * SE and fire the wordlines a second time. In a cycle without a read it holds the bitline all cycle.
+* Release gate, RELEASE = PCHB and (RWLR or SE), at small widths since its one load is the
+* precharge's gate and its delay after RWLR is what keeps the precharge on through the shed charge
 XRLPA RELEASEB PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XRLPB RELEASEB RWLR RLP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XRLPC RLP SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XRLNA RELEASEB PCHB RLN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XRLNB RLN RWLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XRLNC RLN SE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+* The rising RELEASE is the edge that lets the replica go, so its pfet is the wider
 XRLIP RELEASE RELEASEB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
 XRLIN RELEASE RELEASEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 * 5 um holds the bitline within about 0.25 V of VDD at ff while 12 stacks shed their charge.

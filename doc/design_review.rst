@@ -312,6 +312,21 @@ The whole macro as built, with every row met, was read again with one CI run on 
      - high
      - The replica's precharge is released by its own gate, PCHB and (RWLR or SE), so it returns the shed charge to VDD while the replica wordline rises, and it is 5.04 um wide. Twelve cells of the column discharge the replica bitline (doc/failures/replica_bitline_kicked_above_vdd.md). SAEC was retrimmed.
      - The project rows replica_bitline_peak and read_bitline_peak, at most 300 mV above VDD from the access bench at every corner and both temperature ends. At tt the replica bitline rose 162 and 171 mV and the far read pair 98 and 113 mV at -20 and 85 C.
+   * - V2
+     - In test mode the write drivers follow WEN for the whole cycle, so at the rising edge after the last weak write they lift the low-going write bitline from the weak level to VDD while the next read's bitlines float, and the extracted 0.58 fF from a write bitline to its read bitline takes differential from a read in that cycle. The datasheet asked only that no weak write be made in a read's cycle.
+     - medium
+     - No read in the cycle after a weak write. The datasheet states the rule, the model reads DOUT unknown and prints an error for such a read, and the self-test controller keeps its idle cycle W2a there.
+     - ``make weak-then-read`` at tt on the extracted array (doc/records/weak_then_read.txt): up to 37.1 mV less differential at SE than after an idle cycle, every bit right, on the replica with three stacks. The model's test of a read after a weak write, and the bist bench.
+   * - V3
+     - With CLK held high after a read, SE holds the replica precharge off and nothing holds the replica bitline, so its leakage could drop SE and fire the wordlines again. A low phase shorter than the self-timed write pulse cuts the write, and the next data reach the open word, every word wrong at ff with 3.5 ns.
+     - medium
+     - CLK stops only while low, where every precharge holds and the wordlines are off. The low phase is at least 9.5 ns, so the write window closes before the next rising edge at every corner (doc/failures/write_cut_by_short_low_phase.md).
+     - ``make clock-stop`` at ff: DOUT held through 10 us with CLK low, within 0.07 mV. ``make timing-low-phase`` at ss and ff: 3.0 and 4.0 ns pass. Neither the high stop nor sf was run.
+   * - S1
+     - The pattern drew 294.42 uA at tt against the 300 uA limit, and the one weak-write level that served every crossing of the range added 7.2 uA and was refused for it. The write window switched drivers sized for 2 um bitline pull-ups in every write cycle, and the read wordlines stayed high about 0.5 ns after SE.
+     - high
+     - Smaller write drivers, window and precharge drivers and output latches, the read wordline ended through strong edges after SE, the write pulse chain without gate capacitors, a smaller LCLK driver, and the replica change of V1. The aim of 265 uA is not reached (doc/failures/supply_current_near_limit.md).
+     - supply_current in the pattern bench at tt, 275.32 uA in the last run before CI, and ``make energy`` before and after. The shortfall stands in signoff/pending.
 
 Changes made during design
 --------------------------

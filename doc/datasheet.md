@@ -8,7 +8,7 @@ keirow is a 16-word by 16-bit register file with one read port and one write por
 |---|---|---|
 | VDD, VSS | supply | 1.5 to 1.95 V |
 | VGND | supply | read-stack rail, 0 V in operation and 100 mV in standby, driven through 10 ohm or less |
-| CLK | input | 50 MHz clock |
+| CLK | input | 50 MHz clock, stopped only while low |
 | RE, RA[3:0] | input | read enable and read address |
 | WE, WA[3:0], DIN[15:0] | input | write enable, write address and data |
 | DOUT[15:0] | output | read data, held until the next read |
@@ -25,6 +25,7 @@ RE, RA, WE, WA and DIN are sampled at the rising edge of CLK, with 1.5 ns of set
 - At the falling edge the bitlines and sense amplifiers precharge. The write window WIN opens, the write drivers swing the write bitlines, and two stages later a self-timed WWL pulse writes the word captured at the rising edge. The window closes after the wordline has fallen, and both write bitlines of every column then stand at VDD through the next high phase, so a read does not depend on the data being written. In test mode the drivers keep the whole-cycle timing of WEN, because the weak level needs most of the high phase to settle.
 - The first read after power-up returns the stored word, since WIN stays closed until the first falling clock.
 - With RE low no read wordline fires and DOUT keeps its last value. With WE low no write wordline fires.
+- CLK may stop only while low, for any length of time. With CLK low the precharge holds every read bitline and the replica bitline at VDD, the wordlines are off and DOUT holds. With CLK held high after a read the replica bitline floats low, since SE holds its precharge off, and the precharge pfet's leakage could bring it back up, so sense enable could drop and the wordlines fire again without a new read. In a cycle without a read the replica precharge holds the bitline all cycle, but the rule does not rest on it.
 
 ### Timing
 
@@ -40,6 +41,10 @@ The stated values are the ones a user designs to. Each is checked by `make timin
 | TE rise before the rising edge of the first weak write's cycle | 20 ns | see below | see below |
 | TE fall after the end of the last weak write's cycle | 0 ns | -2 ns | -6 ns |
 | CLK to the last DOUT bit, at the corner's SAEC | 5 ns at most | 2.207 ns at -20 C | 0.912 ns at -20 C |
+| CLK low phase at the 20 ns period | at least 9.5 ns | 3.0 ns passes, 2.5 ns fails | 4.0 ns passes, 3.5 ns fails |
+| CLK stop level | low only, for any length | not run | DOUT held through 10 us, within 0.07 mV |
+
+The write pulse and the write window are timed from the falling clock and must end before the next rising edge. A low phase that cuts them lets the next word's data reach the write bitlines while the written word's wordline is still open. At ff and 3.5 ns every such word read back as the OR of its data and the next write's, and at ss and 2.5 ns one bit per byte was wrong (`make timing-low-phase`, doc/records/timing_low_phase.txt, extracted array, 0.2 ns step, nominal). Which path wins is a race that moves with the corner, so the stated low phase keeps the pulse and the window whole at ss, where the window closes about 9 ns after the falling clock (doc/failures/write_cut_by_short_low_phase.md). The low-phase and stop runs were made on the replica with three stacks and the readout before its resizing, and sf was not run. The stop at ff read the same word before and after a 10 us stop with CLK low, and the replica bitline stayed at 1.947 V or above (`make clock-stop`, doc/records/clock_stop.txt, extracted array). A stop with CLK high was not run.
 
 At ss and 8 ns the word written in one cycle reads back old in the next. The write's self-timed wordline then ends after the next rising edge, which the specification's 20 ns leaves far behind. A negative TE fall means that TE may fall that long before the weak write's cycle ends and the write still stays weak. Access is from the CI run named under Characteristics and is not part of `make timing`.
 
@@ -166,8 +171,11 @@ With TE high, a write does not pull the low-going write bitline to VSS. Its weak
 |---|---|---|
 | TE rises before the rising edge of the first weak-write cycle | at least 20 ns (WLEV settles to a quarter step within 11.2 ns at every corner and code) | `tap_settle` of benches/weakwrite.py, run once at each corner outside signoff, schematic |
 | WWL pulse needed by a weak write | about 2.5 ns at ss, the slowest-flipping corner | `minimum_width` of benches/weakwrite.py, run once at each corner outside signoff, schematic |
+| cycle after a weak write | no read, leave an idle cycle | `make weak-then-read` at tt, extracted array (doc/records/weak_then_read.txt) |
 
 The first weak write after normal writes starts with its bitline at VDD, and at 1.5 V the leg's switches have not brought it to the code's level when the wordline opens, 54 mV above it at ss at code 6, so the screen there reaches less far than the trim table gives (doc/failures/weakwrite_first_level_unsettled.md).
+
+In test mode the write drivers follow WEN for the whole cycle, so at the rising edge after a weak write they lift its low-going write bitline from the weak level to VDD while the next read's bitlines float. At tt and code 6 a read in that cycle had up to 37.1 mV less differential at sense enable than the same read after an idle cycle (23.2 mV for ones), with every bit still right, on the replica with three stacks and its later sense enable. The model reads DOUT unknown and prints an error for such a read, and the self-test controller keeps the idle cycle W2a.
 
 A read made in test mode while a weak write changes the written data sees the write pair move at the rising edge. In one nominal tt sense run with TE high, the differential at SE fell from 173 to 127 mV for a 1 and from 151 to 105 mV for a 0, so a tester reads the background back in cycles that make no weak write. The WWL pulse of control serves normal and weak writes alike, and the sign-off run holds it to at least 2.5 ns in the project row weak_write_pulse. WWC 0 gives the highest level on the bitline, which is the weakest pull.
 

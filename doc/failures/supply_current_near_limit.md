@@ -45,3 +45,16 @@ With 30 samples at fs (`signoff sim signoff/keirow.toml weakwrite --corner fs --
 The before figures at ss and fs are those of the note on the write pair moving during the read, and tt's is a nominal run of this branch before the change. The smaller drivers cost the bitline up to 120 ps of its lead over the wordline, and the wordline's width did not shrink.
 
 With 30 samples at ff (`signoff sim signoff/keirow.toml sense --corner ff --samples 30 -j 1`, schematic with the extracted loads) read_margin was 434.2 mV, with SE about 0.3 ns later than before the replica change and the old SAEC codes. Access at ss on the extracted array (`signoff sim signoff/keirow.toml access --corner ss`) was 2.884 ns at -20 C and 2.895 ns at 85 C, against the 5 ns limit.
+
+## Later attempts
+
+The runs above were made on an intermediate replica with three stacks. On the released replica precharge with twelve stacks the pattern at tt gave 290.49 uA before these resizings and 281.05 uA after them. Two more changes followed, each checked by the same pattern run at tt.
+
+| change | supply current at tt (uA) |
+|---|---|
+| released replica precharge, before the resizing above | 290.49 |
+| the resizing above | 281.05 |
+| the read wordline ended sooner after SE: SEB, RWN and RWLEN pulled through the edges that end a read, which cut the read wordline's high time from 838 to 664 ps | 277.23 |
+| the write pulse chain's stages at 1.6 um with no gate capacitors, and a smaller LCLK driver | 275.32 |
+
+The energy bench on the resized design, before the last two changes, put 2.95 pJ of the pattern's 10.11 pJ a cycle in the readout, 2.89 in the write drivers, 2.05 in clock and control and 1.32 in the replica (`signoff sim signoff/keirow.toml energy --corner tt`). The clock alone costs 0.99 pJ a cycle, and DOUT's 20 fF loads toggling on every read about 0.93 pJ, so about a fifth of the pattern's energy cannot be reached by resizing the macro's own gates. The aim of 265 uA is missed by about 10 uA after these four attempts and stays in signoff/pending. What remains is mostly the read bitlines, which still fall for about 0.35 ns after SE, and the clock tree of 26 storage elements.
