@@ -261,7 +261,7 @@ def stacks():
 
 
 def saved():
-    names = ["v(clk)", "v(rwlen)", "v(rwlr)", f"v(rwl{SECOND})", "v(rblr)", "v(se)",
+    names = ["v(clk)", "v(rwlen)", "v(rwlr)", f"v(rwl{SECOND})", "v(rblr)", "v(xrep.xreplica.release)", "v(se)",
              "v(b_rblr)", "v(b_se)", "v(c_rblr)", "v(xdet.det)", "v(e_d1)",
              "ve1#branch", "ve2#branch", "vprobe_rblr#branch"]
     for column in READ_COLUMNS:
@@ -356,23 +356,32 @@ def block_figures(corner, code, other):
                                    i_stack - (ROWS - 1) * i_leak))
     latch, dout = measure.later_readout(readouts)
 
-    # WORDLINE CHARGE
-    # A stack first pushes charge back onto its bitline as its wordline rises, and a read cell's stack then
-    # waits for its storage node to recover, so each falls short of the model's ramp by the trip or SE.
-    # The read's shortfall comes from the column with the least differential.
+    # REPLICA DISCHARGE
+    # The replica's precharge holds RBLR until RELEASE rises, and takes the charge that the stacks shed onto it
+    # meanwhile. The stacks then pull RBLR from its level at the release to the trip. They draw less than the
+    # ramp at P_I_REPLICA_UA gives over that time, and only that shortfall is their charge term.
     replica_stack = table["vprobe_rblr#branch"]
-    replica_drawn = measure.integral(time, replica_stack, clock, detected)
-    q_replica = measure.ramp_charge(i_replica, detected - replica_wordline, rise) - replica_drawn
+    release = cross("v(xrep.xreplica.release)", half, "rise", clock)
+    if not replica_wordline < release < detected:
+        raise SimulationError(f"the replica's precharge lets go {(release - replica_wordline) * 1e12:.0f} ps "
+                              f"after RWLR, where the trip comes {(detected - replica_wordline) * 1e12:.0f} ps "
+                              "after it")
+    v_release = float(numpy.interp(release, time, table["v(rblr)"]))
+    replica_drawn = measure.integral(time, replica_stack, release, detected)
+    q_replica = (measure.ramp_charge(i_replica, detected - replica_wordline, rise)
+                 - measure.ramp_charge(i_replica, release - replica_wordline, rise) - replica_drawn)
 
-    # The replica's stacks that are on hold their stack nodes low through a read, so its capacitance is
-    # taken from the charge that they draw from the 90% crossing of RWLR to the trip, not from a slow pull
-    # past the level of their floating stack nodes
-    replica_settled = replica_wordline + rise
-    if detected <= replica_settled:
-        raise SimulationError(f"the replica trips {(detected - replica_wordline) * 1e12:.0f} ps after RWLR, "
-                              "inside its rise")
+    # The precharge still feeds RBLR while RELEASE rises, so the capacitance is taken from RELEASE's 90% crossing
+    # to the trip, where only the stacks move it
+    released = cross("v(xrep.xreplica.release)", 0.9 * vdd, "rise", release)
+    if detected <= released:
+        raise SimulationError(f"the replica trips {(detected - release) * 1e12:.0f} ps after its release, "
+                              "inside the release's rise")
     c_replica = len(COLUMN_DISCHARGING_ROWS) * measure.charge_capacitance(time, replica_stack, table["v(rblr)"],
-                                                                          replica_settled, detected)
+                                                                          released, detected)
+
+    # A read cell's stack also waits for its storage node to recover after its wordline's charge, and the read
+    # figures come from the column with the least differential
     q_row, c_bitline = charges[int(numpy.argmin(differentials))]
 
     # Each read's bit, just before the next edge
@@ -388,6 +397,8 @@ def block_figures(corner, code, other):
               "P_T_LEAD_NS": (wordline - replica_wordline) * 1e9,
               "P_T_RISE_NS": rise * 1e9,
               "P_T_ROW_RISE_NS": row_rise * 1e9,
+              "P_T_RELEASE_NS": (release - replica_wordline) * 1e9,
+              "P_V_RELEASE_V": v_release,
               "P_C_REPLICA_FF": c_replica * 1e15,
               "P_V_DETECTOR_V": v_detector,
               "P_I_REPLICA_UA": i_replica * 1e6,

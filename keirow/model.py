@@ -4,7 +4,7 @@ import re
 from keirow.measure import MeasureError
 
 PARAMETERS = ["P_VDD_V", "P_T_ENABLE_NS", "P_T_WORDLINE_NS", "P_T_LEAD_NS", "P_T_RISE_NS", "P_T_ROW_RISE_NS",
-              "P_C_REPLICA_FF", "P_V_DETECTOR_V", "P_I_REPLICA_UA", "P_N_REPLICA_ON", "P_T_SAEC0_NS",
+              "P_T_RELEASE_NS", "P_V_RELEASE_V", "P_C_REPLICA_FF", "P_V_DETECTOR_V", "P_I_REPLICA_UA", "P_N_REPLICA_ON", "P_T_SAEC0_NS",
               "P_T_STEP_NS", "P_T_LATCH_NS", "P_T_DOUT_NS", "P_I_STACK_UA", "P_I_LEAK_UA", "P_N_ROWS",
               "P_C_BITLINE_FF", "P_Q_RISE_FC", "P_Q_ROW_RISE_FC", *[f"P_LEVEL{code}_MV" for code in range(8)],
               "P_FLIP_OPEN_MV", "P_FLIP_GOOD_MV"]

@@ -23,11 +23,20 @@ module keirow (
     // READ PATH
 
     // A stack's current grows linearly from zero at its wordline's half crossing to its full value at the
-    // 90% crossing, so a finished ramp has moved the charge of half its time at full current. Each stack
-    // must also take back the charge that its rising wordline pushed onto the bitline through it.
+    // 90% crossing, so a finished ramp has moved the charge of half its time at full current
+    function real ramp_ns(input real elapsed);
+        if (elapsed <= 0.0) return 0.0;
+        if (elapsed >= P_T_RISE_NS) return elapsed - P_T_RISE_NS / 2.0;
+        return elapsed * elapsed / (2.0 * P_T_RISE_NS);
+    endfunction
+
+    // The replica's precharge holds its bitline until P_T_RELEASE_NS after the replica wordline's half crossing
+    // and returns to VDD whatever the stacks draw or shed before then. From P_V_RELEASE_V the stacks must take
+    // the bitline's charge down to the trip and their own shortfall against the ramp.
     function real t_replica();
         real full;
-        full = (P_C_REPLICA_FF * (P_VDD_V - P_V_DETECTOR_V) + P_N_REPLICA_ON * P_Q_RISE_FC)
+        full = ramp_ns(P_T_RELEASE_NS)
+               + (P_C_REPLICA_FF * (P_V_RELEASE_V - P_V_DETECTOR_V) + P_N_REPLICA_ON * P_Q_RISE_FC)
                / (P_N_REPLICA_ON * P_I_REPLICA_UA);
         if (full >= P_T_RISE_NS / 2.0) return full + P_T_RISE_NS / 2.0;
         return $sqrt(2.0 * P_T_RISE_NS * full);

@@ -162,7 +162,8 @@ def test_rise_without_a_half_crossing_fails():
 
 def model_figures(tmp_path, changes):
     params = values()
-    params.update({"P_VDD_V": 1.8, "P_V_DETECTOR_V": 1.0, "P_C_REPLICA_FF": 40.0, "P_I_REPLICA_UA": 25.0,
+    params.update({"P_VDD_V": 1.8, "P_T_RELEASE_NS": 0.0, "P_V_RELEASE_V": 1.8, "P_V_DETECTOR_V": 1.0,
+                   "P_C_REPLICA_FF": 40.0, "P_I_REPLICA_UA": 25.0,
                    "P_N_REPLICA_ON": 16.0, "P_T_SAEC0_NS": 0.1, "P_T_STEP_NS": 0.01, "P_T_LEAD_NS": 0.03,
                    "P_I_STACK_UA": 25.0, "P_I_LEAK_UA": 0.0, "P_N_ROWS": 16.0, "P_C_BITLINE_FF": 15.0,
                    "P_Q_RISE_FC": 0.0, "P_Q_ROW_RISE_FC": 0.0})
@@ -199,6 +200,20 @@ def test_model_takes_back_the_wordline_charge(tmp_path):
                                                      "P_Q_RISE_FC": 0.5, "P_Q_ROW_RISE_FC": 1.5})
     assert replica == pytest.approx(0.15)
     assert differential == pytest.approx((25.0 * (0.15 + 0.12 - 0.03 - 0.1) - 1.5) / 15.0 * 1000)
+
+
+def test_model_discharges_from_the_release(tmp_path):
+    # Released 0.2 ns after RWLR at 1.7 V, past a 0.1 ns rise: 40 fF * 0.7 V / 400 uA = 0.07 ns more
+    replica, _ = model_figures(tmp_path, {"P_T_RISE_NS": 0.1, "P_T_ROW_RISE_NS": 0.2,
+                                          "P_T_RELEASE_NS": 0.2, "P_V_RELEASE_V": 1.7})
+    assert replica == pytest.approx(0.27)
+
+
+def test_model_release_within_the_ramp(tmp_path):
+    # Released a quarter of the way into a 0.4 ns rise, the stacks have drawn 0.0125 ns of full current,
+    # and 0.08 ns more brings them to 0.0925 ns, still inside the ramp
+    replica, _ = model_figures(tmp_path, {"P_T_RISE_NS": 0.4, "P_T_ROW_RISE_NS": 0.6, "P_T_RELEASE_NS": 0.1})
+    assert replica == pytest.approx(math.sqrt(2 * 0.4 * 0.0925))
 
 
 # WORDLINE CHARGE
