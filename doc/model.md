@@ -2,15 +2,25 @@
 
 The model of keirow is one SystemVerilog module with the macro's logic pins. Its read access is the sum of the stage delays of the read path, and its weak write compares the level of each WWC code with the flip level of the side being pulled down. Its parameters are numbers that the model bench measures on transistors at each corner.
 
-The replica stage is the time the replica stacks take to pull the replica bitline from VDD down to the detector's trip. A stack's current follows its wordline, so the model takes it as growing linearly from zero at the wordline's half crossing to its full value at the 90% crossing, P_T_RISE_NS later. A ramp that ends before the trip adds half its length to the time at full current. Where the trip comes within the ramp, the model solves the ramp for it. The bitline differential at SE grows on the same ramp from the far read wordline's half crossing, over P_T_ROW_RISE_NS.
+The replica stage is the time from the replica wordline RWLR crossing half VDD to the replica bitline RBLR reaching the detector's trip. A stack's current follows its wordline, so the model takes it as growing linearly from zero at the wordline's half crossing to its full value at the 90% crossing, P_T_RISE_NS later. A ramp that ends before the trip adds half its length to the time at full current. Where the trip comes within the ramp, the model solves the ramp for it. The bitline differential at SE grows on the same ramp from the far read wordline's half crossing, over P_T_ROW_RISE_NS.
+
+## Replica release
+
+The replica's precharge pfet is gated by RELEASE, which rises about two gate delays after RWLR has passed the release gate's threshold. Until then the precharge holds RBLR near VDD and returns to VDD the charge that the replica's stacks shed onto it as their stack nodes fall, and what they draw. The replica time is therefore P_T_RELEASE_NS, from RWLR's half crossing to RELEASE's, plus a discharge of RBLR from its level at the release, P_V_RELEASE_V, to the detector's trip by the N_on stacks on their ramp. The stacks have drawn the ramp's charge up to the release, and the trip comes where they have drawn
+
+    Q_ramp(t_release) + (C_replica (V_release - V_detector) + N_on Q_rise) / N_on
+
+of it, with Q_ramp(t) the charge of the ramp at I_replica by a time t after RWLR's half crossing. Where the release comes after RWLR's 90% crossing, as at tt, ss, sf and fs, that is a discharge of
+
+    t_full = (C_replica (V_release - V_detector) + N_on Q_rise) / (N_on I_replica)
+
+at full current after the release. At ff the release comes 3 ps before the 90% crossing, and the model solves the ramp.
+
+We keep a charge term for the replica, but it no longer stands for the wordline's charge, which the precharge takes. After the release the stacks draw about 18% less than P_I_REPLICA_UA at tt and fs, which is measured on a settled stack with its wordline at VDD, while RWLR is still 2 to 7% under VDD at tt. Q_rise is that shortfall from the release to the trip, 0.34 fC a stack at tt against 1.60 fC drawn. Without it the equation puts the replica stage 9% short of the block deck at tt and fs.
 
 ## Wordline charge
 
-As a read wordline rises, the stack node under the 2 um storage-gated device falls from a threshold under VDD to VGND, and the device's channel forms. The device first pushes charge back onto its bitline, which lifts the bitline above VDD, and in a cell the storage node that gates it dips by about 0.3 V at tt in the block deck before its pull-up restores it. A stack therefore reaches its full current later than its wordline, and by any moment after that it has drawn a charge Q less than the ramp gives. The replica's N_on stacks must take off N_on Q_rise on top of the replica bitline's own charge to the trip, so its time at full current is
-
-    t_full = (C_replica (VDD - V_detector) + N_on Q_rise) / (N_on I_replica)
-
-and the ramp adds to it as before. On a read bitline the selected stack has drawn I_net t_row - Q_row by SE, where t_row is its time at full current from the far wordline and I_net is P_I_STACK_UA less the leakage of the column's other 15 cells. The differential at SE is then
+As a read wordline rises, the stack node under the 2 um storage-gated device falls from a threshold under VDD to VGND, and the device's channel forms. The device first pushes charge back onto its bitline, which lifts the bitline above VDD, and in a cell the storage node that gates it dips by about 0.3 V at tt in the block deck before its pull-up restores it. A read bitline has no precharge on through the read, so its selected stack has drawn I_net t_row - Q_row by SE, where t_row is its time at full current from the far wordline and I_net is P_I_STACK_UA less the leakage of the column's other 15 cells. The differential at SE is then
 
     dV = (I_net t_row - Q_row) / C_bitline.
 
@@ -28,7 +38,7 @@ The block deck holds these circuits side by side in one transient.
 - The replica block on its bitline with the stacks off, pulled down by 2 uA. The detector's trip is the bitline level where DET crosses half VDD.
 - Two read stacks from the bitcell's devices, a selected one on a slow drain ramp and an unselected one with its storage gate high, for the stack, replica and leakage currents.
 
-P_Q_RISE_FC is the charge that the ramp at P_I_REPLICA_UA gives from RWLR's half crossing to the trip, less what the probed replica stack drew by then. P_Q_ROW_RISE_FC is the same for the selected cell from the far wordline's half crossing to SE, at I_net, with the charge drawn from its pair's other side taken off, in the column with the least differential. P_C_REPLICA_FF is N_on times the charge that the replica stack draws from RWLR's 90% crossing to the trip, over the replica bitline's fall across that time. P_C_BITLINE_FF is the charge that the selected cell draws from the far wordline's 90% crossing to SE, over the growth of the differential. Both capacitances are taken in the read because the stacks that are on hold their stack nodes near VGND there. A slow pull past about 1.1 V would bring in the floating stack nodes of the cells whose storage gate is high, which overstated the replica's by 14% at tt. P_N_REPLICA_ON is the count of replica stacks on in the netlist generator, and the extracted array holds the same three.
+P_T_RELEASE_NS runs from RWLR's half crossing to RELEASE's in the second read, and P_V_RELEASE_V is RBLR at RELEASE's half crossing. P_Q_RISE_FC is the charge that the ramp at P_I_REPLICA_UA gives from the release to the trip, less what the probed replica stack drew over that time. P_Q_ROW_RISE_FC is the same for the selected cell from the far wordline's half crossing to SE, at I_net, with the charge drawn from its pair's other side taken off, in the column with the least differential. P_C_REPLICA_FF is N_on times the charge that the replica stack draws from RELEASE's 90% crossing to the trip, over the replica bitline's fall across that time. The precharge still feeds RBLR while RELEASE rises, and a window from RWLR's 90% crossing or from RELEASE's half crossing gives 5 to 8% more at tt. P_C_BITLINE_FF is the charge that the selected cell draws from the far wordline's 90% crossing to SE, over the growth of the differential. Both capacitances are taken in the read because the stacks that are on hold their stack nodes near VGND there. A slow pull past about 1.1 V would bring in the floating stack nodes of the cells whose storage gate is high. P_N_REPLICA_ON is the count of replica stacks on in the netlist generator, twelve.
 
 The charges are taken at the trimmed code's own trip and SE. At that code the model draws the charge that the block deck's cell drew, and its error lies in the capacitance and in the time to SE. At other codes the differential grows at I_net over C_bitline, which lies within 6% of the block deck's rate from 150 to 50 ps before SE's half crossing.
 
@@ -37,44 +47,46 @@ The open-pull-up cell's flip level is its Q where Q crosses QB, in the first wea
 | parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | P_VDD_V | 1.8 | 1.5 | 1.95 | 1.5 | 1.95 |
-| P_T_ENABLE_NS | 0.3654 | 0.6184 | 0.3038 | 0.5046 | 0.3140 |
-| P_T_WORDLINE_NS | 0.1614 | 0.3074 | 0.1272 | 0.2398 | 0.1356 |
-| P_T_LEAD_NS | 0.0295 | 0.0569 | 0.0237 | 0.0392 | 0.0255 |
-| P_T_RISE_NS | 0.0943 | 0.1533 | 0.0814 | 0.1346 | 0.0778 |
-| P_T_ROW_RISE_NS | 0.1262 | 0.2101 | 0.1088 | 0.1798 | 0.1041 |
-| P_C_REPLICA_FF | 24.33 | 23.93 | 24.84 | 23.81 | 24.78 |
-| P_V_DETECTOR_V | 0.9605 | 0.6203 | 1.1800 | 0.7423 | 1.0914 |
-| P_I_REPLICA_UA | 24.39 | 14.27 | 29.06 | 14.08 | 32.98 |
-| P_N_REPLICA_ON | 3 | 3 | 3 | 3 | 3 |
-| P_Q_RISE_FC | 2.529 | 2.481 | 2.534 | 1.949 | 2.968 |
-| P_T_SAEC0_NS | 0.1881 | 0.3759 | 0.1335 | 0.2776 | 0.1601 |
-| P_T_STEP_NS | 0.0096 | 0.0099 | 0.0087 | 0.0142 | 0.0073 |
-| P_T_LATCH_NS | 0.3040 | 0.5447 | 0.2430 | 0.4329 | 0.2600 |
-| P_T_DOUT_NS | 0.0825 | 0.1548 | 0.0655 | 0.1214 | 0.0668 |
+| P_T_ENABLE_NS | 0.3655 | 0.6185 | 0.3038 | 0.5047 | 0.3141 |
+| P_T_WORDLINE_NS | 0.1630 | 0.3100 | 0.1285 | 0.2420 | 0.1364 |
+| P_T_LEAD_NS | 0.0279 | 0.0543 | 0.0222 | 0.0368 | 0.0246 |
+| P_T_RISE_NS | 0.0985 | 0.1594 | 0.0852 | 0.1402 | 0.0812 |
+| P_T_ROW_RISE_NS | 0.1263 | 0.2101 | 0.1089 | 0.1800 | 0.1046 |
+| P_T_RELEASE_NS | 0.1061 | 0.2036 | 0.0817 | 0.1506 | 0.0919 |
+| P_V_RELEASE_V | 1.7189 | 1.3621 | 1.9010 | 1.3783 | 1.9133 |
+| P_C_REPLICA_FF | 24.33 | 23.14 | 25.16 | 24.21 | 24.27 |
+| P_V_DETECTOR_V | 0.9692 | 0.6640 | 1.1864 | 0.7499 | 1.0988 |
+| P_I_REPLICA_UA | 24.40 | 14.30 | 29.07 | 14.09 | 32.98 |
+| P_N_REPLICA_ON | 12 | 12 | 12 | 12 | 12 |
+| P_T_SAEC0_NS | 0.1435 | 0.2769 | 0.1092 | 0.2140 | 0.1188 |
+| P_T_STEP_NS | 0.0060 | 0.0070 | 0.0055 | 0.0090 | 0.0044 |
+| P_T_LATCH_NS | 0.3197 | 0.5836 | 0.2519 | 0.4467 | 0.2775 |
+| P_T_DOUT_NS | 0.1162 | 0.2189 | 0.0929 | 0.1705 | 0.0953 |
 | P_I_STACK_UA | 25.01 | 14.80 | 29.60 | 14.48 | 33.73 |
 | P_I_LEAK_UA | 0.0102 | 0.0084 | 0.0109 | 0.0077 | 0.0111 |
 | P_N_ROWS | 16 | 16 | 16 | 16 | 16 |
-| P_C_BITLINE_FF | 17.95 | 18.32 | 17.93 | 17.86 | 18.29 |
-| P_Q_ROW_RISE_FC | 3.534 | 3.648 | 3.360 | 2.774 | 4.110 |
-| P_LEVEL0_MV to P_LEVEL7_MV | 648.5 to 577.4 | 992.0 to 481.3 | 708.7 to 648.0 | 591.3 to 523.1 | 672.6 to 595.4 |
-| P_FLIP_OPEN_MV | 778.1 | 647.9 | 849.7 | 672.2 | 846.0 |
-| P_FLIP_GOOD_MV | 494.4 | 396.8 | 558.9 | 476.8 | 522.0 |
+| P_C_BITLINE_FF | 17.92 | 18.05 | 17.75 | 17.33 | 18.25 |
+| P_Q_RISE_FC | 0.344 | 0.356 | 0.294 | 0.288 | 0.398 |
+| P_Q_ROW_RISE_FC | 3.218 | 3.262 | 3.128 | 2.528 | 3.740 |
+| P_LEVEL0_MV to P_LEVEL7_MV | 648.4 to 577.4 | 1007.8 to 481.5 | 708.3 to 647.8 | 588.9 to 523.2 | 672.0 to 595.3 |
+| P_FLIP_OPEN_MV | 782.2 | 648.1 | 836.8 | 670.8 | 846.1 |
+| P_FLIP_GOOD_MV | 494.3 | 396.3 | 558.6 | 430.4 | 522.0 |
 
-The figures come from `signoff sim signoff/keirow.toml model --corner CORNER --out build/model_CORNER` at each corner, with three replica stacks and the extracted array's loads. The tt run wrote the committed include file. At ss code 0 pulls the bitline only to 992 mV and the open-pull-up cell first flips at code 1.
+The figures come from `signoff sim signoff/keirow.toml model --corner CORNER --out build/m2_CORNER` at each corner, with twelve replica stacks, the replica's own precharge release and the extracted array's loads. The tt run wrote the committed include file. At ss code 0 pulls the bitline only to 1008 mV and the open-pull-up cell first flips at code 1.
 
 ## Access against transistors
 
-Each corner reads at its own SAEC code from the trim table, which still holds the codes chosen for the replica with 16 stacks. The transistor access is the whole-macro deck of the access bench on the extracted array.
+Each corner reads at its own SAEC code from the trim table, chosen for the replica with twelve stacks and its own precharge release. The transistor access is the whole-macro deck of the access bench on the extracted array.
 
 | corner | SAEC | model (ns) | transistors (ns) | error | block deck (ns) |
 |---|---|---|---|---|---|
-| tt | 1 | 1.541 | 1.551 | 0.62% | 1.546 |
-| ss | 2 | 2.763 | 2.789 | 0.95% | 2.769 |
-| ff | 0 | 1.220 | 1.224 | 0.28% | 1.223 |
-| sf | 0 | 2.209 | 2.214 | 0.24% | 2.209 |
-| fs | 2 | 1.295 | 1.308 | 0.98% | 1.301 |
+| tt | 0 | 1.290 | 1.285 | 0.35% | 1.294 |
+| ss | 0 | 2.330 | 2.321 | 0.38% | 2.333 |
+| ff | 0 | 1.030 | 1.030 | 0.00% | 1.034 |
+| sf | 0 | 1.839 | 1.831 | 0.45% | 1.842 |
+| fs | 1 | 1.101 | 1.096 | 0.42% | 1.103 |
 
-The worst error is 0.98% at fs. The figures come from the runs that gave the parameters.
+The worst error is 0.45% at sf, with the model 8 ps long. The figures come from the runs that gave the parameters.
 
 `make model-codes` ran the model against the transistors at all eight SAEC codes at tt with 16 replica stacks, before the wordline charge (doc/records/model_codes.txt). The error then stayed between 3.36% and 3.72%, and at every WWC code the model's weak write agreed with the staircase for the good and the open-pull-up cell. It has not been run on the present design.
 
@@ -84,13 +96,13 @@ The model's differential at SE against the block deck's, from the same runs, wit
 
 | corner | SAEC | model (mV) | block deck (mV) | error | model replica (ns) | block deck replica (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1 | 543.9 | 548.9 | 0.92% | 0.430 | 0.435 |
-| ss | 2 | 582.7 | 584.4 | 0.28% | 0.742 | 0.748 |
-| ff | 0 | 473.5 | 476.5 | 0.64% | 0.347 | 0.350 |
-| sf | 0 | 472.9 | 469.4 | 0.74% | 0.633 | 0.633 |
-| fs | 2 | 585.1 | 594.6 | 1.61% | 0.344 | 0.350 |
+| tt | 0 | 146.3 | 148.5 | 1.42% | 0.1825 | 0.1857 |
+| ss | 0 | 177.2 | 175.8 | 0.79% | 0.3226 | 0.3246 |
+| ff | 0 | 115.4 | 120.3 | 4.05% | 0.1434 | 0.1479 |
+| sf | 0 | 142.8 | 142.2 | 0.40% | 0.2611 | 0.2645 |
+| fs | 1 | 163.3 | 165.9 | 1.61% | 0.1539 | 0.1560 |
 
-The worst error is 1.61% at fs. Before the wordline charge, with both capacitances from slow pulls, the model read 752.0 against 554.6 mV at tt and 787.0 against 596.1 mV at fs, and its replica time was 16% short at tt (Model's differential a third over the block deck's, in the failure notes). The model's differential at SE now follows the block deck's at the trimmed code, within the 15% that model_differential allows.
+The worst error is 4.05% at ff, where the model's replica stage is 4.5 ps short and its SE comes that much early. Before the model had the replica's precharge release, its replica stage at tt took 0.226 ns against 0.186 ns in the block deck, and it read 206.66 against 148.46 mV, 39.2% over (Model's replica stage long after the replica's own precharge release, in the failure notes). That run was `signoff sim signoff/keirow.toml model --corner tt --out build/x_tt` on the design before the change, with RELEASE saved. The model's differential at SE now follows the block deck's at the trimmed code, within the 15% that model_differential allows.
 
 With the output latches clocked from the falling edge of CLK, the planted fault of the model bench, the transistor access at tt moved to 10.297 ns, past the falling edge. The block deck does not include the top level, so the model stayed at 1.149 ns and the error was 88.84%. That run was `signoff sim signoff/keirow.toml model --corner tt` in a copy of the tree with the fault's patch applied, before the wordline-rise term.
 
