@@ -327,6 +327,11 @@ The whole macro as built, with every row met, was read again with one CI run on 
      - high
      - Smaller write drivers, window and precharge drivers and output latches, the read wordline ended through strong edges after SE, the write pulse chain without gate capacitors, a smaller LCLK driver, and the replica change of V1. The aim of 265 uA is not reached (doc/failures/supply_current_near_limit.md).
      - supply_current in the pattern bench at tt, 275.32 uA in the last run before CI, and ``make energy`` before and after. The shortfall stands in signoff/pending.
+   * - S2
+     - The model read about twice the transistors' differential at SE, 298.4 against 148.4 mV at tt, because it had no term for the charge that a rising wordline pushes onto a bitline through its stack, nor for the selected cell's late turn-on as its storage node dips.
+     - medium
+     - The model takes the read cell's charge shortfall at SE and the bitline capacitance from the read itself, measured in the model bench's block deck at the corner. Its replica stage starts at the replica's precharge release and discharges from the level there (doc/failures/model_differential_wordline_charge.md, doc/failures/model_replica_time_long_after_released_precharge.md).
+     - The project row model_differential, at most 15% at every corner. Before CI the model bench gave 4.05% at worst (ff) and model_agreement 0.45% at worst (sf).
 
 Changes made during design
 --------------------------
