@@ -99,11 +99,19 @@ The replica row and a replica column are now drawn with the array from the bitce
 
 Code 0 now falls short of the 120 mV target at tt, ss and fs, and no corner needs code 7.
 
+### Replica bitline held at the wordline's rise
+
+The replica bitline used to rise far above VDD at every read. All 16 cells of the replica column discharged it, and as the replica wordline rose each stack's 2 um storage-gated device shed channel charge onto it while its stack node fell, with PCHB's precharge already off. The access bench at tt on the extracted array put it 712 mV above VDD at -20 C and 802 mV at 85 C on commit 2f7246b (doc/failures/replica_bitline_kicked_above_vdd.md). Fewer stacks alone kept it down but slowed the replica so much that reads swung about 490 mV at SE.
+
+The replica's precharge is now released by the replica's own gate, PCHB and (RWLR or SE), so it stays on while the replica wordline rises and returns the shed charge to VDD, and SE holds it off for the rest of the high phase. It is 5.04 um wide, and twelve of the column's 16 cells discharge the bitline. The access bench prints each read's highest rise above VDD of the replica bitline and of the far column's read pair, and the project rows replica_bitline_peak and read_bitline_peak hold both to 300 mV at every corner and both temperature ends. `make trim-saec` on this design and the resized readout chose code 0 at tt, ss, ff and sf and code 1 at fs, so code 0 now falls short only at fs. The picture shows a read at tt on the extracted array, from the access bench's run at -20 C before CI (`make pictures`).
+
+![Read path at tt](doc/read_path_tt.png)
+
 ### Reads while writing
 
 A normal write now drives its bitlines only inside a write window, WIN, which control opens at the falling clock and closes after the write wordline has fallen. Both write bitlines of every column stand at VDD through the high phase, so a read no longer sees the write pair swing (doc/failures/write_pair_moves_during_read.md). The sense bench behind read_margin moves its column's write pair against the read at the read edge, through control and a write driver, and on the old circuit it gave -15.7 mV at tt and -16.4 mV at sf with 30 samples.
 
-`make readwrite-sweep` reads words of all ones and all zeros on the extracted array while another word is written with the same or the inverse data, and prints the differential at SE in all 16 columns (doc/records/readwrite_sweep.txt, with its table in doc/datasheet.md). A column's differential moves by at most 15.8 mV between equal and opposite data, at sf, and by 4.8 to 9.7 mV at the other corners, against the 20 mV that we allow. The least differential of any read is 117.7 mV, at sf. On the old circuit the same run at tt gave 49.0 mV with opposite data against 245.3 mV with equal data.
+`make readwrite-sweep` reads words of all ones and all zeros on the extracted array while another word is written with the same or the inverse data, and prints the differential at SE in all 16 columns (doc/records/readwrite_sweep.txt, with its table in doc/datasheet.md). A column's differential moves by at most 12.0 mV between equal and opposite data, at sf, and by 4.8 to 7.8 mV at the other corners, against the 20 mV that we allow. The least differential of any read is 115.8 mV, at ff. These come from its rerun on the released replica precharge and the retrimmed codes. On the old circuit the same run at tt gave 49.0 mV with opposite data against 245.3 mV with equal data.
 
 The first read after power-up returns the stored word. The run powers up with CLK low, reads in its first cycle while writing the inverse data, and read all 16 bits right at every corner, where the old circuit read all 16 wrong at ss. WIN needs the falling clock and the end of the write pulse's chain, so it stays closed through the first high phase. The rule for a user is the one for every read, that the stored word must have been written, and cells that were never written power up at random.
 

@@ -114,7 +114,7 @@ model/keirow.sv is a real-number SystemVerilog model of the macro with its logic
 
 access = t_enable + t_wordline + t_replica + t_saec + t_latch + t_dout
 
-The replica stage is the time that the replica stacks take to pull the replica bitline from VDD to the detector's trip, C_replica (VDD - V_detector) / (N_on I_replica), with half the replica wordline's rise added because a stack's current follows its wordline. t_saec is t_saec0 plus the code times one step. The model also gives the read bitline's differential at sense enable against SAEC, and for a weak write it compares each code's bitline level with the flip level of the side being pulled down. The model bench measures every parameter on transistors at the corner, in one block deck with the extracted array's loads, and doc/model.md gives them all with their equations.
+The replica stage starts with the replica's own precharge release, t_release after the replica wordline's half crossing, and then runs while the N_on replica stacks pull the replica bitline from its level at the release to the detector's trip, (C_replica (V_release - V_detector) + N_on Q_rise) / (N_on I_replica), where Q_rise is the charge by which each stack falls short of its full current. A stack's current follows its wordline's rise. The read bitline's differential takes off the charge that the selected cell has not drawn by sense enable against that ramp, Q_row, over the pair's capacitance in the read. t_saec is t_saec0 plus the code times one step. The model also gives the read bitline's differential at sense enable against SAEC, and for a weak write it compares each code's bitline level with the flip level of the side being pulled down. The model bench measures every parameter on transistors at the corner, in one block deck with the extracted array's loads, and doc/model.md gives them all with their equations.
 
 ### Access from the model and from transistors
 
@@ -151,15 +151,15 @@ The model's differential at sense enable reads about twice that of the block dec
 
 ## Reads while writing
 
-A read and a write are made in every cycle, and the write bitlines stay at VDD while a word is read. `make readwrite-sweep` reads words of all ones and all zeros on the extracted array, nominal, at each corner's SAEC code, while another word is written with the same or the inverse data, and it reads the differential at SE in all 16 columns (doc/records/readwrite_sweep.txt). The least differential over the columns, in mV, is this.
+A read and a write are made in every cycle, and the write bitlines stay at VDD while a word is read. `make readwrite-sweep` reads words of all ones and all zeros on the extracted array, nominal, at each corner's SAEC code, while another word is written with the same or the inverse data, and it reads the differential at SE in all 16 columns (doc/records/readwrite_sweep.txt). It was rerun on the present circuits and codes. The least differential over the columns, in mV, is this.
 
 | corner | SAEC | first read | ones, equal | ones, opposite | zeros, opposite | zeros, equal | largest change |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 161.6 | 163.0 | 153.3 | 147.4 | 146.7 | 9.7 |
-| ss | 2 | 179.7 | 175.9 | 174.3 | 153.6 | 160.9 | 7.2 |
-| ff | 0 | 138.6 | 137.7 | 134.6 | 122.5 | 127.3 | 4.8 |
-| sf | 0 | 143.2 | 139.4 | 141.2 | 117.7 | 133.5 | 15.8 |
-| fs | 2 | 166.3 | 162.4 | 163.0 | 149.5 | 156.9 | 7.4 |
+| tt | 0 | 157.9 | 156.1 | 155.1 | 141.8 | 149.5 | 7.8 |
+| ss | 0 | 195.7 | 191.9 | 187.1 | 173.3 | 172.4 | 4.8 |
+| ff | 0 | 130.6 | 130.7 | 127.0 | 115.8 | 120.8 | 4.9 |
+| sf | 0 | 155.4 | 153.4 | 156.1 | 132.6 | 144.6 | 12.0 |
+| fs | 1 | 174.1 | 173.2 | 171.7 | 158.5 | 166.1 | 7.5 |
 
 The largest change is the greatest difference of one column's differential between equal and opposite data. The reads run in the order of the table, starting with the first read after power-up, so the zeros read with opposite data is also the first read after the ones, and the run does not separate that history from the written data.
 
@@ -231,17 +231,17 @@ At sf and -20 C no code screens at either supply. At 1.5 V the weakest of 30 goo
 
 ## Trim codes
 
-The codes are chosen per corner by `make trim` and stored in trim/codes.csv, which the benches read. The SAEC, level and reach columns were last written by the trim bench on the drawn replica and the write window (`signoff sim signoff/keirow.toml trim` at the five corners), which is `make trim` without the staircase. The hold columns and WWC come from the staircase of the design before the write window, which was not rerun. The window moved the write pulse's start two stages later, which shortens a weak write and leaves a good cell no nearer to flipping, and the weakwrite bench's 30 samples at every corner in the sign-off run judge the weak_write row at that code.
+The codes are chosen per corner by `make trim` and stored in trim/codes.csv, which the benches read. The SAEC columns were last written by `make trim-saec` on the released replica precharge and the resized readout. The level and reach columns come from the trim bench on the drawn replica and the write window (`signoff sim signoff/keirow.toml trim` at the five corners), which is `make trim` without the staircase. The hold columns and WWC come from the staircase of the design before the write window, which was not rerun. The window moved the write pulse's start two stages later, which shortens a weak write and leaves a good cell no nearer to flipping, and the weakwrite bench's 30 samples at every corner in the sign-off run judge the weak_write row at that code.
 
 | corner | SAEC | worst read margin at the code (mV) | WWC | weakest good sample holds to | weak-write window (mV) |
 |---|---|---|---|---|---|
-| tt | 1 | 126.9 | 6 | 7 | 1361.7 or more |
-| ss | 2 | 124.5 | 6 | 7 | 453.0 or more |
-| ff | 0 | 120.3 | 6 | 7 | 1311.1 or more |
-| sf | 0 | 134.6 | 6 | 7 | 934.5 or more |
-| fs | 2 | 123.1 | 6 | 7 | 1004.2 or more |
+| tt | 0 | 125.3 | 6 | 7 | 1361.7 or more |
+| ss | 0 | 120.3 | 6 | 7 | 453.0 or more |
+| ff | 0 | 127.7 | 6 | 7 | 1311.1 or more |
+| sf | 0 | 144.2 | 6 | 7 | 934.5 or more |
+| fs | 1 | 121.1 | 6 | 7 | 1004.2 or more |
 
-A part is trimmed once and then runs across the whole temperature range, so the SAEC search takes each code at the corner's own temperature and at -20 and 85 C, and judges it by the worst of them. The read margin is the bitline differential at sense enable less the sense amplifier's trip, on the nominal cells. The search takes the shortest code whose margin reaches 120 mV with the latch outputs split by 80% of VDD within 0.5 ns of sense enable. The margin is lowest at 85 C at every corner. Code 0 falls short at tt, ss and fs, and no corner needs code 7. The weak-write window is the span of bitline level over which a good cell holds while an open-pull-up cell flips. In the trim search the good cell held at every corner even with the level forced to VDD, so each window is a lower bound. The model bench's run of the same kind flipped it at sf (Flip level, above), and the two runs have not been set side by side.
+A part is trimmed once and then runs across the whole temperature range, so the SAEC search takes each code at the corner's own temperature and at -20 and 85 C, and judges it by the worst of them. The read margin is the bitline differential at sense enable less the sense amplifier's trip, on the nominal cells. The search takes the shortest code whose margin reaches 120 mV with the latch outputs split by 80% of VDD within 0.5 ns of sense enable. The margin is lowest at 85 C at every corner. Code 0 falls short only at fs, so at the other four corners the trim can only slow a read. Before the released replica precharge and the resized readout, code 0 fell short at tt, ss and fs. The weak-write window is the span of bitline level over which a good cell holds while an open-pull-up cell flips. In the trim search the good cell held at every corner even with the level forced to VDD, so each window is a lower bound. The model bench's run of the same kind flipped it at sf (Flip level, above), and the two runs have not been set side by side.
 
 Access time against SAEC, from `make saec-sweep` with the extracted array and a 20 ps maximum step (doc/records/saec_sweep.txt), at the corner's own temperature. It was run on the drawn replica row and column, with the access run's two reads back to back.
 
