@@ -74,31 +74,31 @@ The supply current under Characteristics is that of a read and a write in every 
 
 Each operation runs for four cycles. The first settles the state, and the energy of a cycle is VDD times the charge drawn from VDD from one rising clock edge to the next, averaged over the other three. Reads alternate between words 6 and 7, which are bitwise inverses, so every DOUT changes at every read and drives its 20 fF load. Every write stores into word 3 the inverse of what it holds, so all 16 cells flip. The read and write run makes both in each cycle, on different words. With the clock alone RE and WE stay low and no other input moves.
 
-| operation | energy per cycle (pJ) | mean VDD current at 50 MHz (uA) |
-|---|---|---|
-| read | 6.329 | 175.79 |
-| read of the word read last, DOUT standing | 5.190 | 144.17 |
-| write | 5.379 | 149.41 |
-| read and write | 10.407 | 289.07 |
-| clock alone | 1.080 | 30.00 |
+| operation | before, pJ a cycle | now, pJ a cycle | now, mean VDD current at 50 MHz (uA) |
+|---|---|---|---|
+| read | 6.329 | 5.616 | 156.01 |
+| read of the word read last, DOUT standing | 5.190 | 4.621 | 128.36 |
+| write | 5.379 | 5.212 | 144.78 |
+| read and write | 10.407 | 9.964 | 276.78 |
+| clock alone | 1.080 | 0.913 | 25.37 |
 
-The mean current is the energy of a cycle times 50 MHz over 1.8 V. The three measured cycles of each operation lie within 0.3 pJ of one another. A cycle with a read and a write costs about what a read cycle and a write cycle cost apart, less the clock that they share.
+Before is the run of commit b50e0b5, on the replica with 16 stacks and PCHB's precharge, and now is the rerun on the present design, both at tt. The mean current is the energy of a cycle times 50 MHz over 1.8 V. The three measured cycles of each operation lie within 0.3 pJ of one another. A cycle with a read and a write costs about what a read cycle and a write cycle cost apart, less the clock that they share.
 
 ### Energy by block
 
-Each block's energy is the charge through its own VDD pin times VDD, so the charge that lands on a bitline or a wordline of the array counts with the block that drives it.
+Each block's energy is the charge through its own VDD pin times VDD, so the charge that lands on a bitline or a wordline of the array counts with the block that drives it. The table gives each block's energy in the pattern, a read and a write in every cycle, before and now.
 
-| block | instances | read | write | read and write | clock alone | pattern | share of the pattern |
-|---|---|---|---|---|---|---|---|
-| clock and control | XCONTROL | 1.303 | 1.955 | 2.186 | 1.071 | 2.290 | 21.70% |
-| decoder | XDECODER | 0.249 | 0.213 | 0.460 | 0.001 | 0.596 | 5.65% |
-| readout | XREAD0 to XREAD15 | 3.376 | 0.019 | 3.331 | 0.020 | 3.255 | 30.85% |
-| replica | XREPLICA | 1.411 | 0.001 | 1.403 | 0.001 | 1.406 | 13.32% |
-| write drivers and tap string | XWRITE0 to XWRITE15, XTAPS | 0.002 | 2.829 | 2.676 | 0.001 | 2.714 | 25.72% |
-| array | XARRAY | -0.012 | 0.362 | 0.351 | -0.014 | 0.292 | 2.76% |
-| whole macro | | 6.329 | 5.379 | 10.407 | 1.080 | 10.552 | 100% |
+| block | instances | read, now | write, now | clock alone, now | pattern, before | pattern, now | change | share of the pattern, now |
+|---|---|---|---|---|---|---|---|---|
+| clock and control | XCONTROL | 1.176 | 1.630 | 0.905 | 2.290 | 2.012 | -0.278 | 20.28% |
+| decoder | XDECODER | 0.247 | 0.205 | 0.001 | 0.596 | 0.592 | -0.004 | 5.96% |
+| readout | XREAD0 to XREAD15 | 2.925 | 0.018 | 0.017 | 3.255 | 2.853 | -0.402 | 28.76% |
+| replica | XREPLICA | 1.278 | 0.001 | 0.001 | 1.406 | 1.279 | -0.127 | 12.89% |
+| write drivers and tap string | XWRITE0 to XWRITE15, XTAPS | 0.002 | 3.022 | 0.001 | 2.714 | 2.880 | +0.166 | 29.03% |
+| array | XARRAY | -0.012 | 0.336 | -0.013 | 0.292 | 0.304 | +0.012 | 3.07% |
+| whole macro | | 5.616 | 5.212 | 0.913 | 10.552 | 9.919 | -0.633 | 100% |
 
-Energies are in pJ a cycle. The pattern column is the pattern bench's own stimulus, a read and a write in every cycle, over the window of its supply current, cycles 1 to 31. Its mean current there is 293.12 uA, against 294.42 uA in the CI run's pattern, within the 1% that the 0.4 ns step with bypass holds (Convergence in time step in the README).
+Energies are in pJ a cycle. The pattern columns are the pattern bench's own stimulus over the window of its supply current, cycles 1 to 31. Its mean current there is 275.53 uA now, against 293.12 uA before.
 
 - We count the tap string with the write drivers, whose weak legs it feeds. It draws current only while TE is high.
 - The array's VDD feeds the cells' pull-ups and wells, the replica column's storage gates, which are tied to VDD, and the extracted coupling of the VDD net to the array's lines. In a read the array takes about 0.25 pC from VDD at the rising clock edge and gives about as much back at the falling edge, so its net figures are small and can fall below zero.
@@ -106,7 +106,17 @@ Energies are in pJ a cycle. The pattern column is the pattern bench's own stimul
 - The input sources lie outside the macro and feed no current into VDD, so their energy is in none of the figures. What they give the input gates on a rising edge they take back on the falling one.
 - In every run the blocks' charges add up to the whole supply's within 0.001%, and the bench stops where they differ by more than 0.5%.
 
-The readout takes the largest share. It spends 2.285 pJ on a read that leaves DOUT standing and 3.376 pJ on one that changes every DOUT, so about a third of it goes with DOUT changing, in the output latches and the drivers of the 20 fF loads, and grows with the user's load. The rest is spent on every read whatever the data, by 16 sense amplifiers and output latches whose nodes swing fully at each read and by the bitline precharge. Column 0's falling read bitline goes down by 828 to 1028 mV in the three runs with reads before it is precharged. At the extracted 10.5 fF, 1 V on all 16 columns would take about 0.3 pJ to restore, so a shorter bitline swing alone would save little. Cutting the readout's share would take a sense amplifier and output latch that switch less charge at each read, and, on the user's side, a lighter DOUT load.
+What each change saved, from the pattern runs at tt named in doc/failures/supply_current_near_limit.md:
+
+| change | supply current at tt (uA) |
+|---|---|
+| before, CI run of 7b86a93 | 294.42 |
+| replica precharge released by the replica wordline, twelve replica stacks | 290.49 |
+| smaller write drivers, window and precharge drivers and output latches | 281.05 |
+| read wordline ended sooner after SE | 277.23 |
+| write pulse chain without gate capacitors, smaller LCLK driver | 275.32 |
+
+The readout and control gave the most. The read wordline's high time in the pattern at tt fell from 838 to 664 ps with the faster end of the read, and column 0's falling read bitline goes down by 781 to 894 mV in the runs with reads, against 828 to 1028 mV before. The write drivers' share rose by 0.166 pJ although their gates were made smaller. Their bitline drivers went from 2 to 1 um, and the write run's energy in them rose from 2.829 to 3.022 pJ. We have not separated the cause, and the 2 um bitline drivers with the smaller gates are the next step to try. The clock alone costs 0.913 pJ a cycle and DOUT's 20 fF loads about 1 pJ when every bit changes, which resizing the macro's gates cannot reach. The supply current stays about 10 uA above the 265 uA that we aim for (signoff/pending).
 
 ## Model
 
