@@ -48,31 +48,34 @@ Three more parts sit beside the circuits.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 7b86a93 with an empty HOME on eight cores of this machine, which exited 0 after 91.9 minutes. The run of 68ea14a, held to two cores by `taskset -c 0,1` as on CI's machine, gave the same figures. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. signoff/keirow.toml ended SIGNOFF PASS with all 17 rows met, and its stretch row standby_leakage was met. The pattern, access and model runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
+The figures below come from one run of `.ci/run` in a fresh clone of commit 78a3760 with an empty HOME on eight cores of this machine, started at 08:19 and still in its planted faults' reruns as this was written at 09:55, after every row had run (CI_RESULT). For its first 40 minutes a `make saec-sweep` of two whole-macro runs shared the machine. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. In signoff/keirow.toml every one of the 20 rows' figures in the run folders lay within its limit, with the three new project rows replica_bitline_peak, read_bitline_peak and model_differential, and so did the stretch row standby_leakage's. The pattern, access and model runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | row | limit | figure | corners |
 |---|---|---|---|
 | pattern_typical | 0 wrong bits | 0, extracted array | tt |
 | pattern | 0 wrong bits | 0 at every corner, extracted array | all five |
-| access | at most 5 ns | 2.207 ns worst (ss, -20 C), 0.912 ns best (ff, -20 C), extracted array | all five at -20 C and 85 C |
-| read_margin | at least 30 mV | 57.9 mV worst (ff), schematic with extracted loads, the write pair moving against the read | all five |
+| access | at most 5 ns | 2.471 ns worst (ss, -20 C), 1.011 ns best (ff, -20 C), extracted array | all five at -20 C and 85 C |
+| read_margin | at least 30 mV | 55.6 mV worst (ff), schematic with extracted loads, the write pair moving against the read | all five |
 | hold_snm | at least 150 mV | 502.8 mV worst (sf at 1.5 V), schematic | all five |
 | read_snm | at least 95% | 100% at every corner, schematic | all five |
 | weak_write | 0 cells | 0 in all 150 samples, schematic | all five |
-| supply_current | at most 300 uA | 294.42 uA, extracted array | tt |
-| standby_leakage (stretch) | at most 2 uA | 1.1172 uA, schematic with the replica rows and column | ff, 85 C, VGND at 100 mV |
+| supply_current | at most 300 uA | 275.32 uA, extracted array | tt |
+| standby_leakage (stretch) | at most 2 uA | 1.1171 uA, schematic with the replica rows and column | ff, 85 C, VGND at 100 mV |
 | dout_hold (project) | 0 wrong bits | 0 at every corner, extracted array | all five |
-| weak_write_pulse (project) | at least 2.5 ns | 2.773 ns worst (fs), schematic | all five |
-| write_margin (project) | at least 1 ns | 2.534 ns worst (fs), schematic | all five |
+| replica_bitline_peak (project) | at most 300 mV | 192.1 mV worst (ff, 85 C), extracted array | all five at -20 C and 85 C |
+| read_bitline_peak (project) | at most 300 mV | 159.1 mV worst (ff, 85 C), extracted array | all five at -20 C and 85 C |
+| weak_write_pulse (project) | at least 2.5 ns | 2.585 ns worst (fs), schematic | all five |
+| write_margin (project) | at least 1 ns | 2.500 ns worst (fs), schematic | all five |
 | read_bitline_fall (signoff/array.toml) | at most 0.6 ns | 1.424 ns worst (ss), 0.786 ns best (fs), extracted array, unmet | all five |
-| model_agreement | at most 15% | 6.60% worst (fs), model against the extracted array | all five |
+| model_agreement | at most 15% | 0.74% worst (sf), model against the extracted array | all five |
+| model_differential (project) | at most 15% | 4.12% worst (ff), model against its schematic block deck | all five |
 | bist_bench | 0 wrong checks | 0, controller on the model | tt, run once |
 | bist_reset | 0 unknown outputs | 0, controller | tt, run once |
 | flow_setup_slack | at least 0 | 9.381 ns, worst of ss -40 C 1.40 V and ff -40 C 1.95 V with 5% derate, routed layout | tt, run once |
 | flow_hold_slack | at least 0 | 0.101 ns, same | tt, run once |
 | flow_drc | 0 violations | 0, router and the kit's KLayout deck on the routed layout | tt, run once |
 
-The supply current rose from 255.08 uA in the CI run of 0701f85 to 294.42 uA, mostly because the write window toggles the write drivers' enable in every write cycle, so it now lies 2% under its limit (doc/failures/write_pair_moves_during_read.md). The read margin's worst corner fell from 91.7 to 57.9 mV because the sense bench now reads on the product's own cycle with the drawn loads, and the write window is what keeps it above the limit. The leakage run had hung in the CI run of 71c8b25. Its supply ramp stalled ngspice with the 2 um read devices, and it now starts at full supply (doc/failures/leakage_ramp_stalls_with_long_read_device.md).
+The supply current fell from 294.42 uA in the CI run of 7b86a93 to 275.32 uA, which leaves 24.7 uA under the limit, against the 35 uA that we aim for (doc/failures/supply_current_near_limit.md and the datasheet's energy section). Access grew by about 0.27 ns at ss, from the smaller LCLK driver and output latches and the later wordline rise behind the stronger end of the read. The read margin's worst corner is still ff, at 55.6 mV against 57.9 mV before. The leakage run had hung in the CI run of 71c8b25. Its supply ramp stalled ngspice with the 2 um read devices, and it now starts at full supply (doc/failures/leakage_ramp_stalls_with_long_read_device.md).
 
 ### Read path before and after
 
@@ -146,7 +149,7 @@ The project needs `signoff`, the sign-off tool installed on the design machines.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/keirow.toml | models | the locked rows of the specification on the whole macro and its blocks, and the project rows dout_hold, weak_write_pulse and write_margin |
+| signoff/keirow.toml | models | the locked rows of the specification on the whole macro and its blocks, and the project rows dout_hold, replica_bitline_peak, read_bitline_peak, model_differential, weak_write_pulse and write_margin |
 | signoff/array.toml | analog | DRC, LVS and extraction of the drawn array, and its row read_bitline_fall |
 
 Four planted faults are run by the sign-off, each a patch on a copy of the project.
@@ -169,7 +172,7 @@ The model, the controller and the flow are judged in signoff/keirow.toml by thre
 | signoff/array.toml | SIGNOFF FAIL | read_bitline_fall, 1.424 ns at ss against at most 0.6 ns, unmet at every corner |
 | signoff/keirow.toml | SIGNOFF PASS | nothing. All 17 rows were met and the three planted faults of this configuration were caught |
 
-The keirow configuration's rows took 4355 s and its faults 1265 s of that run. The project's own open items, the weak-write crossing at sf, the model's differential and the CI time, are no rows of the sign-off, so the release run does not list them. They stay in signoff/pending.
+The keirow configuration's rows took 4355 s and its faults 1265 s of that run. The project's own open items, the weak-write crossing at sf, the CI time and now the supply current's room against our aim, are no rows of the sign-off, so the release run does not list them. They stay in signoff/pending.
 
 ## Running
 
@@ -193,12 +196,15 @@ More targets run outside CI and record their results.
 | `make weakwrite-crossings` | the hold codes of `make wwc-range` at every corner and crossing, recorded in doc/records/weakwrite_crossings.txt |
 | `make step-convergence` | access and supply current at tt against the time step, recorded in doc/records/step_convergence.txt |
 | `make readwrite-sweep` | the differential at SE in all 16 columns of the extracted array, with the written data equal and opposite to the data read, and the first read after power-up, at every corner, recorded in doc/records/readwrite_sweep.txt |
-| `make timing` | setup and hold of each input group, TE against a weak write and the shortest clock period, at ss and ff on the extracted array, recorded in doc/records/timing.txt |
+| `make timing` | setup and hold of each input group, TE against a weak write, the shortest clock period and the shortest low phase, at ss and ff on the extracted array, recorded in doc/records/timing.txt |
+| `make timing-low-phase` | the shortest low phase alone at ss and ff, recorded in doc/records/timing_low_phase.txt |
+| `make weak-then-read` | a read in the cycle after a weak write beside the same read after an idle cycle, at tt on the extracted array, recorded in doc/records/weak_then_read.txt |
+| `make clock-stop` | a read, CLK held low for 10 us and a read after it, at ff on the extracted array, recorded in doc/records/clock_stop.txt |
 | `make model-codes` | the model against transistors at all eight SAEC codes, and its weak write against the staircase at all eight WWC codes, at tt, recorded in doc/records/model_codes.txt |
 | `make flow` | the controller through the stock OpenROAD flow, into build/flow |
 | `make weakwrite-marginal` | one weak write at tt's code on a cell 2% weaker and one 2% stronger than the reach, with the picture of how each is decided, recorded in doc/records/weakwrite_marginal.txt |
 | `make energy` | the energy of a cycle with a read, a write, both and the clock alone, by block, and each block's share of the pattern, at tt on the extracted array, in about 21 CPU-minutes, recorded in doc/records/energy.txt |
-| `make pictures` | the layout pictures and the datasheet's curves in doc/ |
+| `make pictures` | the layout pictures, the datasheet's curves and the read path at tt in doc/ |
 
 `make trim` wrote the WWC and hold columns of the present trim/codes.csv before the write window. On the drawn replica and the write window, `make trim-saec` rewrote its SAEC columns in about a minute, and the trim bench alone (`signoff sim signoff/keirow.toml trim --corner tt,ss,ff,sf,fs --samples 0 -j 3`) rewrote the SAEC, level and reach columns in 20.6 minutes and 82 CPU-minutes. The staircase that picks WWC was not rerun. The commands of `make trim` were run in two shells at up to four runs at a time, which took 59 minutes and about 200 CPU-minutes. Run as the Makefile has it, with two runs at a time, the same runs add up to about 110 minutes.
 
@@ -208,20 +214,20 @@ The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of th
 
 ## CPU time
 
-From the run folders of the CI run of 7b86a93 on eight cores by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded, and the times are each run's wall time. The planted faults' runs are not in the table.
+From the run folders of the CI run of 78a3760 on eight cores by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded, and the times are each run's wall time, including any wait for its share of memory. The planted faults' runs are not in the table.
 
-| bench | runs | each, mean (min) | longest (min) | total (CPU-min) |
+| bench | runs | each, mean (min) | longest (min) | total (min) |
 |---|---|---|---|---|
-| access | 10 | 4.28 | 4.63 | 42.8 |
+| access | 10 | 12.21 | 27.36 | 122.1 |
 | bist | 1 | 0.01 | 0.01 | 0.0 |
-| flow | 1 | 2.12 | 2.12 | 2.1 |
-| leakage | 1 | 0.28 | 0.28 | 0.3 |
-| model | 5 | 4.79 | 5.26 | 23.9 |
-| pattern | 5 | 9.56 | 10.68 | 47.8 |
-| sense | 150 | 0.28 | 0.36 | 42.4 |
-| snm | 155 | 0.02 | 0.03 | 2.8 |
-| weakwrite | 150 | 0.25 | 0.34 | 37.8 |
-| all | 478 | | | 200.0 |
+| flow | 1 | 2.90 | 2.90 | 2.9 |
+| leakage | 1 | 0.60 | 0.60 | 0.6 |
+| model | 5 | 9.84 | 15.40 | 49.2 |
+| pattern | 5 | 15.42 | 29.88 | 77.1 |
+| sense | 150 | 0.53 | 0.87 | 80.0 |
+| snm | 155 | 0.02 | 0.02 | 3.0 |
+| weakwrite | 150 | 0.53 | 0.64 | 79.8 |
+| all | 478 | | | 414.8 |
 
 | run | cores | wall time (min) | CPU time (min) |
 |---|---|---|---|
@@ -230,8 +236,9 @@ From the run folders of the CI run of 7b86a93 on eight cores by `python3 scripts
 | 65219f3 on CI's machine | 2 | 66.1, failed | not printed |
 | f16f0f5 on CI's machine | 2 | 66.6 | not printed |
 | 7b86a93 on this machine, four runs at a time | 8 | 91.9 | 237.0 |
+| 78a3760 on this machine, five runs at a time | 8 | CI_WALL | CI_CPU |
 
-In the final run, of 7b86a93 on eight cores, signoff/keirow.toml's rows took 67.9 minutes and its faults 22.4 minutes, mostly the model fault's five runs one after the other. For its first minutes two scratch pattern runs of another design shared the machine, so its wall time is longer than the 74.8 minutes of 08042ee. The two-core figure is from the run of 68ea14a, where the rows took 101.1 minutes and the faults 19.6 minutes. Every figure that a row judges came out the same in all three runs. CI's own two-core machine finished f16f0f5 in 66.6 minutes, within CI's 120, where 65219f3 had failed after 66.1 minutes because its model run at tt was killed for lack of memory (doc/failures/parallel_runs_out_of_memory.md). On this machine two cores take 123.0 minutes, and both the wall time on eight cores and the 237.0 CPU-minutes are over our aims of 30 minutes and 180 CPU-minutes, so ci_time stands in signoff/pending.
+In the run of 78a3760 signoff/keirow.toml's rows took 88 minutes, against 67.9 in that of 7b86a93. The access and pattern runs waited for memory while the outside sweep ran, and they account for most of it. The sense and weak-write samples, which ran after the sweep had been stopped, still took about twice as long each as in the run of 7b86a93, and we have not found why. The wall time is over our aim of 30 minutes on eight cores, and it was not measured on two cores, so ci_time stays in signoff/pending.
 
 These changes made the difference.
 

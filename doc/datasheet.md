@@ -40,30 +40,32 @@ The stated values are the ones a user designs to. Each is checked by `make timin
 | WE, WA and DIN hold after CLK rises | 0.3 ns | 0.2 ns | 0.1 ns |
 | TE rise before the rising edge of the first weak write's cycle | 20 ns | see below | see below |
 | TE fall after the end of the last weak write's cycle | 0 ns | -2 ns | -6 ns |
-| CLK to the last DOUT bit, at the corner's SAEC | 5 ns at most | 2.207 ns at -20 C | 0.912 ns at -20 C |
+| CLK to the last DOUT bit, at the corner's SAEC | 5 ns at most | 2.471 ns at -20 C | 1.011 ns at -20 C |
 | CLK low phase at the 20 ns period | at least 9.5 ns | 3.0 ns passes, 2.5 ns fails | 4.0 ns passes, 3.5 ns fails |
 | CLK stop level | low only, for any length | not run | DOUT held through 10 us, within 0.07 mV |
 
 The write pulse and the write window are timed from the falling clock and must end before the next rising edge. A low phase that cuts them lets the next word's data reach the write bitlines while the written word's wordline is still open. At ff and 3.5 ns every such word read back as the OR of its data and the next write's, and at ss and 2.5 ns one bit per byte was wrong (`make timing-low-phase`, doc/records/timing_low_phase.txt, extracted array, 0.2 ns step, nominal). Which path wins is a race that moves with the corner, so the stated low phase keeps the pulse and the window whole at ss, where the window closes about 9 ns after the falling clock (doc/failures/write_cut_by_short_low_phase.md). The low-phase and stop runs were made on the replica with three stacks and the readout before its resizing, and sf was not run. The stop at ff read the same word before and after a 10 us stop with CLK low, and the replica bitline stayed at 1.947 V or above (`make clock-stop`, doc/records/clock_stop.txt, extracted array). A stop with CLK high was not run.
 
-At ss and 8 ns the word written in one cycle reads back old in the next. The write's self-timed wordline then ends after the next rising edge, which the specification's 20 ns leaves far behind. A negative TE fall means that TE may fall that long before the weak write's cycle ends and the write still stays weak. Access is from the CI run named under Characteristics and is not part of `make timing`.
+At ss and 8 ns the word written in one cycle reads back old in the next. The write's self-timed wordline then ends after the next rising edge, which the specification's 20 ns leaves far behind. A negative TE fall means that TE may fall that long before the weak write's cycle ends and the write still stays weak. Access is from the CI run named under Characteristics and is not part of `make timing`. The period, setup, hold and TE rows were measured before the released replica precharge and the resized readout, write drivers and control, and the whole of `make timing` has not been rerun on the present design.
 
 Every cell of the extracted array is good, so a weak write leaves a word unchanged however late TE rises, and the search passed at both values it tried, 20 and 0.5 ns. What sets TE's rule is the weak level. WLEV settles to a quarter step within 11.2 ns of TE rising at every corner and code (`tap_settle` of benches/weakwrite.py, schematic), and 20 ns covers it. WWC moves WLEV only while TE is high, so a code set while TE is low is settled by the same rule. SAEC only shifts sense enable within a read, and no search moved it against the clock. The datasheet keeps both codes as static levels.
 
 ## Characteristics
 
-From the CI run of commit 7b86a93, which gave the same figures as that of 68ea14a, at the codes of trim/codes.csv. Sampled figures are the worst corner's mean less 3 sigma of 30 mismatch samples.
+From the CI run of commit 78a3760 on eight cores, at the codes of trim/codes.csv. Sampled figures are the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | figure | value | where | run on |
 |---|---|---|---|
-| read access, CLK to the last DOUT bit | 2.207 ns worst, 0.912 ns best | ss at -20 C, ff at -20 C | extracted array |
-| supply current, a read and a write every cycle at 50 MHz | 294.42 uA | tt, 1.8 V | extracted array |
-| read margin at sense enable, with the column's write pair moving against the read | 57.9 mV | ff | schematic with the drawn column's and replica's extracted loads |
+| read access, CLK to the last DOUT bit | 2.471 ns worst, 1.011 ns best | ss at -20 C, ff at -20 C | extracted array |
+| replica bitline and far read pair above VDD in a read | 192.1 and 159.1 mV at most | ff at 85 C | extracted array |
+| supply current, a read and a write every cycle at 50 MHz | 275.32 uA | tt, 1.8 V | extracted array |
+| read margin at sense enable, with the column's write pair moving against the read | 55.6 mV | ff | schematic with the drawn column's and replica's extracted loads |
 | hold SNM at 1.5 V | 502.8 mV | sf | schematic |
 | read SNM over hold SNM | 100% | every corner | schematic |
-| array standby leakage, VGND at 100 mV | 1.1172 uA | ff, 85 C | schematic |
-| write margin, wordline fall less the cell's flip | 2.534 ns | fs | schematic |
-| model's access against transistors | 6.60% at most | fs | model in Icarus against the extracted array |
+| array standby leakage, VGND at 100 mV | 1.1171 uA | ff, 85 C | schematic |
+| write margin, wordline fall less the cell's flip | 2.500 ns | fs | schematic |
+| model's access against transistors | 0.74% at most | sf | model in Icarus against the extracted array |
+| model's differential at sense enable against its block deck | 4.12% at most | ff | model in Icarus against the schematic block deck |
 | controller bench and reset test | 0 wrong checks, 0 unknown outputs | tt, once | controller on the model in Icarus |
 | controller's worst setup and hold slack, 5% derate | 9.381 ns and 0.101 ns | ss -40 C 1.40 V and ff -40 C 1.95 V | routed layout in OpenROAD |
 | controller's DRC violations | 0 | router and the kit's KLayout deck | routed layout |
@@ -128,19 +130,19 @@ The replica stage starts with the replica's own precharge release, t_release aft
 
 ### Access from the model and from transistors
 
-The model bench runs the model in Icarus and the whole macro's access deck on the extracted array at the same corner and SAEC code, with the same two reads, loads and definition of access. The model reads short at every corner.
+The model bench runs the model in Icarus and the whole macro's access deck on the extracted array at the same corner and SAEC code, with the same two reads, loads and definition of access. It also compares the model's bitline differential at sense enable with that of its block deck, the schematic read path with the extracted loads.
 
-| corner | SAEC | model (ns) | transistors, extracted array (ns) | error |
-|---|---|---|---|---|
-| tt | 1 | 1.197 | 1.243 | 3.72% |
-| ss | 2 | 2.132 | 2.207 | 3.40% |
-| ff | 0 | 0.956 | 0.996 | 4.00% |
-| sf | 0 | 1.752 | 1.763 | 0.60% |
-| fs | 2 | 0.985 | 1.055 | 6.60% |
+| corner | SAEC | model access (ns) | transistors, extracted array (ns) | error | model differential (mV) | block deck (mV) | error |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.372 | 1.363 | 0.66% | 146.7 | 147.9 | 0.79% |
+| ss | 0 | 2.488 | 2.471 | 0.68% | 176.6 | 175.6 | 0.55% |
+| ff | 0 | 1.095 | 1.091 | 0.38% | 115.2 | 120.1 | 4.12% |
+| sf | 0 | 1.948 | 1.934 | 0.74% | 142.5 | 141.6 | 0.60% |
+| fs | 1 | 1.172 | 1.166 | 0.55% | 162.6 | 165.7 | 1.83% |
 
-These come from `signoff sim signoff/keirow.toml model` at each corner, the runs named in doc/model.md, and the sign-off run of model_agreement repeats them (Characteristics).
+These come from the sign-off run of model_agreement and model_differential in the CI run of commit 78a3760 (Characteristics). doc/model.md gives the parameters of the runs that fixed the model's replica stage.
 
-At tt `make model-codes` runs the same comparison at all eight SAEC codes (doc/records/model_codes.txt). The model's step is 5.7 ps a code against the transistors' 5.3 ps.
+At tt `make model-codes` ran the same comparison at all eight SAEC codes on the replica with 16 stacks, before the model's charge terms, and it has not been rerun (doc/records/model_codes.txt). The model's step is 5.7 ps a code against the transistors' 5.3 ps.
 
 | SAEC | model (ns) | transistors, extracted array (ns) | error |
 |---|---|---|---|
@@ -157,7 +159,7 @@ At tt `make model-codes` runs the same comparison at all eight SAEC codes (doc/r
 
 The picture is drawn by `make pictures` from the records of `make model-codes` and `make saec-sweep`.
 
-The model's differential at sense enable reads about twice that of the block deck at every corner, 298.4 against 148.4 mV at tt, so it serves for trends and not as a margin (signoff/pending). The read margin of the datasheet comes from transistors.
+The model's differential at sense enable now follows the block deck's within the 15% of the project row model_differential at every corner, where it read about twice the block deck's before its charge terms (298.4 against 148.4 mV at tt). The read margin of the datasheet still comes from transistors, with the sense amplifier's offset.
 
 ## Reads while writing
 
@@ -260,7 +262,7 @@ Access time against SAEC, from `make saec-sweep` with the extracted array and a 
 | ss, 1.5 V, -20 C (ns) | 2.192 | 2.197 | 2.207 | 2.213 | 2.220 | 2.228 | 2.234 | 2.239 |
 | ff, 1.95 V, 85 C (ns) | 0.996 | 1.001 | 1.004 | 1.009 | 1.016 | 1.020 | 1.023 | 1.027 |
 
-A step adds 3 to 10 ps to access, and the whole range 47 ps at ss and 31 ps at ff.
+A step adds 3 to 10 ps to access, and the whole range 47 ps at ss and 31 ps at ff. The table is that of the replica with 16 stacks and PCHB's precharge. `make saec-sweep` was started again on the present design and stopped after ss's codes 0 to 2 and ff's code 0, to leave the machine to the CI run, and it gave 2.471, 2.479 and 2.487 ns at ss and 1.091 ns at ff. The whole sweep has not been rerun.
 
 ## Self-test controller
 
@@ -347,5 +349,5 @@ These stand in signoff/pending as this datasheet is written. CI prints the list 
 | the weak-write screen at sf and -20 C | no WWC code serves at 1.5 V or at 1.95 V, since the weakest of 30 good samples holds only to code 0 at 1.5 V and four flip at code 0 at 1.95 V |
 | the weak-write screen at fs and 1.5 V | the open-pull-up cell holds no 1 there, so the bench cannot judge the good cells' hold code |
 | the weak-write reach | 63.5 kohm at tt at code 6 against 10.5 kohm before the slow read stack, and WWC sits one below the end of the string at every corner until the level follows the cells' edge |
-| the model's differential at sense enable | about twice the transistors' at every corner, so it serves for trends and not as a margin |
+| supply current against our aim | 275.32 uA at tt in the last pattern run before CI, against the 265 uA that would leave room for a weak-write level that follows the cells, after four recorded attempts |
 | CI time | 123.0 minutes on two cores of the development machine, over CI's 120, and 227.3 CPU-minutes against the aim of 180 (CPU time in the README) |
