@@ -87,7 +87,7 @@ XRWN REL CLKI SEB RWN VDD VSS control_nand3 wp=2.52 wn=1.26
 XRWD RWN RWLEN VDD VSS control_inv wp=2.52 wn=3.36
 
 * Precharge driver
-* PCHB loads 48 least-width precharge gates plus the replica bitline precharge, about 21 um
+* PCHB loads 48 least-width precharge gates and the replica's release gate, about 22 um
 XPC1 CLKI PCN VDD VSS control_inv wp=1.68 wn=0.84
 XPC2 PCN PCHB VDD VSS control_inv wp=4.2 wn=2.1
 
