@@ -49,13 +49,12 @@ XSHOLD SF S CLKB CLK VDD VSS control_pass
 .ends control_flop
 
 * Slow inverter for the write pulse delay
-* Long channels set the delay, with the next stage's gates as the load. The stages had 1 um channels
-* and a 1 by 1 um gate capacitor on each side, which switched 0.26 pJ a cycle at tt. At 1.6 um and no
-* capacitors the chain's falling output comes within 1% of the old one at tt, ss and ff, 1.5% earlier
-* at fs and 4% later at sf, for 0.16 pJ.
+* Long channels set the delay, and the two gate capacitors give it a load that tracks the devices
 .subckt control_slow A Y VDD VSS
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.6 ad=0.227 as=0.227 pd=2.22 ps=2.22
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XCP VDD Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XCN VSS Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.27 as=0.27 pd=2.54 ps=2.54
 .ends control_slow
 
 * CONTROL

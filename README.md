@@ -48,7 +48,7 @@ Three more parts sit beside the circuits.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 78a3760 with an empty HOME on eight cores of this machine, started at 08:19 and still in its planted faults' reruns as this was written at 09:55, after every row had run (CI_RESULT). For its first 40 minutes a `make saec-sweep` of two whole-macro runs shared the machine. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. In signoff/keirow.toml every one of the 20 rows' figures in the run folders lay within its limit, with the three new project rows replica_bitline_peak, read_bitline_peak and model_differential, and so did the stretch row standby_leakage's. The pattern, access and model runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
+The figures below come from one run of `.ci/run` in a fresh clone of commit 78a3760 with an empty HOME on eight cores of this machine, started at 08:19. It ended SIGNOFF FAIL on signoff/keirow.toml with 17 of 20 rows passed: at ss one weakwrite sample of 30 stopped with the open-pull-up cell losing its data before the weak write, so weak_write, weak_write_pulse and write_margin had no value there. The cause was the write pulse chain without gate capacitors, which is reverted in the last commit (doc/failures/write_pulse_chain_without_capacitors_loses_open_cell.md). That commit's 30 weakwrite samples at ss passed, and the whole sign-off has not been rerun on it. The other figures below come from that run. For its first 40 minutes a `make saec-sweep` of two whole-macro runs shared the machine. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. Every other row's figure lay within its limit, with the three new project rows replica_bitline_peak, read_bitline_peak and model_differential, and so did the stretch row standby_leakage's. The pattern, access and model runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | row | limit | figure | corners |
 |---|---|---|---|
@@ -59,7 +59,7 @@ The figures below come from one run of `.ci/run` in a fresh clone of commit 78a3
 | hold_snm | at least 150 mV | 502.8 mV worst (sf at 1.5 V), schematic | all five |
 | read_snm | at least 95% | 100% at every corner, schematic | all five |
 | weak_write | 0 cells | 0 in all 150 samples, schematic | all five |
-| supply_current | at most 300 uA | 275.32 uA, extracted array | tt |
+| supply_current | at most 300 uA | 275.32 uA, extracted array, before the write pulse chain was reverted | tt |
 | standby_leakage (stretch) | at most 2 uA | 1.1171 uA, schematic with the replica rows and column | ff, 85 C, VGND at 100 mV |
 | dout_hold (project) | 0 wrong bits | 0 at every corner, extracted array | all five |
 | replica_bitline_peak (project) | at most 300 mV | 192.1 mV worst (ff, 85 C), extracted array | all five at -20 C and 85 C |
@@ -75,7 +75,7 @@ The figures below come from one run of `.ci/run` in a fresh clone of commit 78a3
 | flow_hold_slack | at least 0 | 0.101 ns, same | tt, run once |
 | flow_drc | 0 violations | 0, router and the kit's KLayout deck on the routed layout | tt, run once |
 
-The supply current fell from 294.42 uA in the CI run of 7b86a93 to 275.32 uA, which leaves 24.7 uA under the limit, against the 35 uA that we aim for (doc/failures/supply_current_near_limit.md and the datasheet's energy section). Access grew by about 0.27 ns at ss, from the smaller LCLK driver and output latches and the later wordline rise behind the stronger end of the read. The read margin's worst corner is still ff, at 55.6 mV against 57.9 mV before. The leakage run had hung in the CI run of 71c8b25. Its supply ramp stalled ngspice with the 2 um read devices, and it now starts at full supply (doc/failures/leakage_ramp_stalls_with_long_read_device.md).
+The supply current fell from 294.42 uA in the CI run of 7b86a93 to 275.32 uA, and the reverted write pulse chain gives back about 2 uA of that (not measured on the reverted chain), which leaves about 23 uA under the limit, against the 35 uA that we aim for (doc/failures/supply_current_near_limit.md and the datasheet's energy section). Access grew by about 0.27 ns at ss, from the smaller LCLK driver and output latches and the later wordline rise behind the stronger end of the read. The read margin's worst corner is still ff, at 55.6 mV against 57.9 mV before. The leakage run had hung in the CI run of 71c8b25. Its supply ramp stalled ngspice with the 2 um read devices, and it now starts at full supply (doc/failures/leakage_ramp_stalls_with_long_read_device.md).
 
 ### Read path before and after
 

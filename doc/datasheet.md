@@ -117,6 +117,7 @@ What each change saved, from the pattern runs at tt named in doc/failures/supply
 | smaller write drivers, window and precharge drivers and output latches | 281.05 |
 | read wordline ended sooner after SE | 277.23 |
 | write pulse chain without gate capacitors, smaller LCLK driver | 275.32 |
+| write pulse chain reverted, since it lost the open-pull-up cell at ss | not measured |
 
 The readout and control gave the most. The read wordline's high time in the pattern at tt fell from 838 to 664 ps with the faster end of the read, and column 0's falling read bitline goes down by 781 to 894 mV in the runs with reads, against 828 to 1028 mV before. The write drivers' share rose by 0.166 pJ although their gates were made smaller. Their bitline drivers went from 2 to 1 um, and the write run's energy in them rose from 2.829 to 3.022 pJ. We have not separated the cause, and the 2 um bitline drivers with the smaller gates are the next step to try. The clock alone costs 0.913 pJ a cycle and DOUT's 20 fF loads about 1 pJ when every bit changes, which resizing the macro's gates cannot reach. The supply current stays about 10 uA above the 265 uA that we aim for (signoff/pending).
 
