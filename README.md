@@ -48,7 +48,7 @@ Three more parts sit beside the circuits.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 78a3760 with an empty HOME on eight cores of this machine, started at 08:19. It ended SIGNOFF FAIL on signoff/keirow.toml with 17 of 20 rows passed: at ss one weakwrite sample of 30 stopped with the open-pull-up cell losing its data before the weak write, so weak_write, weak_write_pulse and write_margin had no value there. The cause was the write pulse chain without gate capacitors, which is reverted in the last commit (doc/failures/write_pulse_chain_without_capacitors_loses_open_cell.md). That commit's 30 weakwrite samples at ss passed, and the whole sign-off has not been rerun on it. The other figures below come from that run. For its first 40 minutes a `make saec-sweep` of two whole-macro runs shared the machine. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. Every other row's figure lay within its limit, with the three new project rows replica_bitline_peak, read_bitline_peak and model_differential, and so did the stretch row standby_leakage's. The pattern, access and model runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
+The figures below come from one run of `.ci/run` in a fresh clone of commit 78a3760 with an empty HOME on eight cores of this machine, started at 08:19. Its spec check on signoff/keirow.toml ended with 17 of 20 rows passed and an error, and its planted faults were still rerunning when this was written: at ss one weakwrite sample of 30 stopped with the open-pull-up cell losing its data before the weak write, so weak_write, weak_write_pulse and write_margin had no value there. The cause was the write pulse chain without gate capacitors, which is reverted in the last commit (doc/failures/write_pulse_chain_without_capacitors_loses_open_cell.md). With the chain reverted, the weakwrite bench's 30 samples at ss gave no miss, a WWL width of at least 6.085 ns and a write margin of at least 5.87 ns, and the whole sign-off has not been rerun. The other figures below come from that run. For its first 40 minutes a `make saec-sweep` of two whole-macro runs shared the machine. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. Every other row's figure lay within its limit, with the three new project rows replica_bitline_peak, read_bitline_peak and model_differential, and so did the stretch row standby_leakage's. The pattern, access and model runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | row | limit | figure | corners |
 |---|---|---|---|
