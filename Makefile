@@ -188,11 +188,13 @@ model-codes: deps netlists layout
 	} | tee doc/records/model_codes.txt
 
 # A weak write at tt's code on cells 2% either side of the reach, with the picture of how each is decided
+# The trim table's reach is the widest over temperature, which at tt is now found at 85 C, so the
+# marginal cells run there
 weakwrite-marginal: deps netlists
 	@mkdir -p doc/records
-	@{ echo "# Recorded by make weakwrite-marginal: one weak write on a cell 2% weaker and one 2% stronger than the reach, tt, schematic"; \
-	  $(SIGNOFF) sim signoff/keirow.toml weakwrite_marginal --corner tt --samples 0 --out build/weakwrite_marginal 2>&1; \
-	  $(PYTHON) scripts/plot_marginal.py build/weakwrite_marginal/spec/weakwrite_marginal/tt doc/weakwrite_marginal.png 2>&1; \
+	@{ echo "# Recorded by make weakwrite-marginal: one weak write on a cell 2% weaker and one 2% stronger than the reach, tt at 85 C, schematic"; \
+	  $(SIGNOFF) sim signoff/keirow.toml weakwrite_marginal --corner tt --at temp=85 --samples 0 --out build/weakwrite_marginal 2>&1; \
+	  $(PYTHON) scripts/plot_marginal.py build/weakwrite_marginal/spec/weakwrite_marginal/tt_temp_85.0 doc/weakwrite_marginal.png 2>&1; \
 	} | tee doc/records/weakwrite_marginal.txt
 
 # Energy of a cycle with a read, a write, both and the clock alone, and each block's share of the pattern

@@ -58,9 +58,13 @@ XSW WBL LOW SWM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 p
 XSWB WBLB LOWB SWM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XSWT SWM TE LEG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XLEGW LEGM WENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XLEGT LEGTOP TEB LEGM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-* About 52 and 17 kohm, so the level sits between 0.32 and 0.45 VDD at every corner and code
-XRUP LEGTOP LEG VSS sky130_fd_pr__res_high_po w=0.35 l=55
+* The test-mode pfet is 0.3 um long, so it is 7 kohm of the upper arm at tt and 17 kohm at ss
+* with 1.5 V and -20 C. Its resistance falls as the supply rises, and the level's share of VDD
+* rises with it as the good cells' edge does, about 30 mV higher at 1.95 V and -20 C than with
+* resistors alone. The drawn write bitline needs that margin there.
+XLEGT LEGTOP TEB LEGM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.27 as=0.27 pd=2.54 ps=2.54
+* About 46 and 17 kohm, so the level sits between 0.27 and 0.45 VDD at every corner and code
+XRUP LEGTOP LEG VSS sky130_fd_pr__res_high_po w=0.35 l=48
 XRDN LEG LEGLOW VSS sky130_fd_pr__res_high_po w=0.35 l=17
 * Level-setting device, 1 um2 so its threshold mismatch moves the level by a few millivolts
 * It works in triode, so the leg stays resistive

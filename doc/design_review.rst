@@ -332,6 +332,11 @@ The whole macro as built, with every row met, was read again with one CI run on 
      - medium
      - The model takes the read cell's charge shortfall at SE and the bitline capacitance from the read itself, measured in the model bench's block deck at the corner. Its replica stage starts at the replica's precharge release and discharges from the level there (doc/failures/model_differential_wordline_charge.md, doc/failures/model_replica_time_long_after_released_precharge.md).
      - The project row model_differential, at most 15% at every corner. Before CI the model bench gave 4.05% at worst (ff) and model_agreement 0.45% at worst (sf).
+   * - V4
+     - At tt and ss, 1.95 V, -20 C, WWC 6 flipped 1 and 7 of 256 drawn-array good cells.
+     - high
+     - A 0.3 um test-mode pfet in the leg raises the level there by about 31 mV.
+     - Project row weak_write_array.
 
 Changes made during design
 --------------------------

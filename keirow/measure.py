@@ -671,6 +671,22 @@ def lowest_level(t, v, start, stop):
     return float(v[_window(t, start, stop)].min())
 
 
+def level_at(t, v, moment):
+    """A node's level at one moment inside the waveform, in volts."""
+    t, v = _waveform(t, v, "node")
+    moment = _scalar("moment", moment)
+    if not t[0] <= moment <= t[-1]:
+        raise MeasureError(f"{moment:g} s lies outside the waveform from {t[0]:g} to {t[-1]:g} s")
+    return float(np.interp(moment, t, v))
+
+
+def lost_ones(levels, vdd):
+    """How many storage nodes that held a 1 sit below half the supply."""
+    levels = _trace("storage levels", levels, 1)
+    vdd = _positive("vdd", vdd)
+    return int(np.count_nonzero(levels < vdd / 2))
+
+
 def largest_excursion(t, v, level, start, stop):
     """Largest distance of a node from a level it should hold inside a window, in volts, either way."""
     t, v = _waveform(t, v, "node")

@@ -54,7 +54,7 @@ def main(folder, output):
         axis.grid(True, linewidth=0.4)
     axes[0].set_ylabel("V")
     axes[0].legend(fontsize=7)
-    figure.suptitle("Marginal cell in a weak write at tt, code 6, schematic (make weakwrite-marginal)", fontsize=10)
+    figure.suptitle("Marginal cell in a weak write at tt and 85 C, code 6, schematic (make weakwrite-marginal)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 

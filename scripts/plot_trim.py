@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -9,13 +10,23 @@ import matplotlib.pyplot as plt
 # Run as a script, so the package is not on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from keirow.spice import CODES, ROOT, trim_rows, values  # noqa: E402
+from keirow.spice import CODES, NUMBER, ROOT, SimulationError, trim_rows  # noqa: E402
 
-MODEL_CODES = ROOT / "doc" / "records" / "model_codes.txt"
+PARAMETERS = ROOT / "model" / "keirow_params.svh"
 
 
 def column(row, name):
     return [float(row[f"{name}{code}_{'mv' if name == 'level' else 'kohm'}"] or "nan") for code in range(8)]
+
+
+def flip_levels(text):
+    found = {}
+    for name in ("flip_open_mv", "flip_good_mv"):
+        match = re.search(rf"^localparam real P_{name.upper()} = ({NUMBER});", text, re.M)
+        if not match:
+            raise SimulationError(f"{PARAMETERS} gives no P_{name.upper()}")
+        found[name] = float(match.group(1))
+    return found
 
 
 def main(output):
@@ -26,8 +37,8 @@ def main(output):
         reaches.plot(range(8), column(row, "reach"), marker="o", markersize=3, label=row["corner"])
 
     # FLIP LEVELS
-    # The model bench's tt flip levels, so the level curves read against the cells that they must split
-    flips = values(MODEL_CODES.read_text(), "flip_open_mv", "flip_good_mv")
+    # The model's tt flip levels, so the level curves read against the cells that they must split
+    flips = flip_levels(PARAMETERS.read_text())
     levels.axhline(flips["flip_open_mv"], color="grey", linestyle="--", linewidth=0.8)
     levels.axhline(flips["flip_good_mv"], color="grey", linestyle=":", linewidth=0.8)
     levels.annotate("open pull-up flips below, tt", (0, flips["flip_open_mv"]), xytext=(0, 4),
@@ -44,7 +55,7 @@ def main(output):
         axis.grid(True, linewidth=0.4)
         axis.set_xticks(range(8))
     levels.legend(fontsize=8)
-    figure.suptitle("Weak-write level and reach against code, nominal cell, schematic (trim/codes.csv, make model-codes)", fontsize=10)
+    figure.suptitle("Weak-write level and reach against code, nominal cell, schematic (trim/codes.csv, the model's tt flip levels)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -7,7 +7,7 @@ from keirow.measure import (MeasureError, MonostableError, UnresolvedError, acce
                             chosen_code, crossing, holding_code, mean_current, read_table, resolve_time,
                             sampled_words, sense_margin, slower_resolution, weak_write_misses, write_margin,
                             wrong_bits, bitline_timing, least_passing, integral, window_integrals, shares_pct,
-                            widest_reach, lowest_level, largest_excursion)
+                            widest_reach, lowest_level, largest_excursion, level_at, lost_ones)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -638,6 +638,38 @@ def test_lowest_level_takes_the_window_only():
     v[t < 0.5e-9] = 0.0
     assert lowest_level(t, v, 1e-9, 4e-9) == pytest.approx(1.65, abs=1e-3)
     assert lowest_level(t, v, 0.0, 4e-9) == pytest.approx(0.0)
+
+
+def test_level_at_interpolates_between_points():
+    t = np.array([0.0, 1e-9, 2e-9])
+    v = np.array([1.95, 0.6, 0.0])
+    assert level_at(t, v, 0.5e-9) == pytest.approx(1.275)
+    assert level_at(t, v, 2e-9) == pytest.approx(0.0)
+
+
+def test_level_at_refuses_a_moment_outside_the_run_and_a_garbled_trace():
+    t = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(MeasureError, match="outside"):
+        level_at(t, np.full(11, 1.8), 2e-9)
+    with pytest.raises(MeasureError, match="non-finite"):
+        level_at(t, np.r_[np.full(10, 1.8), np.nan], 0.5e-9)
+
+
+def test_lost_ones_counts_nodes_below_half_the_supply():
+    assert lost_ones([1.95, 0.02, 1.9, 0.97, 1.0], 1.95) == 2
+    assert lost_ones([1.8, 1.79], 1.8) == 0
+    # A factor of 2 on the supply moves the count
+    assert lost_ones([1.0, 1.0], 1.8) == 0
+    assert lost_ones([1.0, 1.0], 3.6) == 2
+
+
+def test_lost_ones_refuses_an_empty_list_and_a_bad_supply():
+    with pytest.raises(MeasureError, match="at least 1"):
+        lost_ones([], 1.8)
+    with pytest.raises(MeasureError, match="positive"):
+        lost_ones([1.8], -1.8)
+    with pytest.raises(MeasureError, match="non-finite"):
+        lost_ones([1.8, float("nan")], 1.8)
 
 
 def test_largest_excursion_counts_either_way():

@@ -137,7 +137,7 @@ The worst setup-type slack is the recovery from rst_n behind the delay cell that
 
 ### Crossings
 
-`make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. Its last run was made after the change to 20 replica stacks, before the write window and the drawn replica, and it has not been rerun on this design. Access stays at or under 2.216 ns, hold and read SNM hold, and every write margin is at least 3.3 ns. The nominal read margin is lowest at ff with 1.5 V and 85 C (133.8 mV). At fs with 85 C it is 124.2 mV, and a 30-sample run there gives 78.6 mV as mean less 3 sigma against the 30 mV limit. Before the replica change that run gave 14.1 mV. At sf with -20 C no weak-write code serves, because the weakest of 30 good samples holds only to code 0 and 18 of them flip at the sf code (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt). That case stands in signoff/pending. At ss with 1.95 V, which failed the same way with the first cut's cell, every good sample now holds to code 7.
+`make crossings` runs the shortest bench of each block once at six crossings beyond the sign-off corners, on the nominal cells, and records them in doc/records/crossings.txt. Its last run was made after the change to 20 replica stacks, before the write window and the drawn replica, and it has not been rerun on this design. Access stays at or under 2.216 ns, hold and read SNM hold, and every write margin is at least 3.3 ns. The nominal read margin is lowest at ff with 1.5 V and 85 C (133.8 mV). At fs with 85 C it is 124.2 mV, and a 30-sample run there gives 78.6 mV as mean less 3 sigma against the 30 mV limit. Before the replica change that run gave 14.1 mV. At sf with -20 C the sf code still flips good cells, 15 of 30 samples at 1.5 V and one at 1.95 V on the present leg (`signoff sim crossings/keirow_crossings.toml wwc_hold --corner sf_cold,sf_cold_1v95 --samples 30`), and that case stands in signoff/pending. At ss with 1.95 V and -20 C every good sample of the staircase held to code 7 on the earlier leg (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt), yet the drawn array flipped good cells there, which the project row weak_write_array now covers (failure note "Weak write flips good cells of the drawn array at 1.95 V and -20 C").
 
 ### Convergence in time step
 
@@ -149,7 +149,7 @@ The project needs `signoff`, the sign-off tool installed on the design machines.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/keirow.toml | models | the locked rows of the specification on the whole macro and its blocks, and the project rows dout_hold, replica_bitline_peak, read_bitline_peak, model_differential, weak_write_pulse and write_margin |
+| signoff/keirow.toml | models | the locked rows of the specification on the whole macro and its blocks, and the project rows dout_hold, replica_bitline_peak, read_bitline_peak, model_differential, weak_write_pulse, write_margin and weak_write_array |
 | signoff/array.toml | analog | DRC, LVS and extraction of the drawn array, and its row read_bitline_fall |
 
 Four planted faults are run by the sign-off, each a patch on a copy of the project.

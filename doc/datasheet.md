@@ -178,7 +178,7 @@ The largest change is the greatest difference of one column's differential betwe
 
 ## Weak-write test mode
 
-With TE high, a write does not pull the low-going write bitline to VSS. Its weak leg, a resistive divider whose lower device is gated by WLEV, holds that bitline at a level set by WWC, and the other bitline stays at VDD. A good cell keeps its state because its pull-up current lifts its storage node above the level, while a cell with an open pull-up flips. The tap string and the legs draw current only while TE is high, about 28 uA for the string and 18 uA for each leg while WEN is high.
+With TE high, a write does not pull the low-going write bitline to VSS. Its weak leg, a resistive divider whose lower device is gated by WLEV, holds that bitline at a level set by WWC, and the other bitline stays at VDD. A good cell keeps its state because its pull-up current lifts its storage node above the level, while a cell with an open pull-up flips. The divider's upper arm starts with a 0.3 um long test-mode pfet, whose resistance falls as the supply rises, so the level's share of VDD rises with the supply as the good cells' edge does. The tap string and the legs draw current only while TE is high, about 28 uA for the string and 20 uA for each leg at tt while WEN is high.
 
 | rule | value | run |
 |---|---|---|
@@ -186,7 +186,7 @@ With TE high, a write does not pull the low-going write bitline to VSS. Its weak
 | WWL pulse needed by a weak write | about 2.5 ns at ss, the slowest-flipping corner | `minimum_width` of benches/weakwrite.py, run once at each corner outside signoff, schematic |
 | cycle after a weak write | no read, leave an idle cycle | `make weak-then-read` at tt, extracted array (doc/records/weak_then_read.txt) |
 
-The first weak write after normal writes starts with its bitline at VDD, and at 1.5 V the leg's switches have not brought it to the code's level when the wordline opens, 54 mV above it at ss at code 6, so the screen there reaches less far than the trim table gives (doc/failures/weakwrite_first_level_unsettled.md).
+The first weak write after normal writes starts with its bitline at VDD, and at 1.5 V the leg's switches have not brought it to the code's level when the wordline opens, 32 mV above it at ss at code 6 (508.1 against 475.9 mV in the nominal weakwrite bench and the trim search), so the screen there reaches less far than the trim table gives (doc/failures/weakwrite_first_level_unsettled.md).
 
 In test mode the write drivers follow WEN for the whole cycle, so at the rising edge after a weak write they lift its low-going write bitline from the weak level to VDD while the next read's bitlines float. At tt and code 6 a read in that cycle had up to 37.1 mV less differential at sense enable than the same read after an idle cycle (23.2 mV for ones), with every bit still right, on the replica with three stacks and its later sense enable. The model reads DOUT unknown and prints an error for such a read, and the self-test controller keeps the idle cycle W2a.
 
@@ -207,52 +207,54 @@ At sf the good cell held at code 7's 523.1 mV and flipped at 430.5 mV with WLEV 
 
 ### A marginal cell
 
-`make weakwrite-marginal` makes one weak write at tt and code 6 on a cell 2% weaker and one on a cell 2% stronger than the 63.5 kohm reach, on the schematic (doc/records/weakwrite_marginal.txt). Both settle at once to Q near 1.1 V and QB near 0.6 V, and their pull lifts the low-going bitline from its unloaded 0.58 V to about 0.83 V through the resistive leg. The weaker cell drifts over within the wordline's high time, and the stronger one recovers as the wordline closes.
+`make weakwrite-marginal` makes one weak write at tt and code 6 on a cell 2% weaker and one on a cell 2% stronger than the 87.8 kohm reach, on the schematic (doc/records/weakwrite_marginal.txt). The table's reach is the widest over the temperature range, and at tt that is now the one at 85 C, so the run is made there. At 27 C both cells flip, since tt's own reach there is 81.0 kohm. Both settle at once to Q near 1.1 V and QB near 0.56 V, and their pull lifts the low-going bitline from its unloaded 0.64 V to about 0.87 V through the resistive leg. The weaker cell drifts over within the wordline's high time, and the stronger one recovers as the wordline closes.
 
 ![Marginal cell in a weak write](weakwrite_marginal.png)
 
 ### Level and reach against code
 
-The reach of the screen is the resistance in the drain of a cell's pull-up at which the nominal cell just flips. A cell whose pull-up is weaker than that fails the screen, so a lower reach screens further. The levels and reaches below come from the trim search on the schematic (`make trim`, stored in trim/codes.csv). An empty reach means that even 500 kohm held.
+The reach of the screen is the resistance in the drain of a cell's pull-up at which the nominal cell just flips. A cell whose pull-up is weaker than that fails the screen, so a lower reach screens further. The levels and reaches below come from the trim bench on the present leg (`signoff sim signoff/keirow.toml trim_wwc --corner tt,ss,ff,sf,fs --samples 0`, schematic) and are stored in trim/codes.csv. An empty reach means that even 500 kohm held.
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt level (mV) | 648 | 631 | 616 | 606 | 596 | 589 | 582 | 577 |
-| tt reach (kohm) | 121.3 | 103.2 | 89.2 | 81.0 | 72.3 | 67.8 | 63.5 | 61.5 |
-| ss level (mV) | 992 | 556 | 529 | 516 | 502 | 494 | 487 | 481 |
-| ss reach (kohm) | | | | | 480.2 | 376.7 | 305.2 | 263.8 |
-| ff level (mV) | 709 | 696 | 684 | 675 | 665 | 659 | 653 | 648 |
-| ff reach (kohm) | 42.4 | 37.8 | 34.3 | 32.2 | 29.2 | 27.8 | 26.5 | 25.2 |
-| sf level (mV) | 591 | 571 | 558 | 550 | 540 | 534 | 528 | 523 |
-| sf reach (kohm) | 194.0 | 162.4 | 135.9 | 121.3 | 104.9 | 96.7 | 87.8 | 82.3 |
-| fs level (mV) | 673 | 652 | 636 | 625 | 614 | 607 | 600 | 595 |
-| fs reach (kohm) | 129.4 | 104.9 | 90.7 | 82.3 | 75.9 | 71.1 | 67.8 | 64.5 |
+| tt level (mV) | 678 | 658 | 642 | 632 | 620 | 613 | 606 | 600 |
+| tt reach (kohm) | 167.7 | 135.9 | 117.5 | 108.3 | 98.3 | 93.7 | 87.8 | 85.0 |
+| ss level (mV) | 963 | 543 | 519 | 506 | 492 | 484 | 476 | 470 |
+| ss reach (kohm) | | | | | | | | |
+| ff level (mV) | 741 | 727 | 714 | 705 | 694 | 688 | 681 | 676 |
+| ff reach (kohm) | 65.6 | 58.6 | 53.2 | 49.8 | 45.9 | 44.5 | 42.4 | 40.4 |
+| sf level (mV) | 587 | 569 | 556 | 548 | 537 | 531 | 525 | 520 |
+| sf reach (kohm) | 210.3 | 176.0 | 149.7 | 133.7 | 115.6 | 106.6 | 98.3 | 92.1 |
+| fs level (mV) | 715 | 691 | 673 | 661 | 648 | 641 | 634 | 628 |
+| fs reach (kohm) | 197.2 | 149.7 | 129.4 | 119.4 | 108.3 | 101.5 | 96.7 | 93.7 |
 
-The search runs one weak cell at a time in a full column of 16 cells, with the row's other 15 cells good, and bisects each code's bracket to 3%. The reach falls with the code at every corner. The slow read stack puts about 6 fF more gate on each storage node, and with it the reach rose two to ten times against the first cut's cell, so the screen now passes cells with weaker pull-ups than before (doc/failures/weakwrite_reach_rises_with_read_stack.md).
+The search runs one weak cell at a time in a full column of 16 cells, with the row's other 15 cells good, and bisects each code's bracket to 3%. The reach falls with the code at every corner that has one. At ss no code has a reach, because at 85 C even 500 kohm holds at every code, while at -20 C the reach at code 6 is 272.5 kohm. An open pull-up still flips at ss with 85 C, from code 0 in a nominal staircase (`signoff sim signoff/keirow.toml wwc_hold --corner ss --at temp=85 --samples 0`, schematic). The leg's pfet raised every reach. At code 6 it went from 63.5 to 87.8 kohm at tt, 26.5 to 42.4 kohm at ff, 87.8 to 98.3 kohm at sf and 67.8 to 96.7 kohm at fs, and at ss from 305.2 kohm to none. The slow read stack puts about 6 fF more gate on each storage node, and with it the reach rose two to ten times against the first cut's cell, so the screen now passes cells with weaker pull-ups than before (doc/failures/weakwrite_reach_rises_with_read_stack.md).
 
 ![Weak-write level and reach against code](weakwrite_code.png)
 
-The picture is drawn by `make pictures` from trim/codes.csv.
+The picture is drawn by `make pictures` from trim/codes.csv and the model's tt flip levels.
 
 ### Code rule
 
 At each corner the weakwrite bench's staircase (`wwc_hold`) makes weak writes at codes 0 to 7 in rising order on 30 mismatch samples and reports each sample's highest holding code. A part is trimmed once and then screened anywhere in the range, so the rule judges each code over the corner's whole range. The chosen code is the one with the lowest reach among the codes where every good sample still holds one code higher, at the corner and at its crossings at the other temperature end and the other supply, and every open-pull-up cell flips. Each code's reach is the widest of those at the corner's own temperature and at -20 and 85 C (`make trim-wwc`, scripts/hold_codes.py).
 
-`make trim-wwc` has not been run, so WWC is still the code 6 that the staircase chose at each corner alone. The string ends above the good cells' edge, so every good sample holds to code 7 at all five corners and that rule picked code 6. At 30 samples each for fs and for the ff, 1.5 V, 85 C crossing, every sample held to code 7 and flipped its open-pull-up cell from code 0 (`make weakwrite-sweep`, doc/records/weakwrite_sweep.txt). At ss with 1.95 V and -20 C every good sample also holds to code 7 (`make weakwrite-crossings`, doc/records/weakwrite_crossings.txt).
+`make trim-wwc` has not been run, so WWC is still the code 6 that the staircase chose at each corner alone. On the present leg, with 30 samples at each of the five corners, the weakest good sample holds to code 7 everywhere and every open-pull-up sample flips from code 0, at ss from code 1. One sample at ss and two at fs lost the open cell's 1 before the weak write, which the march's normal write and read catch. tt with 1.5 V and -20 C, where the pfet lowers the level most after sf, also holds to code 7, with one open cell lost (`signoff sim crossings/keirow_crossings.toml wwc_hold --corner tt,ss,ff,sf,fs,tt_cold_1v5,sf_cold,sf_cold_1v95 --samples 30`, schematic). The records of `make weakwrite-sweep` and `make weakwrite-crossings` (doc/records/weakwrite_sweep.txt, doc/records/weakwrite_crossings.txt) come from the earlier leg, on which every sample held to code 7 at fs, at ff with 1.5 V and 85 C, and at ss with 1.95 V and -20 C.
 
-At sf and -20 C no code screens at either supply. At 1.5 V the weakest of 30 good samples holds only to code 0 and 22 of them flip at code 6, and at 1.95 V four flip even at code 0 and 22 at code 6 (`signoff sim crossings/keirow_crossings.toml wwc_hold --corner sf_cold,sf_cold_1v95 --samples 30`, schematic). The string's levels fall in the cold while the good cells' edge rises. A fixed share of VDD from a res_high_po divider on each bitline served every crossing of the range with a code to spare, sf at code 2, but raised the supply current at tt past its limit, so it was not taken (doc/failures/weakwrite_level_against_the_cells_edge.md). At fs with 1.5 V the open-pull-up cell mostly cannot hold a 1 after a normal write, so it is caught by a normal write and read, and the staircase then judges the good cells alone (doc/failures/weakwrite_open_cell_at_fs_1v5.md). Over fs's range of 30 samples each, at the corner, at 85 C and at 1.5 V at both temperature ends, the weakest good sample holds to code 7, 29 and 23 of the open-pull-up samples lose their 1 at 1.5 V with -20 and 85 C, and the rest flip from code 1, so WWC 6 serves fs with a code to spare (`signoff sim crossings/keirow_crossings.toml wwc_hold --corner fs,fs_hot,fs_1v5,fs_hot_1v5 --samples 30`, schematic). The test mode must not be used at sf and -20 C until the level is revised, and it was not run between -20 C and the sf corner's 85 C.
+The staircase judges one good cell a sample in a schematic column with estimated loads. The project row weak_write_array judges the drawn array itself. It runs the whole macro with the extracted array at tt and ss with 1.95 V and -20 C, where the good cells' edge is highest for those processes, at the corner's code. A weak write of zeros goes into every other word of an array that holds ones, and each of the row's two mismatch samples judges the 128 cells of those words, as many in all as the array holds. With the leg's earlier 0.15 um pfet and longer resistor, 7 of 256 good cells flipped at ss and 1 at tt. With the present leg none flips at either, and the lowest storage node of a cell that held is 1309.8 mV at ss and 1318.2 mV at tt (`signoff sim signoff/keirow.toml weakwrite_array --corner ss,tt --at vdd=1.95 --at temp=-20 --samples 2`, extracted array, failure note "Weak write flips good cells of the drawn array at 1.95 V and -20 C").
+
+At sf and -20 C WWC 6 still flips good cells at either supply. On the present leg the weakest of 30 good samples holds only to code 2 at 1.5 V, and 15 of them flip at code 6, while at 1.95 V the weakest holds to code 5 and one flips at code 6 (`signoff sim crossings/keirow_crossings.toml wwc_hold --corner sf_cold,sf_cold_1v95 --samples 30`, schematic). On the earlier leg 22 of 30 flipped at code 6 at both supplies. The leg's pfet takes code 6's level at 1.5 V and -20 C about 42 mV lower (420.8 against 463.3 mV in a DC run of one leg on its string), and yet more good samples hold. We have not separated why. The pfet also raises the leg's resistance, so a good cell lifts its bitline further, which would explain it. Over sf, sf_cold and sf_cold_1v95 code 1 would have a step to spare, but sf with 1.95 V and 85 C was not run, so WWC stays 6 at sf. The string's levels fall in the cold while the good cells' edge rises. A fixed share of VDD from a res_high_po divider on each bitline served every crossing of the range with a code to spare, sf at code 2, but raised the supply current at tt past its limit, so it was not taken (doc/failures/weakwrite_level_against_the_cells_edge.md). At fs with 1.5 V the open-pull-up cell mostly cannot hold a 1 after a normal write, so it is caught by a normal write and read, and the staircase then judges the good cells alone (doc/failures/weakwrite_open_cell_at_fs_1v5.md). On the earlier leg, over fs's range of 30 samples each, at the corner, at 85 C and at 1.5 V at both temperature ends, the weakest good sample held to code 7, 29 and 23 of the open-pull-up samples lost their 1 at 1.5 V with -20 and 85 C, and the rest flipped from code 1, so WWC 6 served fs with a code to spare (`signoff sim crossings/keirow_crossings.toml wwc_hold --corner fs,fs_hot,fs_1v5,fs_hot_1v5 --samples 30`, schematic). The test mode must not be used at sf and -20 C until the level is revised, and it was not run between -20 C and the sf corner's 85 C.
 
 ## Trim codes
 
-The codes are chosen per corner by `make trim` and stored in trim/codes.csv, which the benches read. The SAEC columns were last written by `make trim-saec` on the released replica precharge and the resized readout. The level and reach columns come from the trim bench on the drawn replica and the write window (`signoff sim signoff/keirow.toml trim` at the five corners), which is `make trim` without the staircase. The hold columns and WWC come from the staircase of the design before the write window, which was not rerun. The window moved the write pulse's start two stages later, which shortens a weak write and leaves a good cell no nearer to flipping, and the weakwrite bench's 30 samples at every corner in the sign-off run judge the weak_write row at that code.
+The codes are chosen per corner by `make trim` and stored in trim/codes.csv, which the benches read. The SAEC columns were last written by `make trim-saec` on the released replica precharge and the resized readout. The level, reach and window columns come from the trim bench on the present leg (`signoff sim signoff/keirow.toml trim_wwc` at the five corners), which is `make trim-wwc` without the staircase. The hold columns and WWC come from the staircase of the design before the write window, which was not rerun through `make trim-wwc`. The staircase's 30 samples at the five corners on the present leg are under Code rule above. The window moved the write pulse's start two stages later, which shortens a weak write and leaves a good cell no nearer to flipping, and the weakwrite bench's 30 samples at every corner in the sign-off run judge the weak_write row at that code.
 
 | corner | SAEC | worst read margin at the code (mV) | WWC | weakest good sample holds to | weak-write window (mV) |
 |---|---|---|---|---|---|
-| tt | 0 | 125.3 | 6 | 7 | 1361.7 or more |
-| ss | 0 | 120.3 | 6 | 7 | 453.0 or more |
-| ff | 0 | 127.7 | 6 | 7 | 1311.1 or more |
-| sf | 0 | 144.2 | 6 | 7 | 934.5 or more |
-| fs | 1 | 121.1 | 6 | 7 | 1004.2 or more |
+| tt | 0 | 125.3 | 6 | 7 | 709.4 or more |
+| ss | 0 | 120.3 | 6 | 7 | 458.5 or more |
+| ff | 0 | 127.7 | 6 | 7 | 1425.7 or more |
+| sf | 0 | 144.2 | 6 | 7 | 883.1 or more |
+| fs | 1 | 121.1 | 6 | 7 | 686.0 or more |
 
 A part is trimmed once and then runs across the whole temperature range, so the SAEC search takes each code at the corner's own temperature and at -20 and 85 C, and judges it by the worst of them. The read margin is the bitline differential at sense enable less the sense amplifier's trip, on the nominal cells. The search takes the shortest code whose margin reaches 120 mV with the latch outputs split by 80% of VDD within 0.5 ns of sense enable. The margin is lowest at 85 C at every corner. Code 0 falls short only at fs, so at the other four corners the trim can only slow a read. Before the released replica precharge and the resized readout, code 0 fell short at tt, ss and fs. The weak-write window is the span of bitline level over which a good cell holds while an open-pull-up cell flips. In the trim search the good cell held at every corner even with the level forced to VDD, so each window is a lower bound. The model bench's run of the same kind flipped it at sf (Flip level, above), and the two runs have not been set side by side.
 
@@ -347,8 +349,8 @@ These stand in signoff/pending as this datasheet is written. CI prints the list 
 | item | what is open |
 |---|---|
 | read_bitline_fall of the drawn array | RBL0 falls in 0.786 to 1.424 ns on the extracted array against at most 0.6 ns, because the 2 um storage-gated read device that keeps SAEC live draws about a tenth of the first cut's read current |
-| the weak-write screen at sf and -20 C | no WWC code serves at 1.5 V or at 1.95 V, since the weakest of 30 good samples holds only to code 0 at 1.5 V and four flip at code 0 at 1.95 V |
+| the weak-write screen at sf and -20 C | WWC 6 flips 15 of 30 good samples at 1.5 V and one at 1.95 V, and code 1 would serve the three sf runs made, but sf with 1.95 V and 85 C has not been run |
 | the weak-write screen at fs and 1.5 V | the open-pull-up cell holds no 1 there, so the bench cannot judge the good cells' hold code |
-| the weak-write reach | 63.5 kohm at tt at code 6 against 10.5 kohm before the slow read stack, and WWC sits one below the end of the string at every corner until the level follows the cells' edge |
+| the weak-write reach | 87.8 kohm at tt at code 6 against 10.5 kohm before the slow read stack and 63.5 kohm before the leg's pfet, none at ss, where even 500 kohm holds at 85 C, and WWC sits one below the end of the string at every corner until the level follows the cells' edge |
 | supply current against our aim | 275.32 uA at tt in the last pattern run before CI, against the 265 uA that would leave room for a weak-write level that follows the cells, after four recorded attempts |
 | CI time | 123.0 minutes on two cores of the development machine, over CI's 120, and 227.3 CPU-minutes against the aim of 180 (CPU time in the README) |
