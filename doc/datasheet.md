@@ -219,7 +219,7 @@ The reach of the screen is the resistance in the drain of a cell's pull-up at wh
 |---|---|---|---|---|---|---|---|---|
 | tt level (mV) | 678 | 658 | 642 | 632 | 620 | 613 | 606 | 600 |
 | tt reach (kohm) | 167.7 | 135.9 | 117.5 | 108.3 | 98.3 | 93.7 | 87.8 | 85.0 |
-| ss level (mV) | 963 | 543 | 519 | 506 | 492 | 484 | 476 | 470 |
+| ss level (mV) | 963, not settled | 543 | 519 | 506 | 492 | 484 | 476 | 470 |
 | ss reach (kohm) | | | | | | | | |
 | ff level (mV) | 741 | 727 | 714 | 705 | 694 | 688 | 681 | 676 |
 | ff reach (kohm) | 65.6 | 58.6 | 53.2 | 49.8 | 45.9 | 44.5 | 42.4 | 40.4 |
@@ -227,6 +227,8 @@ The reach of the screen is the resistance in the drain of a cell's pull-up at wh
 | sf reach (kohm) | 210.3 | 176.0 | 149.7 | 133.7 | 115.6 | 106.6 | 98.3 | 92.1 |
 | fs level (mV) | 715 | 691 | 673 | 661 | 648 | 641 | 634 | 628 |
 | fs reach (kohm) | 197.2 | 149.7 | 129.4 | 119.4 | 108.3 | 101.5 | 96.7 | 93.7 |
+
+The ss entry at code 0 is the bitline of the first weak write after a normal write, read while it was still falling through the leg, and not the level of code 0. Held long enough, code 0 settles at 571.7 mV at ss, just above code 1, in a DC run of one leg on its string outside the repository. The same run puts sf's code 0 5.6 mV below its entry, and every other entry within 1.7 mV of its settled level.
 
 The search runs one weak cell at a time in a full column of 16 cells, with the row's other 15 cells good, and bisects each code's bracket to 3%. The reach falls with the code at every corner that has one. At ss no code has a reach, because at 85 C even 500 kohm holds at every code, while at -20 C the reach at code 6 is 272.5 kohm. An open pull-up still flips at ss with 85 C, from code 0 in a nominal staircase (`signoff sim signoff/keirow.toml wwc_hold --corner ss --at temp=85 --samples 0`, schematic). The leg's pfet raised every reach. At code 6 it went from 63.5 to 87.8 kohm at tt, 26.5 to 42.4 kohm at ff, 87.8 to 98.3 kohm at sf and 67.8 to 96.7 kohm at fs, and at ss from 305.2 kohm to none. The slow read stack puts about 6 fF more gate on each storage node, and with it the reach rose two to ten times against the first cut's cell, so the screen now passes cells with weaker pull-ups than before (doc/failures/weakwrite_reach_rises_with_read_stack.md).
 
@@ -246,7 +248,7 @@ At sf and -20 C WWC 6 still flips good cells at either supply. On the present le
 
 ## Trim codes
 
-The codes are chosen per corner by `make trim` and stored in trim/codes.csv, which the benches read. The SAEC columns were last written by `make trim-saec` on the released replica precharge and the resized readout. The level, reach and window columns come from the trim bench on the present leg (`signoff sim signoff/keirow.toml trim_wwc` at the five corners), which is `make trim-wwc` without the staircase. The hold columns and WWC come from the staircase of the design before the write window, which was not rerun through `make trim-wwc`. The staircase's 30 samples at the five corners on the present leg are under Code rule above. The window moved the write pulse's start two stages later, which shortens a weak write and leaves a good cell no nearer to flipping, and the weakwrite bench's 30 samples at every corner in the sign-off run judge the weak_write row at that code.
+The codes are chosen per corner by `make trim` and stored in trim/codes.csv, which the benches read. The SAEC columns were last written by `make trim-saec` on the released replica precharge and the resized readout. The level, reach and window columns come from the trim bench on the present leg (`signoff sim signoff/keirow.toml trim_wwc` at the five corners), which is `make trim-wwc` without the staircase. Each level column is the bitline read at the falling clock of the staircase's weak write at that code, in rising code order, so code 0 is read in the first weak write after a normal write. Where the leg is slow that bitline has not settled, and ss's level0_mv is such a reading (Level and reach against code, above). The hold columns and WWC come from the staircase of the design before the write window, which was not rerun through `make trim-wwc`. The staircase's 30 samples at the five corners on the present leg are under Code rule above. The window moved the write pulse's start two stages later, which shortens a weak write and leaves a good cell no nearer to flipping, and the weakwrite bench's 30 samples at every corner in the sign-off run judge the weak_write row at that code.
 
 | corner | SAEC | worst read margin at the code (mV) | WWC | weakest good sample holds to | weak-write window (mV) |
 |---|---|---|---|---|---|

@@ -72,7 +72,7 @@ The open-pull-up cell's flip level is its Q where Q crosses QB, in the first wea
 | P_FLIP_OPEN_MV | 782.2 | 648.1 | 836.8 | 670.8 | 846.1 |
 | P_FLIP_GOOD_MV | 494.3 | 396.3 | 558.6 | 430.4 | 522.0 |
 
-The figures come from `signoff sim signoff/keirow.toml model --corner CORNER --out build/m2_CORNER` at each corner, with twelve replica stacks, the replica's own precharge release and the extracted array's loads. The tt run wrote the committed include file. At ss code 0 pulls the bitline only to 1008 mV and the open-pull-up cell first flips at code 1.
+The figures come from `signoff sim signoff/keirow.toml model --corner CORNER --out build/m2_CORNER` at each corner, with twelve replica stacks, the replica's own precharge release and the extracted array's loads. The tt run wrote the committed include file. The levels are read in the staircase, code 0 in the first weak write after a normal write. At ss that bitline had not settled, so ss's P_LEVEL0_MV of 1007.8 mV is a reading while the bitline was still falling, and the model, like the staircase, has the open-pull-up cell first flip at code 1 there.
 
 ## Access against transistors
 
