@@ -2,10 +2,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNERS := tt ss ff sf fs
 
-# A whole-macro transient holds about 3.7 GB, since every kit device carries its own model
-# copy. Runs in parallel are capped by memory as well as by cores.
-JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 4400000); \
-	if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
+# Half again as many runs as cores. Every ngspice run reserves its share of the machine's memory
+# before it starts (keirow/memory.py), and memory holds only four whole-macro runs, so a run that
+# waits for memory holds a slot without a core while the small runs take the idle cores.
+JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 CONFIGS := $(wildcard signoff/*.toml)
 comma := ,
 space := $(subst ,, )

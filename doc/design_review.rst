@@ -326,7 +326,7 @@ The whole macro as built, with every row met, was read again with one CI run on 
      - The pattern drew 294.42 uA at tt against the 300 uA limit, and the one weak-write level that served every crossing of the range added 7.2 uA and was refused for it. The write window switched drivers sized for 2 um bitline pull-ups in every write cycle, and the read wordlines stayed high about 0.5 ns after SE.
      - high
      - Smaller write drivers, window and precharge drivers and output latches, the read wordline ended through strong edges after SE, a smaller LCLK driver, and the replica change of V1. A write pulse chain without gate capacitors saved about 2 uA more but lost the open-pull-up cell at ss and was reverted. The aim of 265 uA is not reached (doc/failures/supply_current_near_limit.md).
-     - supply_current in the pattern bench at tt, 275.32 uA in the last run before CI, and ``make energy`` before and after. The shortfall stands in signoff/pending.
+     - supply_current in the pattern bench at tt, 278.03 uA in the CI run of 1201e42, and ``make energy`` before and after. The shortfall stands in signoff/pending.
    * - S2
      - The model read about twice the transistors' differential at SE, 298.4 against 148.4 mV at tt, because it had no term for the charge that a rising wordline pushes onto a bitline through its stack, nor for the selected cell's late turn-on as its storage node dips.
      - medium

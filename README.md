@@ -48,34 +48,35 @@ Three more parts sit beside the circuits.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 78a3760 with an empty HOME on eight cores of this machine, started at 08:19. Its spec check on signoff/keirow.toml ended with 17 of 20 rows passed and an error, and its planted faults were still rerunning when this was written: at ss one weakwrite sample of 30 stopped with the open-pull-up cell losing its data before the weak write, so weak_write, weak_write_pulse and write_margin had no value there. The cause was the write pulse chain without gate capacitors, which is reverted in the last commit (doc/failures/write_pulse_chain_without_capacitors_loses_open_cell.md). With the chain reverted, the weakwrite bench's 30 samples at ss gave no miss, a WWL width of at least 6.085 ns and a write margin of at least 5.87 ns, and the whole sign-off has not been rerun. The other figures below come from that run. For its first 40 minutes a `make saec-sweep` of two whole-macro runs shared the machine. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. Every other row's figure lay within its limit, with the three new project rows replica_bitline_peak, read_bitline_peak and model_differential, and so did the stretch row standby_leakage's. The pattern, access and model runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
+The figures below come from one run of `.ci/run` in a fresh clone of commit 1201e42 with an empty HOME on eight cores of this machine, started at 01:46 with nothing else running. Its spec check on signoff/keirow.toml passed all 21 rows in 5689 s, and its planted faults were still rerunning when the session ended, so that run has no final verdict. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. Every other row's figure lay within its limit, and so did the stretch row standby_leakage's. The pattern, access, model and weak_write_array runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | row | limit | figure | corners |
 |---|---|---|---|
 | pattern_typical | 0 wrong bits | 0, extracted array | tt |
 | pattern | 0 wrong bits | 0 at every corner, extracted array | all five |
 | access | at most 5 ns | 2.471 ns worst (ss, -20 C), 1.011 ns best (ff, -20 C), extracted array | all five at -20 C and 85 C |
-| read_margin | at least 30 mV | 55.6 mV worst (ff), schematic with extracted loads, the write pair moving against the read | all five |
+| read_margin | at least 30 mV | 67.07 mV worst (ff), schematic with extracted loads, the write pair moving against the read | all five |
 | hold_snm | at least 150 mV | 502.8 mV worst (sf at 1.5 V), schematic | all five |
 | read_snm | at least 95% | 100% at every corner, schematic | all five |
 | weak_write | 0 cells | 0 in all 150 samples, schematic | all five |
-| supply_current | at most 300 uA | 275.32 uA, extracted array, before the write pulse chain was reverted | tt |
+| supply_current | at most 300 uA | 278.03 uA, extracted array | tt |
 | standby_leakage (stretch) | at most 2 uA | 1.1171 uA, schematic with the replica rows and column | ff, 85 C, VGND at 100 mV |
 | dout_hold (project) | 0 wrong bits | 0 at every corner, extracted array | all five |
 | replica_bitline_peak (project) | at most 300 mV | 192.1 mV worst (ff, 85 C), extracted array | all five at -20 C and 85 C |
 | read_bitline_peak (project) | at most 300 mV | 159.1 mV worst (ff, 85 C), extracted array | all five at -20 C and 85 C |
-| weak_write_pulse (project) | at least 2.5 ns | 2.585 ns worst (fs), schematic | all five |
-| write_margin (project) | at least 1 ns | 2.500 ns worst (fs), schematic | all five |
+| weak_write_pulse (project) | at least 2.5 ns | 2.638 ns worst (fs), schematic | all five |
+| write_margin (project) | at least 1 ns | 2.529 ns worst (fs), schematic | all five |
+| weak_write_array (project) | 0 cells | 0 of 256 good cells at each corner, in two samples of 128, extracted array | tt and ss at 1.95 V and -20 C |
 | read_bitline_fall (signoff/array.toml) | at most 0.6 ns | 1.424 ns worst (ss), 0.786 ns best (fs), extracted array, unmet | all five |
-| model_agreement | at most 15% | 0.74% worst (sf), model against the extracted array | all five |
-| model_differential (project) | at most 15% | 4.12% worst (ff), model against its schematic block deck | all five |
+| model_agreement | at most 15% | 0.736% worst (sf), model against the extracted array | all five |
+| model_differential (project) | at most 15% | 4.119% worst (ff), model against its schematic block deck | all five |
 | bist_bench | 0 wrong checks | 0, controller on the model | tt, run once |
 | bist_reset | 0 unknown outputs | 0, controller | tt, run once |
 | flow_setup_slack | at least 0 | 9.381 ns, worst of ss -40 C 1.40 V and ff -40 C 1.95 V with 5% derate, routed layout | tt, run once |
 | flow_hold_slack | at least 0 | 0.101 ns, same | tt, run once |
 | flow_drc | 0 violations | 0, router and the kit's KLayout deck on the routed layout | tt, run once |
 
-The supply current fell from 294.42 uA in the CI run of 7b86a93 to 275.32 uA, and the reverted write pulse chain gives back about 2 uA of that (not measured on the reverted chain), which leaves about 23 uA under the limit, against the 35 uA that we aim for (doc/failures/supply_current_near_limit.md and the datasheet's energy section). Access grew by about 0.27 ns at ss, from the smaller LCLK driver and output latches and the later wordline rise behind the stronger end of the read. The read margin's worst corner is still ff, at 55.6 mV against 57.9 mV before. The leakage run had hung in the CI run of 71c8b25. Its supply ramp stalled ngspice with the 2 um read devices, and it now starts at full supply (doc/failures/leakage_ramp_stalls_with_long_read_device.md).
+The supply current fell from 294.42 uA in the CI run of 7b86a93 to 278.03 uA, which leaves about 22 uA under the limit, against the 35 uA that we aim for (doc/failures/supply_current_near_limit.md and the datasheet's energy section). Access grew by about 0.27 ns at ss, from the smaller LCLK driver and output latches and the later wordline rise behind the stronger end of the read. The read margin's worst corner is still ff, at 67.07 mV against 55.6 mV in the CI run of 78a3760, before the write pulse chain was reverted. The leakage run had hung in the CI run of 71c8b25. Its supply ramp stalled ngspice with the 2 um read devices, and it now starts at full supply (doc/failures/leakage_ramp_stalls_with_long_read_device.md).
 
 ### Read path before and after
 
@@ -214,20 +215,21 @@ The plot below is drawn by scripts/plot_pattern.py from the tt pattern run of th
 
 ## CPU time
 
-From the run folders of the CI run of 78a3760 on eight cores by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded, and the times are each run's wall time, including any wait for its share of memory. The planted faults' runs are not in the table.
+From the run folders of the CI run of 1201e42 on eight cores by `python3 scripts/run_times.py build/signoff/keirow/spec`. Every run is single-threaded, and the times are each run's wall time, including any wait for its share of memory. The planted faults' runs are not in the table.
 
 | bench | runs | each, mean (min) | longest (min) | total (min) |
 |---|---|---|---|---|
-| access | 10 | 12.21 | 27.36 | 122.1 |
+| access | 10 | 7.31 | 7.75 | 73.1 |
 | bist | 1 | 0.01 | 0.01 | 0.0 |
-| flow | 1 | 2.90 | 2.90 | 2.9 |
-| leakage | 1 | 0.60 | 0.60 | 0.6 |
-| model | 5 | 9.84 | 15.40 | 49.2 |
-| pattern | 5 | 15.42 | 29.88 | 77.1 |
-| sense | 150 | 0.53 | 0.87 | 80.0 |
-| snm | 155 | 0.02 | 0.02 | 3.0 |
-| weakwrite | 150 | 0.53 | 0.64 | 79.8 |
-| all | 478 | | | 414.8 |
+| flow | 1 | 2.38 | 2.38 | 2.4 |
+| leakage | 1 | 0.49 | 0.49 | 0.5 |
+| model | 5 | 8.75 | 13.48 | 43.8 |
+| pattern | 5 | 20.94 | 43.21 | 104.7 |
+| sense | 150 | 0.49 | 0.81 | 73.1 |
+| snm | 155 | 0.02 | 0.03 | 3.8 |
+| weakwrite | 150 | 0.50 | 0.65 | 75.7 |
+| weakwrite_array | 4 | 15.49 | 19.08 | 62.0 |
+| all | 482 | | | 438.9 |
 
 | run | cores | wall time (min) | CPU time (min) |
 |---|---|---|---|
@@ -236,9 +238,14 @@ From the run folders of the CI run of 78a3760 on eight cores by `python3 scripts
 | 65219f3 on CI's machine | 2 | 66.1, failed | not printed |
 | f16f0f5 on CI's machine | 2 | 66.6 | not printed |
 | 7b86a93 on this machine, four runs at a time | 8 | 91.9 | 237.0 |
-| 78a3760 on this machine, five runs at a time | 8 | CI_WALL | CI_CPU |
+| 78a3760 on this machine, five runs at a time | 8 | rows 88, faults not finished | rows 414.8 |
+| e7edf19 in CI | not printed | 90.8 | not printed |
+| 1201e42 on this machine, five runs at a time | 8 | rows 94.8, faults not finished | rows 438.9 |
+| 1201e42 in CI | not printed | over 120, stopped by CI's limit | not printed |
 
-In the run of 78a3760 signoff/keirow.toml's rows took 88 minutes, against 67.9 in that of 7b86a93. The access and pattern runs waited for memory while the outside sweep ran, and they account for most of it. The sense and weak-write samples, which ran after the sweep had been stopped, still took about twice as long each as in the run of 7b86a93, and we have not found why. The wall time is over our aim of 30 minutes on eight cores, and it was not measured on two cores, so ci_time stays in signoff/pending.
+The weak_write_array row's four whole-macro runs added 62 minutes of run time, and in that run they started last, after the model runs. CI stopped the run of 1201e42 at its 120-minute limit while the planted faults were rerunning. Its spec check had passed, and on this machine the same rows took 94.8 minutes.
+
+The timing of that run shows where the time goes. A whole-macro run reserves 19 of the machine's 86 memory units, so only four run at once, and with five runs at a time the fifth waited. The pattern run at sf shows 43 minutes for that reason. Four runs held all the memory for most of the first 37 minutes while four cores stood idle, and the 455 sense, SNM and weak-write samples only ran after the access runs. `make test` now starts half again as many runs as there are cores. A whole-macro run that waits for memory then holds a slot without a core, and the small samples take the idle cores beside the four whole-macro runs. The pattern, access and model benches may now take 90 minutes, since their time-out also counts the wait for memory, and at 45 minutes the pattern run at sf had come within two minutes of it.
 
 These changes made the difference.
 

@@ -52,20 +52,21 @@ Every cell of the extracted array is good, so a weak write leaves a word unchang
 
 ## Characteristics
 
-From the CI run of commit 78a3760 on eight cores, at the codes of trim/codes.csv. Sampled figures are the worst corner's mean less 3 sigma of 30 mismatch samples.
+From the CI run of commit 1201e42 on eight cores, at the codes of trim/codes.csv. Sampled figures are the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | figure | value | where | run on |
 |---|---|---|---|
 | read access, CLK to the last DOUT bit | 2.471 ns worst, 1.011 ns best | ss at -20 C, ff at -20 C | extracted array |
 | replica bitline and far read pair above VDD in a read | 192.1 and 159.1 mV at most | ff at 85 C | extracted array |
-| supply current, a read and a write every cycle at 50 MHz | 275.32 uA | tt, 1.8 V | extracted array |
-| read margin at sense enable, with the column's write pair moving against the read | 55.6 mV | ff | schematic with the drawn column's and replica's extracted loads |
+| supply current, a read and a write every cycle at 50 MHz | 278.03 uA | tt, 1.8 V | extracted array |
+| read margin at sense enable, with the column's write pair moving against the read | 67.07 mV | ff | schematic with the drawn column's and replica's extracted loads |
 | hold SNM at 1.5 V | 502.8 mV | sf | schematic |
 | read SNM over hold SNM | 100% | every corner | schematic |
 | array standby leakage, VGND at 100 mV | 1.1171 uA | ff, 85 C | schematic |
-| write margin, wordline fall less the cell's flip | 2.500 ns | fs | schematic |
-| model's access against transistors | 0.74% at most | sf | model in Icarus against the extracted array |
-| model's differential at sense enable against its block deck | 4.12% at most | ff | model in Icarus against the schematic block deck |
+| write margin, wordline fall less the cell's flip | 2.529 ns | fs | schematic |
+| good cells flipped by weak writes at the corner's code, 256 a corner | 0 | tt and ss at 1.95 V and -20 C | extracted array |
+| model's access against transistors | 0.736% at most | sf | model in Icarus against the extracted array |
+| model's differential at sense enable against its block deck | 4.119% at most | ff | model in Icarus against the schematic block deck |
 | controller bench and reset test | 0 wrong checks, 0 unknown outputs | tt, once | controller on the model in Icarus |
 | controller's worst setup and hold slack, 5% derate | 9.381 ns and 0.101 ns | ss -40 C 1.40 V and ff -40 C 1.95 V | routed layout in OpenROAD |
 | controller's DRC violations | 0 | router and the kit's KLayout deck | routed layout |
@@ -117,9 +118,9 @@ What each change saved, from the pattern runs at tt named in doc/failures/supply
 | smaller write drivers, window and precharge drivers and output latches | 281.05 |
 | read wordline ended sooner after SE | 277.23 |
 | write pulse chain without gate capacitors, smaller LCLK driver | 275.32 |
-| write pulse chain reverted, since it lost the open-pull-up cell at ss | not measured |
+| write pulse chain reverted, since it lost the open-pull-up cell at ss, with the weak-write leg's 0.3 um pfet (CI run of 1201e42) | 278.03 |
 
-The readout and control gave the most. The read wordline's high time in the pattern at tt fell from 838 to 664 ps with the faster end of the read, and column 0's falling read bitline goes down by 781 to 894 mV in the runs with reads, against 828 to 1028 mV before. The write drivers' share rose by 0.166 pJ although their gates were made smaller. Their bitline drivers went from 2 to 1 um, and the write run's energy in them rose from 2.829 to 3.022 pJ. We have not separated the cause, and the 2 um bitline drivers with the smaller gates are the next step to try. The clock alone costs 0.913 pJ a cycle and DOUT's 20 fF loads about 1 pJ when every bit changes, which resizing the macro's gates cannot reach. The supply current stays about 10 uA above the 265 uA that we aim for (signoff/pending).
+The readout and control gave the most. The read wordline's high time in the pattern at tt fell from 838 to 664 ps with the faster end of the read, and column 0's falling read bitline goes down by 781 to 894 mV in the runs with reads, against 828 to 1028 mV before. The write drivers' share rose by 0.166 pJ although their gates were made smaller. Their bitline drivers went from 2 to 1 um, and the write run's energy in them rose from 2.829 to 3.022 pJ. We have not separated the cause, and the 2 um bitline drivers with the smaller gates are the next step to try. The clock alone costs 0.913 pJ a cycle and DOUT's 20 fF loads about 1 pJ when every bit changes, which resizing the macro's gates cannot reach. The supply current stays about 13 uA above the 265 uA that we aim for (signoff/pending).
 
 ## Model
 
@@ -194,16 +195,17 @@ A read made in test mode while a weak write changes the written data sees the wr
 
 ### Flip level
 
-A weak write flips a cell where the bitline level at the code lies below the cell's flip level on the side being pulled down. The model bench takes the flip levels of the nominal cells from the weakwrite bench's staircase at each corner, on the schematic. The open-pull-up cell's is its Q where Q crosses QB in the first weak write that flips it. The good cell held at every code at tt, ss and ff, and even with WLEV forced to VDD, so its figure there is the level of that last run and the true flip level lies lower.
+A weak write flips a cell where the bitline level at the code lies below the cell's flip level on the side being pulled down. The model bench takes the flip levels of the nominal cells from the weakwrite bench's staircase at each corner, on the schematic. The open-pull-up cell's is its Q where Q crosses QB in the first weak write that flips it. The good cell held at every code at every corner, and even with WLEV forced to VDD, so its figure is the level of that last run and the true flip level lies lower.
 
 | corner | open pull-up flips below (mV) | good cell flips below (mV) | level at the corner's WWC (mV) |
 |---|---|---|---|
-| tt | 778.1 | under 494.4 | 582.3 |
-| ss | 647.9 | under 396.8 | 486.9 |
-| ff | 849.7 | under 558.9 | 652.7 |
-| sf | 672.2 | 476.8 | 527.8 |
+| tt | 793.0 | under 513.1 | 605.5 |
+| ss | 642.9 | under 382.7 | 475.9 |
+| ff | 850.7 | under 582.3 | 680.8 |
+| sf | 669.6 | under 425.3 | 524.6 |
+| fs | 866.4 | under 550.3 | 633.6 |
 
-At sf the good cell held at code 7's 523.1 mV and flipped at 430.5 mV with WLEV forced to VDD, and the table gives the midpoint. The figures come from the model bench's runs named in doc/model.md. Its run at fs is left out here, since its printed good-cell figure does not say whether the cell flipped with WLEV forced to VDD. At all eight WWC codes at tt the model's weak write agrees with the staircase on transistors, the good cell holding and the open-pull-up cell flipping at every code (`make model-codes`).
+The figures come from the model bench's runs in the CI run of 1201e42, named in doc/model.md. With the leg's 0.3 um test-mode pfet, the pull with WLEV forced to VDD no longer reaches the good cell's edge at sf, where the earlier leg flipped it. At all eight WWC codes at tt the model's weak write agreed with the staircase on transistors, the good cell holding and the open-pull-up cell flipping at every code, in `make model-codes` on the replica with 16 stacks, and it has not been rerun since.
 
 ### A marginal cell
 
@@ -354,5 +356,5 @@ These stand in signoff/pending as this datasheet is written. CI prints the list 
 | the weak-write screen at sf and -20 C | WWC 6 flips 15 of 30 good samples at 1.5 V and one at 1.95 V, and code 1 would serve the three sf runs made, but sf with 1.95 V and 85 C has not been run |
 | the weak-write screen at fs and 1.5 V | the open-pull-up cell holds no 1 there, so the bench cannot judge the good cells' hold code |
 | the weak-write reach | 87.8 kohm at tt at code 6 against 10.5 kohm before the slow read stack and 63.5 kohm before the leg's pfet, none at ss, where even 500 kohm holds at 85 C, and WWC sits one below the end of the string at every corner until the level follows the cells' edge |
-| supply current against our aim | 275.32 uA at tt in the last pattern run before CI, against the 265 uA that would leave room for a weak-write level that follows the cells, after four recorded attempts |
+| supply current against our aim | 278.03 uA at tt in the CI run of 1201e42, against the 265 uA that would leave room for a weak-write level that follows the cells, after four recorded attempts |
 | CI time | 123.0 minutes on two cores of the development machine, over CI's 120, and 227.3 CPU-minutes against the aim of 180 (CPU time in the README) |

@@ -47,32 +47,32 @@ The open-pull-up cell's flip level is its Q where Q crosses QB, in the first wea
 | parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | P_VDD_V | 1.8 | 1.5 | 1.95 | 1.5 | 1.95 |
-| P_T_ENABLE_NS | 0.3655 | 0.6185 | 0.3038 | 0.5047 | 0.3141 |
-| P_T_WORDLINE_NS | 0.1630 | 0.3100 | 0.1285 | 0.2420 | 0.1364 |
-| P_T_LEAD_NS | 0.0279 | 0.0543 | 0.0222 | 0.0368 | 0.0246 |
-| P_T_RISE_NS | 0.0985 | 0.1594 | 0.0852 | 0.1402 | 0.0812 |
-| P_T_ROW_RISE_NS | 0.1263 | 0.2101 | 0.1089 | 0.1800 | 0.1046 |
-| P_T_RELEASE_NS | 0.1061 | 0.2036 | 0.0817 | 0.1506 | 0.0919 |
-| P_V_RELEASE_V | 1.7189 | 1.3621 | 1.9010 | 1.3783 | 1.9133 |
-| P_C_REPLICA_FF | 24.33 | 23.14 | 25.16 | 24.21 | 24.27 |
+| P_T_ENABLE_NS | 0.4117 | 0.6966 | 0.3424 | 0.5730 | 0.3514 |
+| P_T_WORDLINE_NS | 0.1639 | 0.3136 | 0.1287 | 0.2435 | 0.1372 |
+| P_T_LEAD_NS | 0.0276 | 0.0544 | 0.0223 | 0.0368 | 0.0248 |
+| P_T_RISE_NS | 0.0988 | 0.1594 | 0.0853 | 0.1404 | 0.0812 |
+| P_T_ROW_RISE_NS | 0.1268 | 0.2101 | 0.1091 | 0.1802 | 0.1047 |
+| P_T_RELEASE_NS | 0.1063 | 0.2037 | 0.0820 | 0.1511 | 0.0919 |
+| P_V_RELEASE_V | 1.7241 | 1.3610 | 1.8978 | 1.3772 | 1.9101 |
+| P_C_REPLICA_FF | 24.34 | 23.14 | 25.20 | 24.18 | 24.16 |
 | P_V_DETECTOR_V | 0.9692 | 0.6640 | 1.1864 | 0.7499 | 1.0988 |
 | P_I_REPLICA_UA | 24.40 | 14.30 | 29.07 | 14.09 | 32.98 |
 | P_N_REPLICA_ON | 12 | 12 | 12 | 12 | 12 |
-| P_T_SAEC0_NS | 0.1435 | 0.2769 | 0.1092 | 0.2140 | 0.1188 |
-| P_T_STEP_NS | 0.0060 | 0.0070 | 0.0055 | 0.0090 | 0.0044 |
-| P_T_LATCH_NS | 0.3197 | 0.5836 | 0.2519 | 0.4467 | 0.2775 |
-| P_T_DOUT_NS | 0.1162 | 0.2189 | 0.0929 | 0.1705 | 0.0953 |
+| P_T_SAEC0_NS | 0.1422 | 0.2761 | 0.1089 | 0.2142 | 0.1189 |
+| P_T_STEP_NS | 0.0061 | 0.0070 | 0.0055 | 0.0088 | 0.0044 |
+| P_T_LATCH_NS | 0.3546 | 0.6598 | 0.2793 | 0.4851 | 0.3119 |
+| P_T_DOUT_NS | 0.1163 | 0.2189 | 0.0919 | 0.1709 | 0.0946 |
 | P_I_STACK_UA | 25.01 | 14.80 | 29.60 | 14.48 | 33.73 |
 | P_I_LEAK_UA | 0.0102 | 0.0084 | 0.0109 | 0.0077 | 0.0111 |
 | P_N_ROWS | 16 | 16 | 16 | 16 | 16 |
-| P_C_BITLINE_FF | 17.92 | 18.05 | 17.75 | 17.33 | 18.25 |
-| P_Q_RISE_FC | 0.344 | 0.356 | 0.294 | 0.288 | 0.398 |
-| P_Q_ROW_RISE_FC | 3.218 | 3.262 | 3.128 | 2.528 | 3.740 |
-| P_LEVEL0_MV to P_LEVEL7_MV | 648.4 to 577.4 | 1007.8 to 481.5 | 708.3 to 647.8 | 588.9 to 523.2 | 672.0 to 595.3 |
-| P_FLIP_OPEN_MV | 782.2 | 648.1 | 836.8 | 670.8 | 846.1 |
-| P_FLIP_GOOD_MV | 494.3 | 396.3 | 558.6 | 430.4 | 522.0 |
+| P_C_BITLINE_FF | 17.78 | 18.03 | 17.74 | 17.39 | 18.21 |
+| P_Q_RISE_FC | 0.341 | 0.356 | 0.293 | 0.285 | 0.397 |
+| P_Q_ROW_RISE_FC | 3.212 | 3.261 | 3.123 | 2.526 | 3.736 |
+| P_LEVEL0_MV to P_LEVEL7_MV | 677.9 to 600.2 | 962.8 to 470.0 | 741.2 to 675.8 | 587.4 to 520.0 | 714.8 to 628.2 |
+| P_FLIP_OPEN_MV | 793.0 | 642.9 | 850.7 | 669.6 | 866.4 |
+| P_FLIP_GOOD_MV | 513.1 | 382.7 | 582.3 | 425.3 | 550.3 |
 
-The figures come from `signoff sim signoff/keirow.toml model --corner CORNER --out build/m2_CORNER` at each corner, with twelve replica stacks, the replica's own precharge release and the extracted array's loads. The tt run wrote the committed include file. The levels are read in the staircase, code 0 in the first weak write after a normal write. At ss that bitline had not settled, so ss's P_LEVEL0_MV of 1007.8 mV is a reading while the bitline was still falling, and the model, like the staircase, has the open-pull-up cell first flip at code 1 there.
+The figures come from the model bench's runs in the CI run of 1201e42 (`.ci/run` in a fresh clone on eight cores of this machine), with twelve replica stacks, the replica's own precharge release and the extracted array's loads. The committed include file holds the same figures as its tt run wrote. The levels are read in the staircase, code 0 in the first weak write after a normal write. At ss that bitline had not settled, so ss's P_LEVEL0_MV of 962.8 mV is a reading while the bitline was still falling, and the model, like the staircase, has the open-pull-up cell first flip at code 1 there.
 
 ## Access against transistors
 
@@ -80,13 +80,13 @@ Each corner reads at its own SAEC code from the trim table, chosen for the repli
 
 | corner | SAEC | model (ns) | transistors (ns) | error | block deck (ns) |
 |---|---|---|---|---|---|
-| tt | 0 | 1.290 | 1.285 | 0.35% | 1.294 |
-| ss | 0 | 2.330 | 2.321 | 0.38% | 2.333 |
-| ff | 0 | 1.030 | 1.030 | 0.00% | 1.034 |
-| sf | 0 | 1.839 | 1.831 | 0.45% | 1.842 |
-| fs | 1 | 1.101 | 1.096 | 0.42% | 1.103 |
+| tt | 0 | 1.372 | 1.363 | 0.66% | 1.374 |
+| ss | 0 | 2.488 | 2.471 | 0.67% | 2.490 |
+| ff | 0 | 1.095 | 1.091 | 0.37% | 1.099 |
+| sf | 0 | 1.948 | 1.934 | 0.74% | 1.951 |
+| fs | 1 | 1.172 | 1.166 | 0.55% | 1.174 |
 
-The worst error is 0.45% at sf, with the model 8 ps long. The figures come from the runs that gave the parameters.
+The worst error is 0.74% at sf, with the model 14 ps long. The figures come from the runs that gave the parameters.
 
 `make model-codes` ran the model against the transistors at all eight SAEC codes at tt with 16 replica stacks, before the wordline charge (doc/records/model_codes.txt). The error then stayed between 3.36% and 3.72%, and at every WWC code the model's weak write agreed with the staircase for the good and the open-pull-up cell. It has not been run on the present design.
 
@@ -96,13 +96,13 @@ The model's differential at SE against the block deck's, from the same runs, wit
 
 | corner | SAEC | model (mV) | block deck (mV) | error | model replica (ns) | block deck replica (ns) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 146.3 | 148.5 | 1.42% | 0.1825 | 0.1857 |
-| ss | 0 | 177.2 | 175.8 | 0.79% | 0.3226 | 0.3246 |
-| ff | 0 | 115.4 | 120.3 | 4.05% | 0.1434 | 0.1479 |
-| sf | 0 | 142.8 | 142.2 | 0.40% | 0.2611 | 0.2645 |
-| fs | 1 | 163.3 | 165.9 | 1.61% | 0.1539 | 0.1560 |
+| tt | 0 | 146.7 | 147.9 | 0.79% | 0.1831 | 0.1853 |
+| ss | 0 | 176.6 | 175.6 | 0.55% | 0.3226 | 0.3246 |
+| ff | 0 | 115.2 | 120.1 | 4.12% | 0.1435 | 0.1480 |
+| sf | 0 | 142.5 | 141.6 | 0.60% | 0.2611 | 0.2642 |
+| fs | 1 | 162.6 | 165.6 | 1.83% | 0.1534 | 0.1556 |
 
-The worst error is 4.05% at ff, where the model's replica stage is 4.5 ps short and its SE comes that much early. Before the model had the replica's precharge release, its replica stage at tt took 0.226 ns against 0.186 ns in the block deck, and it read 206.66 against 148.46 mV, 39.2% over (Model's replica stage long after the replica's own precharge release, in the failure notes). That run was `signoff sim signoff/keirow.toml model --corner tt --out build/x_tt` on the design before the change, with RELEASE saved. The model's differential at SE now follows the block deck's at the trimmed code, within the 15% that model_differential allows.
+The worst error is 4.12% at ff, where the model's replica stage is 4.5 ps short and its SE comes that much early. Before the model had the replica's precharge release, its replica stage at tt took 0.226 ns against 0.186 ns in the block deck, and it read 206.66 against 148.46 mV, 39.2% over (Model's replica stage long after the replica's own precharge release, in the failure notes). That run was `signoff sim signoff/keirow.toml model --corner tt --out build/x_tt` on the design before the change, with RELEASE saved. The model's differential at SE now follows the block deck's at the trimmed code, within the 15% that model_differential allows.
 
 With the output latches clocked from the falling edge of CLK, the planted fault of the model bench, the transistor access at tt moved to 10.297 ns, past the falling edge. The block deck does not include the top level, so the model stayed at 1.149 ns and the error was 88.84%. That run was `signoff sim signoff/keirow.toml model --corner tt` in a copy of the tree with the fault's patch applied, before the wordline-rise term.
 

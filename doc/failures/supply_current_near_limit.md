@@ -56,6 +56,6 @@ The runs above were made on an intermediate replica with three stacks. On the re
 | the resizing above | 281.05 |
 | the read wordline ended sooner after SE: SEB, RWN and RWLEN pulled through the edges that end a read, which cut the read wordline's high time from 838 to 664 ps | 277.23 |
 | the write pulse chain's stages at 1.6 um with no gate capacitors, and a smaller LCLK driver | 275.32 |
-| the write pulse chain back to its old stages, which the weak-write bench at ss needed (note "Write pulse chain without gate capacitors broke the weak-write bench at ss") | not measured |
+| the write pulse chain back to its old stages, which the weak-write bench at ss needed (note "Write pulse chain without gate capacitors broke the weak-write bench at ss"), with the weak-write leg's 0.3 um pfet, in the CI run of 1201e42 | 278.03 |
 
-The energy bench on the resized design, before the last two changes, put 2.95 pJ of the pattern's 10.11 pJ a cycle in the readout, 2.89 in the write drivers, 2.05 in clock and control and 1.32 in the replica (`signoff sim signoff/keirow.toml energy --corner tt`). The clock alone costs 0.99 pJ a cycle, and DOUT's 20 fF loads toggling on every read about 0.93 pJ, so about a fifth of the pattern's energy cannot be reached by resizing the macro's own gates. The aim of 265 uA is missed by about 10 uA after these four attempts and stays in signoff/pending. What remains is mostly the read bitlines, which still fall for about 0.35 ns after SE, and the clock tree of 26 storage elements.
+The energy bench on the resized design, before the last two changes, put 2.95 pJ of the pattern's 10.11 pJ a cycle in the readout, 2.89 in the write drivers, 2.05 in clock and control and 1.32 in the replica (`signoff sim signoff/keirow.toml energy --corner tt`). The clock alone costs 0.99 pJ a cycle, and DOUT's 20 fF loads toggling on every read about 0.93 pJ, so about a fifth of the pattern's energy cannot be reached by resizing the macro's own gates. The aim of 265 uA is missed by about 13 uA after these four attempts and stays in signoff/pending. What remains is mostly the read bitlines, which still fall for about 0.35 ns after SE, and the clock tree of 26 storage elements.
