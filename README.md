@@ -48,7 +48,7 @@ Three more parts sit beside the circuits.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 1201e42 with an empty HOME on eight cores of this machine, started at 01:46 with nothing else running. Its spec check on signoff/keirow.toml passed all 21 rows in 5689 s, and its planted faults were still rerunning when the session ended, so that run has no final verdict. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. Every other row's figure lay within its limit, and so did the stretch row standby_leakage's. The pattern, access, model and weak_write_array runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
+The figures below come from one run of `.ci/run` in a fresh clone of commit 10cda05 with an empty HOME on eight cores of this machine, with a copy of the shared folder beside it and nothing else running. It exited 0 after 92.0 minutes. signoff/keirow.toml ended SIGNOFF PASS, with all 21 rows passed in 4499 s and its three planted faults caught in 920 s. Every figure equals that of the same rows in the run of 1201e42, which the other documents cite. signoff/array.toml ended SIGNOFF OPEN, with read_bitline_fall unmet and listed in signoff/pending. Every other row's figure lay within its limit, and so did the stretch row standby_leakage's. The pattern, access, model and weak_write_array runs take the array with its replica row and column from its capacitance-only extraction. The sense bench simulates the schematic of its blocks with the drawn column's, row's and replica's wire capacitances from that extraction, and the other benches simulate the schematic of the blocks that they list. The model bench compares the real-number model in Icarus with a transistor access run, the bist bench runs the controller against the model in Icarus, and the flow bench times the routed controller in OpenROAD. The locked rows and their limits are in signoff/keirow.limits.toml. Rows with samples give the worst corner's mean less 3 sigma of 30 mismatch samples.
 
 | row | limit | figure | corners |
 |---|---|---|---|
@@ -242,12 +242,13 @@ From the run folders of the CI run of 1201e42 on eight cores by `python3 scripts
 | e7edf19 in CI | not printed | 90.8 | not printed |
 | 1201e42 on this machine, five runs at a time | 8 | rows 94.8, faults not finished | rows 438.9 |
 | 1201e42 in CI | not printed | over 120, stopped by CI's limit | not printed |
+| 10cda05 on this machine, twelve runs at a time | 8 | 92.0, rows 75.0, faults 15.3 | rows 696.4 slot-minutes, waits included |
 
 The weak_write_array row's four whole-macro runs added 62 minutes of run time, and in that run they started last, after the model runs. CI stopped the run of 1201e42 at its 120-minute limit while the planted faults were rerunning. Its spec check had passed, and on this machine the same rows took 94.8 minutes.
 
-The timing of that run shows where the time goes. A whole-macro run reserves 19 of the machine's 86 memory units, so only four run at once, and with five runs at a time the fifth waited. The pattern run at sf shows 43 minutes for that reason. Four runs held all the memory for most of the first 37 minutes while four cores stood idle, and the 455 sense, SNM and weak-write samples only ran after the access runs. `make test` now starts half again as many runs as there are cores. A whole-macro run that waits for memory then holds a slot without a core, and the small samples take the idle cores beside the four whole-macro runs. The pattern, access and model benches may now take 90 minutes, since their time-out also counts the wait for memory, and at 45 minutes the pattern run at sf had come within two minutes of it.
+The timing of that run shows where the time goes. A whole-macro run reserves 19 of the machine's 86 memory units, so only four run at once, and with five runs at a time the fifth waited. The pattern run at sf shows 43 minutes, of which it waited 15. Four runs held all the memory for most of the first 37 minutes while four cores stood idle, and the 455 sense, SNM and weak-write samples only ran after the access runs. `make test` now starts half again as many runs as there are cores. A whole-macro run that waits for memory then holds a slot without a core, and the small samples take the idle cores beside the four whole-macro runs. The pattern, access and model benches may now take 90 minutes, since their time-out also counts the wait for memory, and at 45 minutes the pattern run at sf had come within two minutes of it. With these two changes the CI run of 10cda05 took 92.0 minutes in all, its rows 75.0 against 94.8, and its faults 15.3. Its folder times include long waits for memory in twelve slots, so the table above keeps the run of 1201e42. The wall time is still over our aim of 30 minutes on eight cores, so ci_time stays in signoff/pending.
 
-These changes made the difference.
+Earlier changes shortened the runs themselves.
 
 - The leakage run starts at full supply and takes 16 s, where it hung for 30 minutes.
 - The access run makes its two reads back to back, 50 ns in place of 70 ns. The check that DOUT holds through a cycle without a read moved to one cycle after the pattern's final read, as the project row dout_hold.
@@ -256,7 +257,7 @@ These changes made the difference.
 
 Bypass in the sense run was tried and not kept, since it saved about a tenth of the run and moved the bitline differential by 2 mV.
 
-What is left is mostly fixed cost. A whole-macro run spends about 73 s reading and expanding the kit's device models before its transient starts (27.6 s parsing and 44.9 s of subcircuit and parameter expansion in a tt access run), since every kit device carries its own model copy. That also makes each run hold about 4.1 GB, so `make test` caps the parallel runs at five by memory, and every ngspice run reserves its share of the machine's memory before it starts, from the kit devices in its deck (doc/failures/parallel_runs_out_of_memory.md). The eight-core wall time is about a fifth of the CPU time.
+What is left is mostly fixed cost. A whole-macro run spends about 73 s reading and expanding the kit's device models before its transient starts (27.6 s parsing and 44.9 s of subcircuit and parameter expansion in a tt access run), since every kit device carries its own model copy. With mismatch on every device, as in the weak_write_array runs, the expansion takes 10 to 12 minutes and parsing about 3, and the time grows about as the square of the deck's size, so those runs gain nothing from a longer step (doc/failures/ci_over_time_limit.md). Each whole-macro run holds 4 to 5 GB, and every ngspice run reserves its share of the machine's memory before it starts, from the kit devices in its deck (doc/failures/parallel_runs_out_of_memory.md).
 
 ## General checks with nothing to act on
 

@@ -357,4 +357,4 @@ These stand in signoff/pending as this datasheet is written. CI prints the list 
 | the weak-write screen at fs and 1.5 V | the open-pull-up cell holds no 1 there, so the bench cannot judge the good cells' hold code |
 | the weak-write reach | 87.8 kohm at tt at code 6 against 10.5 kohm before the slow read stack and 63.5 kohm before the leg's pfet, none at ss, where even 500 kohm holds at 85 C, and WWC sits one below the end of the string at every corner until the level follows the cells' edge |
 | supply current against our aim | 278.03 uA at tt in the CI run of 1201e42, against the 265 uA that would leave room for a weak-write level that follows the cells, after four recorded attempts |
-| CI time | 123.0 minutes on two cores of the development machine, over CI's 120, and 227.3 CPU-minutes against the aim of 180 (CPU time in the README) |
+| CI time | 92.0 minutes on eight cores of the development machine in the CI run of 10cda05, inside CI's 120 but against our aim of 30 minutes (CPU time in the README) |

@@ -21,4 +21,4 @@ The circuits, the benches' decks and every limit are unchanged.
 
 ## Run
 
-Not yet run in full.
+`.ci/run` in a fresh clone of 10cda05 with an empty HOME on eight cores of this machine, with a copy of the shared folder beside it and nothing else running, exited 0 after 92.0 minutes. signoff/keirow.toml passed its 21 rows in 4499 s, against 5689 s for 1201e42, and caught its three planted faults in 920 s, with every figure as in the run of 1201e42. Counted with its wait for memory, the longest pattern run took 37.8 minutes and the longest access run 36.6, within their 90-minute time-out.
