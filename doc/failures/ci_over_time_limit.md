@@ -8,7 +8,7 @@ CI stopped the run of 1201e42 at its 120-minute limit while the planted faults w
 
 The project row weak_write_array added four whole-macro runs with mismatch on every device. Each took 14 to 19 minutes, and they started last, after the model runs, so they lengthened the run by about 21 minutes.
 
-Most of such a run is spent before the transient starts. In three copies of the ss sample's deck run with `rusage all`, ngspice spent 613 to 713 s expanding subcircuits and parameters and 157 to 177 s parsing, against 44.9 and 27.6 s in a tt access run without mismatch. The weak-write bench's deck of 1462 devices with mismatch took 43 s to expand, so the time grows about as the square of the deck's size. The maximum step does not matter much. The same deck ran in 15.9 minutes at a 200 ps step and in 16.8 minutes at 100 ps, against 13.8 to 19.1 minutes at 50 ps in the CI run, and bypass did not shorten it either. The operating point took 86 s with the stored words' initial conditions and 10 s without them.
+Most of such a run is spent before the transient starts. In three copies of the ss sample's deck, cut to 1 ns and run in plain ngspice outside signoff with `rusage all`, ngspice spent 613 to 713 s expanding subcircuits and parameters and 157 to 177 s parsing, against 44.9 and 27.6 s in a tt access run without mismatch. The weak-write bench's deck of 1462 devices with mismatch took 43 s to expand, so the time grows about as the square of the deck's size. The maximum step does not matter much. Whole copies of the deck ran in 15.9 minutes at a 200 ps step and in 16.8 minutes at 100 ps, two at a time, against 13.8 to 19.1 minutes at 50 ps in the CI run, and bypass did not shorten it either. The operating point took 86 s with the stored words' initial conditions and 10 s without them.
 
 Memory set the pace of the rest. A whole-macro run reserves 19 of the machine's 86 memory units, so four run at once. With five runs at a time, the fifth waited for memory in its slot, and the 455 small sense, SNM and weak-write samples only started after the access runs. The pattern run at sf waited 15 minutes and then ran 28, and at 43.2 minutes it came within two of its 45-minute time-out.
 
