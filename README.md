@@ -246,7 +246,7 @@ From the run folders of the CI run of 1201e42 on eight cores by `python3 scripts
 
 The weak_write_array row's four whole-macro runs added 62 minutes of run time, and in that run they started last, after the model runs. CI stopped the run of 1201e42 at its 120-minute limit while the planted faults were rerunning. Its spec check had passed, and on this machine the same rows took 94.8 minutes.
 
-The timing of that run shows where the time goes. A whole-macro run reserves 19 of the machine's 86 memory units, so only four run at once, and with five runs at a time the fifth waited. The pattern run at sf shows 43 minutes, of which it waited 15. Four runs held all the memory for most of the first 37 minutes while four cores stood idle, and the 455 sense, SNM and weak-write samples only ran after the access runs. `make test` now starts half again as many runs as there are cores. A whole-macro run that waits for memory then holds a slot without a core, and the small samples take the idle cores beside the four whole-macro runs. The pattern, access and model benches may now take 90 minutes, since their time-out also counts the wait for memory, and at 45 minutes the pattern run at sf had come within two minutes of it. With these two changes the CI run of 10cda05 took 92.0 minutes in all, its rows 75.0 against 94.8, and its faults 15.3. Its folder times include long waits for memory in twelve slots, so the table above keeps the run of 1201e42. The wall time is still over our aim of 30 minutes on eight cores, so ci_time stays in signoff/pending.
+The timing of that run shows where the time goes. A whole-macro run reserves 19 of the machine's 86 memory units, so only four run at once, and with five runs at a time the fifth waited. The pattern run at sf shows 43 minutes, of which it waited 15. Four runs held all the memory for most of the first 37 minutes while four cores stood idle, and the 455 sense, SNM and weak-write samples only ran after the access runs. `make test` now starts half again as many runs as there are cores. A whole-macro run that waits for memory then holds a slot without a core, and the small samples take the idle cores beside the four whole-macro runs. The pattern, access and model benches may now take 90 minutes, since their time-out also counts the wait for memory, and at 45 minutes the pattern run at sf had come within two minutes of it. With these two changes the CI run of 10cda05 took 92.0 minutes in all, its rows 75.0 against 94.8, and its faults 15.3. A second run, of 49e938a, took its rows 88.8 minutes with the same figures, because a waiting run takes memory whenever units free up and the whole-macro runs started in another order. Its folder times include long waits for memory in twelve slots, so the table above keeps the run of 1201e42. The wall time is still over our aim of 30 minutes on eight cores, so ci_time stays in signoff/pending.
 
 Earlier changes shortened the runs themselves.
 
